@@ -1,0 +1,71 @@
+import os
+import sys
+
+import numpy as np
+
+from . import decode, ramp
+from .waves import crossings, read_log_values, read_wrdata
+
+STAGE_BITS = [f"h{k}" for k in range(1, 9)] + [f"l{k}" for k in range(1, 9)]
+FLASH_BITS = ["f2", "f1", "f0"]
+
+
+def logic(time, wave, when, high):
+    """Logic levels at the given times; a level between 20 % and 80 % of the supply is undecided."""
+    level = np.interp(when, time, wave) / high
+    if np.any((level > 0.2) & (level < 0.8)):
+        raise ValueError(f"an output is undecided at {when[(level > 0.2) & (level < 0.8)][0] * 1e9:.1f} ns")
+    return (level >= 0.5).astype(int)
+
+
+def conversions(wave, start, count, period):
+    """Sampling instants (the fall of p1e) and the fall of p1 that follows each, in the ramp window."""
+    time, high = wave["time"], np.median(wave["vdd"])
+    samples = crossings(time, wave["p1e"], high / 2, rising=False)
+    samples = samples[(samples >= start) & (samples < start + count * period)]
+    if samples.size != count:
+        raise ValueError(f"{samples.size} sampling edges in the ramp window, not {count}")
+    ends = crossings(time, wave["p1"], high / 2, rising=False)
+    late = np.searchsorted(ends, samples)
+    if late.max() >= ends.size:
+        raise ValueError("the run ends before the last sampling phase")
+    return samples, ends[late], high
+
+
+def decode_run(wave, start, count, period):
+    """Input at each sampling instant, the stage digits, flash values and output codes."""
+    samples, ends, high = conversions(wave, start, count, period)
+    time = wave["time"]
+    vin = np.interp(samples, time, wave["inp"] - wave["inn"])
+    # stage k decides at the fall of its sampling phase, (k - 1) half periods after stage 1, and holds
+    # its bits through the amplify phase: read them a quarter period in
+    high_bits, low_bits = (np.column_stack([logic(time, wave[f"{kind}{k}"], ends + (k - 1) * period / 2 + period / 4, high)
+                                            for k in range(1, 9)]) for kind in "hl")
+    flash_time = ends + 4 * period + period / 4
+    if flash_time[-1] > time[-1]:
+        raise ValueError("the run ends before the last flash decision")
+    flash = decode.flash_value(*(logic(time, wave[name], flash_time, high) for name in FLASH_BITS))
+    digits = decode.stage_digits(high_bits, low_bits)
+    return vin, digits, flash, decode.overlap_add(digits, flash)
+
+
+def main(folder):
+    window = read_log_values(os.path.join(folder, "run.log"), ("ramp_start", "ramp_conversions", "ramp_period", "ramp_vref"))
+    wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS))
+    count = int(round(window["ramp_conversions"]))
+    vin, digits, flash, codes = decode_run(wave, window["ramp_start"], count, window["ramp_period"])
+    ideal = decode.ideal_code(vin, window["ramp_vref"])
+    worst, rms = ramp.errors(codes, ideal)
+    flash_seen, missing = ramp.coverage(digits, flash)
+    with open(os.path.join(folder, "codes.csv"), "w") as handle:
+        handle.write("conversion,vin_v,code,ideal\n")
+        for number, (v, code, want) in enumerate(zip(vin, codes, ideal)):
+            handle.write(f"{number},{v:.6f},{code},{want}\n")
+    print(f"max_error_lsb = {worst:g}")
+    print(f"rms_error_lsb = {rms:.4f}")
+    print(f"flash_codes_seen = {flash_seen}")
+    print(f"decisions_missing = {missing}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])

@@ -1,0 +1,97 @@
+astpipe ramp, whole converter from power-up through a slow full-scale ramp
+
+.include ../cells/stage.sp
+.include ../cells/flash.sp
+.include ../cells/astpipe.sp
+
+.param conversions=64
+.param period=100n
+.param tstart=1.5u
+.param tpower=0.5u
+.param vref=0.6
+.param lsb={2*vref/1024}
+
+* the first and last samples fall 4 LSB beyond the ends of codes 0 and 1023, so the steps are not
+* a power of two in LSB and every stage and the flash see all of their decisions whatever the
+* clock generator's delay
+.param vfirst={-vref-4*lsb}
+.param vlast={vref+4*lsb}
+.param tfirst={tstart+period/2}
+.param tlast={tfirst+(conversions-1)*period}
+.param tstop={tstart+(conversions+5.5)*period}
+
+* supplies, references and input common mode ramp up together
+vvdd vdd 0 pwl(0 0 {tpower} {vdd})
+vvrefp vrefps 0 pwl(0 0 {tpower} 1.2)
+lrefp vrefps vrefpl 2n
+rrefp vrefpl vrefp 5
+vvrefn vrefns 0 pwl(0 0 {tpower} 0.6)
+lrefn vrefns vrefnl 2n
+rrefn vrefnl vrefn 5
+vvcm vcms 0 pwl(0 0 {tpower} 0.9)
+lcm vcms vcml 2n
+rcm vcml vcm 5
+
+* bias current with the bench source's own loss
+iibias vdd ibias pwl(0 0 {tpower} 10u)
+ribias vdd ibias 1meg
+cibias vdd ibias 1p
+
+* clock, 10 MHz with 0.5 ns edges; p1 follows its high half, which ends at tstart + period/2
+vclk clks 0 pulse(0 {vdd} {tstart-period} 0.5n 0.5n {period/2-0.5n} {period})
+rclk clks clk 50
+
+* differential input ramp
+vinp inps 0 pwl(0 0 {tpower} {0.9+vfirst/2} {tfirst} {0.9+vfirst/2} {tlast} {0.9+vlast/2} {tstop} {0.9+vlast/2})
+rinp inps inp 50
+vinn inns 0 pwl(0 0 {tpower} {0.9-vfirst/2} {tfirst} {0.9-vfirst/2} {tlast} {0.9-vlast/2} {tstop} {0.9-vlast/2})
+rinn inns inn 50
+
+xadc vdd 0 clk inp inn vrefp vrefn vcm ibias h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0 astpipe
+
+* alignment register inputs
+ch1 h1 0 5f
+ch2 h2 0 5f
+ch3 h3 0 5f
+ch4 h4 0 5f
+ch5 h5 0 5f
+ch6 h6 0 5f
+ch7 h7 0 5f
+ch8 h8 0 5f
+cl1 l1 0 5f
+cl2 l2 0 5f
+cl3 l3 0 5f
+cl4 l4 0 5f
+cl5 l5 0 5f
+cl6 l6 0 5f
+cl7 l7 0 5f
+cl8 l8 0 5f
+cf2 f2 0 5f
+cf1 f1 0 5f
+cf0 f0 0 5f
+
+.csparam tstart={tstart}
+.csparam tstop={tstop}
+.csparam conversions={conversions}
+.csparam period={period}
+.csparam vref={vref}
+
+.control
+save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
+save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+tran 0.2n $&tstop uic
+let p1 = v(xadc.p1)
+let p1e = v(xadc.p1e)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt vdd p1 p1e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
+
+* power of every supply and reference pin, and the bias current drawn from vdd
+let supply_mw = 1000*(-v(vdd)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn) - v(vcms)*i(vvcm) + v(vdd)*10u)
+meas tran power_mw avg supply_mw from=$&tstart to=$&tstop
+
+echo "ramp_start = $&tstart"
+echo "ramp_conversions = $&conversions"
+echo "ramp_period = $&period"
+echo "ramp_vref = $&vref"
+.endc

@@ -1,0 +1,29 @@
+* sizes for each use in the mdac, with ron at ss_cold
+*   use                  wn   wp    ron
+*   input to Cs          30   140   90 ohm max, 47 ohm spread over 0.6 to 1.2 V
+*   dz to vcm            40   40    186 ohm at 0.9 V
+*   feedback             15   45    265 ohm max over 0.6 to 1.2 V
+*   equaliser, cmfb      4    6     1.7 kohm at 0.9 V
+* the nmos body stays at vss, since every use meets its target without an
+* isolated p-well. connect a to the driven side, because the well follows a
+* while closed and the well follower leaks from a (under 0.2 nA) while open.
+
+.subckt tgate a b on onb vdd vss wn=4 wp=6
+.param wpark={max(0.42, wp/20)}
+
+* switch pair
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ covers the dip near 0.9 V
+xp a onb b well sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ carries 1.05 to 1.2 V alone
+
+* well follows a while closed
+xfollowp a onb well well sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, it leaks from a while open
+xfollown a on well vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the well down at low a
+
+* well parked at vdd while open
+* the park device sits in its own vdd well, because its drain would otherwise
+* forward-bias into the switched well while closed.
+xpark vdd on well vdd sky130_fd_pr__pfet_01v8_lvt w={wpark} l=0.35 ad={wpark*0.29} as={wpark*0.29} pd={2*(wpark+0.29)} ps={2*(wpark+0.29)} $ well above 1.25 V within 1 ns of opening
+
+* well to substrate junction, estimated for one finger
+xwell vss well sky130_fd_pr__model__parasitic__diode_pd2nw area={2.3*(wp+wpark+4)} perim={2*(wp+wpark+6.3)}
+.ends tgate

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, each working
+concrete cases through it at the locked corners. A second reading of the plan and the
+specification added the cases S1 to S4. The table keeps every finding that held, with the fix
+that the design carries and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The flash latched with the even stages, at the fall of p2, while stage 8 samples with its
+       outputs equalised. It saw 0 V every cycle and the last two bits were lost.
+     - blocks SNDR
+     - The flash latches at the fall of p1, the end of stage 8's amplify phase. Latency is four
+       cycles.
+     - ramp bench, ``flash_codes_seen`` and row ``ramp_flash_codes``
+   * - R2
+     - The summing nodes and the CMFB control node have no DC path, so ``.op`` is singular and an
+       ``.ac`` around ngspice's fallback point measures gain and margin where the circuit never
+       runs.
+     - blocks gain and margin rows
+     - Gain from a clocked transient in a long amplify phase. Margins from ``.ac`` around an
+       operating point pinned to the settled transient's voltages by DC-only fixtures.
+     - ota_gain and ota_loop benches; ota_loop prints ``cm_offset_mv``
+   * - R3
+     - With 1 pF capacitors at cap high, a 3.3 pF load and a 0.45 mA OTA slewing at half its tail,
+       settling took 42 to 46 ns against 40 ns.
+     - blocks settling
+     - Cs = Cf = 0.5 pF, about 1.8 pF of load, tail 250 uA with folding branches of at least
+       250 uA. The settle bench presets stage 2 to the opposite full scale.
+     - settle bench, row ``settling``
+   * - R4
+     - At ss_cold a plain transmission gate at 0.9 V is below threshold. The dz switch used for
+       D = 0 then fails to settle. A well tied to one terminal forward-biases a junction instead.
+     - blocks ramp_corners at ss_cold
+     - Every switch between 0.75 and 1.05 V is a low-threshold transmission gate whose n-well is
+       switched with its gate, sized per use for its resistance at ss_cold.
+     - settle ``error_mid_mv`` (row ``settling_mid``), switch_ron bench, ramp at ss_cold
+   * - R5
+     - A regular pfet input pair at vcmi = 0.5 V leaves the tail out of saturation at ss_cold.
+     - blocks gain and settling at ss_cold
+     - pfet_01v8_lvt input pair and vcmi about 0.4 V, MIM-decoupled.
+     - ota_gain and ota_loop print ``tail_margin_mv``
+   * - R6
+     - The error budget took the MIM mismatch of the device file, not the combined models, and
+       missed in-phase gain and settling errors.
+     - minor
+     - Budget recomputed (58.8 dB). Capacitors are not enlarged for matching.
+     - sndr rows, from the error model (not built yet)
+   * - R7
+     - With regular nfet comparator pairs at ss_cold, a 20 mV common-mode difference between
+       residue and ladder moved the threshold by 33 mV, leaving 5 mV of redundancy.
+     - costs margin
+     - nfet_01v8_lvt input pairs and the output common mode held within 10 mV of vcm.
+     - comp_offset prints ``cm_shift_mv``
+   * - R8
+     - The sign-off run took about 200 CPU minutes, with the longest runs queued last.
+     - costs the CI aim
+     - Long rows first, ``minutes = 60`` on the ramp and model, a run budget for each bench.
+     - CPU times in the README
+   * - R9
+     - In the start-up bench vdd rose from 0 V while vrefp sat at 1.2 V, forward-biasing the DAC
+       switches' junctions.
+     - minor
+     - References and input common mode ramp with vdd.
+     - startup and ramp benches
+   * - S1
+     - A ramp of 16 or 64 conversions steps 64 or 16 LSB, so the late stages and the flash see
+       only zero and a dead outer flash comparator or a miswired stage 8 passes.
+     - hides faults
+     - The ramp runs from 4 LSB below code 0 to 4 LSB above code 1023, so the steps are no power
+       of two, and the bench counts the decisions that never occur.
+     - rows ``ramp_decisions`` and ``ramp_flash_codes``
+   * - S2
+     - In the sampling phase the OTA load falls to about 0.4 pF a side and the common-mode loop
+       has the least margin, but only the amplify phase was analysed.
+     - stability
+     - ota_loop analyses the common-mode loop in both phases and reports the lower margin.
+     - ota_loop ``cm_pm_deg``, row ``cm_phase_margin``
+   * - S3
+     - The settling row asks for the extracted MDAC, but the configuration of kind models only
+       simulates the schematic, so layout capacitance could take it past 0.8 mV unseen.
+     - release risk
+     - The drawn mdac gets its own configuration of kind analog with the settle bench at all four
+       corners. Until then the settling figure is a schematic figure.
+     - pending list (``mdac_layout``)
+   * - S4
+     - Stage 8 drives only the flash, so its OTA sees about a third of the load that ota_loop
+       measures and can ring with little margin.
+     - stability
+     - A next stage's Cs and Cf load stage 8 as dummy MIM capacitors.
+     - astpipe level; ota_loop measures the load that every stage now has
