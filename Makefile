@@ -5,7 +5,7 @@ CONFIG := signoff/astpipe.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := settle ota_gain ota_loop comp_offset startup switch_ron clkgen
 CORNER ?= tt
-RAMP_RUN := build/signoff/astpipe.sim.ramp/spec/ramp/tt
+RAMP_RUN := build/signoff/astpipe.sim.ramp/spec/ramp/tt_conversions_64.0
 
 .PHONY: check test signoff ramp $(BENCHES)
 
@@ -21,11 +21,13 @@ test: $(VENV)/done
 
 signoff: $(VENV)/done
 	@for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 # the main job: 64 conversions at the typical corner, its codes, error and a plot
 ramp: $(VENV)/done
-	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt
-	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt"
+	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
+	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (schematic)"
 	cat $(RAMP_RUN)/codes.csv
 
 $(BENCHES): $(VENV)/done

@@ -6,7 +6,7 @@ astpipe ramp, whole converter from power-up through a slow full-scale ramp
 
 .param conversions=64
 .param period=100n
-.param tstart=1.5u
+.param tstart=2.5u
 .param tpower=0.5u
 .param vref=0.6
 .param lsb={2*vref/1024}
@@ -19,6 +19,10 @@ astpipe ramp, whole converter from power-up through a slow full-scale ramp
 .param tfirst={tstart+period/2}
 .param tlast={tfirst+(conversions-1)*period}
 .param tstop={tstart+(conversions+5.5)*period}
+
+* the common-mode loops take about 2 us from power-up to settle within 20 mV, so the ramp
+* starts 2 us after the supplies are up
+.options klu
 
 * supplies, references and input common mode ramp up together
 vvdd vdd 0 pwl(0 0 {tpower} {vdd})
@@ -33,12 +37,14 @@ lcm vcms vcml 2n
 rcm vcml vcm 5
 
 * bias current with the bench source's own loss
-iibias vdd ibias pwl(0 0 {tpower} 10u)
-ribias vdd ibias 1meg
-cibias vdd ibias 1p
+iibias 0 ibias pwl(0 0 {tpower} 10u)
+ribias ibias 0 1meg
+cibias ibias 0 1p
 
-* clock, 10 MHz with 0.5 ns edges; p1 follows its high half, which ends at tstart + period/2
-vclk clks 0 pulse(0 {vdd} {tstart-period} 0.5n 0.5n {period/2-0.5n} {period})
+* clock, 10 MHz with 0.5 ns edges, running from power-up so that the switched-capacitor
+* common-mode loops refresh while the supplies come up; tstart is a whole number of periods,
+* so p1 follows the high half that ends at tstart + period/2
+vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
 
 * differential input ramp
@@ -79,7 +85,7 @@ cf0 f0 0 5f
 .control
 save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 0.2n $&tstop uic
+tran 1n $&tstop uic
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
 set wr_singlescale

@@ -55,3 +55,10 @@ def test_missing_or_garbled_file_fails(tmp_path):
         read_wrdata(path, ("pa", "outd"))
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt", ("pa", "outd"))
+
+
+def test_step_as_the_feedback_switch_opens_is_left_out():
+    time, phase, output = step(0.6)
+    fall = 410e-9
+    kicked = np.where(time > fall - 0.5e-9, output + 0.05, output)
+    assert settling.settling_error(time, phase, kicked) == pytest.approx(0.6 * np.exp(-40e-9 / TAU), rel=0.02)

@@ -1,0 +1,48 @@
+.subckt bias ibias vbp vbpc vbnc vbn vcmi vdd vss
+
+* input diode
+* lvt keeps ibias near 0.54 V, so the 1 Mohm beside the bench source takes about 5 %,
+* which the 2.6 ratio of the load-replica branch puts back
+xnin ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnp vbp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 25 uA
+xnpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 25 uA
+
+* pmos load replica, wide-swing diode
+xpb pb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a fifth of an ota load
+xpbc vbp vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a fifth of an ota cascode
+
+* pmos cascode level
+xpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves about 0.3 V across the loads
+
+* nmos cascode level, a booster replica under a cascode replica
+xpnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as a booster load
+xdnc vbnc vbnc dbn vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ density of the sink replica cascode
+xdbn dbn dbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as a booster input
+
+* folding sink replica
+* the cascode holds the replica drain at the level the boosters give the folding nodes
+xpn pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpnc2 vbn vbpc pn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnrc vbn vbnc nr vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr nr vbn vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=1 ad=1.25 as=1.25 pd=9.18 ps=9.18 $ a tenth of an ota sink
+
+* top-plate level
+xpm pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpmc vcmi vbpc pm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrm vcmi vss vss sky130_fd_pr__res_high_po w=1 l=48 $ 0.4 V at 25 uA
+
+* decoupling
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcm vcmi vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
+
+* wiring to eight stages, estimated
+cwbp vbp vss 50f
+cwbpc vbpc vss 50f
+cwbnc vbnc vss 50f
+cwbn vbn vss 50f
+cwcm vcmi vss 100f
+
+.ends bias

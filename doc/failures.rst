@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix.
+
+OTA gain without boosting
+   The lvt input pair loads the folding node with a low output resistance, so a plain folded
+   cascode reached about 56 dB. Each NMOS cascode gate is now driven by a small common-source
+   booster that holds the folding node near 0.5 V.
+
+Booster recovery after slewing
+   With 250 uA sinks, a fully steered tail turned one cascode off and its booster pulled the gate
+   to ground. Recovery took tens of ns (30 % overshoot, 13 mV at 40 ns). The sinks carry 300 uA
+   and the PMOS loads 175 uA, so no cascode turns off.
+
+OTA swing at the slow corners (open)
+   At ss_cold the folding node sits near 0.56 V and the PMOS cascode has 0.2 V left at a 1.2 V
+   output, so the gain at the ends of the swing falls to 33 to 54 dB at the slow corners. A
+   level-shifted booster input, or boosting the PMOS side too, is the next step.
+
+Output common mode at ss_cold (open)
+   The amplify-phase output common mode sits about 45 mV below vcm at ss_cold. The cause is not
+   found yet; charge injection of the CMFB switches and the bias replica are suspected.
+
+Bias lines kicked above the supply
+   A bench started with ``uic`` has vdd at 0 V, and initial conditions across the bias
+   decoupling capacitors then pushed vbp to 2.4 V. Every bench that sets bias initial conditions
+   also sets ``v(vdd)``.
+
+Pinned operating point drifting
+   1e10 ohm pinning resistors in ota_loop let picoamp leakage move the pinned point by 16 to
+   48 mV. 1e8 ohm keeps it within 1 mV of the transient.
+
+Gain steps biased by the ramp start
+   The boosters take a few hundred ns to follow a new ramp slope, and the reference switches go
+   weak near 0.6 V. ota_gain runs two ramps, each starting 0.2 V inside the swing and moving
+   outward.
+
+Well-switch park device forward-biased
+   The PMOS that parks the switch well at vdd first sat in the switched well, so its drain at vdd
+   was forward-biased into the well while the switch was closed (21 uA at ss_cold). It now has a
+   well of its own tied to vdd.
+
+Well follower leakage
+   A minimum lvt PMOS well follower leaked 2.4 nA from the signal side of an open switch. A long
+   2/1 follower with a 0.42 um NMOS follower for low signal levels leaks at most 0.13 nA.
+
+Clock generator stuck
+   The keeper pair of the splitter overpowered the weak long-channel delay inverter that fed it,
+   so the generator never toggled. A buffer now drives the splitter and the keepers are long and
+   weak.
+
+Phase and complement skew
+   The final drivers' pull-up was slower than their pull-down, putting phase and complement
+   0.19 ns apart at ss_cold. The final PMOS was widened from 36 to 62 um (0.055 ns).
+
+Comparator hysteresis
+   The set-reset latch loaded setb and resetb differently in each state, which moved the trip
+   point by about 12 mV with the held decision. Two small inverters on each side now stand
+   between the StrongARM and the latch (1.3 mV between the two starting states).
+
+Coarse time steps in the offset search
+   With 50 ps to 1 ns steps the bisection missed the trip point by 0.6 mV or decided the wrong
+   way. Breakpoints every 20 ps through the decision hold the step there and cost 0.13 s a
+   transient.
+
+First ramp conversion 10 LSB off
+   The ramp started 1 us after the supplies, while the switched-capacitor common-mode loops were
+   still 120 mV from vcm, and the first conversion came out 10 LSB wrong. The loops take about
+   2 us to come within 20 mV, so the ramp now starts 2 us after the supplies are up.
+
+Bias current source adding current
+   The first ramp and start-up benches put the 1 Mohm of the bias source from ibias to vdd, which
+   added 1.3 uA instead of losing 0.5 uA. Source and resistor now return to ground.
+
+Measures evaluated twice
+   In a deck that runs its analysis from ``.control``, ngspice evaluated ``.meas ... param``
+   lines twice and the second time reported them as failed. The ramp bench passes its
+   parameters with ``.csparam`` and prints them with ``echo``.
+
+Ramp run time
+   Eight conversions took 11 minutes with a 0.2 ns step and the default solver, which would put
+   64 conversions far past their budget. With a 1 ns step and the KLU solver the same run takes
+   3.9 minutes and gives the same codes within one LSB at code edges.
