@@ -1,15 +1,16 @@
+.subckt tgate a b on onb vdd vss wn=4 wp=6
+.param wpark={max(0.42, wp/20)}
+
 * sizes for each use in the mdac, with ron at ss_cold
 *   use                  wn   wp    ron
-*   input to Cs          30   140   90 ohm max, 47 ohm spread over 0.6 to 1.2 V
+*   input, Cs + Cf       30   140   90 ohm max, 47 ohm spread over 0.6 to 1.2 V
+*                                   (the mdac splits it into a 15/70 gate a capacitor)
 *   dz to vcm            40   40    186 ohm at 0.9 V
 *   feedback             15   45    265 ohm max over 0.6 to 1.2 V
 *   equaliser, cmfb      4    6     1.7 kohm at 0.9 V
 * the nmos body stays at vss, since every use meets its target without an
 * isolated p-well. connect a to the driven side, because the well follows a
 * while closed and the well follower leaks from a (under 0.2 nA) while open.
-
-.subckt tgate a b on onb vdd vss wn=4 wp=6
-.param wpark={max(0.42, wp/20)}
 
 * switch pair
 xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ covers the dip near 0.9 V

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and the fix.
+Each failure met while designing, with its cause and the fix. The figures come from single-bench
+runs (``signoff sim``) at the corner named, or at tt where none is, made while designing.
 
 OTA gain without boosting
    The lvt input pair loads the folding node with a low output resistance, so a plain folded
@@ -80,5 +81,20 @@ Measures evaluated twice
 
 Ramp run time
    Eight conversions took 11 minutes with a 0.2 ns step and the default solver, which would put
-   64 conversions far past their budget. With a 1 ns step and the KLU solver the same run takes
-   3.9 minutes and gives the same codes within one LSB at code edges.
+   64 conversions far past their budget. With a 1 ns step the same run took 5.9 minutes with the
+   default solver and 3.9 minutes with KLU, and the two gave the same codes but for one, a
+   conversion one LSB apart at a code edge. The 64-conversion ramp still takes about 24 minutes,
+   over its 15-minute budget.
+
+Clock held off during power-up
+   The ramp bench started its clock one period before the ramp, so the switched-capacitor
+   common-mode loops were never refreshed while the supplies came up. The first conversions met
+   an output common mode of 1.28 V, the residue of a full-scale input clipped 28 mV short, and
+   the first codes were up to 4 LSB wrong. The clock now runs from power-up, and the ramp's worst
+   error fell to 1 LSB.
+
+Gain steps unresolved at the slow corners (open)
+   At ss_cold and ss_hot the summing-node difference over the 0.1 V steps near the centre of the
+   swing moves the wrong way, by up to 0.5 mV, so ota_gain cannot resolve those steps and counts
+   them as 0 dB. Slow settling of the boosters after the start of each reference ramp is
+   suspected; tighter simulator tolerances (reltol 1e-6) changed nothing at ss_hot.
