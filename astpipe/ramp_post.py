@@ -6,7 +6,8 @@ import numpy as np
 from . import decode, ramp
 from .waves import crossings, read_log_values, read_wrdata
 
-STAGE_BITS = [f"h{k}" for k in range(1, 9)] + [f"l{k}" for k in range(1, 9)]
+STAGES = range(1, decode.STAGES + 1)
+STAGE_BITS = [f"h{k}" for k in STAGES] + [f"l{k}" for k in STAGES]
 FLASH_BITS = ["f2", "f1", "f0"]
 
 
@@ -40,8 +41,9 @@ def decode_run(wave, start, count, period):
     # stage k decides at the fall of its sampling phase, (k - 1) half periods after stage 1, and holds
     # its bits through the amplify phase: read them a quarter period in
     high_bits, low_bits = (np.column_stack([logic(time, wave[f"{kind}{k}"], ends + (k - 1) * period / 2 + period / 4, high)
-                                            for k in range(1, 9)]) for kind in "hl")
-    flash_time = ends + 4 * period + period / 4
+                                            for k in STAGES]) for kind in "hl")
+    # the flash latches at the end of the last stage's amplify phase
+    flash_time = ends + decode.STAGES * period / 2 + period / 4
     if flash_time[-1] > time[-1]:
         raise ValueError("the run ends before the last flash decision")
     flash = decode.flash_value(*(logic(time, wave[name], flash_time, high) for name in FLASH_BITS))
