@@ -6,8 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := settle ota_gain ota_loop comp_offset startup switch_ron clkgen
 CORNER ?= tt
 RAMP_RUN := build/signoff/astpipe.sim.ramp/spec/ramp/tt_conversions_64.0
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: check test signoff ramp $(BENCHES)
+.PHONY: check test signoff ramp layout layout-png $(BENCHES)
 
 check: test signoff
 
@@ -32,3 +33,10 @@ ramp: $(VENV)/done
 
 $(BENCHES): $(VENV)/done
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the drawn first-stage mdac, with klayout's python module
+layout:
+	$(LAYOUT_PYTHON) layout/mdac.py build/layout/mdac.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png

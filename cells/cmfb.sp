@@ -24,11 +24,4 @@ xscn botn ps cmfb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xrbp vbn pa botp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbn vbn pa botn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring, estimated
-cwc cmfb vss 5f
-cwtp topp vss 2f
-cwtn topn vss 2f
-cwbp botp vss 2f
-cwbn botn vss 2f
-
 .ends cmfb

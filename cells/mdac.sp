@@ -4,11 +4,23 @@
 
 .subckt mdac inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
 
-* Cs and Cf, 0.5 pF each
-xcsp sump botsp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfp sump botfp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn sumn botsn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfn sumn botfn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* Cs and Cf, four 7.74 um units each (124.9 fF a unit, 499.6 fF in all at tt)
+xcsp1 sump botsp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcsp2 sump botsp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcsp3 sump botsp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcsp4 sump botsp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfp1 sump botfp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfp2 sump botfp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfp3 sump botfp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfp4 sump botfp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcsn1 sumn botsn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcsn2 sumn botsn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcsn3 sumn botsn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcsn4 sumn botsn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfn1 sumn botfn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfn2 sumn botfn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfn3 sumn botfn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcfn4 sumn botfn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 
 * input switches
 * one half-size input gate a capacitor, so each side has the RC of a full gate on 1 pF
@@ -39,15 +51,5 @@ xcmfb outp outn cmfb vcm vbn ps psb pa pab vdd vss cmfb
 
 * output equaliser
 xeq outp outn ps psb vdd vss tgate wn=4 wp=6
-
-* wiring and bottom plates, estimated
-cwsp sump vss 5f
-cwsn sumn vss 5f
-cwbsp botsp vss 15f
-cwbfp botfp vss 15f
-cwbsn botsn vss 15f
-cwbfn botfn vss 15f
-cwop outp vss 20f
-cwon outn vss 20f
 
 .ends mdac

@@ -32,11 +32,4 @@ xcpn outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 p
 xlp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 175 uA
 xln loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 175 uA
 
-* wiring, estimated
-cwop outp vss 10f
-cwon outn vss 10f
-cwfp foldp vss 5f
-cwfn foldn vss 5f
-cwt tail vss 5f
-
 .ends ota

@@ -25,6 +25,4 @@ xfollown a on well vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 * forward-bias into the switched well while closed.
 xpark vdd on well vdd sky130_fd_pr__pfet_01v8_lvt w={wpark} l=0.35 ad={wpark*0.29} as={wpark*0.29} pd={2*(wpark+0.29)} ps={2*(wpark+0.29)} $ well above 1.25 V within 1 ns of opening
 
-* well to substrate junction, estimated for one finger
-xwell vss well sky130_fd_pr__model__parasitic__diode_pd2nw area={2.3*(wp+wpark+4)} perim={2*(wp+wpark+6.3)}
 .ends tgate

@@ -1,0 +1,621 @@
+import math
+import os
+import sys
+
+import klayout.db as kdb
+
+GRID = 0.005
+PITCH = 0.8
+SD = 0.40
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "m2label": (69, 5), "m2pin": (69, 16),
+}
+
+# first-stage MDAC, p side on the left and n side mirrored on the right
+# unit capacitor and its array
+UNIT = 7.74
+ARRAY = ["ABCD", "CDAB", "BADC", "DCBA"]
+ARRAY_NETS = {"A": "botsp", "B": "botfp", "C": "botsn", "D": "botfn"}
+ARRAY_TOP = {"A": "sump", "B": "sump", "C": "sumn", "D": "sumn"}
+
+# ota devices: name, model, w, l, drain, gate, source, body, row, position
+# position < 0 is left of the centre line, > 0 its mirror image on the right
+OTA = [
+    ("xsfp", "nfet_01v8", 24, 1, "foldp", "vbn", "vss", "vss", 0, -5),
+    ("xscp", "nfet_01v8", 24, 1, "foldp", "cmfb", "vss", "vss", 0, -4),
+    ("xbinp", "nfet_01v8_lvt", 20, 0.5, "boostp", "foldp", "vss", "vss", 0, -3),
+    ("xbcp", "nfet_01v8", 4, 0.5, "gatep", "vbnc", "boostp", "vss", 0, -2),
+    ("xcnp", "nfet_01v8", 40, 0.5, "outp", "gatep", "foldp", "vss", 0, -1),
+    ("xin", "pair", 100, 0.35, "foldn foldp", "sumn sump", "tail", "tail", 0, 0),
+    ("xcnn", "nfet_01v8", 40, 0.5, "outn", "gaten", "foldn", "vss", 0, 1),
+    ("xbcn", "nfet_01v8", 4, 0.5, "gaten", "vbnc", "boostn", "vss", 0, 2),
+    ("xbinn", "nfet_01v8_lvt", 20, 0.5, "boostn", "foldn", "vss", "vss", 0, 3),
+    ("xscn", "nfet_01v8", 24, 1, "foldn", "cmfb", "vss", "vss", 0, 4),
+    ("xsfn", "nfet_01v8", 24, 1, "foldn", "vbn", "vss", "vss", 0, 5),
+    ("xlp", "pfet_01v8", 112, 1, "loadp", "vbp", "vdd", "vdd", 1, -3),
+    ("xcpp", "pfet_01v8", 112, 0.5, "outp", "vbpc", "loadp", "vdd", 1, -2),
+    ("xblp", "pfet_01v8", 5, 1, "gatep", "vbp", "vdd", "vdd", 1, -1),
+    ("xtail", "pfet_01v8", 160, 1, "tail", "vbp", "vdd", "vdd", 1, 0),
+    ("xbln", "pfet_01v8", 5, 1, "gaten", "vbp", "vdd", "vdd", 1, 1),
+    ("xcpn", "pfet_01v8", 112, 0.5, "outn", "vbpc", "loadn", "vdd", 1, 2),
+    ("xln", "pfet_01v8", 112, 1, "loadn", "vbp", "vdd", "vdd", 1, 3),
+]
+FINGER = 12.0
+
+QUIET = {"sump", "sumn", "outp", "outn", "botsp", "botsn", "botfp", "botfn"}
+
+# summing-node collectors beside the array, dropping into the channel below it
+COLLECT = {"sump": -30.4, "sumn": 30.4}
+
+PORTS = ("inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab "
+         "vbp vbpc vbnc vbn vdd vss").split()
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(kdb.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                                snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.square("m1", x, y, 0.32)
+        self.square("m2", x, y, 0.32)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.square("m2", x, y, 0.4)
+        self.square("m3", x, y, 0.4)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("m3", x, y, 0.4)
+        self.square("m4", x, y, 0.4)
+
+
+class Tile:
+    """One placed device: its cell, bounding box and pins as (net, y, x low, x high)."""
+
+    def __init__(self, cell, bbox, pins):
+        self.cell = cell
+        self.bbox = bbox
+        self.pins = pins
+
+    def renamed(self, nets):
+        return Tile(self.cell, self.bbox, [(nets[i], y, a, b) for i, (_, y, a, b) in enumerate(self.pins)])
+
+
+class Builder:
+    def __init__(self):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("mdac")
+        self.draw = Drawing(self.layout, self.top)
+        self.cells = {}
+
+    # one mos with its fingers, straps, gate bars and body tap
+    def mos(self, model, wf, l, regions, gates, straps, bars, pads=None):
+        pads = pads or {}
+        key = (model, wf, l, tuple(regions), tuple(gates), tuple(sorted(straps.items())),
+               tuple(sorted(bars.items())), tuple(sorted(pads.items())))
+        if key in self.cells:
+            return self.cells[key]
+        name = "%s_%d" % (model.replace("_01v8", ""), len(self.cells))
+        cell = self.layout.create_cell(name)
+        d = Drawing(self.layout, cell)
+        pmos = model.startswith("pfet") or model == "pair"
+        lvt = model.endswith("lvt") or model == "pair"
+        nf = len(gates)
+        width = (nf + 1) * SD + nf * l
+
+        # diffusion and implant
+        d.box("diff", 0, 0, width, wf)
+        d.box("psdm" if pmos else "nsdm", -0.13, -0.13, width + 0.13, wf + 0.13)
+        if lvt:
+            d.box("lvtn", -0.25, -0.25, width + 0.25, wf + 0.25)
+
+        ups = [level for side, level in straps.values() if side == "up"]
+        downs = [level for side, level in straps.values() if side == "down"]
+        n_up = max(ups) + 1 if ups else 0
+        n_down = max(downs) + 1 if downs else 0
+
+        def strap_y(side, level):
+            return wf + 0.5 + 0.75 * level if side == "up" else -0.5 - 0.75 * level
+
+        # source and drain contacts
+        count = int((wf - 0.12 - 0.17) / 0.34 + 1e-9) + 1
+        span = (count - 1) * 0.34 + 0.17
+        start = snap((wf - span) / 2)
+        li_low, li_high = start - 0.08, start + span + 0.08
+        for i, net in enumerate(regions):
+            xc = SD / 2 + i * (SD + l)
+            for k in range(count):
+                d.square("licon", xc, start + 0.085 + 0.34 * k, 0.17)
+            d.box("li", xc - 0.165, li_low, xc + 0.165, li_high)
+            mcount = int((li_high - li_low - 0.17) / 0.36 + 1e-9) + 1
+            mstart = snap((li_low + li_high) / 2 - (mcount - 1) * 0.18)
+            for k in range(mcount):
+                d.square("mcon", xc, mstart + 0.36 * k, 0.17)
+            side, level = straps[net]
+            ys = strap_y(side, level)
+            if side == "up":
+                d.box("m1", xc - 0.16, li_low - 0.06, xc + 0.16, ys + 0.16)
+            else:
+                d.box("m1", xc - 0.16, ys - 0.16, xc + 0.16, li_high + 0.06)
+            d.via1(xc, ys)
+
+        top_edge = wf + 0.5 + 0.75 * (n_up - 1) + 0.21 if n_up else wf
+        bottom_edge = -0.5 - 0.75 * (n_down - 1) - 0.21 if n_down else 0
+        bar_top = max(wf + 0.45, top_edge + 0.3)
+        bar_bottom = min(-0.45, bottom_edge - 0.3) - 0.37
+        lowest = bottom_edge - 0.15
+
+        # gates and their bars, each with a pad left of the diffusion
+        bar_pins = []
+        for side in ("top", "bottom"):
+            fingers = [i for i, g in enumerate(gates) if bars[g] == side]
+            if not fingers:
+                continue
+            y0 = bar_top if side == "top" else bar_bottom
+            y1 = y0 + 0.37
+            yc = y0 + 0.185
+            xs = [SD + i * (SD + l) + l / 2 for i in fingers]
+            for i in fingers:
+                x = SD + i * (SD + l)
+                if side == "top":
+                    d.box("poly", x, -0.15, x + l, y1)
+                else:
+                    d.box("poly", x, y0, x + l, wf + 0.15)
+            if pads.get(side) == "right":
+                pad = width + 0.59
+                xa, xb = xs[0], pad
+            else:
+                pad = -0.59
+                xa, xb = pad, xs[-1]
+            d.box("poly", xa - 0.2 if xa == pad else xa - max(l / 2, 0.135), y0,
+                  xb + 0.2 if xb == pad else xb + max(l / 2, 0.135), y1)
+            for x in [pad] + xs:
+                d.square("licon", x, yc, 0.17)
+            d.box("npc", xa - 0.185, y0 - 0.01, xb + 0.185, y1 + 0.01)
+            d.box("li", xa - 0.165, y0 + 0.02, xb + 0.165, y1 - 0.02)
+            d.square("mcon", pad, yc, 0.17)
+            d.box("m1", pad - 0.16, yc - 0.2, pad + 0.16, yc + 0.2)
+            d.via1(pad, yc)
+            bar_pins.append((side, yc, pads.get(side) == "right"))
+            if side == "bottom":
+                lowest = y0
+
+        # body tap
+        tap_top = lowest - 0.45
+        tap_bottom = tap_top - 0.41
+        tap_y = (tap_top + tap_bottom) / 2
+        tx0, tx1 = -0.8, width + 0.4
+        d.box("tap", tx0, tap_bottom, tx1, tap_top)
+        d.box("nsdm" if pmos else "psdm", tx0 - 0.13, tap_bottom - 0.13, tx1 + 0.13, tap_top + 0.13)
+        d.box("li", tx0 + 0.07, tap_bottom + 0.04, tx1 - 0.07, tap_top - 0.04)
+        d.box("m1", tx0 + 0.05, tap_y - 0.2, tx1 - 0.05, tap_y + 0.2)
+        x = tx0 + 0.235
+        while x + 0.085 <= tx1 - 0.15:
+            d.square("licon", x, tap_y, 0.17)
+            d.square("mcon", x, tap_y, 0.17)
+            x += 0.5
+        x = tx0 + 0.3
+        while x + 0.16 <= tx1 - 0.05:
+            d.square("via1", x, tap_y, 0.15)
+            x += 1.0
+        if pmos:
+            d.box("nwell", tx0 - 0.35, tap_bottom - 0.35, max(tx1, width) + 0.35, wf + 0.35)
+
+        # straps over the whole tile, where the risers land
+        npins = len(set(regions)) + len(bar_pins) + 1
+        x0 = -1.3
+        x1 = max(width + 0.9, x0 + PITCH * (npins + 1) + 0.6)
+        # the gate strap stays short, next to its pad
+        pins = []
+        for side, yc, right in bar_pins:
+            lo, hi = (width - 0.8, x1 - 0.1) if right else (x0 + 0.1, 0.4)
+            d.box("m2", lo, yc - 0.21, hi, yc + 0.21)
+            pins.append(("g:" + side, yc, lo + 0.25, hi - 0.25))
+        for net in sorted(set(regions), key=regions.index):
+            ys = strap_y(*straps[net])
+            d.box("m2", x0 + 0.1, ys - 0.21, x1 - 0.1, ys + 0.21)
+            pins.append(("s:" + net, ys, x0 + 0.35, x1 - 0.35))
+        d.box("m2", x0 + 0.1, tap_y - 0.21, x1 - 0.1, tap_y + 0.21)
+        pins.append(("b", tap_y, x0 + 0.35, x1 - 0.35))
+
+        y_low = tap_bottom - 0.5
+        y_high = (bar_top + 0.37 if any(bars[g] == "top" for g in gates) else top_edge) + 0.3
+        tile = Tile(cell, (x0, y_low, x1, y_high), pins)
+        self.cells[key] = tile
+        return tile
+
+    def transistor(self, model, w, l, drain, gate, source, body, finger=FINGER):
+        nf = max(1, math.ceil(w / finger - 1e-9))
+        wf = snap(w / nf)
+        assert abs(wf * nf - w) / w < 0.005, (model, w)
+        regions = [drain if i % 2 == 0 else source for i in range(nf + 1)]
+        tile = self.mos(model, wf, l, regions, ["g"] * nf,
+                        {drain: ("up", 0), source: ("down", 0)} if drain != source else {drain: ("up", 0)},
+                        {"g": "top"})
+        nets = {"s:" + drain: drain, "s:" + source: source, "g:top": gate, "b": body}
+        return tile.renamed([nets[p[0]] for p in tile.pins])
+
+    # interdigitated input pair, ABBA units of two fingers around a shared drain
+    def pair(self, w, l, drains, gates, source, body, finger=FINGER):
+        fingers_each = 2 * max(1, math.ceil(w / finger / 2 - 1e-9))
+        wf = snap(w / fingers_each)
+        order = (["a", "b", "b", "a"] * fingers_each)[:fingers_each]
+        regions, fingers = [], []
+        for unit in order:
+            regions += ["s", "d" + unit]
+            fingers += [unit, unit]
+        regions.append("s")
+        tile = self.mos("pair", wf, l, regions, fingers,
+                        {"s": ("up", 0), "da": ("up", 1), "db": ("down", 0)},
+                        {"a": "top", "b": "bottom"}, {"top": "right", "bottom": "left"})
+        nets = {"s:s": source, "s:da": drains[0], "s:db": drains[1], "g:top": gates[0],
+                "g:bottom": gates[1], "b": body}
+        return tile.renamed([nets[p[0]] for p in tile.pins])
+
+    # one mim capacitor with its plates brought out to straps
+    def mim(self, w, top, bottom):
+        key = ("mim", w)
+        if key not in self.cells:
+            cell = self.layout.create_cell("mim_%d" % len(self.cells))
+            d = Drawing(self.layout, cell)
+            d.box("capm", 0, 0, w, w)
+            d.box("m3", -0.14, -1.0, w + 0.14, w + 0.14)
+            x = 0.3
+            while x + 0.1 <= w - 0.2:
+                d.square("via2", x, -0.6, 0.2)
+                x += 0.6
+            d.box("m2", -3.5, -0.81, w + 0.14, -0.39)
+            vias = [0.35 + 0.8 * k for k in range(int((w - 0.7) / 0.8) + 1)]
+            for vx in vias:
+                for vy in vias:
+                    d.square("via3", vx, vy, 0.2)
+            d.box("m4", 0.1, 0.1, w - 0.1, w - 0.1)
+            d.box("m4", w / 2 - 0.5, w - 0.5, w / 2 + 0.5, w + 2.3)
+            d.box("m3", w / 2 - 0.3, w + 1.6, w / 2 + 0.3, w + 2.3)
+            d.square("via3", w / 2, w + 1.95, 0.2)
+            d.square("via2", w / 2, w + 1.95, 0.2)
+            d.box("m2", -3.5, w + 1.74, w + 0.8, w + 2.16)
+            self.cells[key] = Tile(cell, (-3.7, -1.3, w + 1.0, w + 2.6),
+                                   [("bottom", -0.6, -3.3, -2.2), ("top", w + 1.95, -3.3, w + 0.6)])
+        tile = self.cells[key]
+        return tile.renamed([bottom, top])
+
+    # transmission gate with its switched well: switch pair, followers and park device
+    def tgate(self, a, b, on, onb, wn, wp, well):
+        wpark = max(0.42, wp / 20)
+        return [
+            self.transistor("nfet_01v8_lvt", wn, 0.15, a, on, b, "vss"),
+            self.transistor("pfet_01v8_lvt", wp, 0.35, a, onb, b, well),
+            self.transistor("pfet_01v8_lvt", 2, 1, a, onb, well, well),
+            self.transistor("nfet_01v8_lvt", 0.42, 0.15, a, on, well, "vss"),
+            self.transistor("pfet_01v8_lvt", wpark, 0.35, vdd_net(), on, well, "vdd"),
+        ]
+
+
+def vdd_net():
+    return "vdd"
+
+
+class Row:
+    """Tiles side by side, the right-hand ones mirrored, with a channel of metal2 trunks above."""
+
+    def __init__(self, left, centre, right, above=()):
+        self.placed = []
+        widths = [t.bbox[2] - t.bbox[0] for t in centre]
+        total = sum(widths) + 1.5 * max(0, len(centre) - 1)
+        x = -total / 2
+        for tile in centre:
+            self.placed.append((tile, x - tile.bbox[0], False))
+            x += tile.bbox[2] - tile.bbox[0] + 1.5
+        edge = -total / 2 - 1.5 if centre else -0.75
+        for tile, twin in zip(reversed(left), reversed(right)):
+            ox = edge - tile.bbox[2]
+            self.placed.append((tile, ox, False))
+            self.placed.append((twin, -ox, True))
+            edge = ox + tile.bbox[0] - 1.5
+        self.height = max(t.bbox[3] - t.bbox[1] for t, _, _ in self.placed)
+        self.x0 = min(ox + t.bbox[0] if not m else ox - t.bbox[2] for t, ox, m in self.placed)
+        self.x1 = max(ox + t.bbox[2] if not m else ox - t.bbox[0] for t, ox, m in self.placed)
+
+        # riser slots, the mirrored twin taking the mirror image of its partner's
+        used = {round(x / PITCH) for _, x in above}
+        slots = {}
+        self.risers = []
+        self.above = list(above)
+        for index, (tile, ox, mirrored) in enumerate(self.placed):
+            for k, (net, y, xa, xb) in enumerate(tile.pins):
+                xa, xb = (ox - xb, ox - xa) if mirrored else (ox + xa, ox + xb)
+                if mirrored and (index - 1, k) in slots:
+                    slot = -slots[(index - 1, k)]
+                else:
+                    slot = math.ceil(xa / PITCH - 1e-9)
+                    while slot in used:
+                        slot += 1
+                assert slot * PITCH <= xb + 1e-9 and slot not in used, ("no room for a riser", net, index, k, slot, xa, xb, mirrored, sorted(used))
+                used.add(slot)
+                slots[(index, k)] = slot
+                self.risers.append((net, slot * PITCH, y - tile.bbox[1]))
+
+    def nets(self):
+        return {net for net, _, _ in self.risers} | {net for net, _ in self.above}
+
+    def assign(self, spines):
+        xs = {}
+        for net, x, _ in self.risers:
+            xs.setdefault(net, []).append(x)
+        for net, x in self.above:
+            xs.setdefault(net, []).append(x)
+        spans = []
+        for net, values in xs.items():
+            lo, hi = min(values), max(values)
+            if net in spines:
+                lo, hi = min(lo, spines[net]), max(hi, spines[net])
+            if hi - lo < 2.0:
+                lo, hi = lo - 1.0, hi + 1.0
+            spans.append((lo, hi, net))
+        spans.sort()
+
+        # the summing nodes, outputs and bottom plates get tracks of their own with a free
+        # track beside each, to keep their coupling to the other trunks down
+        ends = []
+        self.track = {}
+        for lo, hi, net in spans:
+            if net in QUIET:
+                self.track[net] = len(ends)
+                ends += [math.inf, -math.inf]
+        for lo, hi, net in spans:
+            if net in QUIET:
+                continue
+            for t, last in enumerate(ends):
+                if last + 1.4 <= lo and t > 0 and ends[t - 1] != math.inf:
+                    ends[t] = hi
+                    self.track[net] = t
+                    break
+            else:
+                ends.append(hi)
+                self.track[net] = len(ends) - 1
+        self.spans = spans
+        self.channel = PITCH * len(ends) + 1.0
+
+    def draw(self, b, y0, trunks):
+        for tile, ox, mirrored in self.placed:
+            oy = y0 - tile.bbox[1]
+            trans = kdb.DCplxTrans(1, 180, True, ox, oy) if mirrored else kdb.DCplxTrans(1, 0, False, ox, oy)
+            b.top.insert(kdb.DCellInstArray(tile.cell.cell_index(), trans))
+        base = y0 + self.height + 0.8
+        for lo, hi, net in self.spans:
+            y = base + PITCH * self.track[net]
+            b.draw.box("m2", lo - 0.3, y - 0.21, hi + 0.3, y + 0.21)
+            trunks.setdefault(net, []).append((y, lo, hi))
+        for net, x, y in self.risers:
+            yt = base + PITCH * self.track[net]
+            b.draw.box("m3", x - 0.2, y0 + y - 0.2, x + 0.2, yt + 0.2)
+            b.draw.square("via2", x, y0 + y, 0.2)
+            b.draw.square("via2", x, yt, 0.2)
+        top = y0 + self.height + self.channel
+        for net, x in self.above:
+            yt = base + PITCH * self.track[net]
+            b.draw.box("m3", x - 0.2, yt - 0.2, x + 0.2, top + 1.0)
+            b.draw.square("via2", x, yt, 0.2)
+        return top
+
+
+def draw_array(b, x_centre, y0, spines, ends):
+    """Common-centroid Cs and Cf of both sides in a 4 x 4 core with a ring of dummies."""
+    d = b.draw
+    pitch_x = UNIT + 2.0
+    pitch_y = UNIT + 3.0
+    x0 = x_centre - 2.5 * pitch_x - UNIT / 2
+    order = ["botsp", "botfp", "botsn", "botfn", "vss"]
+    lines = {}
+    gaps = {}
+    for r in range(6):
+        for c in range(6):
+            x = x0 + c * pitch_x
+            y = y0 + r * pitch_y
+            cx = x + UNIT / 2
+            core = 1 <= r <= 4 and 1 <= c <= 4
+            kind = ARRAY[r - 1][c - 1] if core else None
+            d.box("capm", x, y, x + UNIT, y + UNIT)
+            d.box("m3", x - 0.14, y - 0.14, x + UNIT + 0.64, y + UNIT + 0.14)
+            net = ARRAY_NETS[kind] if core else "vss"
+            ly = y + 0.6 + 1.6 * order.index(net)
+            d.square("via2", x + UNIT + 0.35, ly, 0.2)
+            lines.setdefault((r, net), []).append(x + UNIT + 0.35)
+            if not core:
+                # dummy: top plate tied to its own bottom plate
+                d.square("via3", cx, y + UNIT / 2, 0.2)
+                d.square("via3", x + UNIT + 0.4, y + UNIT / 2, 0.2)
+                d.box("m4", cx - 0.3, y + UNIT / 2 - 0.3, x + UNIT + 0.6, y + UNIT / 2 + 0.3)
+                continue
+
+            # top plate: one narrow metal4 strip, so little of it lies over the bottom plate
+            for vy in [0.35 + 0.8 * k for k in range(int((UNIT - 0.7) / 0.8) + 1)]:
+                d.square("via3", cx - 0.2, y + vy, 0.2)
+                d.square("via3", cx + 0.2, y + vy, 0.2)
+            top = ARRAY_TOP[kind]
+            if top == "sump":
+                gy = y + UNIT + 0.65
+                d.box("m4", cx - 0.5, y + 0.15, cx + 0.5, gy + 0.25)
+            else:
+                gy = y - 0.65
+                d.box("m4", cx - 0.5, gy - 0.25, cx + 0.5, y + UNIT - 0.15)
+            gaps.setdefault((round(gy, 3), top), []).append(cx)
+
+    # bottom-plate lines, p side out to the left and n side to the right
+    for (r, net), xs in lines.items():
+        ly = y0 + r * pitch_y + 0.6 + 1.6 * order.index(net)
+        sx = spines[net]
+        lo, hi = min(xs + [sx]), max(xs + [sx])
+        d.box("m2", lo - 0.3, ly - 0.21, hi + 0.3, ly + 0.21)
+        d.square("via2", sx, ly, 0.2)
+        ends.setdefault(net, []).append(ly)
+
+    # summing-node lines between the rows on metal4, gathered beside the array
+    for (gy, net), xs in gaps.items():
+        sx = COLLECT[net]
+        lo, hi = min(xs + [sx]), max(xs + [sx])
+        d.box("m4", lo - 0.25, gy - 0.25, hi + 0.25, gy + 0.25)
+    for net, sx in COLLECT.items():
+        ys = [gy for gy, n in gaps if n == net]
+        d.box("m4", sx - 0.25, y0 - 1.7, sx + 0.25, max(ys) + 0.25)
+        d.square("via3", sx, y0 - 1.45, 0.2)
+        d.box("m3", sx - 0.2, y0 - 1.7, sx + 0.2, y0 - 1.2)
+    return y0 + 6 * pitch_y
+
+
+def plan(b):
+    rows = {}
+    for name, model, w, l, drain, gate, source, body, row, position in OTA:
+        if model == "pair":
+            tile = b.pair(w, l, drain.split(), gate.split(), source, body)
+        else:
+            tile = b.transistor(model, w, l, drain, gate, source, body)
+        rows.setdefault(row, []).append((position, tile))
+    ota = []
+    for row in sorted(rows):
+        entries = sorted(rows[row], key=lambda e: e[0])
+        ota.append([[t for p, t in entries if p < 0], [t for p, t in entries if p == 0],
+                    [t for p, t in reversed(entries) if p > 0]])
+
+    # the top-plate switches sit beside the input pair, below the array
+    ota[0][0].append(b.transistor("nfet_01v8", 4, 0.15, "sump", "pse", "vcmi", "vss"))
+    ota[0][2].append(b.transistor("nfet_01v8", 4, 0.15, "sumn", "pse", "vcmi", "vss"))
+    result = []
+    # cmfb, the equaliser in the middle
+    sides = []
+    for s in "pn":
+        tiles = [b.mim(6.17, "out" + s, "cmfb"), b.mim(4.32, "top" + s, "bot" + s)]
+        tiles += b.tgate("out" + s, "top" + s, "ps", "psb", 4, 6, "wso" + s)
+        tiles += b.tgate("vcm", "top" + s, "pa", "pab", 4, 6, "wrc" + s)
+        tiles += [b.transistor("nfet_01v8_lvt", 2, 0.15, "bot" + s, "ps", "cmfb", "vss"),
+                  b.transistor("nfet_01v8_lvt", 2, 0.15, "vbn", "pa", "bot" + s, "vss")]
+        sides.append(tiles)
+    result.append((sides[0], b.tgate("outp", "outn", "ps", "psb", 4, 6, "weq"), sides[1]))
+
+    # reference and top-plate switches
+    sides = []
+    for s, up, down in (("p", "dpb", "dn"), ("n", "dnb", "dp")):
+        tiles = [b.transistor("pfet_01v8_lvt", 40, 0.35, "bots" + s, up, "vrefp", "vdd"),
+                 b.transistor("nfet_01v8", 5, 0.15, "bots" + s, down, "vrefn", "vss")]
+        tiles += b.tgate("vcm", "bots" + s, "dz", "dzb", 40, 40, "wrz" + s)
+        sides.append(tiles)
+    result.append((sides[0], [], sides[1]))
+
+    # input and feedback switches
+    sides = []
+    for s in "pn":
+        tiles = b.tgate("in" + s, "bots" + s, "ps", "psb", 15, 70, "wins" + s)
+        tiles += b.tgate("in" + s, "botf" + s, "ps", "psb", 15, 70, "winf" + s)
+        tiles += b.tgate("out" + s, "botf" + s, "pa", "pab", 15, 45, "wfb" + s)
+        sides.append(tiles)
+    result.append((sides[0], [], sides[1]))
+
+    # from the bottom: cmfb, switches, then the ota right under the array
+    cmfb, reference, switches = result
+    result = [cmfb, switches, reference] + ota[::-1]
+    return result
+
+
+def build(path):
+    b = Builder()
+    entries = plan(b)
+    rows = [Row(*entry) for entry in entries[:-1]]
+    rows.append(Row(*entries[-1], above=list(COLLECT.items())))
+
+    # spines for every net that leaves its row, just outside the rows that it passes, on
+    # the side where most of its pins are
+    array_nets = ["botsp", "botfp", "vss", "botsn", "botfn"]
+    reach = {}
+    for k, row in enumerate(rows):
+        for net in row.nets():
+            reach.setdefault(net, []).append(k)
+    for net in array_nets:
+        reach[net].append(len(rows))
+    shared = sorted(net for net, ks in reach.items() if len(ks) > 1)
+    shared.sort(key=lambda net: (net not in array_nets, net not in QUIET))
+    spines = {}
+    taken = []
+    for net in shared:
+        low, high = min(reach[net]), max(reach[net])
+        passed = rows[low + 1:high + 1]
+        xs = [x for row in rows for n, x, _ in row.risers if n == net]
+        right = sum(xs) / len(xs) > 0.5 or net in ("botsn", "botfn")
+        if right:
+            slot = math.ceil((max(row.x1 for row in passed) + 1.6) / PITCH)
+        else:
+            slot = math.floor((min(row.x0 for row in passed) - 1.6) / PITCH)
+        below = {round(x / PITCH) for _, x, _ in rows[low].risers}
+        below |= {round(x / PITCH) for _, x in rows[low].above}
+        while any(abs(t - slot) < 2 and not (high < a or low > b) for t, a, b in taken) or \
+                {slot - 1, slot, slot + 1} & below:
+            slot += 1 if right else -1
+        taken.append((slot, low, high))
+        spines[net] = snap(slot * PITCH)
+    for row in rows:
+        row.assign(spines)
+
+    trunks = {}
+    y = 0.0
+    for row in rows:
+        y = row.draw(b, y, trunks)
+    ends = {}
+    top = draw_array(b, 0.0, y + 2.0, spines, ends)
+
+    for net, x in spines.items():
+        ys = [t[0] for t in trunks.get(net, [])] + ends.get(net, [])
+        b.draw.box("m3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        for yt, _, _ in trunks.get(net, []):
+            b.draw.square("via2", x, yt, 0.2)
+
+    # port labels on the first trunk of each port
+    for net in PORTS:
+        if net not in trunks:
+            # a port with nothing on it in the schematic gets a pad of its own
+            y = 2.0 + 3.0 * len(trunks.get("", []))
+            lo = hi = min(spines.values()) - 3.0
+            b.draw.box("m2", lo - 1.0, y - 0.21, hi + 1.0, y + 0.21)
+            trunks.setdefault("", []).append(y)
+        else:
+            y, lo, hi = trunks[net][0]
+        x = snap((lo + hi) / 2)
+        b.draw.box("m2pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        b.top.shapes(b.layout.layer(*LAYERS["m2label"])).insert(kdb.DText(net, x, y))
+        b.top.shapes(b.layout.layer(*LAYERS["m2pin"])).insert(kdb.DText(net, x, y))
+    return b
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mdac.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    b = build(out)
+    b.layout.write(out)
+    box = b.top.dbbox()
+    print("mdac %.1f x %.1f um, %d cells" % (box.width(), box.height(), b.layout.cells()))
+
+
+if __name__ == "__main__":
+    main()
