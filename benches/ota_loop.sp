@@ -157,7 +157,7 @@ rfix2n xs2.sumn vcmi 1e8
 rfix2c xs2.cmfb vbn 1e8
 
 * a head start for the bias lines and the common-mode loops
-.ic v(vcmi)=0.4 v(vbn)=0.8 v(vbnc)=1.35 v(vbp)=0.6 v(vbpc)=0.25
+.ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
 .ic v(cmfbret)=0.8 v(cmfbota)=0.8 v(xs2.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
 

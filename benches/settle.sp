@@ -117,7 +117,7 @@ xnextp o2p vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * a head start for the bias lines and the common-mode loops
-.ic v(vcmi)=0.4 v(vbn)=0.8 v(vbnc)=1.35 v(vbp)=0.6 v(vbpc)=0.25
+.ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
 .ic v(xs1.cmfb)=0.8 v(xs2.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
 

@@ -14,17 +14,20 @@ xpbc vbp vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58
 * pmos cascode level
 xpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves about 0.3 V across the loads
 
-* nmos cascode level, a booster replica under a cascode replica
-xpnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as a booster load
-xdnc vbnc vbnc dbn vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=4.18 ps=4.18 $ density of the sink replica cascode
-xdbn dbn dbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as a booster input
+* nmos bias for the pmos-side boosters
+xpnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 uA
+xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as a booster load
 
-* folding sink replica
-* the cascode holds the replica drain at the level the boosters give the folding nodes
-xpn pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpnc2 vbn vbpc pn vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnrc vbn vbnc nr vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnr nr vbn vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=1 ad=1.25 as=1.25 pd=9.18 ps=9.18 $ a tenth of an ota sink
+* folding sink replica, an eighth of one side of an ota
+* a replica booster holds the replica drain at the folding-node level, and the replica
+* carries the load and half the tail, so the ota balances with its cmfb gate at vbn
+xpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 $ an eighth of a load and half a tail, less the shift current
+xnrc vbn rgate nr vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ an eighth of an ota cascode
+xnr nr vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ an eighth of both sinks of a side
+xrd rshift rshift nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as an ota level shift
+xrds rshift vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as an ota level shift
+xrb rgate rshift vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as an ota booster
+xrbl rgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as an ota booster load
 
 * top-plate level
 xpm pm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -1,36 +1,49 @@
 .subckt ota inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
 
 * tail and input pair
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ 250 uA, twice the load density
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.6 ps=200.6 $ 1.3 mS at ss_hot in weak inversion
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.6 ps=200.6 $ 1.3 mS at ss_hot in weak inversion
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 250 uA, ten times the load replica density
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 1.3 mS at ss_hot in weak inversion
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 1.3 mS at ss_hot in weak inversion
 
 * folding sinks, half fixed and half on the cmfb
 * 50 uA above the tail keeps each cascode on while the pair slews, so the boosters never
-* pull a cascode gate to ground and need tens of ns to recover
-xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA of the 300 uA sink
-xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA under common-mode control
-xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA of the 300 uA sink
-xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA under common-mode control
+* pull a cascode gate to a rail and need tens of ns to recover
+xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 150 uA, saturated above 0.15 V
+xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 150 uA under common-mode control
+xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 150 uA, saturated above 0.15 V
+xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 150 uA under common-mode control
 
 * regulated nmos cascodes
-* the input pair's low output resistance at the folding node would cap the gain
-* near 55 dB, so each cascode gate is driven by a common-source booster that
-* holds the folding node at one lvt gate-source voltage (about 0.5 V).
-xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.1 V of saturation at 125 uA
-xcnn outn gaten foldn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 0.1 V of saturation at 125 uA
-xbinp boostp foldp vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ weak inversion, low folding-node level
-xbinn boostn foldn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ weak inversion, low folding-node level
-xbcp gatep vbnc boostp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbcn gaten vbnc boostn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xblp gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 8 uA
-xbln gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 8 uA
+* each booster is a common-source nfet fed through an lvt diode from its folding node, so
+* the node settles at the difference of two nfet gate-source voltages (about 0.25 V),
+* which tracks the corner and leaves the cascode 0.3 V under a 0.6 V output
+xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.1 V of saturation at 175 uA
+xcnn outn gaten foldn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.1 V of saturation at 175 uA
+xdp shiftp shiftp foldp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-threshold level shift
+xdn shiftn shiftn foldn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-threshold level shift
+xdsp shiftp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 4 uA through the level shift
+xdsn shiftn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 4 uA through the level shift
+xbnp gatep shiftp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, so its gate sits one regular threshold up
+xbnn gaten shiftn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, so its gate sits one regular threshold up
+xblp gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 uA
+xbln gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 uA
 
-* pmos cascode loads
-xcpp outp vbpc loadp vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 0.12 V of saturation at 175 uA
-xcpn outn vbpc loadn vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 0.12 V of saturation at 175 uA
+* regulated pmos cascode loads
+* vbpc is not used here, because the boosters set the pmos cascode gates
+* the same scheme upside down: a dense pfet booster against a wide pfet diode holds each
+* load drain about 0.2 V under vdd, which leaves the cascode 0.3 V above a 1.2 V output
 xlp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 175 uA
 xln loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 175 uA
+xcpp outp gpp loadp vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 0.12 V of saturation at 175 uA
+xcpn outn gpn loadn vdd sky130_fd_pr__pfet_01v8 w=112 l=0.5 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 0.12 V of saturation at 175 uA
+xdpp shpp shpp loadp vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sparse level shift
+xdpn shpn shpn loadn vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sparse level shift
+xdkp shpp vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA through the level shift
+xdkn shpn vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA through the level shift
+xbpp gpp shpp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dense against the shift
+xbpn gpn shpn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dense against the shift
+xbkp gpp vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA
+xbkn gpn vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA
 
 * wiring, estimated
 cwop outp vss 10f
