@@ -98,3 +98,26 @@ Gain steps unresolved at the slow corners (open)
    swing moves the wrong way, by up to 0.5 mV, so ota_gain cannot resolve those steps and counts
    them as 0 dB. Slow settling of the boosters after the start of each reference ramp is
    suspected; tighter simulator tolerances (reltol 1e-6) changed nothing at ss_hot.
+
+Summing nodes routed down the side of the mdac
+   The first layout put the amplifier in the bottom rows and brought the top plates of the
+   capacitor array down the side of the block to it, so each summing node carried about 180 fF
+   of wiring. The extracted settling error at tt rose to 0.53 mV, against 0.07 mV for the
+   schematic without wire loads. The amplifier's input row now sits right under the array and
+   the top plates drop straight into its channel, about 60 fF a side.
+
+Top plates covered in metal4
+   Magic extracts metal4 over a MIM unit as wiring capacitance to its bottom plate, which gave
+   about 23 fF from each summing node to each bottom plate. Each unit's top plate is now
+   contacted by a 1 um metal4 strip over two columns of via3 (about 8.5 fF).
+
+Extracted mdac slow to simulate
+   Magic extracts every finger as a device of its own. With 5 um fingers the mdac had 454
+   devices and an extracted settle run took 5.5 minutes at tt. Fingers of up to 12 um, which
+   keeps every diffusion within the 15 um latch-up distance of a tap, leave 281 devices and
+   about 3 minutes a run, still twice the bench's budget (open).
+
+Contact rows off the grid
+   For some finger widths the first contact of a row fell on half a grid step, and rounding each
+   contact apart left 0.165 um spaces (84 licon.2 and 168 mcon.2 errors). Each row's start is
+   now put on the 5 nm grid before the contacts are stepped from it.

@@ -90,16 +90,6 @@ class Drawing:
         self.square("m1", x, y, 0.32)
         self.square("m2", x, y, 0.32)
 
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.square("m2", x, y, 0.4)
-        self.square("m3", x, y, 0.4)
-
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.2)
-        self.square("m3", x, y, 0.4)
-        self.square("m4", x, y, 0.4)
-
 
 class Tile:
     """One placed device: its cell, bounding box and pins as (net, y, x low, x high)."""
@@ -178,7 +168,7 @@ class Builder:
         bar_bottom = min(-0.45, bottom_edge - 0.3) - 0.37
         lowest = bottom_edge - 0.15
 
-        # gates and their bars, each with a pad left of the diffusion
+        # gate bars, each with its contact pad beside the diffusion
         bar_pins = []
         for side in ("top", "bottom"):
             fingers = [i for i, g in enumerate(gates) if bars[g] == side]
@@ -234,11 +224,10 @@ class Builder:
         if pmos:
             d.box("nwell", tx0 - 0.35, tap_bottom - 0.35, max(tx1, width) + 0.35, wf + 0.35)
 
-        # straps over the whole tile, where the risers land
+        # metal2 straps where the risers land, the gate's kept short beside its pad
         npins = len(set(regions)) + len(bar_pins) + 1
         x0 = -1.3
         x1 = max(width + 0.9, x0 + PITCH * (npins + 1) + 0.6)
-        # the gate strap stays short, next to its pad
         pins = []
         for side, yc, right in bar_pins:
             lo, hi = (width - 0.8, x1 - 0.1) if right else (x0 + 0.1, 0.4)
@@ -261,11 +250,10 @@ class Builder:
         nf = max(1, math.ceil(w / finger - 1e-9))
         wf = snap(w / nf)
         assert abs(wf * nf - w) / w < 0.005, (model, w)
-        regions = [drain if i % 2 == 0 else source for i in range(nf + 1)]
-        tile = self.mos(model, wf, l, regions, ["g"] * nf,
-                        {drain: ("up", 0), source: ("down", 0)} if drain != source else {drain: ("up", 0)},
+        regions = ["d" if i % 2 == 0 else "s" for i in range(nf + 1)]
+        tile = self.mos(model, wf, l, regions, ["g"] * nf, {"d": ("up", 0), "s": ("down", 0)},
                         {"g": "top"})
-        nets = {"s:" + drain: drain, "s:" + source: source, "g:top": gate, "b": body}
+        nets = {"s:d": drain, "s:s": source, "g:top": gate, "b": body}
         return tile.renamed([nets[p[0]] for p in tile.pins])
 
     # interdigitated input pair, ABBA units of two fingers around a shared drain
@@ -298,12 +286,10 @@ class Builder:
                 d.square("via2", x, -0.6, 0.2)
                 x += 0.6
             d.box("m2", -3.5, -0.81, w + 0.14, -0.39)
-            vias = [0.35 + 0.8 * k for k in range(int((w - 0.7) / 0.8) + 1)]
-            for vx in vias:
-                for vy in vias:
-                    d.square("via3", vx, vy, 0.2)
-            d.box("m4", 0.1, 0.1, w - 0.1, w - 0.1)
-            d.box("m4", w / 2 - 0.5, w - 0.5, w / 2 + 0.5, w + 2.3)
+            for vy in [0.35 + 0.8 * k for k in range(int((w - 0.7) / 0.8) + 1)]:
+                d.square("via3", w / 2 - 0.2, vy, 0.2)
+                d.square("via3", w / 2 + 0.2, vy, 0.2)
+            d.box("m4", w / 2 - 0.5, 0.15, w / 2 + 0.5, w + 2.3)
             d.box("m3", w / 2 - 0.3, w + 1.6, w / 2 + 0.3, w + 2.3)
             d.square("via3", w / 2, w + 1.95, 0.2)
             d.square("via2", w / 2, w + 1.95, 0.2)
@@ -321,12 +307,8 @@ class Builder:
             self.transistor("pfet_01v8_lvt", wp, 0.35, a, onb, b, well),
             self.transistor("pfet_01v8_lvt", 2, 1, a, onb, well, well),
             self.transistor("nfet_01v8_lvt", 0.42, 0.15, a, on, well, "vss"),
-            self.transistor("pfet_01v8_lvt", wpark, 0.35, vdd_net(), on, well, "vdd"),
+            self.transistor("pfet_01v8_lvt", wpark, 0.35, "vdd", on, well, "vdd"),
         ]
-
-
-def vdd_net():
-    return "vdd"
 
 
 class Row:
@@ -364,7 +346,7 @@ class Row:
                     slot = math.ceil(xa / PITCH - 1e-9)
                     while slot in used:
                         slot += 1
-                assert slot * PITCH <= xb + 1e-9 and slot not in used, ("no room for a riser", net, index, k, slot, xa, xb, mirrored, sorted(used))
+                assert slot * PITCH <= xb + 1e-9 and slot not in used, "no room for a riser of " + net
                 used.add(slot)
                 slots[(index, k)] = slot
                 self.risers.append((net, slot * PITCH, y - tile.bbox[1]))
@@ -395,12 +377,12 @@ class Row:
         for lo, hi, net in spans:
             if net in QUIET:
                 self.track[net] = len(ends)
-                ends += [math.inf, -math.inf]
+                ends += [math.inf, math.inf]
         for lo, hi, net in spans:
             if net in QUIET:
                 continue
             for t, last in enumerate(ends):
-                if last + 1.4 <= lo and t > 0 and ends[t - 1] != math.inf:
+                if last + 1.4 <= lo:
                     ends[t] = hi
                     self.track[net] = t
                     break
@@ -499,7 +481,7 @@ def draw_array(b, x_centre, y0, spines, ends):
 
 def plan(b):
     rows = {}
-    for name, model, w, l, drain, gate, source, body, row, position in OTA:
+    for _, model, w, l, drain, gate, source, body, row, position in OTA:
         if model == "pair":
             tile = b.pair(w, l, drain.split(), gate.split(), source, body)
         else:
@@ -514,8 +496,9 @@ def plan(b):
     # the top-plate switches sit beside the input pair, below the array
     ota[0][0].append(b.transistor("nfet_01v8", 4, 0.15, "sump", "pse", "vcmi", "vss"))
     ota[0][2].append(b.transistor("nfet_01v8", 4, 0.15, "sumn", "pse", "vcmi", "vss"))
-    result = []
+
     # cmfb, the equaliser in the middle
+    result = []
     sides = []
     for s in "pn":
         tiles = [b.mim(6.17, "out" + s, "cmfb"), b.mim(4.32, "top" + s, "bot" + s)]
@@ -526,7 +509,7 @@ def plan(b):
         sides.append(tiles)
     result.append((sides[0], b.tgate("outp", "outn", "ps", "psb", 4, 6, "weq"), sides[1]))
 
-    # reference and top-plate switches
+    # reference switches
     sides = []
     for s, up, down in (("p", "dpb", "dn"), ("n", "dnb", "dp")):
         tiles = [b.transistor("pfet_01v8_lvt", 40, 0.35, "bots" + s, up, "vrefp", "vdd"),
@@ -550,7 +533,7 @@ def plan(b):
     return result
 
 
-def build(path):
+def build():
     b = Builder()
     entries = plan(b)
     rows = [Row(*entry) for entry in entries[:-1]]
@@ -593,7 +576,7 @@ def build(path):
     for row in rows:
         y = row.draw(b, y, trunks)
     ends = {}
-    top = draw_array(b, 0.0, y + 2.0, spines, ends)
+    draw_array(b, 0.0, y + 2.0, spines, ends)
 
     for net, x in spines.items():
         ys = [t[0] for t in trunks.get(net, [])] + ends.get(net, [])
@@ -621,7 +604,7 @@ def build(path):
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mdac.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    b = build(out)
+    b = build()
     b.layout.write(out)
     box = b.top.dbbox()
     print("mdac %.1f x %.1f um, %d cells" % (box.width(), box.height(), b.layout.cells()))
