@@ -115,7 +115,10 @@ Extracted mdac slow to simulate
    Magic extracts every finger as a device of its own. With 5 um fingers the mdac had 454
    devices and an extracted settle run took 5.5 minutes at tt. Fingers of up to 12 um, which
    keeps every diffusion within the 15 um latch-up distance of a tap, leave 281 devices and
-   about 3 minutes a run, still twice the bench's budget (open).
+   about 3.3 minutes a run, still twice the bench's budget (open). Fingers of 20 um with a
+   second tap above each device cut the count to 209 but not the run time (3.1 minutes at
+   ss_hot), and raised the ss_hot settling error from 0.54 to 0.75 mV, so the 12 um fingers
+   stay.
 
 Contact rows off the grid
    For some finger widths the first contact of a row fell on half a grid step, and rounding each
