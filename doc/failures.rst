@@ -124,3 +124,16 @@ Contact rows off the grid
    For some finger widths the first contact of a row fell on half a grid step, and rounding each
    contact apart left 0.165 um spaces (84 licon.2 and 168 mcon.2 errors). Each row's start is
    now put on the 5 nm grid before the contacts are stepped from it.
+
+Settling margin lost to wiring at ss_hot (open)
+   On the extracted mdac the ss_hot settling error is 0.54 mV, against 0.09 mV for the same
+   netlist with its wiring capacitors taken out. The residue approaches its final value with one
+   time constant of about 5 ns there, so a few per cent on that constant moves the 40 ns error
+   by a third. Taking out the wiring of one group of nets at a time (the signoff deck run by
+   hand on an edited copy of the netlist) gave 0.21 mV without the bottom plates, 0.39 mV
+   without the summing nodes, 0.41 mV without the outputs or without the switch wells, and
+   0.52 mV without the amplifier's inner nodes. Two floorplan trials lowered the wiring and still
+   raised the error: tiles packed 1 um apart instead of 1.5 um (0.66 mV), and the input and
+   reference switches moved above the array with the feedback switches beside the input pair
+   (output wiring 103 fF instead of 127 fF, 0.82 mV). The wiring totals alone are no guide, and
+   the committed floorplan stays.
