@@ -130,7 +130,7 @@ Settling margin lost to wiring at ss_hot (open)
    netlist with its wiring capacitors taken out. The residue approaches its final value with one
    time constant of about 5 ns there, so a few per cent on that constant moves the 40 ns error
    by a third. Taking out the wiring of one group of nets at a time (the signoff deck run by
-   hand on an edited copy of the netlist) gave 0.21 mV without the bottom plates, 0.39 mV
+   hand on an edited copy of the netlist) gave 0.20 mV without the bottom plates, 0.39 mV
    without the summing nodes, 0.41 mV without the outputs or without the switch wells, and
    0.52 mV without the amplifier's inner nodes. Two floorplan trials lowered the wiring and still
    raised the error: tiles packed 1 um apart instead of 1.5 um (0.66 mV), and the input and
