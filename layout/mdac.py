@@ -17,8 +17,7 @@ LAYERS = {
     "m2label": (69, 5), "m2pin": (69, 16),
 }
 
-# first-stage MDAC, p side on the left and n side mirrored on the right
-# unit capacitor and its array
+# unit capacitor and the common-centroid core, one letter a unit (Csp, Cfp, Csn, Cfn)
 UNIT = 7.74
 ARRAY = ["ABCD", "CDAB", "BADC", "DCBA"]
 ARRAY_NETS = {"A": "botsp", "B": "botfp", "C": "botsn", "D": "botfn"}
