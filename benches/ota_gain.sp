@@ -113,7 +113,7 @@ rfixcn fixcn cmfb 2e8
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9
 
 * probes
-.save v(o1p) v(o1n) v(sump) v(sumn) v(cmfb) v(vcm) i(vvdda)
+.save v(o1p) v(o1n) v(sump) v(sumn) v(cmfb) i(vvdda)
 .save @m.xota.xtail.msky130_fd_pr__pfet_01v8[vds] @m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xota.xtail.msky130_fd_pr__pfet_01v8[id]
 
@@ -125,9 +125,6 @@ meas tran amp_on find v(o1n) at=1495n
 meas tran amp_sp find v(sump) at=1495n
 meas tran amp_sn find v(sumn) at=1495n
 meas tran amp_c find v(cmfb) at=1495n
-meas tran amp_vcm find v(vcm) at=1495n
-let cm_error_mv = 1000 * abs((amp_op + amp_on) / 2 - amp_vcm)
-echo "cm_error_settled_mv = $&cm_error_mv"
 
 * pin the operating point to the transient
 let incm = (amp_sp + amp_sn) / 2

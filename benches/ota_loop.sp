@@ -1,4 +1,8 @@
-open-loop margins of the first-stage amplifier, differential and common mode
+open-loop margins of the first-stage amplifier, differential, common mode and boosters
+
+.include ../cells/tgate.sp
+.include ../cells/ota.sp
+.include ../cells/cmfb.sp
 
 * supplies and bias
 vvdd vdd 0 {vdd}
@@ -21,48 +25,109 @@ xdrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 
 * phases and decoded levels, D = 0 in both stages
-* the transient runs two regular cycles and a 400 ns amplify phase from 250 ns,
-* while the dc values hold the amplify state for the operating point
-vp1 p1src 0 dc 0 pwl(0n 0 0.5n {vdd} 48n {vdd} 48.5n 0 100n 0 100.5n {vdd}
-+ 148n {vdd} 148.5n 0 200n 0 200.5n {vdd} 248n {vdd} 248.5n 0)
+* the transient runs twelve regular cycles, so that the switched-capacitor common-mode loop
+* settles, and then a 400 ns amplify phase from 1250 ns, while the dc values hold the
+* amplify state for the operating point
+vp1 p1src 0 dc 0 pwl(0n 0 0.5n {vdd} 48n {vdd} 48.5n 0 100n 0 100.5n {vdd} 148n {vdd} 148.5n 0 200n 0
++ 200.5n {vdd} 248n {vdd} 248.5n 0 300n 0 300.5n {vdd} 348n {vdd} 348.5n 0 400n 0
++ 400.5n {vdd} 448n {vdd} 448.5n 0 500n 0 500.5n {vdd} 548n {vdd} 548.5n 0 600n 0
++ 600.5n {vdd} 648n {vdd} 648.5n 0 700n 0 700.5n {vdd} 748n {vdd} 748.5n 0 800n 0
++ 800.5n {vdd} 848n {vdd} 848.5n 0 900n 0 900.5n {vdd} 948n {vdd} 948.5n 0 1000n 0
++ 1000.5n {vdd} 1048n {vdd} 1048.5n 0 1100n 0 1100.5n {vdd} 1148n {vdd} 1148.5n 0
++ 1200n 0 1200.5n {vdd} 1248n {vdd} 1248.5n 0)
 rp1 p1src p1 50
-vp1b p1bsrc 0 dc {vdd} pwl(0n {vdd} 0.5n 0 48n 0 48.5n {vdd} 100n {vdd} 100.5n 0
-+ 148n 0 148.5n {vdd} 200n {vdd} 200.5n 0 248n 0 248.5n {vdd})
+vp1b p1bsrc 0 dc {vdd} pwl(0n {vdd} 0.5n 0 48n 0 48.5n {vdd} 100n {vdd} 100.5n 0 148n 0 148.5n {vdd}
++ 200n {vdd} 200.5n 0 248n 0 248.5n {vdd} 300n {vdd} 300.5n 0 348n 0 348.5n {vdd}
++ 400n {vdd} 400.5n 0 448n 0 448.5n {vdd} 500n {vdd} 500.5n 0 548n 0 548.5n {vdd}
++ 600n {vdd} 600.5n 0 648n 0 648.5n {vdd} 700n {vdd} 700.5n 0 748n 0 748.5n {vdd}
++ 800n {vdd} 800.5n 0 848n 0 848.5n {vdd} 900n {vdd} 900.5n 0 948n 0 948.5n {vdd}
++ 1000n {vdd} 1000.5n 0 1048n 0 1048.5n {vdd} 1100n {vdd} 1100.5n 0 1148n 0
++ 1148.5n {vdd} 1200n {vdd} 1200.5n 0 1248n 0 1248.5n {vdd})
 rp1b p1bsrc p1b 50
-vp1e p1esrc 0 dc 0 pwl(0n 0 0.5n {vdd} 47.5n {vdd} 48n 0 100n 0 100.5n {vdd}
-+ 147.5n {vdd} 148n 0 200n 0 200.5n {vdd} 247.5n {vdd} 248n 0)
+vp1e p1esrc 0 dc 0 pwl(0n 0 0.5n {vdd} 47.5n {vdd} 48n 0 100n 0 100.5n {vdd} 147.5n {vdd} 148n 0 200n 0
++ 200.5n {vdd} 247.5n {vdd} 248n 0 300n 0 300.5n {vdd} 347.5n {vdd} 348n 0 400n 0
++ 400.5n {vdd} 447.5n {vdd} 448n 0 500n 0 500.5n {vdd} 547.5n {vdd} 548n 0 600n 0
++ 600.5n {vdd} 647.5n {vdd} 648n 0 700n 0 700.5n {vdd} 747.5n {vdd} 748n 0 800n 0
++ 800.5n {vdd} 847.5n {vdd} 848n 0 900n 0 900.5n {vdd} 947.5n {vdd} 948n 0 1000n 0
++ 1000.5n {vdd} 1047.5n {vdd} 1048n 0 1100n 0 1100.5n {vdd} 1147.5n {vdd} 1148n 0
++ 1200n 0 1200.5n {vdd} 1247.5n {vdd} 1248n 0)
 rp1e p1esrc p1e 50
-vp1eb p1ebsrc 0 dc {vdd} pwl(0n {vdd} 0.5n 0 47.5n 0 48n {vdd} 100n {vdd} 100.5n 0
-+ 147.5n 0 148n {vdd} 200n {vdd} 200.5n 0 247.5n 0 248n {vdd})
+vp1eb p1ebsrc 0 dc {vdd} pwl(0n {vdd} 0.5n 0 47.5n 0 48n {vdd} 100n {vdd} 100.5n 0 147.5n 0 148n {vdd}
++ 200n {vdd} 200.5n 0 247.5n 0 248n {vdd} 300n {vdd} 300.5n 0 347.5n 0 348n {vdd}
++ 400n {vdd} 400.5n 0 447.5n 0 448n {vdd} 500n {vdd} 500.5n 0 547.5n 0 548n {vdd}
++ 600n {vdd} 600.5n 0 647.5n 0 648n {vdd} 700n {vdd} 700.5n 0 747.5n 0 748n {vdd}
++ 800n {vdd} 800.5n 0 847.5n 0 848n {vdd} 900n {vdd} 900.5n 0 947.5n 0 948n {vdd}
++ 1000n {vdd} 1000.5n 0 1047.5n 0 1048n {vdd} 1100n {vdd} 1100.5n 0 1147.5n 0
++ 1148n {vdd} 1200n {vdd} 1200.5n 0 1247.5n 0 1248n {vdd})
 rp1eb p1ebsrc p1eb 50
-vp2 p2src 0 dc {vdd} pwl(0n 0 50n 0 50.5n {vdd} 98n {vdd} 98.5n 0 150n 0
-+ 150.5n {vdd} 198n {vdd} 198.5n 0 250n 0 250.5n {vdd} 649.5n {vdd}
-+ 650n 0)
+vp2 p2src 0 dc {vdd} pwl(0n 0 50n 0 50.5n {vdd} 98n {vdd} 98.5n 0 150n 0 150.5n {vdd} 198n {vdd} 198.5n 0
++ 250n 0 250.5n {vdd} 298n {vdd} 298.5n 0 350n 0 350.5n {vdd} 398n {vdd} 398.5n 0
++ 450n 0 450.5n {vdd} 498n {vdd} 498.5n 0 550n 0 550.5n {vdd} 598n {vdd} 598.5n 0
++ 650n 0 650.5n {vdd} 698n {vdd} 698.5n 0 750n 0 750.5n {vdd} 798n {vdd} 798.5n 0
++ 850n 0 850.5n {vdd} 898n {vdd} 898.5n 0 950n 0 950.5n {vdd} 998n {vdd} 998.5n 0
++ 1050n 0 1050.5n {vdd} 1098n {vdd} 1098.5n 0 1150n 0 1150.5n {vdd} 1198n {vdd}
++ 1198.5n 0 1250n 0 1250.5n {vdd} 1649.5n {vdd} 1650n 0)
 rp2 p2src p2 50
-vp2b p2bsrc 0 dc 0 pwl(0n {vdd} 50n {vdd} 50.5n 0 98n 0 98.5n {vdd} 150n {vdd}
-+ 150.5n 0 198n 0 198.5n {vdd} 250n {vdd} 250.5n 0 649.5n 0
-+ 650n {vdd})
+vp2b p2bsrc 0 dc 0 pwl(0n {vdd} 50n {vdd} 50.5n 0 98n 0 98.5n {vdd} 150n {vdd} 150.5n 0 198n 0
++ 198.5n {vdd} 250n {vdd} 250.5n 0 298n 0 298.5n {vdd} 350n {vdd} 350.5n 0 398n 0
++ 398.5n {vdd} 450n {vdd} 450.5n 0 498n 0 498.5n {vdd} 550n {vdd} 550.5n 0 598n 0
++ 598.5n {vdd} 650n {vdd} 650.5n 0 698n 0 698.5n {vdd} 750n {vdd} 750.5n 0 798n 0
++ 798.5n {vdd} 850n {vdd} 850.5n 0 898n 0 898.5n {vdd} 950n {vdd} 950.5n 0 998n 0
++ 998.5n {vdd} 1050n {vdd} 1050.5n 0 1098n 0 1098.5n {vdd} 1150n {vdd} 1150.5n 0
++ 1198n 0 1198.5n {vdd} 1250n {vdd} 1250.5n 0 1649.5n 0 1650n {vdd})
 rp2b p2bsrc p2b 50
-vp2e p2esrc 0 dc {vdd} pwl(0n 0 50n 0 50.5n {vdd} 97.5n {vdd} 98n 0 150n 0
-+ 150.5n {vdd} 197.5n {vdd} 198n 0 250n 0 250.5n {vdd} 649n {vdd}
-+ 649.5n 0)
+vp2e p2esrc 0 dc {vdd} pwl(0n 0 50n 0 50.5n {vdd} 97.5n {vdd} 98n 0 150n 0 150.5n {vdd} 197.5n {vdd} 198n 0
++ 250n 0 250.5n {vdd} 297.5n {vdd} 298n 0 350n 0 350.5n {vdd} 397.5n {vdd} 398n 0
++ 450n 0 450.5n {vdd} 497.5n {vdd} 498n 0 550n 0 550.5n {vdd} 597.5n {vdd} 598n 0
++ 650n 0 650.5n {vdd} 697.5n {vdd} 698n 0 750n 0 750.5n {vdd} 797.5n {vdd} 798n 0
++ 850n 0 850.5n {vdd} 897.5n {vdd} 898n 0 950n 0 950.5n {vdd} 997.5n {vdd} 998n 0
++ 1050n 0 1050.5n {vdd} 1097.5n {vdd} 1098n 0 1150n 0 1150.5n {vdd} 1197.5n {vdd}
++ 1198n 0 1250n 0 1250.5n {vdd} 1649n {vdd} 1649.5n 0)
 rp2e p2esrc p2e 50
-vp2eb p2ebsrc 0 dc 0 pwl(0n {vdd} 50n {vdd} 50.5n 0 97.5n 0 98n {vdd} 150n {vdd}
-+ 150.5n 0 197.5n 0 198n {vdd} 250n {vdd} 250.5n 0 649n 0
-+ 649.5n {vdd})
+vp2eb p2ebsrc 0 dc 0 pwl(0n {vdd} 50n {vdd} 50.5n 0 97.5n 0 98n {vdd} 150n {vdd} 150.5n 0 197.5n 0
++ 198n {vdd} 250n {vdd} 250.5n 0 297.5n 0 298n {vdd} 350n {vdd} 350.5n 0 397.5n 0
++ 398n {vdd} 450n {vdd} 450.5n 0 497.5n 0 498n {vdd} 550n {vdd} 550.5n 0 597.5n 0
++ 598n {vdd} 650n {vdd} 650.5n 0 697.5n 0 698n {vdd} 750n {vdd} 750.5n 0 797.5n 0
++ 798n {vdd} 850n {vdd} 850.5n 0 897.5n 0 898n {vdd} 950n {vdd} 950.5n 0 997.5n 0
++ 998n {vdd} 1050n {vdd} 1050.5n 0 1097.5n 0 1098n {vdd} 1150n {vdd} 1150.5n 0
++ 1197.5n 0 1198n {vdd} 1250n {vdd} 1250.5n 0 1649n 0 1649.5n {vdd})
 rp2eb p2ebsrc p2eb 50
+vdz1 dz1src 0 dc {vdd} pwl(0n 0 50.5n 0 51n {vdd} 98n {vdd} 98.5n 0 150.5n 0 151n {vdd} 198n {vdd} 198.5n 0
++ 250.5n 0 251n {vdd} 298n {vdd} 298.5n 0 350.5n 0 351n {vdd} 398n {vdd} 398.5n 0
++ 450.5n 0 451n {vdd} 498n {vdd} 498.5n 0 550.5n 0 551n {vdd} 598n {vdd} 598.5n 0
++ 650.5n 0 651n {vdd} 698n {vdd} 698.5n 0 750.5n 0 751n {vdd} 798n {vdd} 798.5n 0
++ 850.5n 0 851n {vdd} 898n {vdd} 898.5n 0 950.5n 0 951n {vdd} 998n {vdd} 998.5n 0
++ 1050.5n 0 1051n {vdd} 1098n {vdd} 1098.5n 0 1150.5n 0 1151n {vdd} 1198n {vdd}
++ 1198.5n 0 1250.5n 0 1251n {vdd} 1649.5n {vdd} 1650n 0)
+rdz1 dz1src dz1 50
+vdz1b dz1bsrc 0 dc 0 pwl(0n {vdd} 50.5n {vdd} 51n 0 98n 0 98.5n {vdd} 150.5n {vdd} 151n 0 198n 0
++ 198.5n {vdd} 250.5n {vdd} 251n 0 298n 0 298.5n {vdd} 350.5n {vdd} 351n 0 398n 0
++ 398.5n {vdd} 450.5n {vdd} 451n 0 498n 0 498.5n {vdd} 550.5n {vdd} 551n 0 598n 0
++ 598.5n {vdd} 650.5n {vdd} 651n 0 698n 0 698.5n {vdd} 750.5n {vdd} 751n 0 798n 0
++ 798.5n {vdd} 850.5n {vdd} 851n 0 898n 0 898.5n {vdd} 950.5n {vdd} 951n 0 998n 0
++ 998.5n {vdd} 1050.5n {vdd} 1051n 0 1098n 0 1098.5n {vdd} 1150.5n {vdd} 1151n 0
++ 1198n 0 1198.5n {vdd} 1250.5n {vdd} 1251n 0 1649.5n 0 1650n {vdd})
+rdz1b dz1bsrc dz1b 50
+vdz2 dz2src 0 dc 0 pwl(0n 0 0.5n 0 1n {vdd} 48n {vdd} 48.5n 0 100.5n 0 101n {vdd} 148n {vdd} 148.5n 0
++ 200.5n 0 201n {vdd} 248n {vdd} 248.5n 0 300.5n 0 301n {vdd} 348n {vdd} 348.5n 0
++ 400.5n 0 401n {vdd} 448n {vdd} 448.5n 0 500.5n 0 501n {vdd} 548n {vdd} 548.5n 0
++ 600.5n 0 601n {vdd} 648n {vdd} 648.5n 0 700.5n 0 701n {vdd} 748n {vdd} 748.5n 0
++ 800.5n 0 801n {vdd} 848n {vdd} 848.5n 0 900.5n 0 901n {vdd} 948n {vdd} 948.5n 0
++ 1000.5n 0 1001n {vdd} 1048n {vdd} 1048.5n 0 1100.5n 0 1101n {vdd} 1148n {vdd}
++ 1148.5n 0 1200.5n 0 1201n {vdd} 1248n {vdd} 1248.5n 0)
+rdz2 dz2src dz2 50
+vdz2b dz2bsrc 0 dc {vdd} pwl(0n {vdd} 0.5n {vdd} 1n 0 48n 0 48.5n {vdd} 100.5n {vdd} 101n 0 148n 0
++ 148.5n {vdd} 200.5n {vdd} 201n 0 248n 0 248.5n {vdd} 300.5n {vdd} 301n 0 348n 0
++ 348.5n {vdd} 400.5n {vdd} 401n 0 448n 0 448.5n {vdd} 500.5n {vdd} 501n 0 548n 0
++ 548.5n {vdd} 600.5n {vdd} 601n 0 648n 0 648.5n {vdd} 700.5n {vdd} 701n 0 748n 0
++ 748.5n {vdd} 800.5n {vdd} 801n 0 848n 0 848.5n {vdd} 900.5n {vdd} 901n 0 948n 0
++ 948.5n {vdd} 1000.5n {vdd} 1001n 0 1048n 0 1048.5n {vdd} 1100.5n {vdd} 1101n 0
++ 1148n 0 1148.5n {vdd} 1200.5n {vdd} 1201n 0 1248n 0 1248.5n {vdd})
+rdz2b dz2bsrc dz2b 50
 vdp1 dp1src 0 dc 0
 rdp1 dp1src dp1 50
 vdp1b dp1bsrc 0 dc {vdd}
 rdp1b dp1bsrc dp1b 50
-vdz1 dz1src 0 dc {vdd} pwl(0n 0 50.5n 0 51n {vdd} 98n {vdd} 98.5n 0 150.5n 0
-+ 151n {vdd} 198n {vdd} 198.5n 0 250.5n 0 251n {vdd} 649.5n {vdd}
-+ 650n 0)
-rdz1 dz1src dz1 50
-vdz1b dz1bsrc 0 dc 0 pwl(0n {vdd} 50.5n {vdd} 51n 0 98n 0 98.5n {vdd} 150.5n {vdd}
-+ 151n 0 198n 0 198.5n {vdd} 250.5n {vdd} 251n 0 649.5n 0
-+ 650n {vdd})
-rdz1b dz1bsrc dz1b 50
 vdn1 dn1src 0 dc 0
 rdn1 dn1src dn1 50
 vdn1b dn1bsrc 0 dc {vdd}
@@ -71,25 +136,19 @@ vdp2 dp2src 0 dc 0
 rdp2 dp2src dp2 50
 vdp2b dp2bsrc 0 dc {vdd}
 rdp2b dp2bsrc dp2b 50
-vdz2 dz2src 0 dc 0 pwl(0n 0 0.5n 0 1n {vdd} 48n {vdd} 48.5n 0 100.5n 0
-+ 101n {vdd} 148n {vdd} 148.5n 0 200.5n 0 201n {vdd} 248n {vdd}
-+ 248.5n 0)
-rdz2 dz2src dz2 50
-vdz2b dz2bsrc 0 dc {vdd} pwl(0n {vdd} 0.5n {vdd} 1n 0 48n 0 48.5n {vdd} 100.5n {vdd}
-+ 101n 0 148n 0 148.5n {vdd} 200.5n {vdd} 201n 0 248n 0
-+ 248.5n {vdd})
-rdz2b dz2bsrc dz2b 50
 vdn2 dn2src 0 dc 0
 rdn2 dn2src dn2 50
 vdn2b dn2bsrc 0 dc {vdd}
 rdn2b dn2bsrc dn2b 50
 
-* input at mid-scale, through 50 ohm
-vinsrc insrc 0 0.9
-rinp insrc inp 50
-rinn insrc inn 50
+* input 5 mV apart around mid-scale, through 50 ohm, so each amplify phase is a 10 mV step
+vinpsrc inpsrc 0 0.9025
+vinnsrc innsrc 0 0.8975
+rinp inpsrc inp 50
+rinn innsrc inn 50
 
 * first stage, the mdac's own cells with each summing node split from its amplifier input
+* (both stages follow cells/mdac.sp and must change with it)
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
 xcsp sump botsp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcfp sump botfp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -130,8 +189,47 @@ itn 0 gaten dc 0 ac 0
 vtc cmfbota cmfbret dc 0 ac 0
 itc 0 cmfbota dc 0 ac 0
 
-* next stage, sampling while the first amplifies
-xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi dp2 dp2b dz2 dz2b dn2 dn2b p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 mdac
+* booster loop breaks, absent until the booster runs
+* each booster input is driven through 1 F, which leaves its dc point alone and opens its
+* loop at every frequency of interest, and a current into the regulated node gives the
+* level shift's own transfer with the loop closed
+cnbst xota.shiftp nbstinj 1e-30
+vnbst nbstinj 0 dc 0 ac 0
+cpbst xota.shpp pbstinj 1e-30
+vpbst pbstinj 0 dc 0 ac 0
+inbst 0 xota.foldp dc 0 ac 0
+ipbst 0 xota.loadp dc 0 ac 0
+
+* next stage from the same cells, sampling while the first amplifies
+xcsp2 sump2 botsp2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcfp2 sump2 botfp2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn2 sumn2 botsn2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcfn2 sumn2 botfn2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xinsp2 o1p botsp2 p2 p2b vdd 0 tgate wn=15 wp=70
+xinfp2 o1p botfp2 p2 p2b vdd 0 tgate wn=15 wp=70
+xinsn2 o1n botsn2 p2 p2b vdd 0 tgate wn=15 wp=70
+xinfn2 o1n botfn2 p2 p2b vdd 0 tgate wn=15 wp=70
+xtopp2 sump2 p2e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtopn2 sumn2 p2e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfbp2 o2p botfp2 p1 p1b vdd 0 tgate wn=15 wp=45
+xfbn2 o2n botfn2 p1 p1b vdd 0 tgate wn=15 wp=45
+xrpp2 botsp2 dp2b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrnp2 botsp2 dn2 vrefn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrzp2 vcm botsp2 dz2 dz2b vdd 0 tgate wn=40 wp=40
+xrpn2 botsn2 dn2b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrnn2 botsn2 dp2 vrefn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrzn2 vcm botsn2 dz2 dz2b vdd 0 tgate wn=40 wp=40
+xota2 sumn2 sump2 o2p o2n cmfb2 vbp vbpc vbnc vbn vdd 0 ota
+xcmfb2 o2p o2n cmfb2 vcm vbn p2 p2b p1 p1b vdd 0 cmfb
+xeq2 o2p o2n p2 p2b vdd 0 tgate wn=4 wp=6
+cwsp2 sump2 0 5f
+cwsn2 sumn2 0 5f
+cwbsp2 botsp2 0 15f
+cwbfp2 botfp2 0 15f
+cwbsn2 botsn2 0 15f
+cwbfn2 botfn2 0 15f
+cwop2 o2p 0 20f
+cwon2 o2n 0 20f
 
 * loads, estimated
 ccmp1p inp 0 20f
@@ -152,31 +250,48 @@ vshcp o1p fixcp dc 0
 vshcn o1n fixcn dc 0
 rfixcp fixcp cmfbret 2e8
 rfixcn fixcn cmfbret 2e8
-rfix2p xs2.sump vcmi 1e8
-rfix2n xs2.sumn vcmi 1e8
-rfix2c xs2.cmfb vbn 1e8
+rfix2p sump2 vcmi 1e8
+rfix2n sumn2 vcmi 1e8
+rfix2c cmfb2 vbn 1e8
 
 * a head start for the bias lines and the common-mode loops
 .ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
-.ic v(cmfbret)=0.8 v(cmfbota)=0.8 v(xs2.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+.ic v(cmfbret)=0.77 v(cmfbota)=0.77 v(cmfb2)=0.77 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
 
 * probes
-.save v(vdd) v(o1p) v(o1n) v(sump) v(sumn) v(gatep) v(gaten) v(cmfbret) v(cmfbota) i(vtp) i(vtn) i(vtc)
+.save v(vdd) v(vcm) v(o1p) v(o1n) v(sump) v(sumn) v(gatep) v(gaten) v(cmfbret) v(cmfbota) i(vtp) i(vtn) i(vtc)
+.save v(xota.foldp) v(xota.shiftp) v(xota.loadp) v(xota.shpp)
 
 .control
-* settled transient, sampling state at 245 ns and amplify state at 645 ns
-tran 0.1n 650n uic
-meas tran samp_op find v(o1p) at=245n
-meas tran samp_on find v(o1n) at=245n
-meas tran samp_sp find v(sump) at=245n
-meas tran samp_sn find v(sumn) at=245n
-meas tran samp_c find v(cmfbret) at=245n
-meas tran amp_op find v(o1p) at=645n
-meas tran amp_on find v(o1n) at=645n
-meas tran amp_sp find v(sump) at=645n
-meas tran amp_sn find v(sumn) at=645n
-meas tran amp_c find v(cmfbret) at=645n
+* settled transient, sampling state at 1245 ns and amplify state at 1645 ns
+tran 0.2n 1650n uic
+meas tran samp_op find v(o1p) at=1245n
+meas tran samp_on find v(o1n) at=1245n
+meas tran samp_sp find v(sump) at=1245n
+meas tran samp_sn find v(sumn) at=1245n
+meas tran samp_c find v(cmfbret) at=1245n
+meas tran amp_op find v(o1p) at=1645n
+meas tran amp_on find v(o1n) at=1645n
+meas tran amp_sp find v(sump) at=1645n
+meas tran amp_sn find v(sumn) at=1645n
+meas tran amp_c find v(cmfbret) at=1645n
+
+* output common mode 3 ns before the end of the last regular amplify phase and of the long one
+let cm = (v(o1p) + v(o1n)) / 2 - v(vcm)
+meas tran cm_regular find cm at=1195n
+meas tran cm_long find cm at=1645n
+let cm_error_settled_mv = 1000 * abs(cm_regular)
+let cm_error_long_mv = 1000 * abs(cm_long)
+set cm_error_settled_mv = "$&cm_error_settled_mv"
+set cm_error_long_mv = "$&cm_error_long_mv"
+
+* small step, 10 mV from the equalised outputs
+let vod = v(o1p) - v(o1n)
+meas tran step_final avg vod from=1635n to=1645n
+meas tran step_peak max vod from=1250n to=1350n
+let small_step_overshoot_pct = 100 * (step_peak - step_final) / step_final
+set small_step_overshoot_pct = "$&small_step_overshoot_pct"
 
 * amplify state, pinned to the transient
 let shp = tran1.amp_op - tran1.amp_sp
@@ -240,6 +355,44 @@ let cm_pm_amp = 180 + phuca
 set cm_pm_amp = "$&cm_pm_amp"
 alter @itc[acmag] = 0
 
+* booster loops, each the product of the forward transfer with its input forced and the
+* level shift's transfer with the loop closed
+alter @inbst[acmag] = 1
+alter @ipbst[acmag] = 1
+ac dec 20 1k 10g
+let shiftn = v(xota.shiftp) / v(xota.foldp)
+let shiftp = v(xota.shpp) / v(xota.loadp)
+alter @inbst[acmag] = 0
+alter @ipbst[acmag] = 0
+alter cnbst capacitance = 1
+alter @vnbst[acmag] = 1
+ac dec 20 1k 10g
+let tbn = -v(xota.foldp) / v(xota.shiftp) * ac5.shiftn
+let magbn = mag(tbn)
+let phbn = 180 / pi * cph(tbn)
+meas ac fubn when magbn=1 fall=1
+meas ac phubn find phbn at=fubn
+alter @vnbst[acmag] = 0
+alter cnbst capacitance = 1e-30
+alter cpbst capacitance = 1
+alter @vpbst[acmag] = 1
+ac dec 20 1k 10g
+let tbp = -v(xota.loadp) / v(xota.shpp) * ac5.shiftp
+let magbp = mag(tbp)
+let phbp = 180 / pi * cph(tbp)
+meas ac fubp when magbp=1 fall=1
+meas ac phubp find phbp at=fubp
+alter @vpbst[acmag] = 0
+alter cpbst capacitance = 1e-30
+let booster_n_pm = 180 + ac6.phubn
+let booster_p_pm = 180 + phubp
+let booster_n_mhz = ac6.fubn / 1e6
+let booster_p_mhz = fubp / 1e6
+set booster_n_pm = "$&booster_n_pm"
+set booster_p_pm = "$&booster_p_pm"
+set booster_n_mhz = "$&booster_n_mhz"
+set booster_p_mhz = "$&booster_p_mhz"
+
 * sampling state: feedback and next stage open, outputs equalised
 alter vp1 dc = $supply
 alter vp1b dc = 0
@@ -273,7 +426,7 @@ alter @itc[acmag] = 1
 ac dec 20 1k 10g
 let irs = -i(vtc)
 let tis = irs / (irs + 1)
-let tcs = -(ac5.tvs * tis - 1) / (ac5.tvs + tis - 2)
+let tcs = -(ac8.tvs * tis - 1) / (ac8.tvs + tis - 2)
 let mags = mag(tcs)
 let phs = 180 / pi * cph(tcs)
 meas ac fucs when mags=1 fall=1
@@ -291,7 +444,17 @@ let cm_offset_mv = (abs(a) gt abs(b)) * a + (abs(a) le abs(b)) * b
 let a = $tail_amp
 let b = $tail_samp
 let tail_margin_mv = (a lt b) * a + (a ge b) * b
+let a = $booster_n_pm
+let b = $booster_p_pm
+let booster_pm_deg = (a lt b) * a + (a ge b) * b
+let a = $booster_n_mhz
+let b = $booster_p_mhz
+let booster_unity_mhz = (a lt b) * a + (a ge b) * b
 echo "pm_deg = $pm_deg"
+echo "small_step_overshoot_pct = $small_step_overshoot_pct"
+echo "booster_pm_deg = $&booster_pm_deg"
+echo "booster_unity_mhz = $&booster_unity_mhz"
+echo "cm_error_settled_mv = $cm_error_settled_mv"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
@@ -301,5 +464,10 @@ echo "cm_pm_amplify_deg = $cm_pm_amp"
 echo "cm_pm_sampling_deg = $cm_pm_samp"
 echo "cm_offset_amplify_mv = $cm_amp"
 echo "cm_offset_sampling_mv = $cm_samp"
+echo "cm_error_long_mv = $cm_error_long_mv"
+echo "booster_nmos_pm_deg = $booster_n_pm"
+echo "booster_pmos_pm_deg = $booster_p_pm"
+echo "booster_nmos_unity_mhz = $booster_n_mhz"
+echo "booster_pmos_unity_mhz = $booster_p_mhz"
 .endc
 .end

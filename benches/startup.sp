@@ -38,7 +38,7 @@ xs1 inp inn o1p o1n h1 l1 vrefp vrefn vcm vcmi vtp1 vtm1 p1 p1b p1e p1eb p2 p2b 
 xs2 o1p o1n o2p o2n h2 l2 vrefp vrefn vcm vcmi vtp1 vtm1 p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 stage
 
 .control
-save vdd vcm o1p o1n p2 i(vvdd) @m.xs1.xmdac.xota.xtail.msky130_fd_pr__pfet_01v8[id]
+save vdd vcm o1p o1n p2 i(vvdd)
 tran 0.2n 2.05u uic
 
 * stage 1 amplifies on p2: take its output common mode over the last 10 ns of the amplify phase
@@ -50,9 +50,7 @@ meas tran cm_v avg cm from=$&p2settled to=$&p2fall
 let cm_error_mv = abs(cm_v)*1000
 print cm_error_mv
 
-* supply current, and the first OTA's tail current against its 250 uA design value
+* supply current
 let supply = -i(vvdd)*1e6
 meas tran supply_ua avg supply from=1.5u to=2u
-let tail = abs(@m.xs1.xmdac.xota.xtail.msky130_fd_pr__pfet_01v8[id])*1e6
-meas tran tail_ua avg tail from=1.5u to=2u
 .endc

@@ -24,6 +24,13 @@ xscn botn ps cmfb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xrbp vbn pa botp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbn vbn pa botn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* dummy on the control node
+* takes back the channel charge that the two sense-side switches leave on the control node as
+* the sampling phase ends. without it the amplify phase starts 3 mV low on the control node,
+* and the weak coupling of the sense capacitors into the sink gates turns that into 10 to 20 mV
+* of output common mode
+xdum cmfb psb cmfb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of both switches
+
 * wiring, estimated
 cwc cmfb vss 5f
 cwtp topp vss 2f
