@@ -453,7 +453,9 @@ let booster_unity_mhz = (a lt b) * a + (a ge b) * b
 echo "pm_deg = $pm_deg"
 echo "small_step_overshoot_pct = $small_step_overshoot_pct"
 echo "booster_pm_deg = $&booster_pm_deg"
+let booster_unity_ratio = booster_unity_mhz / $unity_mhz
 echo "booster_unity_mhz = $&booster_unity_mhz"
+echo "booster_unity_ratio = $&booster_unity_ratio"
 echo "cm_error_settled_mv = $cm_error_settled_mv"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_offset_mv = $&cm_offset_mv"

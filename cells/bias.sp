@@ -8,11 +8,11 @@ xnp vbp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52
 xnpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 25 uA
 
 * pmos load replica, wide-swing diode
-xpb pb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a fifth of an ota load
-xpbc vbp vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a fifth of an ota cascode
+xpb pb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a seventh of an ota load
+xpbc vbp vbpc pb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a seventh of an ota cascode
 
 * pmos cascode level
-xpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves about 0.3 V across the loads
+xpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves about 0.3 V across the load replica
 
 * nmos bias for the pmos-side boosters
 xpnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 uA
@@ -23,7 +23,7 @@ xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * carries the load and half the tail, so the ota balances with its cmfb gate at vbn.
 * the source is 18.6 um rather than the 21.5 um of an eighth of a load and half a tail, because
 * it runs near 0.9 V of drain-source voltage while the ota loads run near 0.2 V
-xpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.6 l=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ see below
+xpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.6 l=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ see above
 xnrc vbn rgate nr vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ an eighth of an ota cascode
 xnr nr vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ an eighth of both sinks of a side
 xrd rshift rshift nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as an ota level shift

@@ -4,11 +4,13 @@
 xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 xsensen outn cmfb sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 
-* refresh capacitors, 40 fF a side
+* refresh capacitors, 80 fF a side
 * charged to vcm less vbn while the stage amplifies, placed across the sense
-* capacitors while it samples, so the amplify phase sees the sense capacitors only
-xrefp topp botp sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xrefn topn botn sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+* capacitors while it samples, so the amplify phase sees the sense capacitors only.
+* as large as the sense capacitors, so each sampling phase removes half of the common-mode
+* error, and the loop settles within a microsecond of start-up
+xrefp topp botp sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+xrefn topn botn sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 
 * output-side switches
 xsop outp topp ps psb vdd vss tgate wn=4 wp=6

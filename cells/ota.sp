@@ -1,7 +1,7 @@
 .subckt ota inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
 
 * tail and input pair
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 250 uA, ten times the load replica density
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 250 uA, ten load replicas
 xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 1.3 mS at ss_hot in weak inversion
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 1.3 mS at ss_hot in weak inversion
 

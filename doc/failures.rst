@@ -98,3 +98,60 @@ Gain steps unresolved at the slow corners (open)
    swing moves the wrong way, by up to 0.5 mV, so ota_gain cannot resolve those steps and counts
    them as 0 dB. Slow settling of the boosters after the start of each reference ramp is
    suspected; tighter simulator tolerances (reltol 1e-6) changed nothing at ss_hot.
+
+Folding nodes too high for the swing
+   The common-source boosters held the folding nodes at one lvt gate-source voltage, about
+   0.56 V at ss_cold, which left the NMOS cascode nothing under a 0.6 V output. Each booster is
+   now a dense regular nfet fed through a wide lvt nfet diode from its folding node, so the node
+   sits at the difference of two nfet gate-source voltages: 0.24 to 0.29 V over the four corners.
+   A pfet source follower in place of the diode gave 0.23 V at ss_cold but 0.42 V at ss_hot,
+   because the lvt pfet threshold moves far more with the corner than the nfet ones.
+
+PMOS cascode out of headroom at ss_hot
+   With the folding nodes fixed, the gain at the ends of the swing was still 54.8 dB at ss_hot,
+   since the load and cascode shared 0.51 V above a 1.2 V output and the cascode bias left the
+   load 0.4 V there. Moving vbpc only traded load saturation for cascode saturation (61 dB at
+   best). The PMOS cascodes are now regulated too, by a dense pfet booster against a sparse pfet
+   diode from the load drain, which holds the load about 0.2 V under vdd at every corner. The
+   least gain over the swing rose to 80 to 89 dB.
+
+Gain bench unable to resolve the centre
+   The long-phase transient took 0.1 V steps of a ramp and could not resolve 50 uV at the
+   summing nodes. The gain bench now pins the amplifier at its settled operating point with
+   dc-only fixtures and solves one operating point for each 20 mV of output difference, with
+   reltol 1e-7. A .dc sweep of the same fixtures converged to a second solution with the outputs
+   near 0.4 V and the common-mode sinks off, at 13 to 29 dB, even when started from the centre,
+   so each point is solved by ``op``, which finds the transient's state.
+
+Full-scale overshoot at ss_cold
+   The full-scale step of the settle bench overshot by 104 mV at 11 ns at ss_cold and settled by
+   30 ns, while ota_loop gave 93 deg. A 10 mV step on the same amplifier overshot by 0.6 %, so the
+   booster loops were stable and the overshoot was the boosters recovering after slewing. With
+   the new boosters the full-scale step approaches its final value without overshoot (0.5 mV
+   short at 30 ns, 0.05 mV at 40 ns).
+
+PMOS-side boosters slow
+   At 8 uA the PMOS-side boosters crossed unity at 57 to 72 MHz, barely above the 34 to 48 MHz of
+   the differential loop. At 16 uA they reached 115 to 127 MHz but their phase margin fell to
+   52 deg at ff_cold, because the large level-shift diode loaded the shift node. A shorter diode
+   at 8 uA and a shorter booster gave 108 to 132 MHz with at least 65 deg.
+
+Output common mode off vcm
+   ota_loop ran only two and a half clock cycles before its long amplify phase, so its common
+   mode had not settled (45 mV low at ss_cold in S1). After twelve cycles the same circuit sat
+   0.5 mV from vcm. The new amplifier then settled 7 to 9 mV low, for two reasons: the sink
+   replica set vbn 16 mV above the gate voltage at which the amplifier balances, and the
+   sense-side switches left about 3 mV of channel charge on the control node as each sampling
+   phase ended, which the weak coupling of the sense capacitors into the sink gates turned into
+   10 to 20 mV at the outputs. A dummy switch on the control node, a replica sized for the loads'
+   low drain voltage and 80 fF refresh capacitors hold the settled error to 0.5 to 4.6 mV.
+
+Common mode slow after start-up
+   With 40 fF refresh capacitors each sampling phase removed about a third of the common-mode
+   error, and the start-up bench still found 26 to 33 mV 1 us after the supply ramp. Refresh
+   capacitors as large as the sense capacitors (80 fF) bring it to 2 to 5 mV.
+
+Duplicate switch cell in ota_loop
+   ota_loop includes the switch cell itself, while the second stage's mdac also defined it, and
+   ngspice mangled the cell's internal parameter when it skipped the second definition (fatal
+   error). The second stage is now built from the cells like the first.
