@@ -28,8 +28,8 @@ ARRAY_TOP = {"A": "sump", "B": "sump", "C": "sumn", "D": "sumn"}
 OTA = [
     ("xsfp", "nfet_01v8", 40, 1, "foldp", "vbn", "vss", "vss", 0, -7),
     ("xscp", "nfet_01v8", 40, 1, "foldp", "cmfb", "vss", "vss", 0, -6),
-    ("xbkp", "nfet_01v8", 2, 1, "gpp", "vbnc", "vss", "vss", 0, -5),
-    ("xdkp", "nfet_01v8", 1, 1, "shpp", "vbnc", "vss", "vss", 0, -4),
+    ("xbkp", "nfet_01v8", 4, 1, "gpp", "vbnc", "vss", "vss", 0, -5),
+    ("xdkp", "nfet_01v8", 2, 1, "shpp", "vbnc", "vss", "vss", 0, -4),
     ("xbnp", "nfet_01v8", 1, 1, "gatep", "shiftp", "vss", "vss", 0, -3),
     ("xdp", "nfet_01v8_lvt", 4, 0.5, "shiftp", "shiftp", "foldp", "vss", 0, -2),
     ("xcnp", "nfet_01v8", 40, 0.5, "outp", "gatep", "foldp", "vss", 0, -1),
@@ -37,21 +37,21 @@ OTA = [
     ("xcnn", "nfet_01v8", 40, 0.5, "outn", "gaten", "foldn", "vss", 0, 1),
     ("xdn", "nfet_01v8_lvt", 4, 0.5, "shiftn", "shiftn", "foldn", "vss", 0, 2),
     ("xbnn", "nfet_01v8", 1, 1, "gaten", "shiftn", "vss", "vss", 0, 3),
-    ("xdkn", "nfet_01v8", 1, 1, "shpn", "vbnc", "vss", "vss", 0, 4),
-    ("xbkn", "nfet_01v8", 2, 1, "gpn", "vbnc", "vss", "vss", 0, 5),
+    ("xdkn", "nfet_01v8", 2, 1, "shpn", "vbnc", "vss", "vss", 0, 4),
+    ("xbkn", "nfet_01v8", 4, 1, "gpn", "vbnc", "vss", "vss", 0, 5),
     ("xscn", "nfet_01v8", 40, 1, "foldn", "cmfb", "vss", "vss", 0, 6),
     ("xsfn", "nfet_01v8", 40, 1, "foldn", "vbn", "vss", "vss", 0, 7),
     ("xlp", "pfet_01v8", 112, 1, "loadp", "vbp", "vdd", "vdd", 1, -6),
     ("xcpp", "pfet_01v8", 112, 0.5, "outp", "gpp", "loadp", "vdd", 1, -5),
-    ("xdpp", "pfet_01v8", 20, 1, "shpp", "shpp", "loadp", "vdd", 1, -4),
-    ("xbpp", "pfet_01v8", 2, 1, "gpp", "shpp", "vdd", "vdd", 1, -3),
+    ("xdpp", "pfet_01v8", 20, 0.5, "shpp", "shpp", "loadp", "vdd", 1, -4),
+    ("xbpp", "pfet_01v8", 2, 0.5, "gpp", "shpp", "vdd", "vdd", 1, -3),
     ("xblp", "pfet_01v8", 5, 1, "gatep", "vbp", "vdd", "vdd", 1, -2),
     ("xdsp", "pfet_01v8", 2.5, 1, "shiftp", "vbp", "vdd", "vdd", 1, -1),
     ("xtail", "pfet_01v8", 160, 1, "tail", "vbp", "vdd", "vdd", 1, 0),
     ("xdsn", "pfet_01v8", 2.5, 1, "shiftn", "vbp", "vdd", "vdd", 1, 1),
     ("xbln", "pfet_01v8", 5, 1, "gaten", "vbp", "vdd", "vdd", 1, 2),
-    ("xbpn", "pfet_01v8", 2, 1, "gpn", "shpn", "vdd", "vdd", 1, 3),
-    ("xdpn", "pfet_01v8", 20, 1, "shpn", "shpn", "loadn", "vdd", 1, 4),
+    ("xbpn", "pfet_01v8", 2, 0.5, "gpn", "shpn", "vdd", "vdd", 1, 3),
+    ("xdpn", "pfet_01v8", 20, 0.5, "shpn", "shpn", "loadn", "vdd", 1, 4),
     ("xcpn", "pfet_01v8", 112, 0.5, "outn", "gpn", "loadn", "vdd", 1, 5),
     ("xln", "pfet_01v8", 112, 1, "loadn", "vbp", "vdd", "vdd", 1, 6),
 ]
@@ -496,17 +496,19 @@ def plan(b):
     ota[0][0].append(b.transistor("nfet_01v8", 4, 0.15, "sump", "pse", "vcmi", "vss"))
     ota[0][2].append(b.transistor("nfet_01v8", 4, 0.15, "sumn", "pse", "vcmi", "vss"))
 
-    # cmfb, the equaliser in the middle
+    # cmfb, the equaliser and the control-node dummy in the middle
     result = []
     sides = []
     for s in "pn":
-        tiles = [b.mim(6.17, "out" + s, "cmfb"), b.mim(4.32, "top" + s, "bot" + s)]
+        tiles = [b.mim(6.17, "out" + s, "cmfb"), b.mim(6.17, "top" + s, "bot" + s)]
         tiles += b.tgate("out" + s, "top" + s, "ps", "psb", 4, 6, "wso" + s)
         tiles += b.tgate("vcm", "top" + s, "pa", "pab", 4, 6, "wrc" + s)
         tiles += [b.transistor("nfet_01v8_lvt", 2, 0.15, "bot" + s, "ps", "cmfb", "vss"),
                   b.transistor("nfet_01v8_lvt", 2, 0.15, "vbn", "pa", "bot" + s, "vss")]
         sides.append(tiles)
-    result.append((sides[0], b.tgate("outp", "outn", "ps", "psb", 4, 6, "weq"), sides[1]))
+    centre = b.tgate("outp", "outn", "ps", "psb", 4, 6, "weq")
+    centre.append(b.transistor("nfet_01v8_lvt", 2, 0.15, "cmfb", "psb", "cmfb", "vss"))
+    result.append((sides[0], centre, sides[1]))
 
     # reference switches
     sides = []
