@@ -171,7 +171,7 @@ Top plates covered in metal4
 Extracted mdac slow to simulate
    Magic extracts every finger as a device of its own. With 5 um fingers the mdac had 454
    devices and an extracted settle run took 5.5 minutes at tt. Fingers of up to 12 um, which
-   keeps every diffusion within the 15 um latch-up distance of a tap, leave 282 devices and
+   keeps every diffusion within the 15 um latch-up distance of a tap, leave 286 devices and
    about 3.3 minutes a run, still twice the bench's budget (open). Fingers of 20 um with a
    second tap above each device cut the count to 209 but not the run time (3.1 minutes at
    ss_hot), and raised the ss_hot settling error from 0.54 to 0.75 mV, so the 12 um fingers
@@ -184,7 +184,7 @@ Contact rows off the grid
 
 Settling margin lost to wiring at ss_hot (open)
    With the amplifier of the first redraw, the extracted ss_hot settling error was 0.54 mV,
-   against 0.09 mV for the same netlist with its wiring capacitors taken out (0.62 mV with the
+   against 0.09 mV for the same netlist with its wiring capacitors taken out (0.61 mV with the
    current amplifier and CMFB sizes). The residue approaches its final value with one
    time constant of about 5 ns there, so a few per cent on that constant moves the 40 ns error
    by a third. Taking out the wiring of one group of nets at a time (the signoff deck run by

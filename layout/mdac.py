@@ -255,11 +255,12 @@ class Builder:
         nets = {"s:d": drain, "s:s": source, "g:top": gate, "b": body}
         return tile.renamed([nets[p[0]] for p in tile.pins])
 
-    # interdigitated input pair, ABBA units of two fingers around a shared drain
+    # interdigitated input pair, ABBA units of two fingers around a shared drain, so both
+    # halves share one centroid
     def pair(self, w, l, drains, gates, source, body, finger=FINGER):
-        fingers_each = 2 * max(1, math.ceil(w / finger / 2 - 1e-9))
+        fingers_each = 4 * max(1, math.ceil(w / finger / 4 - 1e-9))
         wf = snap(w / fingers_each)
-        order = (["a", "b", "b", "a"] * fingers_each)[:fingers_each]
+        order = ["a", "b", "b", "a"] * (fingers_each // 4)
         regions, fingers = [], []
         for unit in order:
             regions += ["s", "d" + unit]
