@@ -6,8 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := settle ota_gain ota_loop comp_offset startup switch_ron clkgen
 CORNER ?= tt
 RAMP_RUN := build/signoff/astpipe.sim.ramp/spec/ramp/tt_conversions_64.0
+CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold,sf_hot,fs_cold,fs_hot
+BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_loop settle startup
+JOBS ?= $(shell nproc)
 
-.PHONY: check test signoff ramp $(BENCHES)
+.PHONY: check test signoff ramp crossed mismatch $(BENCHES)
 
 check: test signoff
 
@@ -29,6 +32,14 @@ ramp: $(VENV)/done
 	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
 	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (schematic)"
 	cat $(RAMP_RUN)/codes.csv
+
+# outside CI: each block's shortest bench once at every crossing of the supply, temperature,
+# process and passive ranges, and the 16-conversion ramp under mismatch
+crossed: $(VENV)/done
+	$(WITH_VENV) signoff sim signoff/sweeps/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
+
+mismatch: $(VENV)/done
+	$(WITH_VENV) signoff sim signoff/sweeps/mismatch.toml ramp --corner tt,ss_hot --at conversions=16 -j $(JOBS) --out build/mismatch
 
 $(BENCHES): $(VENV)/done
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
