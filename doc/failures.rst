@@ -104,16 +104,17 @@ Folding nodes too high for the swing
    0.56 V at ss_cold, which left the NMOS cascode nothing under a 0.6 V output. Each booster is
    now a dense regular nfet fed through a wide lvt nfet diode from its folding node, so the node
    sits at the difference of two nfet gate-source voltages: 0.24 to 0.29 V over the four corners.
-   A pfet source follower in place of the diode gave 0.23 V at ss_cold but 0.42 V at ss_hot,
-   because the lvt pfet threshold moves far more with the corner than the nfet ones.
+   A pfet source follower in place of the diode would have put the node at 0.23 V at ss_cold but
+   0.42 V at ss_hot (single devices at 8 uA), because the lvt pfet threshold moves far more with
+   the corner than the nfet ones.
 
 PMOS cascode out of headroom at ss_hot
    With the folding nodes fixed, the gain at the ends of the swing was still 54.8 dB at ss_hot,
    since the load and cascode shared 0.51 V above a 1.2 V output and the cascode bias left the
    load 0.4 V there. Moving vbpc only traded load saturation for cascode saturation (61 dB at
-   best). The PMOS cascodes are now regulated too, by a dense pfet booster against a sparse pfet
-   diode from the load drain, which holds the load about 0.2 V under vdd at every corner. The
-   least gain over the swing rose to 80 to 89 dB.
+   best of the sizes tried). The PMOS cascodes are now regulated too, by a dense pfet booster
+   against a sparse pfet diode from the load drain, which holds the load about 0.2 V under vdd
+   at every corner. The least gain over the swing rose to 80 to 89 dB.
 
 Gain bench unable to resolve the centre
    The long-phase transient took 0.1 V steps of a ramp and could not resolve 50 uV at the
@@ -139,7 +140,7 @@ PMOS-side boosters slow
 Output common mode off vcm
    ota_loop ran only two and a half clock cycles before its long amplify phase, so its common
    mode had not settled (45 mV low at ss_cold in S1). After twelve cycles the same circuit sat
-   0.5 mV from vcm. The new amplifier then settled 7 to 9 mV low, for two reasons: the sink
+   0.5 mV from vcm at ss_cold. The new amplifier then settled up to 9 mV low, for two reasons: the sink
    replica set vbn 16 mV above the gate voltage at which the amplifier balances, and the
    sense-side switches left about 3 mV of channel charge on the control node as each sampling
    phase ended, which the weak coupling of the sense capacitors into the sink gates turned into
@@ -149,7 +150,7 @@ Output common mode off vcm
 Common mode slow after start-up
    With 40 fF refresh capacitors each sampling phase removed about a third of the common-mode
    error, and the start-up bench still found 26 to 33 mV 1 us after the supply ramp. Refresh
-   capacitors as large as the sense capacitors (80 fF) bring it to 2 to 5 mV.
+   capacitors as large as the sense capacitors (80 fF) bring it to 2 to 7 mV.
 
 Duplicate switch cell in ota_loop
    ota_loop includes the switch cell itself, while the second stage's mdac also defined it, and
