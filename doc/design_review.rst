@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, each working
 concrete cases through it at the locked corners. A second reading of the plan and the
-specification added the cases S1 to S4. The table keeps every finding that held, with the fix
-that the design carries and the bench or row that covers it.
+specification added the cases S1 to S4, and a review of the converter as built added R10, R11,
+R14 and R15. The table keeps every finding that held, with the fix that the design carries and
+the bench or row that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +99,36 @@ that the design carries and the bench or row that covers it.
      - stability
      - A next stage's Cs and Cf load stage 8 as dummy MIM capacitors.
      - astpipe level; ota_loop measures the load that every stage now has
+   * - R10
+     - The planted circuit fault edited the amplifier's wiring estimates, which leave the cell once
+       it is drawn, and with mdac's layout key every stage simulates the extracted netlist, so no
+       schematic edit inside mdac moves a figure.
+     - blocks CI
+     - Circuit faults are planted in cells that stay schematic or in the layout script. The
+       circuit fault narrows the bias branch that sets vbp, and the layout fault swaps a unit
+       capacitor between Cs and Cf in the layout script.
+     - faults of both configurations in ``signoff run``
+   * - R11
+     - Once mdac is extracted, the subcells ota, cmfb and tgate no longer reach a deck through it,
+       device probes inside xmdac are renumbered away, the settle bench of the drawn cell lacks
+       bias, and tgate's well diode has no extracted counterpart.
+     - blocks several rows and LVS
+     - Every deck includes the cells it instantiates besides the listed ones. Device probes stay
+       in ota_gain, which builds the amplifier from its schematic. The well diode and the wiring
+       estimates left the drawn cells.
+     - the benches at every corner with the layout key, lvs of the drawn mdac
+   * - R14
+     - The 64-conversion ramp took 24 CPU minutes and a 16-conversion ramp up to 25, 2.5 us of
+       each being power-up, so the sign-off would run 35 to 45 minutes with the extracted mdac.
+     - costs the CI aim
+     - Ramps start from settled bias and common-mode voltages written by a generator, and the
+       start-up bench keeps power-up covered.
+     - CPU times in the README
+   * - R15
+     - At ngspice's default tolerance about 3 % of the conversions of a 4.9 MHz sine came out 2.5
+       to 3 LSB off from integration error on stage 1's floating top plates, which the slow ramp
+       hides.
+     - every converter-level figure
+     - Transient options chosen per converter-level bench so that its figures move by less than
+       a tenth of an LSB when the tolerance is tightened tenfold.
+     - sine bench and row ``sine_code_error``, convergence runs in the design failures
