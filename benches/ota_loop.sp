@@ -287,9 +287,13 @@ set cm_error_settled_mv = "$&cm_error_settled_mv"
 set cm_error_long_mv = "$&cm_error_long_mv"
 
 * small step, 10 mV from the equalised outputs
+* the peak is searched from 1251 ns, once the feedback switches have closed, because the
+* outputs run open loop through the non-overlap gap and pass the final value there at fast
+* hot corners. the final value is the one 40 ns after the step, as in a regular phase, so the
+* slow droop over the long phase is not read as overshoot
 let vod = v(o1p) - v(o1n)
-meas tran step_final avg vod from=1635n to=1645n
-meas tran step_peak max vod from=1250n to=1350n
+meas tran step_final avg vod from=1290n to=1292n
+meas tran step_peak max vod from=1251n to=1291n
 let small_step_overshoot_pct = 100 * (step_peak - step_final) / step_final
 set small_step_overshoot_pct = "$&small_step_overshoot_pct"
 
