@@ -1,9 +1,12 @@
 .subckt ota inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
 
 * tail and input pair
+* the pair is this wide for its gm, because at hot fast corners the well park of each closed
+* feedback switch leaks about 0.8 uA into its output with only 1.6 Mohm of its own, which
+* caps the gain near gm times that
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 250 uA, ten load replicas
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 1.3 mS at ss_hot in weak inversion
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 $ 1.3 mS at ss_hot in weak inversion
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58 $ 1.66 mS at fs_hot
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58 $ 1.66 mS at fs_hot
 
 * folding sinks, half fixed and half on the cmfb
 * 50 uA above the tail keeps each cascode on while the pair slews, so the boosters never
@@ -25,8 +28,8 @@ xdsp shiftp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5
 xdsn shiftn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 4 uA through the level shift
 xbnp gatep shiftp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, so its gate sits one regular threshold up
 xbnn gaten shiftn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense, so its gate sits one regular threshold up
-xblp gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 uA
-xbln gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 uA
+xblp gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8 uA, long for booster gain
+xbln gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8 uA, long for booster gain
 
 * regulated pmos cascode loads
 * vbpc is not used here, because the boosters set the pmos cascode gates

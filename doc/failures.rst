@@ -156,3 +156,24 @@ Duplicate switch cell in ota_loop
    ota_loop includes the switch cell itself, while the second stage's mdac also defined it, and
    ngspice mangled the cell's internal parameter when it skipped the second definition (fatal
    error). The second stage is now built from the cells like the first.
+
+Small-step overshoot read in the non-overlap gap
+   ota_loop reported a small-step overshoot of 22 % at fs_cold and 43 to 52 % at the fast hot
+   crossings, while pm_deg stood at 88 to 91 deg. The step itself rose without overshoot. The
+   peak window began at 1250 ns, inside the non-overlap gap, where the amplifier runs open loop
+   with its summing nodes pushed up by the turn-off of the input switches, and the outputs
+   passed the final value by 2 to 5 mV before the feedback switches closed. The 0.6 to 0.8 % at
+   the locked corners was a droop of about 0.07 mV over the 400 ns phase, read against a final
+   value taken at 1640 ns. The bench now searches for the peak from 1251 ns and takes the final
+   value 40 ns after the step.
+
+Gain loaded by the feedback switch well park
+   At fs_hot the gain fell to 64.0 dB over the whole swing, and to 68.3 dB at ff, 1.71 V and
+   85 C. Every amplifier device stayed saturated. The lvt park device of each closed feedback
+   switch sits at zero gate drive and leaks about 0.8 uA from vdd into the switch well, and the
+   well followers pass it on to the amplifier output. Its own conductance (0.62 uS at fs_hot)
+   was seven times that of the amplifier output, so the gain was held near gm times 1.6 Mohm.
+   The input pair was widened from 100 um to 400 um (1.19 to 1.66 mS at fs_hot) and the
+   NMOS-side booster loads were lengthened from 1 um to 2 um, which also restored the NMOS
+   booster phase margin that the wider pair had taken at ff_cold. The least gain is now
+   67.0 dB at fs_hot and 71.1 dB at ff, 1.71 V and 85 C. The switch cell itself is unchanged.
