@@ -172,11 +172,12 @@ Top plates covered in metal4
 Extracted mdac slow to simulate
    Magic extracts every finger as a device of its own. With 5 um fingers the mdac had 454
    devices and an extracted settle run took 5.5 minutes at tt. Fingers of up to 12 um, which
-   keeps every diffusion within the 15 um latch-up distance of a tap, leave 286 devices and
-   about 3.3 minutes a run, still twice the bench's budget (open). Fingers of 20 um with a
-   second tap above each device cut the count to 209 but not the run time (3.1 minutes at
-   ss_hot), and raised the ss_hot settling error from 0.54 to 0.75 mV, so the 12 um fingers
-   stay.
+   keeps every diffusion within the 15 um latch-up distance of a tap, left 281 devices and
+   about 3.3 minutes a run. Fingers of 20 um with a second tap above each device cut the count
+   to 209 but not the run time (3.1 minutes at ss_hot), and raised the ss_hot settling error
+   from 0.54 to 0.75 mV, so the 12 um fingers stay. With the 400 um input pair the mdac has
+   334 devices, and a run took 4.3 to 5.1 minutes in a sign-off run of three at once, three
+   times the bench's budget (open).
 
 Contact rows off the grid
    For some finger widths the first contact of a row fell on half a grid step, and rounding each
@@ -185,14 +186,14 @@ Contact rows off the grid
 
 Settling margin lost to wiring at ss_hot (open)
    With the amplifier of the first redraw, the extracted ss_hot settling error was 0.54 mV,
-   against 0.09 mV for the same netlist with its wiring capacitors taken out (0.61 mV with the
-   current amplifier and CMFB sizes). The residue approaches its final value with one
-   time constant of about 5 ns there, so a few per cent on that constant moves the 40 ns error
-   by a third. Taking out the wiring of one group of nets at a time (the signoff deck run by
-   hand on an edited copy of the netlist) gave 0.20 mV without the bottom plates, 0.39 mV
-   without the summing nodes, 0.41 mV without the outputs or without the switch wells, and
-   0.52 mV without the amplifier's inner nodes. Two floorplan trials lowered the wiring and still
-   raised the error: tiles packed 1 um apart instead of 1.5 um (0.66 mV), and the input and
+   against 0.09 mV for the same netlist with its wiring capacitors taken out (0.25 mV with the
+   current amplifier, whose input pair is four times as wide). The residue approaches its
+   final value with one time constant of about 5 ns there, so a few per cent on that constant
+   moves the 40 ns error by a third. Taking out the wiring of one group of nets at a time
+   (the signoff deck run by hand on an edited copy of the netlist) gave 0.20 mV without the
+   bottom plates, 0.39 mV without the summing nodes, 0.41 mV without the outputs or without the
+   switch wells, and 0.52 mV without the amplifier's inner nodes. Two floorplan trials lowered
+   the wiring and still raised the error: tiles packed 1 um apart instead of 1.5 um (0.66 mV), and the input and
    reference switches moved above the array with the feedback switches beside the input pair
    (output wiring 103 fF instead of 127 fF, 0.82 mV). The wiring totals alone are no guide, and
    the committed floorplan stays.
