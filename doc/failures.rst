@@ -193,10 +193,10 @@ Settling margin lost to wiring at ss_hot (open)
    (the signoff deck run by hand on an edited copy of the netlist) gave 0.20 mV without the
    bottom plates, 0.39 mV without the summing nodes, 0.41 mV without the outputs or without the
    switch wells, and 0.52 mV without the amplifier's inner nodes. Two floorplan trials lowered
-   the wiring and still raised the error: tiles packed 1 um apart instead of 1.5 um (0.66 mV), and the input and
-   reference switches moved above the array with the feedback switches beside the input pair
-   (output wiring 103 fF instead of 127 fF, 0.82 mV). The wiring totals alone are no guide, and
-   the committed floorplan stays.
+   the wiring and still raised the error: tiles packed 1 um apart instead of 1.5 um (0.66 mV),
+   and the input and reference switches moved above the array with the feedback switches
+   beside the input pair (output wiring 103 fF instead of 127 fF, 0.82 mV). The wiring totals
+   alone are no guide, and the committed floorplan stays.
 
 Small-step overshoot read in the non-overlap gap
    ota_loop reported a small-step overshoot of 22 % at fs_cold and 43 to 52 % at the fast hot
