@@ -11,9 +11,9 @@ CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold
 BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_loop settle startup
 JOBS ?= $(shell nproc)
 
-.PHONY: check test signoff ramp crossed mismatch layout layout-png $(BENCHES)
+.PHONY: check test signoff ramp crossed mismatch layout layout-png extract $(BENCHES)
 
-check: test signoff
+check: test extract signoff
 
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)
@@ -48,6 +48,12 @@ $(BENCHES): $(VENV)/done
 # the drawn first-stage mdac, with klayout's python module
 layout:
 	$(LAYOUT_PYTHON) layout/mdac.py build/layout/mdac.gds
+
+# magic's netlist has one instance a finger; folding identical fingers into one instance with m
+# gives the same figures in about a third of the simulation time
+extract: layout $(VENV)/done
+	$(WITH_VENV) signoff extract signoff/mdac.toml mdac -D extracted= --to build/extracted/magic
+	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac.spice build/extracted/mdac_folded.spice
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png
