@@ -21,9 +21,11 @@ xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * folding sink replica, an eighth of one side of an ota
 * a replica booster holds the replica drain at the folding-node level, and the replica
 * carries the load and half the tail, so the ota balances with its cmfb gate at vbn.
-* the source is 18.6 um rather than the 21.5 um of an eighth of a load and half a tail, because
-* it runs near 0.9 V of drain-source voltage while the ota loads run near 0.2 V
-xpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18.6 l=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ see above
+* the source is 19.1 um rather than the 21.5 um of an eighth of a load and half a tail, because
+* it runs near 0.9 V of drain-source voltage while the ota loads run near 0.2 V. the width is
+* set to centre the settled output common mode between fs_cold and fs_hot, since the leakage
+* of the closed feedback switches into the outputs lifts it at hot corners
+xpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.1 l=1 ad=5.539 as=5.539 pd=38.78 ps=38.78 $ see above
 xnrc vbn rgate nr vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ an eighth of an ota cascode
 xnr nr vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ an eighth of both sinks of a side
 xrd rshift rshift nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as an ota level shift

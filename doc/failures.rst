@@ -177,3 +177,10 @@ Gain loaded by the feedback switch well park
    NMOS-side booster loads were lengthened from 1 um to 2 um, which also restored the NMOS
    booster phase margin that the wider pair had taken at ff_cold. The least gain is now
    67.0 dB at fs_hot and 71.1 dB at ff, 1.71 V and 85 C. The switch cell itself is unchanged.
+
+Output common mode high at fs_hot
+   After the input pair was widened, the settled output common mode at fs_hot stood 10.0 mV
+   above vcm, against -1.3 mV at fs_cold. The park leakage of the closed feedback switches flows
+   into the outputs and lifts the common mode at hot corners. The sink replica source was
+   widened from 18.6 um to 19.1 um, which raises vbn and centres the error between the two. The
+   settled error is now 0.6 to 5.3 mV over the locked corners and the crossings.
