@@ -184,3 +184,8 @@ Output common mode high at fs_hot
    into the outputs and lifts the common mode at hot corners. The sink replica source was
    widened from 18.6 um to 19.1 um, which raises vbn and centres the error between the two. The
    settled error is now 0.6 to 5.3 mV over the locked corners and the crossings.
+
+Start-up error taken for a unit slip
+   With the common mode centred, the start-up bench printed 1.0 to 1.4 mV at ff_cold and tt,
+   which signoff took for a figure missing its prefix against the 50 mV limit. The startup bench
+   now lists cm_error_mv as printed in mV.
