@@ -55,10 +55,10 @@ rinn insrc inn 50
 
 * first stage from its cells
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-xcsp sump botsp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfp sump botfp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn sumn botsn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfn sumn botfn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsp sump botsp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfp sump botfp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcsn sumn botsn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfn sumn botfn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
 xinsp inp botsp p1 p1b vdd 0 tgate wn=15 wp=70
 xinfp inp botfp p1 p1b vdd 0 tgate wn=15 wp=70
 xinsn inn botsn p1 p1b vdd 0 tgate wn=15 wp=70
@@ -76,14 +76,29 @@ xrzn vcm botsn dz dzb vdd 0 tgate wn=40 wp=40
 xota sumn sump o1p o1n cmfb vbp vbpc vbnc vbn vdda 0 ota
 xcmfb o1p o1n cmfb vcm vbn p1 p1b p2 p2b vdd 0 cmfb
 xeq o1p o1n p1 p1b vdd 0 tgate wn=4 wp=6
-cwsp sump 0 5f
-cwsn sumn 0 5f
-cwbsp botsp 0 15f
-cwbfp botfp 0 15f
-cwbsn botsn 0 15f
-cwbfn botfn 0 15f
-cwop o1p 0 20f
-cwon o1n 0 20f
+* wiring from the extracted mdac, every capacitor on a net summed as if to ground
+cwsp sump 0 90f
+cwsn sumn 0 89f
+cwbsp botsp 0 147f
+cwbfp botfp 0 131f
+cwbsn botsn 0 148f
+cwbfn botfn 0 132f
+cwop o1p 0 124f
+cwon o1n 0 130f
+cwc cmfb 0 117f
+cwt xota.tail 0 295f
+cwfp xota.foldp 0 117f
+cwfn xota.foldn 0 124f
+cwlp xota.loadp 0 51f
+cwln xota.loadn 0 52f
+cwgp xota.gatep 0 39f
+cwgn xota.gaten 0 40f
+cwpp xota.gpp 0 44f
+cwpn xota.gpn 0 43f
+cwshp xota.shiftp 0 39f
+cwshn xota.shiftn 0 38f
+cwspp xota.shpp 0 38f
+cwspn xota.shpn 0 37f
 
 * next stage's capacitors and two comparators on each output, estimated
 ccmpp o1p 0 20f

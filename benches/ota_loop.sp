@@ -150,10 +150,10 @@ rinn innsrc inn 50
 * first stage, the mdac's own cells with each summing node split from its amplifier input
 * (both stages follow cells/mdac.sp and must change with it)
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-xcsp sump botsp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfp sump botfp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn sumn botsn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfn sumn botfn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsp sump botsp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfp sump botfp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcsn sumn botsn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfn sumn botfn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
 xinsp inp botsp p1 p1b vdd 0 tgate wn=15 wp=70
 xinfp inp botfp p1 p1b vdd 0 tgate wn=15 wp=70
 xinsn inn botsn p1 p1b vdd 0 tgate wn=15 wp=70
@@ -171,14 +171,29 @@ xrzn vcm botsn dz1 dz1b vdd 0 tgate wn=40 wp=40
 xota gaten gatep o1p o1n cmfbota vbp vbpc vbnc vbn vdd 0 ota
 xcmfb o1p o1n cmfbret vcm vbn p1 p1b p2 p2b vdd 0 cmfb
 xeq o1p o1n p1 p1b vdd 0 tgate wn=4 wp=6
-cwsp sump 0 5f
-cwsn sumn 0 5f
-cwbsp botsp 0 15f
-cwbfp botfp 0 15f
-cwbsn botsn 0 15f
-cwbfn botfn 0 15f
-cwop o1p 0 20f
-cwon o1n 0 20f
+* wiring from the extracted mdac, every capacitor on a net summed as if to ground
+cwsp sump 0 90f
+cwsn sumn 0 89f
+cwbsp botsp 0 147f
+cwbfp botfp 0 131f
+cwbsn botsn 0 148f
+cwbfn botfn 0 132f
+cwop o1p 0 124f
+cwon o1n 0 130f
+cwc cmfbota 0 117f
+cwt xota.tail 0 295f
+cwfp xota.foldp 0 117f
+cwfn xota.foldn 0 124f
+cwlp xota.loadp 0 51f
+cwln xota.loadn 0 52f
+cwgp xota.gatep 0 39f
+cwgn xota.gaten 0 40f
+cwpp xota.gpp 0 44f
+cwpn xota.gpn 0 43f
+cwshp xota.shiftp 0 39f
+cwshn xota.shiftn 0 38f
+cwspp xota.shpp 0 38f
+cwspn xota.shpn 0 37f
 
 * loop breaks, zero at dc
 * each pairs a series voltage source with a shunt current source for double injection
@@ -201,10 +216,10 @@ inbst 0 xota.foldp dc 0 ac 0
 ipbst 0 xota.loadp dc 0 ac 0
 
 * next stage from the same cells, sampling while the first amplifies
-xcsp2 sump2 botsp2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfp2 sump2 botfp2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn2 sumn2 botsn2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcfn2 sumn2 botfn2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsp2 sump2 botsp2 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfp2 sump2 botfp2 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcsn2 sumn2 botsn2 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfn2 sumn2 botfn2 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
 xinsp2 o1p botsp2 p2 p2b vdd 0 tgate wn=15 wp=70
 xinfp2 o1p botfp2 p2 p2b vdd 0 tgate wn=15 wp=70
 xinsn2 o1n botsn2 p2 p2b vdd 0 tgate wn=15 wp=70
@@ -222,14 +237,29 @@ xrzn2 vcm botsn2 dz2 dz2b vdd 0 tgate wn=40 wp=40
 xota2 sumn2 sump2 o2p o2n cmfb2 vbp vbpc vbnc vbn vdd 0 ota
 xcmfb2 o2p o2n cmfb2 vcm vbn p2 p2b p1 p1b vdd 0 cmfb
 xeq2 o2p o2n p2 p2b vdd 0 tgate wn=4 wp=6
-cwsp2 sump2 0 5f
-cwsn2 sumn2 0 5f
-cwbsp2 botsp2 0 15f
-cwbfp2 botfp2 0 15f
-cwbsn2 botsn2 0 15f
-cwbfn2 botfn2 0 15f
-cwop2 o2p 0 20f
-cwon2 o2n 0 20f
+* wiring from the extracted mdac, every capacitor on a net summed as if to ground
+cwsp2 sump2 0 90f
+cwsn2 sumn2 0 89f
+cwbsp2 botsp2 0 147f
+cwbfp2 botfp2 0 131f
+cwbsn2 botsn2 0 148f
+cwbfn2 botfn2 0 132f
+cwop2 o2p 0 124f
+cwon2 o2n 0 130f
+cwc2 cmfb2 0 117f
+cwt2 xota2.tail 0 295f
+cwfp2 xota2.foldp 0 117f
+cwfn2 xota2.foldn 0 124f
+cwlp2 xota2.loadp 0 51f
+cwln2 xota2.loadn 0 52f
+cwgp2 xota2.gatep 0 39f
+cwgn2 xota2.gaten 0 40f
+cwpp2 xota2.gpp 0 44f
+cwpn2 xota2.gpn 0 43f
+cwshp2 xota2.shiftp 0 39f
+cwshn2 xota2.shiftn 0 38f
+cwspp2 xota2.shpp 0 38f
+cwspn2 xota2.shpn 0 37f
 
 * loads, estimated
 ccmp1p inp 0 20f

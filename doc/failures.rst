@@ -230,3 +230,18 @@ Start-up error taken for a unit slip
    With the common mode centred, the start-up bench printed 1.0 to 1.4 mV at ff_cold and tt,
    which signoff took for a figure missing its prefix against the 50 mV limit. The startup bench
    now lists cm_error_mv as printed in mV.
+
+Extracted mdac slow in simulation
+   Magic's netlist of the drawn mdac has one instance a finger (282 transistors against 105 in
+   the schematic), and the settle bench took 139 s at tt on it against about 50 s on the
+   schematic. Identical fingers that share their nets, width, length and junction areas are now
+   folded into one instance with m (``make extract``, 149 instances), which gave the same
+   figures to the last printed digit (check_error_mv 0.0787, final values within 1 uV) in 50 s.
+   Both configurations simulate the folded netlist, which signoff holds to the schematic and to
+   Magic's capacitance.
+
+Wiring estimates far below the extracted wiring
+   The schematic estimates put 5 fF on each summing node, 15 fF on each bottom plate and 20 fF on
+   each output. The extracted mdac has 89 fF, 131 to 148 fF and 124 to 130 fF there, and 295 fF
+   on the amplifier's tail. The benches that build the first stage from its cells (ota_gain and
+   ota_loop) now carry these extracted figures, each net's capacitors summed as if to ground.
