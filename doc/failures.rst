@@ -232,10 +232,10 @@ Start-up error taken for a unit slip
    now lists cm_error_mv as printed in mV.
 
 Extracted mdac slow in simulation
-   Magic's netlist of the drawn mdac has one instance a finger (282 transistors against 105 in
+   Magic's netlist of the drawn mdac has one instance a finger (294 transistors against 105 in
    the schematic), and the settle bench took 139 s at tt on it against about 50 s on the
    schematic. Identical fingers that share their nets, width, length and junction areas are now
-   folded into one instance with m (``make extract``, 149 instances), which gave the same
+   folded into one instance with m (``make extract``, 129 transistors), which gave the same
    figures to the last printed digit (check_error_mv 0.0787, final values within 1 uV) in 50 s.
    Both configurations simulate the folded netlist, which signoff holds to the schematic and to
    Magic's capacitance.
