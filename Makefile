@@ -7,7 +7,7 @@ BENCHES := settle ota_gain ota_loop comp_offset startup switch_ron clkgen
 CORNER ?= tt
 RAMP_RUN := build/signoff/astpipe.sim.ramp/spec/ramp/tt_conversions_64.0
 
-.PHONY: check test signoff ramp $(BENCHES)
+.PHONY: check test signoff ramp initial $(BENCHES)
 
 check: test signoff
 
@@ -29,6 +29,10 @@ ramp: $(VENV)/done
 	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
 	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (schematic)"
 	cat $(RAMP_RUN)/codes.csv
+
+# settled state at tt for the initial conditions of the converter benches; rerun after any change in cells/
+initial: $(VENV)/done
+	$(WITH_VENV) $(PYTHON) -m astpipe.initial benches/converter_ic.inc tt build/initial
 
 $(BENCHES): $(VENV)/done
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
