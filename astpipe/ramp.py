@@ -17,3 +17,11 @@ def coverage(digits, flash):
     digits, flash = np.asarray(digits), np.asarray(flash)
     missing = sum(3 - len(set(digits[:, stage].tolist())) for stage in range(decode.STAGES))
     return len(set(flash.tolist())), missing
+
+
+def drift(time, waves, start, period):
+    """Largest change of any wave over the last period before start, taken at the same clock phase."""
+    time = np.asarray(time, dtype=float)
+    if not waves or start - period < time[0] or start > time[-1]:
+        raise ValueError("no wave, or the run does not cover the period before the start")
+    return max(abs(float(np.interp(start, time, wave) - np.interp(start - period, time, wave))) for wave in waves)

@@ -9,6 +9,7 @@ from .waves import crossings, read_log_values, read_wrdata
 STAGES = range(1, decode.STAGES + 1)
 STAGE_BITS = [f"h{k}" for k in STAGES] + [f"l{k}" for k in STAGES]
 FLASH_BITS = ["f2", "f1", "f0"]
+SLOW_NODES = ["vcmi", "vbp", "vbn", "cmfb1", "cmfb2", "cmfb8", "refresh1"]
 
 
 def logic(time, wave, when, high):
@@ -59,6 +60,8 @@ def main(folder):
     ideal = decode.ideal_code(vin, window["ramp_vref"])
     worst, rms = ramp.errors(codes, ideal)
     flash_seen, missing = ramp.coverage(digits, flash)
+    slow = read_wrdata(os.path.join(folder, "lead.txt"), SLOW_NODES)
+    drift = ramp.drift(slow["time"], [slow[name] for name in SLOW_NODES], window["ramp_start"], window["ramp_period"])
     with open(os.path.join(folder, "codes.csv"), "w") as handle:
         handle.write("conversion,vin_v,code,ideal\n")
         for number, (v, code, want) in enumerate(zip(vin, codes, ideal)):
@@ -67,6 +70,7 @@ def main(folder):
     print(f"rms_error_lsb = {rms:.4f}")
     print(f"flash_codes_seen = {flash_seen}")
     print(f"decisions_missing = {missing}")
+    print(f"lead_drift_mv = {drift * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,14 @@
-astpipe ramp, whole converter from power-up through a slow full-scale ramp
+astpipe ramp, whole converter from its settled state through a slow full-scale ramp
 
 .include ../cells/stage.sp
 .include ../cells/flash.sp
 .include ../cells/astpipe.sp
+.include converter_ic.inc
 
 .param conversions=64
 .param period=100n
-.param tstart=2.5u
-.param tpower=0.5u
+.param lead=8
+.param tstart={lead*period}
 .param vref=0.6
 .param lsb={2*vref/1024}
 
@@ -18,39 +19,37 @@ astpipe ramp, whole converter from power-up through a slow full-scale ramp
 .param vlast={vref+4*lsb}
 .param tfirst={tstart+period/2}
 .param tlast={tfirst+(conversions-1)*period}
-.param tstop={tstart+(conversions+5.5)*period}
+.param tstop={tstart+(conversions+4)*period}
 
-* the common-mode loops take about 2 us from power-up to settle within 20 mV, so the ramp
-* starts 2 us after the supplies are up
 .options klu
 
-* supplies, references and input common mode ramp up together
-vvdd vdd 0 pwl(0 0 {tpower} {vdd})
-vvrefp vrefps 0 pwl(0 0 {tpower} 1.2)
+* supplies and references at their final values, the circuit at the state that the initial bench
+* settled to at tt; the lead-in lets the bias and common-mode loops move to this corner's levels
+vvdd vdd 0 {vdd}
+vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n
 rrefp vrefpl vrefp 5
-vvrefn vrefns 0 pwl(0 0 {tpower} 0.6)
+vvrefn vrefns 0 0.6
 lrefn vrefns vrefnl 2n
 rrefn vrefnl vrefn 5
-vvcm vcms 0 pwl(0 0 {tpower} 0.9)
+vvcm vcms 0 0.9
 lcm vcms vcml 2n
 rcm vcml vcm 5
 
 * bias current with the bench source's own loss
-iibias 0 ibias pwl(0 0 {tpower} 10u)
+iibias 0 ibias 10u
 ribias ibias 0 1meg
 cibias ibias 0 1p
 
-* clock, 10 MHz with 0.5 ns edges, running from power-up so that the switched-capacitor
-* common-mode loops refresh while the supplies come up; tstart is a whole number of periods,
-* so p1 follows the high half that ends at tstart + period/2
+* clock, 10 MHz with 0.5 ns edges; tstart is a whole number of periods, so p1 follows the high half
+* that ends at tstart + period/2
 vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
 
 * differential input ramp
-vinp inps 0 pwl(0 0 {tpower} {0.9+vfirst/2} {tfirst} {0.9+vfirst/2} {tlast} {0.9+vlast/2} {tstop} {0.9+vlast/2})
+vinp inps 0 pwl(0 {0.9+vfirst/2} {tfirst} {0.9+vfirst/2} {tlast} {0.9+vlast/2} {tstop} {0.9+vlast/2})
 rinp inps inp 50
-vinn inns 0 pwl(0 0 {tpower} {0.9-vfirst/2} {tfirst} {0.9-vfirst/2} {tlast} {0.9-vlast/2} {tstop} {0.9-vlast/2})
+vinn inns 0 pwl(0 {0.9-vfirst/2} {tfirst} {0.9-vfirst/2} {tlast} {0.9-vlast/2} {tstop} {0.9-vlast/2})
 rinn inns inn 50
 
 xadc vdd 0 clk inp inn vrefp vrefn vcm ibias h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0 astpipe
@@ -85,12 +84,23 @@ cf0 f0 0 5f
 .control
 save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+save xadc.vcmi xadc.vbp xadc.vbn xadc.xs1.xmdac.cmfb xadc.xs2.xmdac.cmfb xadc.xs8.xmdac.cmfb xadc.xs1.xmdac.xcmfb.botp
 tran 1n $&tstop uic
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt vdd p1 p1e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
+
+* the slowest nodes, to show that the lead-in has settled them
+let vcmi = v(xadc.vcmi)
+let vbp = v(xadc.vbp)
+let vbn = v(xadc.vbn)
+let cmfb1 = v(xadc.xs1.xmdac.cmfb)
+let cmfb2 = v(xadc.xs2.xmdac.cmfb)
+let cmfb8 = v(xadc.xs8.xmdac.cmfb)
+let refresh1 = v(xadc.xs1.xmdac.xcmfb.botp)
+wrdata lead.txt vcmi vbp vbn cmfb1 cmfb2 cmfb8 refresh1
 
 * power of every supply and reference pin, and the bias current drawn from vdd
 let supply_mw = 1000*(-v(vdd)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn) - v(vcms)*i(vvcm) + v(vdd)*10u)

@@ -32,3 +32,19 @@ def test_coverage_counts_flash_codes_and_missing_decisions():
     assert ramp.coverage(digits, [0, 1, 2]) == (3, 0)
     digits[:, 7] = 1
     assert ramp.coverage(digits, [3, 3, 3]) == (1, 2)
+
+
+def test_drift_of_a_settling_node():
+    time = np.linspace(0, 1e-6, 10001)
+    settling = 0.4 + 0.05 * np.exp(-time / 200e-9)
+    want = 0.05 * (np.exp(-700e-9 / 200e-9) - np.exp(-800e-9 / 200e-9))
+    assert ramp.drift(time, [np.full_like(time, 0.9), settling], 800e-9, 100e-9) == pytest.approx(want, rel=1e-3)
+    assert ramp.drift(time, [0.8 - settling], 800e-9, 100e-9) == pytest.approx(want, rel=1e-3)
+
+
+def test_drift_needs_the_period_before_the_start():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        ramp.drift(time, [time], 50e-9, 100e-9)
+    with pytest.raises(ValueError):
+        ramp.drift(time, [], 500e-9, 100e-9)
