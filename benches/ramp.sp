@@ -21,7 +21,9 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 .param tlast={tfirst+(conversions-1)*period}
 .param tstop={tstart+(conversions+4)*period}
 
-.options klu
+* the default tolerance moved codes by 1 LSB and the first residue by 0.6 mV against reltol = 1e-4,
+* through the charge sampled at the fall of the early phase
+.options klu reltol=1e-4
 
 * supplies and references at their final values, the circuit at the state that the initial bench
 * settled to at tt; the lead-in lets the bias and common-mode loops move to this corner's levels

@@ -17,7 +17,9 @@ astpipe sine, whole converter from its settled state through a coherent sine nea
 .param amplitude={vref*pow(10, -0.5/20)}
 .param frequency={cycles/(conversions*period)}
 
-.options klu
+* at the default tolerance a fast input left up to 2.4 mV of error on the first residue, charge
+* sampled at the fall of the early phase; reltol = 1e-4 agrees with 1e-5 code for code
+.options klu reltol=1e-4
 
 * supplies and references at their final values, the circuit at the state that the initial bench
 * settled to at tt; the lead-in lets the bias and common-mode loops move to this corner's levels

@@ -98,3 +98,55 @@ Gain steps unresolved at the slow corners (open)
    swing moves the wrong way, by up to 0.5 mV, so ota_gain cannot resolve those steps and counts
    them as 0 dB. Slow settling of the boosters after the start of each reference ramp is
    suspected; tighter simulator tolerances (reltol 1e-6) changed nothing at ss_hot.
+
+Settled-state run stalled at 250 ns
+   The settled-state bench keeps only the last 2 ns of its transient, and without a maximum step
+   ngspice took a fiftieth of that, 40 ps, as its largest step. The run crawled and stopped with
+   "timestep too small" at 250 ns, during the supply ramp. The bench now gives the 1 ns maximum
+   step itself.
+
+Early phase and first residue at the default tolerance
+   A 7-cycle, 16-conversion sine (4.375 MHz, -0.5 dBFS) through the whole converter at tt, started
+   from the settled state, was run at several transient settings and compared conversion by
+   conversion with a run at reltol = 1e-5. Each conversion's error is taken against the input at
+   its own sampling instant (the fall of p1e), so a shift of the clock edges does not count.
+
+   ======================================  ===========  ============  ============  ==========
+   setting (KLU in every run)              edge shift   first         code error    CPU
+                                                        residue       against the
+                                                                      input
+   ======================================  ===========  ============  ============  ==========
+   default (reltol = 1e-3)                 -236 ps      2.44 mV       1.64 LSB      541 s
+   bypass = 1                              -232 ps      2.33 mV       1.57 LSB      477 s
+   breakpoints every 20 ps at p1e, p2e     6 ps         0.024 mV      29 LSB        1242 s
+   reltol = 1e-4                           3 ps         0.022 mV      0.05 LSB      1471 s
+   reltol = 1e-5 (reference)               0            0             0             3045 s
+   ======================================  ===========  ============  ============  ==========
+
+   The worst difference from the reference is given for the first residue (as stage 2 samples it)
+   and for the code error. At the default tolerance the clock generator's edges come 0.24 ns
+   early, which the sine fit takes up, and the charge sampled at the fall of p1e is wrong by up
+   to 2.4 mV on the first residue. Fine steps through the sampling edges remove the residue error,
+   but with them stages 7 and 8 and the flash decided wrongly in 5 of 16 conversions, a fault of
+   the step sequence that was not traced. At reltol = 1e-4 the codes, max_code_error_lsb (0.359)
+   and sndr_db (64.27) equal the reference's, at 2.7 times the default's CPU time. The sine bench
+   runs at reltol = 1e-4.
+
+   The slow ramp is less sensitive but not converged at the default tolerance either. In a
+   16-conversion ramp at tt, 5 codes moved by 1 LSB and the first residue by up to 0.6 mV between
+   the default and reltol = 1e-4 (rms error 0.61 against 0.35 LSB, worst error 1 LSB in both).
+   The gain error of about 0.2 % seen in the earlier 64-conversion ramp is partly this. A tight
+   Newton tolerance with the default step control (reltol = 1e-4 with trtol = 70) gave the
+   default's codes and residues at the default's cost (597 s against 722 s and 1642 s), so the
+   error comes from the time step, not from the Newton iterations. The ramp bench runs at
+   reltol = 1e-4 as well.
+
+   The settle and startup benches were run the same way at tt, CPU time in parentheses.
+
+   =======================  ==================  ==================  ==================
+   bench, figure            default             reltol = 1e-4       reltol = 1e-5
+   =======================  ==================  ==================  ==================
+   settle, error_mv         0.0385 (45 s)       0.0351 (46 s)       0.0350 (51 s)
+   settle, error_mid_mv     0.0488              0.0492              0.0492
+   startup, cm_error_mv     27.38 (257 s)       29.06 (470 s)       29.06 (870 s)
+   =======================  ==================  ==================  ==================
