@@ -116,11 +116,11 @@ Early phase and first residue at the default tolerance
                                                         residue       against the
                                                                       input
    ======================================  ===========  ============  ============  ==========
-   default (reltol = 1e-3)                 -236 ps      2.44 mV       1.64 LSB      541 s
-   bypass = 1                              -232 ps      2.33 mV       1.57 LSB      477 s
-   breakpoints every 20 ps at p1e, p2e     6 ps         0.024 mV      29 LSB        1242 s
-   reltol = 1e-4                           3 ps         0.022 mV      0.05 LSB      1471 s
-   reltol = 1e-5 (reference)               0            0             0             3045 s
+   default (reltol = 1e-3)                 -236 ps      2.44 mV       1.64 LSB      555 s
+   bypass = 1                              -232 ps      2.33 mV       1.57 LSB      486 s
+   breakpoints every 20 ps at p1e, p2e     6 ps         0.024 mV      29 LSB        1185 s
+   reltol = 1e-4                           3 ps         0.022 mV      0.05 LSB      1462 s
+   reltol = 1e-5 (reference)               0            0             0             2971 s
    ======================================  ===========  ============  ============  ==========
 
    The worst difference from the reference is given for the first residue (as stage 2 samples it)
@@ -129,15 +129,16 @@ Early phase and first residue at the default tolerance
    to 2.4 mV on the first residue. Fine steps through the sampling edges remove the residue error,
    but with them stages 7 and 8 and the flash decided wrongly in 5 of 16 conversions, a fault of
    the step sequence that was not traced. At reltol = 1e-4 the codes, max_code_error_lsb (0.359)
-   and sndr_db (64.27) equal the reference's, at 2.7 times the default's CPU time. The sine bench
-   runs at reltol = 1e-4.
+   and sndr_db (64.27) equal the reference's, at 2.6 times the default's CPU time. The sine bench
+   runs at reltol = 1e-4, and its 32-conversion run at tt gave max_code_error_lsb 0.582 and
+   sndr_db 61.96 in 2298 s.
 
    The slow ramp is less sensitive but not converged at the default tolerance either. In a
    16-conversion ramp at tt, 5 codes moved by 1 LSB and the first residue by up to 0.6 mV between
    the default and reltol = 1e-4 (rms error 0.61 against 0.35 LSB, worst error 1 LSB in both).
    The gain error of about 0.2 % seen in the earlier 64-conversion ramp is partly this. A tight
    Newton tolerance with the default step control (reltol = 1e-4 with trtol = 70) gave the
-   default's codes and residues at the default's cost (597 s against 722 s and 1642 s), so the
+   default's codes and residues at the default's cost (607 s against 672 s and 1650 s), so the
    error comes from the time step, not from the Newton iterations. The ramp bench runs at
    reltol = 1e-4 as well.
 
@@ -150,3 +151,32 @@ Early phase and first residue at the default tolerance
    settle, error_mid_mv     0.0488              0.0492              0.0492
    startup, cm_error_mv     27.38 (257 s)       29.06 (470 s)       29.06 (870 s)
    =======================  ==================  ==================  ==================
+
+Ramp run time
+   The ramp spent 2.5 us of every run on power-up, more than half of a 16-conversion ramp. It
+   now starts from the state that the settled-state bench reaches at tt 3.5 us after its supply
+   ramp (every node of the converter as an initial condition, written by ``make initial``), with
+   the sources at their final values and a lead-in of 8 clock periods before the first sample.
+   At tt the 16-conversion ramp from this state gave the power-up run's codes exactly at the
+   default tolerance (672 s of CPU against 831 s). At the other corners the bias lines and
+   common-mode loops move to their own levels within 3 periods. The top-plate level vcmi is the
+   slowest node. At ff_cold it falls from 393 mV to about 325 mV and is still 5 mV short, moving
+   3 mV a period, when the ramp starts (the bench prints the largest such drift as
+   lead_drift_mv). Its level does not reach the differential charge, and the codes at every
+   corner are within 1 LSB.
+
+   ==========  ==============  ==============  ==========  ==============  ==========
+   corner      max_error_lsb   rms_error_lsb   power_mw    lead_drift_mv   CPU
+   ==========  ==============  ==============  ==========  ==============  ==========
+   tt          1               0.35            9.40        0.64            1650 s
+   ss_cold     1               0.50            8.40        0.45            1669 s
+   ff_cold     1               0.25            9.78        3.02            1650 s
+   ==========  ==============  ==============  ==========  ==============  ==========
+
+   These are 16-conversion ramps at reltol = 1e-4, with flash_codes_seen 4 and
+   decisions_missing 0 in each, and CPU times are the user time of each run. The tolerance, not
+   the start, sets the run time now. About 56 s of CPU a clock period at tt makes a
+   64-conversion ramp (76 periods) about 70 minutes, against a budget of 15. The time goes into
+   the device evaluation (78 % of the analysis) over about 9600 equations, more than half of them
+   the internal body nodes of the kit's transistors, and device bypass saved only 12 % while
+   moving codes.
