@@ -26,7 +26,7 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 .options klu reltol=1e-4
 
 * supplies and references at their final values, the circuit at the state that the initial bench
-* settled to at tt; the lead-in lets the bias and common-mode loops move to this corner's levels
+* settled to at tt, and a lead-in for the bias and common-mode loops to reach this corner's levels
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n
@@ -43,7 +43,7 @@ iibias 0 ibias 10u
 ribias ibias 0 1meg
 cibias ibias 0 1p
 
-* clock, 10 MHz with 0.5 ns edges; tstart is a whole number of periods, so p1 follows the high half
+* clock, 10 MHz with 0.5 ns edges. tstart is a whole number of periods, so p1 follows the high half
 * that ends at tstart + period/2
 vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50

@@ -1,4 +1,4 @@
-astpipe sine, whole converter from its settled state through a coherent sine near 4.9 MHz
+astpipe sine, whole converter from its settled state through a coherent 4.69 MHz sine
 
 .include ../cells/stage.sp
 .include ../cells/flash.sp
@@ -17,12 +17,12 @@ astpipe sine, whole converter from its settled state through a coherent sine nea
 .param amplitude={vref*pow(10, -0.5/20)}
 .param frequency={cycles/(conversions*period)}
 
-* at the default tolerance a fast input left up to 2.4 mV of error on the first residue, charge
-* sampled at the fall of the early phase; reltol = 1e-4 agrees with 1e-5 code for code
+* at the default tolerance a fast input left up to 2.4 mV of error on the first residue, in the
+* charge sampled at the fall of the early phase, and reltol = 1e-4 agrees with 1e-5 code for code
 .options klu reltol=1e-4
 
 * supplies and references at their final values, the circuit at the state that the initial bench
-* settled to at tt; the lead-in lets the bias and common-mode loops move to this corner's levels
+* settled to at tt, and a lead-in for the bias and common-mode loops to reach this corner's levels
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n
@@ -39,7 +39,7 @@ iibias 0 ibias 10u
 ribias ibias 0 1meg
 cibias ibias 0 1p
 
-* clock, 10 MHz with 0.5 ns edges; tstart is a whole number of periods, so p1 follows the high half
+* clock, 10 MHz with 0.5 ns edges. tstart is a whole number of periods, so p1 follows the high half
 * that ends at tstart + period/2
 vclk clks 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
@@ -80,6 +80,7 @@ cf0 f0 0 5f
 .csparam period={period}
 
 .control
+* the first residue as stage 2 samples it is kept for tolerance checks
 save vdd inp inn xadc.p1 xadc.p1e xadc.p2e xadc.o1p xadc.o1n h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 tran 1n $&tstop uic
 let p1 = v(xadc.p1)
