@@ -160,16 +160,18 @@ Ramp run time
    At tt the 16-conversion ramp from this state gave the power-up run's codes exactly at the
    default tolerance (672 s of CPU against 831 s). At the other corners the bias lines and
    common-mode loops move to their own levels within 3 periods. The top-plate level vcmi is the
-   slowest node. At ff_cold it falls from 393 mV to about 325 mV and is still 5 mV short, moving
-   3 mV a period, when the ramp starts (the bench prints the largest such drift as
-   lead_drift_mv). Its level does not reach the differential charge, and the codes at every
-   corner are within 1 LSB.
+   slowest node. When the ramp starts it has fallen from 393 mV to 330 mV at ff_cold, about 5 mV
+   short of its level, and risen to 434 mV at ss_hot, and at both it still moves about 3 mV a
+   period (the bench prints the largest such drift as lead_drift_mv). At ss_hot it goes on rising
+   through the ramp, to 457 mV. Its level does not reach the differential charge, and the codes
+   at every corner are within 1 LSB, so the lead-in stays at 8 periods.
 
    ==========  ==============  ==============  ==========  ==============  ==========
    corner      max_error_lsb   rms_error_lsb   power_mw    lead_drift_mv   CPU
    ==========  ==============  ==============  ==========  ==============  ==========
    tt          1               0.35            9.40        0.64            1650 s
    ss_cold     1               0.50            8.40        0.45            1669 s
+   ss_hot      1               0.61            8.93        2.98            1515 s
    ff_cold     1               0.25            9.78        3.02            1650 s
    ==========  ==============  ==============  ==========  ==============  ==========
 
