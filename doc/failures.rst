@@ -169,7 +169,7 @@ Ramp run time
    ==========  ==============  ==============  ==========  ==============  ==========
    corner      max_error_lsb   rms_error_lsb   power_mw    lead_drift_mv   CPU
    ==========  ==============  ==============  ==========  ==============  ==========
-   tt          1               0.35            9.40        0.64            1650 s
+   tt          1               0.35            9.38        0.66            1617 s
    ss_cold     1               0.50            8.40        0.45            1669 s
    ss_hot      1               0.61            8.93        2.98            1515 s
    ff_cold     1               0.25            9.78        3.02            1650 s
@@ -180,5 +180,5 @@ Ramp run time
    the start, sets the run time now. About 56 s of CPU a clock period at tt makes a
    64-conversion ramp (76 periods) about 70 minutes, against a budget of 15. The time goes into
    the device evaluation (78 % of the analysis) over about 9600 equations, more than half of them
-   the internal body nodes of the kit's transistors, and device bypass saved only 12 % while
-   moving codes.
+   the internal body nodes of the kit's transistors. Device bypass saved only 12 % while moving
+   codes, and a 5 ns maximum step in place of 1 ns saved 2 % (1583 s) with the same codes.
