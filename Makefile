@@ -11,7 +11,7 @@ CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold
 BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_loop settle startup
 JOBS ?= $(shell nproc)
 
-.PHONY: check test signoff ramp crossed mismatch layout layout-png extract $(BENCHES)
+.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract $(BENCHES)
 
 check: test extract signoff
 
@@ -41,6 +41,10 @@ crossed: $(VENV)/done
 
 mismatch: $(VENV)/done
 	$(WITH_VENV) signoff sim signoff/sweeps/mismatch.toml ramp --corner tt,ss_hot --at conversions=16 -j $(JOBS) --out build/mismatch
+
+# settled state at tt for the initial conditions of the converter benches; rerun after any change in cells/
+initial: $(VENV)/done
+	$(WITH_VENV) $(PYTHON) -m astpipe.initial benches/converter_ic.inc tt build/initial
 
 $(BENCHES): $(VENV)/done
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -125,6 +125,10 @@ xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * probes
 .save v(p2) v(o1p) v(o1n)
 
+* the settling figures move by under 0.004 mV from the default, but every converter-level
+* bench runs at this tolerance
+.options reltol=1e-4
+
 .control
 tran 0.1n 1555n uic
 let outd = v(o1p) - v(o1n)

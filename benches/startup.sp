@@ -37,6 +37,9 @@ xlad vrefp vrefn vtm2 vtm1 vtmid vtp1 vtp2 0 ladder
 xs1 inp inn o1p o1n h1 l1 vrefp vrefn vcm vcmi vtp1 vtm1 p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 stage
 xs2 o1p o1n o2p o2n h2 l2 vrefp vrefn vcm vcmi vtp1 vtm1 p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 stage
 
+* the default tolerance left the output common mode 1.7 mV off
+.options reltol=1e-4
+
 .control
 save vdd vcm o1p o1n p2 i(vvdd)
 tran 0.2n 2.05u uic
