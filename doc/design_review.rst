@@ -129,6 +129,7 @@ the bench or row that covers it.
        to 3 LSB off from integration error on stage 1's floating top plates, which the slow ramp
        hides.
      - every converter-level figure
-     - Transient options chosen per converter-level bench so that its figures move by less than
-       a tenth of an LSB when the tolerance is tightened tenfold.
+     - The sine, settle and start-up benches run at reltol = 1e-4, where the sine's codes equal
+       those at 1e-5. The ramp stays at the default tolerance, which it cannot afford to tighten
+       within the sign-off's budget, and is listed as open.
      - sine bench and row ``sine_code_error``, convergence runs in the design failures
