@@ -29,24 +29,24 @@ signoff: $(VENV)/done
 	@cat signoff/pending
 
 # the main job: 64 conversions at the typical corner, its codes, error and a plot
-ramp: $(VENV)/done
+ramp: extract
 	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
-	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (schematic)"
+	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (extracted first-stage mdac)"
 	cat $(RAMP_RUN)/codes.csv
 
 # outside CI: each block's shortest bench once at every crossing of the supply, temperature,
 # process and passive ranges, and the 16-conversion ramp under mismatch
-crossed: $(VENV)/done
+crossed: extract
 	$(WITH_VENV) signoff sim signoff/sweeps/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
 
-mismatch: $(VENV)/done
+mismatch: extract
 	$(WITH_VENV) signoff sim signoff/sweeps/mismatch.toml ramp --corner tt,ss_hot --at conversions=16 -j $(JOBS) --out build/mismatch
 
 # settled state at tt for the initial conditions of the converter benches; rerun after any change in cells/
-initial: $(VENV)/done
+initial: extract
 	$(WITH_VENV) $(PYTHON) -m astpipe.initial benches/converter_ic.inc tt build/initial
 
-$(BENCHES): $(VENV)/done
+$(BENCHES): extract
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the drawn first-stage mdac, with klayout's python module
