@@ -9,7 +9,7 @@ from .waves import crossings, read_log_values, read_wrdata
 STAGES = range(1, decode.STAGES + 1)
 STAGE_BITS = [f"h{k}" for k in STAGES] + [f"l{k}" for k in STAGES]
 FLASH_BITS = ["f2", "f1", "f0"]
-SLOW_NODES = ["vcmi", "vbp", "vbn", "cmfb1", "cmfb2", "cmfb8", "refresh1"]
+SLOW_NODES = ["vcmi", "vbp", "vbn", "cmfb1", "cmfb2", "cmfb8"]
 
 
 def logic(time, wave, when, high):

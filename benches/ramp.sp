@@ -87,7 +87,7 @@ cf0 f0 0 5f
 .control
 save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-save xadc.vcmi xadc.vbp xadc.vbn xadc.xs1.xmdac.cmfb xadc.xs2.xmdac.cmfb xadc.xs8.xmdac.cmfb xadc.xs1.xmdac.xcmfb.botp
+save xadc.vcmi xadc.vbp xadc.vbn xadc.xs1.xmdac.cmfb xadc.xs2.xmdac.cmfb xadc.xs8.xmdac.cmfb
 tran 1n $&tstop uic
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
@@ -102,8 +102,7 @@ let vbn = v(xadc.vbn)
 let cmfb1 = v(xadc.xs1.xmdac.cmfb)
 let cmfb2 = v(xadc.xs2.xmdac.cmfb)
 let cmfb8 = v(xadc.xs8.xmdac.cmfb)
-let refresh1 = v(xadc.xs1.xmdac.xcmfb.botp)
-wrdata lead.txt vcmi vbp vbn cmfb1 cmfb2 cmfb8 refresh1
+wrdata lead.txt vcmi vbp vbn cmfb1 cmfb2 cmfb8
 
 * power of every supply and reference pin, and the bias current drawn from vdd
 let supply_mw = 1000*(-v(vdd)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn) - v(vcms)*i(vvcm) + v(vdd)*10u)

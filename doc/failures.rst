@@ -329,3 +329,9 @@ Ramp run time
    the device evaluation (78 % of the analysis) over about 9600 equations, more than half of them
    the internal body nodes of the kit's transistors. Device bypass saved only 12 % while moving
    codes, and a 5 ns maximum step in place of 1 ns saved 2 % (1583 s) with the same codes.
+
+Ramp probe lost with the extracted mdac
+   The ramp bench saved the refresh-capacitor node of the first CMFB by its schematic name
+   (``xs1.xmdac.xcmfb.botp``). With the extracted mdac that node is renamed, ngspice reported an
+   invalid vector after the transient, and the run was void. The lead-in drift is now read on
+   nets that keep their names in both views (vcmi, vbp, vbn and the CMFB control nodes).
