@@ -76,10 +76,12 @@ The figures come from these runs of ``signoff sim signoff/sweeps/crossed.toml`` 
      - 1475f62
      - clkgen, comp_offset, switch_ron
    * - C4
-     - C4_COMMIT
+     - 0057029
      - startup
 
-The table gives C2, C3 and C4. Columns are in the order ss_cold_plow, ss_hot_plow,
+The table gives C2, C3 and C4. C4 was stopped after its first two crossings to free the machine
+for the sign-off run, so the start-up figures in parentheses are C1's, on the first amplifier with
+estimated wiring, and the final design has not been run at those six crossings. Columns are in the order ss_cold_plow, ss_hot_plow,
 ff_hot_lowv_plow, ff_hot_lowv_phigh, sf_cold, sf_hot, fs_cold and fs_hot.
 
 .. list-table::
@@ -256,7 +258,16 @@ ff_hot_lowv_plow, ff_hot_lowv_phigh, sf_cold, sf_hot, fs_cold and fs_hot.
      - 0.04
      - 0.01
      - 14.6
-STARTUP_ROW
+   * - startup.cm_error_mv
+     - <= 50
+     - 45.0
+     - 49.5
+     - (9.9)
+     - (10.3)
+     - (4.2)
+     - (11.4)
+     - (0.3)
+     - (11.2)
 
 What failed
 -----------
@@ -281,3 +292,9 @@ crossing is listed in ``signoff/pending``.
 
 The open input switch leaks 14.6 nA at fs_hot. The input switches are open only while the bottom
 plates are driven by the reference switches, so the leak does not reach the sampled charge.
+
+The start-up bench found the output common mode 45.0 mV from vcm at ss_cold_plow and 49.5 mV at
+ss_hot_plow (C4), against 1.0 and 6.0 mV on the first amplifier with estimated wiring (C1). The
+locked corners give 37 to 48 mV in S2 (astpipe, section Results), inside the 50 mV of the row but
+far from the 10 mV aim of the redundancy budget. The six crossings that C4 did not reach are
+listed in ``signoff/pending``.

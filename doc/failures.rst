@@ -335,3 +335,11 @@ Ramp probe lost with the extracted mdac
    (``xs1.xmdac.xcmfb.botp``). With the extracted mdac that node is renamed, ngspice reported an
    invalid vector after the transient, and the run was void. The lead-in drift is now read on
    nets that keep their names in both views (vcmi, vbp, vbn and the CMFB control nodes).
+
+Start-up common mode slow with the extracted mdac (open)
+   With the first stage simulated from its extracted netlist, the start-up bench finds the output
+   common mode 37 to 48 mV from vcm 1 us after the supply ramp at the locked corners (S2), where
+   the schematic with estimated wiring gave 1.0 to 2.5 mV. The extracted netlist puts 117 fF of
+   wiring on the CMFB control node, against 5 fF estimated, which is suspected of slowing each
+   refresh of the control node. This was not traced. The row holds at 50 mV, but the 10 mV aim of
+   the redundancy budget is missed at start-up.
