@@ -343,3 +343,11 @@ Start-up common mode slow with the extracted mdac (open)
    wiring on the CMFB control node, against 5 fF estimated, which is suspected of slowing each
    refresh of the control node. This was not traced. The row holds at 50 mV, but the 10 mV aim of
    the redundancy budget is missed at start-up.
+
+Folded fingers sharing one mismatch draw
+   In the folded netlist each group of identical fingers is one instance with m, and a copy made
+   with m shares one mismatch draw, so a group draws the mismatch of a single finger for all of
+   them. The first mismatch sweep (M1) ran on it and found a constant offset of 15 to 16 LSB over
+   a whole 16-conversion ramp at tt in its first sample. The mismatch sweep now simulates Magic's
+   netlist, one instance a finger. The nominal runs are unaffected, and no row of the sign-off
+   draws mismatch in the mdac.
