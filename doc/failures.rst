@@ -351,3 +351,11 @@ Folded fingers sharing one mismatch draw
    a whole 16-conversion ramp at tt in its first sample. The mismatch sweep now simulates Magic's
    netlist, one instance a finger. The nominal runs are unaffected, and no row of the sign-off
    draws mismatch in the mdac.
+
+Ramp misses at the slow corners (open)
+   With the redesigned amplifier and the extracted mdac, the 16-conversion ramp starting from the
+   settled state at tt gave 61 LSB at ss_hot and 4 LSB at ss_cold (S3), where S1 gave 1 LSB at
+   every corner. At ss_hot one conversion (at +0.447 V) had stages 4 to 8 and the flash all
+   deciding -1, so stage 3's residue sat near the negative rail in that cycle, and two more
+   conversions at each slow corner came out 2 LSB low. The slow nodes still moved about 4 mV a
+   period when the ramp started, against 0.1 mV at tt. The cause is not traced.
