@@ -352,10 +352,11 @@ Folded fingers sharing one mismatch draw
    netlist, one instance a finger. The nominal runs are unaffected, and no row of the sign-off
    draws mismatch in the mdac.
 
-Ramp misses at the slow corners (open)
+Ramp misses away from tt (open)
    With the redesigned amplifier and the extracted mdac, the 16-conversion ramp starting from the
-   settled state at tt gave 61 LSB at ss_hot and 4 LSB at ss_cold (S3), where S1 gave 1 LSB at
-   every corner. At ss_hot one conversion (at +0.447 V) had stages 4 to 8 and the flash all
-   deciding -1, so stage 3's residue sat near the negative rail in that cycle, and two more
-   conversions at each slow corner came out 2 LSB low. The slow nodes still moved about 4 mV a
-   period when the ramp started, against 0.1 mV at tt. The cause is not traced.
+   settled state at tt gave 61 LSB at ss_hot, 4 LSB at ss_cold and 65 LSB at ff_cold (S3), where S1
+   gave 1 LSB at every corner, and 1 LSB at tt. At ss_hot and ff_cold the conversion at +0.446 V
+   came out as code 832 for 892, with stages 4 to 8 and the flash all deciding -1, so stage 3's
+   residue sat near the negative rail in that cycle. Several other conversions at those corners
+   came out 2 to 15 LSB low. The slow nodes still moved 2 to 4 mV a period when the ramp started,
+   against 0.1 mV at tt. The cause is not traced.
