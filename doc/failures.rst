@@ -352,11 +352,13 @@ Folded fingers sharing one mismatch draw
    netlist, one instance a finger. The nominal runs are unaffected, and no row of the sign-off
    draws mismatch in the mdac.
 
-Ramp misses away from tt (open)
-   With the redesigned amplifier and the extracted mdac, the 16-conversion ramp starting from the
-   settled state at tt gave 61 LSB at ss_hot, 4 LSB at ss_cold and 65 LSB at ff_cold (S3), where S1
-   gave 1 LSB at every corner, and 1 LSB at tt. At ss_hot and ff_cold the conversion at +0.446 V
-   came out as code 832 for 892, with stages 4 to 8 and the flash all deciding -1, so stage 3's
-   residue sat near the negative rail in that cycle. Several other conversions at those corners
-   came out 2 to 15 LSB low. The slow nodes still moved 2 to 4 mV a period when the ramp started,
-   against 0.1 mV at tt. The cause is not traced.
+Ramp misses (open)
+   With the redesigned amplifier and the extracted mdac, the ramp bench gave 129 LSB over 64
+   conversions at tt, and over 16 conversions 61 LSB at ss_hot, 4 LSB at ss_cold, 65 LSB at
+   ff_cold and 1 LSB at tt (S3), where S1 gave 1 LSB everywhere. The errors are sporadic: 10 of
+   64 conversions at tt fall 2 to 129 LSB low, and at ss_hot and ff_cold the conversion at
+   +0.446 V comes out as code 832 for 892 with stages 4 to 8 and the flash all deciding -1. A
+   40-period lead-in at ss_hot still gave 60 LSB, so the start from the settled state at tt is not
+   the cause. The 32-conversion sine at reltol = 1e-4 on the same circuit converts every code
+   within 0.53 LSB of its fit (S2), so the ramp's default tolerance is suspected. This was not
+   verified, because a 64-conversion ramp at reltol = 1e-4 would take about 110 CPU minutes.
