@@ -4,10 +4,11 @@ astpipe
 astpipe is a 10-bit, 10 MS/s pipelined ADC on SKY130 for the column readout of an image sensor.
 Eight identical 1.5-bit switched-capacitor stages, with thresholds at +-Vref/4 and a residue gain
 of two, are followed by a 2-bit flash. Overlap correction adds the stage codes, so any comparator
-error up to Vref/4 is corrected digitally and nothing is trimmed. Full scale is 1.2 V
-peak-to-peak differential (Vref = 0.6 V) around a 0.9 V common mode, from one 1.71 to 1.89 V
-supply, over -40 to 85 C. Every block is a hand-written SPICE subcircuit on the kit's devices,
-simulated in ngspice.
+error up to Vref/4 is corrected digitally and nothing is trimmed. Full scale is 1.2 V peak-to-peak
+differential (Vref = 0.6 V) around a 0.9 V common mode, from one 1.71 to 1.89 V supply, over -40 to
+85 C. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice.
+The first-stage MDAC is drawn by a klayout.db script, and every stage of the converter simulates
+its extracted netlist.
 
 ```
  inp,inn --[stage 1]--[stage 2]-- ... --[stage 8]--[flash 2b]
@@ -25,30 +26,36 @@ switches open, and the comparators latch after that. The output code of a conver
 
     code = sum over stages i = 1..8 of (h_i + l_i) * 2^(9 - i)  +  (f2 + f1 + f0)
 
-which runs from 0 to 1023 with no clipping. The stage bits of one conversion appear over four
-clock cycles. The alignment logic that delays and adds them is not built yet, so the ramp bench
-decodes them in its post script (`astpipe/ramp_post.py`).
+which runs from 0 to 1023 with no clipping. The stage bits of one conversion appear over four clock
+cycles. The alignment logic that delays and adds them is not built yet, so the converter benches
+decode them in their post scripts (`astpipe/ramp_post.py`).
 
 Results
 -------
 
-Figures come from the sign-off run S1: `.ci/run` in a clean clone of commit 44274e6 on
-2026-12-20 (`signoff run signoff/astpipe.toml`, 8 cores, 25.6 minutes and 116 CPU minutes in all).
-Every transistor figure is from the schematic with estimated wire loads: no block is drawn yet.
-The worst value is taken over the four locked corners unless the row names one. They are tt, ss
-at 1.71 V and -40 or 85 C with passives high, and ff at 1.89 V and -40 C with passives low.
+Figures come from the sign-off run S2: `.ci/run` in a clean clone of commit 0057029 on 2026-12-21,
+8 cores, with an empty HOME. It ended in SIGNOFF FAIL with its ramp runs void: the ramp bench read
+a node inside the MDAC by its schematic name, which the extracted netlist does not have. The ramp
+rows therefore come from run S3: `signoff sim signoff/astpipe.toml ramp` on commit ead4a4b, where
+the bench reads its lead-in drift on nets that keep their names, run on the same machine while S2
+finished. Every stage of the converter simulates the first-stage MDAC from its extracted netlist
+(capacitance only). The other blocks are schematics without wiring estimates, except where a bench
+builds the amplifier from its cells and adds the extracted wiring itself (ota_gain, ota_loop). The
+worst value is taken over the four locked corners unless the row names one. They are tt, ss at 1.71
+V and -40 or 85 C with passives high, and ff at 1.89 V and -40 C with passives low.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| ramp_typical, 64-conversion ramp | at most 2 LSB | 1 LSB (rms 0.54) | tt | met | schematic, S1 |
-| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB | all four | met | schematic, S1 |
-| power | at most 20 mW | 9.41 mW | tt | met | schematic, S1 |
-| comparator_offset, 3 sigma of 30 samples | within +-60 mV | 32.7 mV | ss_hot | met | schematic, mismatch, S1 |
-| settling, full-scale step (extracted MDAC) | at most 0.8 mV | 0.164 mV | ss_cold | met on the schematic, extracted MDAC not drawn yet | schematic, S1 |
-| ota_gain over +-0.3 V a side | at least 66 dB | 0 dB as printed (33 dB at the ends of the swing, centre steps not resolved), 66.5 dB at tt | ss_cold | not met | schematic, S1 |
-| ota_phase_margin | at least 55 deg | 89.5 deg | ff_cold | met | schematic, S1 |
-| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 75.6 deg | ss_cold | met | schematic, S1 |
-| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 30.6 mV | ff_cold | met | schematic, S1 |
+| ramp_typical, 64-conversion ramp | at most 2 LSB | 129 LSB (rms 28.0) | tt | not met, listed in `signoff/pending` | extracted mdac, S3 |
+| ramp_corners, 16-conversion ramp | at most 2 LSB | 65 LSB (61 at ss_hot, 4 at ss_cold, 1 at tt) | ff_cold | not met, listed in `signoff/pending` | extracted mdac, S3 |
+| power, during the 64-conversion ramp | at most 20 mW | 10.4 mW | tt | met | extracted mdac, S3 |
+| comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (mean 2.6, sigma 10.1) | ss_hot | met | schematic, mismatch, S2 |
+| settling, full-scale step, 40 ns | at most 0.8 mV | 0.248 mV | ss_hot | met | extracted mdac, S2 |
+| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.248 mV | ss_hot | met | extracted mdac, S4 |
+| ota_gain over +-0.3 V a side | at least 66 dB | 83.3 dB | ss_hot | met | schematic with extracted wiring, S2 |
+| ota_phase_margin | at least 55 deg | 85.3 deg | ff_cold | met | schematic with extracted wiring, S2 |
+| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 63.1 deg | ss_cold | met | schematic with extracted wiring, S2 |
+| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 47.8 mV | ff_cold | met | extracted mdac, S2 |
 | sndr at 4.9 MHz, -0.5 dBFS | at least 56 dB | not measured | | the error model is not built yet | model |
 | sndr_stretch | at least 59 dB | not measured | | stretch, not built yet | model |
 | model_agreement | at most 1 LSB rms | not measured | tt | not built yet | model |
@@ -59,107 +66,197 @@ The project adds rows of its own for the parts that the locked rows do not reach
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | schematic, S1 |
-| ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | schematic, S1 |
-| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.234 mV | ss_hot | met | schematic, S1 |
-| clock_nonoverlap | at least 1.5 ns | 2.00 ns | ff_cold | met | schematic, S1 |
-| clock_early | at least 0.5 ns | 0.81 ns | ff_cold | met | schematic, S1 |
-| switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic, S1 |
-| switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic, S1 |
-| switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic, S1 |
-| switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic, S1 |
-| switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic, S1 |
+| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.53 LSB (SNDR 61.8 dB) | tt | met | extracted mdac, S2 |
+| ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | extracted mdac, S3 |
+| ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | extracted mdac, S3 |
+| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.118 mV | ss_hot | met | extracted mdac, S2 |
+| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 6.60 mV | ff_cold | met | schematic with extracted wiring, S2 |
+| ota_tail_current | 225 to 275 uA | 237.5 uA | ss_cold | met | schematic, S2 |
+| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 71.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring, S2 |
+| booster_phase_margin | at least 60 deg | 62.2 deg | ss_cold | met | schematic with extracted wiring, S2 |
+| booster_unity_ratio, booster unity-gain frequency over the loop's | at least 2 | 2.09 | ss_cold | met | schematic with extracted wiring, S2 |
+| clock_nonoverlap | at least 1.5 ns | 2.00 ns | ff_cold | met | schematic, S2 |
+| clock_early | at least 0.5 ns | 0.81 ns | ff_cold | met | schematic, S2 |
+| switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic, S2 |
+| switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic, S2 |
+| switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic, S2 |
+| switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic, S2 |
+| switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic, S2 |
 
-The planted fault `tests/faults/ota_output_load_unit.patch` (output wiring estimates typed in pF)
-was caught by the settling row in S1.
+`signoff/mdac.toml` did not run in S2, because the Makefile stops at the first configuration that
+fails. Its figures come from run S4: `signoff run signoff/mdac.toml` on commit 80852e1, which ended
+in SIGNOFF PASS (2.2 minutes, 7.7 CPU minutes).
+
+The planted faults both fail their rows. `tests/faults/bias_vbp_branch_width.patch` draws the bias
+branch that sets vbp a tenth as wide, and the row ota_tail_current catches it.
+`tests/faults/mdac_cap_unit_swapped.patch` wires one unit capacitor of Cf into Cs in the layout
+script, and LVS of the drawn MDAC catches it. S2's fault check passed for the first and S4's for
+the second.
 
 ![Codes of the 64-conversion ramp at tt](doc/ramp.png)
 
-The plot is from the 64-conversion ramp at tt run by `make ramp` on the same circuit as S1
-(max error 1 LSB, rms 0.54 LSB, 9.41 mW). The codes below the middle tend to fall one LSB low and
-those above it one LSB high, a gain error of about 0.2 %. The 75 uA of the ladder in the two 5 ohm
-reference feeds lowers Vref by about 0.13 % (computed, not simulated apart), and the rest was not
-traced.
+The plot shows the 64-conversion ramp at tt of S3 (max error 129 LSB, rms 28.0 LSB, 10.4 mW). The
+sporadic low codes are the open miss of ramp_typical. The 32-conversion sine of S2 at reltol = 1e-4
+on the same circuit converts every code within 0.53 LSB of its fit, so the ramp's default tolerance
+is suspected (Design failures, section Ramp misses).
+
+Layout
+------
+
+![First-stage MDAC layout](doc/mdac_layout.png)
+
+`layout/mdac.py` draws the MDAC on the kit's layers with klayout.db (`make layout`, into
+`build/layout/mdac.gds`). Cs and Cf of each side are four 7.74 um units each (124.9 fF a unit) in a
+4 x 4 common-centroid array inside a ring of dummy units tied to vss. Bottom plates on metal3 go to
+the switched side and top plates, through via3 to metal4, to the summing nodes. The input pair is
+laid out as ABBA units about one centroid, the n-side switches mirror the p-side ones, and every
+switch PMOS has an n-well of its own. The cell is 236.9 x 202.0 um (47846 um2).
+
+Magic's netlist has one instance a finger. `make extract` runs `signoff extract` and folds the
+identical fingers of each device into one instance with m (`astpipe/fingers.py`), which gives the
+same figures in about a third of the simulation time. Both configurations simulate that folded
+netlist, and signoff holds it to the schematic and to Magic's capacitance.
+
+| Check (S4) | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS, Magic and Netgen | match |
+| Extraction | capacitance only, 2917 fF of wiring |
+| settling on the extracted netlist, full-scale step at 40 ns | 0.073, 0.055, 0.248 and 0.015 mV at tt, ss_cold, ss_hot and ff_cold |
+| settling, D = 0 step | 0.030, 0.017, 0.118 and 0.001 mV |
+
+Views
+-----
+
+| View | Path | Comment |
+|---|---|---|
+| Schematics | `cells/*.sp` | one block a file, hand-written SPICE |
+| MDAC layout | `layout/mdac.py` | klayout.db script, GDS built into `build/layout/` |
+| MDAC extracted netlist | `build/extracted/mdac_folded.spice` | built by `make extract`, never committed |
+| Layout plot | `doc/mdac_layout.png` | `make layout-png` |
+| Testbenches | `benches/*.sp` | plain ngspice decks |
+| Settled state | `benches/converter_ic.inc` | generated by `make initial` at tt, rerun after any change in `cells/` or the layout |
+| Measurement code | `astpipe/` | Python, numpy only, tested in `tests/` |
+| Sign-off | `signoff/astpipe.toml`, `signoff/mdac.toml` | the locked limits beside them |
+| Sweeps outside CI | `signoff/sweeps/` | crossings of the ranges and mismatch of the ramp |
 
 Blocks
 ------
 
 | Cell | File | Topology | Main sizes |
 |---|---|---|---|
-| ota | cells/ota.sp | fully differential folded cascode, pfet_01v8_lvt input pair, NMOS folding with regulated (booster-driven) cascodes, PMOS cascode loads | tail 250 uA, folding sinks 300 uA, loads 175 uA, about 0.62 mA in all |
-| cmfb | cells/cmfb.sp | switched-capacitor CMFB, sense 80 fF and refresh 40 fF a side | |
-| mdac | cells/mdac.sp | 1.5-bit flip-around MDAC, bottom-plate sampling, output equaliser | Cs = Cf = 0.5 pF a side (cap_mim_m3_1) |
+| ota | cells/ota.sp | fully differential folded cascode, pfet_01v8_lvt input pair, NMOS folding. Both cascodes are regulated by boosters fed through a level-shift diode from the regulated node, so the folding nodes sit near 0.25 V and the loads about 0.2 V under vdd at every corner | pair 400/0.35 um, tail 250 uA, folding sinks 300 uA, loads 175 uA, about 0.65 mA in all |
+| cmfb | cells/cmfb.sp | switched-capacitor CMFB, sense and refresh capacitors 80 fF a side, dummy switch on the control node | |
+| mdac | cells/mdac.sp | 1.5-bit flip-around MDAC, bottom-plate sampling, output equaliser, drawn | Cs = Cf = 0.5 pF a side in 124.9 fF units (cap_mim_m3_1) |
 | tgate | cells/tgate.sp | low-threshold transmission gate whose n-well is switched with its gate | sized per use, see the file |
 | comparator | cells/comparator.sp | StrongARM latch with nfet_01v8_lvt signal and threshold pairs, SR latch | pairs 4/0.5 um |
 | dacctl | cells/dacctl.sp | static CMOS decode of (h, l) into dp, dz, dn, gated by the amplify phase | |
 | ladder | cells/ladder.sp | res_high_po string of eight 1 kohm segments, 4 pF MIM on each tap | 75 uA |
-| bias | cells/bias.sp | cascode mirror generator from the 10 uA bench current, vcmi from a res_high_po | vcmi 0.4 V on 10 pF |
+| bias | cells/bias.sp | cascode mirror generator from the 10 uA bench current, a sink replica with its own booster for vbn, vcmi from a res_high_po | vcmi 0.4 V on 10 pF |
 | clkgen | cells/clkgen.sp | cross-coupled NOR non-overlap generator, delay chains, drivers for 2 pF | |
 | stage | cells/stage.sp | level: mdac, two comparators at +-Vref/4, dacctl | |
 | flash | cells/flash.sp | level: three comparators at -Vref/2, 0, +Vref/2 | |
 | astpipe | cells/astpipe.sp | level: eight stages, flash, ladder, bias, clkgen, 50 pF decoupling on each reference, stage 8 loaded by a dummy next stage | |
 
 The ports of the top level are `vdd vss clk inp inn vrefp vrefn vcm ibias h1..h8 l1..l8 f2 f1 f0`.
-The bench supplies vrefp, vcm and vrefn at 1.2, 0.9 and 0.6 V, each through 5 ohm and 2 nH, a
-10 MHz clock through 50 ohm with 0.5 ns edges, and 10 uA into ibias with 1 Mohm and 1 pF beside
-the source.
+The bench supplies vrefp, vcm and vrefn at 1.2, 0.9 and 0.6 V, each through 5 ohm and 2 nH, a 10
+MHz clock through 50 ohm with 0.5 ns edges, and 10 uA into ibias with 1 Mohm and 1 pF beside the
+source. vbpc is no longer used by the amplifier, and its MDAC port is a labelled pad of its own.
 
 Testbenches
 -----------
 
-| Bench | Purpose | Prints | CPU time in S1 |
+| Bench | Purpose | Prints | Time in S2 and S3 |
 |---|---|---|---|
-| ramp | whole converter from power-up, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, stage bits decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing | 24 min for 64 conversions at tt, 11 to 25 min for 16 |
-| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 24 to 28 s |
-| ota_gain | stage held in a 1.3 us amplify phase while the references ramp apart, d(vout)/d(vsum) in 0.1 V steps | gain_db, tail_margin_mv | 10 to 15 s |
-| ota_loop | .ac around an operating point pinned to the settled transient, differential and common-mode loops, amplify and sampling states | pm_deg, cm_pm_deg, cm_offset_mv, tail_margin_mv | 17 to 21 s |
-| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 4 to 8 s a sample |
-| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua, tail_ua | 3 min |
-| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 25 s |
+| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, stage bits decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv | 16 conversions: 15 to 16 min at tt and the ss corners, 25 min at ff_cold; 64 conversions: 33 min |
+| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 53 min |
+| initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | 14 min |
+| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 3.3 to 3.5 min |
+| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 50 to 80 s |
+| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 84 to 99 s |
+| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 8 to 24 s a sample |
+| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 16.5 to 18 min |
+| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 46 to 60 s |
 | switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s |
 
-The CPU times are wall times of single-threaded runs while up to eight ran at once. The
-64-conversion ramp is over the plan's 15-minute budget and the ff_cold 16-conversion ramp over its
-5-minute budget. ota_loop rebuilds the first MDAC from its cells to open the loops, so it must
+The times are wall times of single-threaded runs while up to twelve ran at once on 8 cores, so they
+are up to about 1.5 times the CPU time of a run alone. The initial run is from `make initial`. S2
+took 74 minutes of wall time while S3 and other runs shared the machine. The whole sign-off is
+about 270 CPU minutes, estimated from these times, against an aim of 200.
+
+The ramp and sine benches start from the settled state in `benches/converter_ic.inc`, written by
+`make initial` from a power-up run at tt, with 8 clock periods of lead-in for the bias and common-
+mode loops to reach each corner's levels. The start-up bench keeps power-up covered. The sine,
+settle and startup benches run at reltol = 1e-4, since at ngspice's default tolerance a fast input
+left up to 2.4 mV of integration error on the first residue. The ramp runs at the default tolerance
+to stay within the sign-off's budget, and its figures are not converged to a tenth of an LSB (see
+`signoff/pending`). The runs behind these choices are in `doc/failures.rst`. ota_gain and ota_loop
+build the first stage from its cells to open the loops and pin the operating point, so they must
 follow any change to `cells/mdac.sp`.
 
-Every bench is a plain ngspice deck in `benches/` that signoff runs with the kit's models at each
-corner. The measurement code is in the Python package `astpipe/` (numpy only): stage-code
-decoding and overlap-add, ramp error, a four-parameter sine fit after IEEE Std 1241 with SNDR, and
-the settling extractor. `tests/` checks each against signals with a known answer.
+Corners and mismatch
+--------------------
+
+`make crossed` runs each block's shortest bench once at the crossings of the specification's ranges
+that the locked corners leave out (ss with passives low, ff at 1.71 V and 85 C with passives low
+and high, sf and fs at 1.71 V and -40 or 85 C). `doc/corners.rst` has the crossings, their figures
+and what failed. One miss stays open: the PMOS-side boosters cross unity 1.90 times above the
+differential loop at sf_cold, against the 2 of the row booster_unity_ratio.
+
+`make mismatch` runs the 16-conversion ramp with mismatch at three fixed seeds at tt and ss_hot.
+Run M1 (commit 0057029, `signoff sim signoff/sweeps/mismatch.toml ramp --corner tt,ss_hot --at
+conversions=16`) gave:
+
+| Corner | Sample | max_error_lsb | rms_error_lsb | Note |
+|---|---|---|---|---|
+| tt | none | 1 | 0.79 | |
+| tt | 1 | 16 | 14.9 | a constant offset of 15 to 16 LSB over the whole ramp |
+| tt | 2, 3 | | | stopped before the end to free the machine for S2 |
+| ss_hot | none | 61 | 15.3 | the same miss as ramp_corners at ss_hot in S3 |
+| ss_hot | 1 to 3 | | | stopped before the end |
+
+M1 ran on the folded netlist, in which each group of identical fingers shares one mismatch draw, so
+the offset of sample 1 overstates the MDAC's mismatch. Its runs also stopped at the invalid probe
+after the transient, so their codes were decoded from the saved bits by the project's decoder
+outside signoff. `make mismatch` now simulates Magic's netlist, one instance a finger, and has not
+been run since.
 
 Running
 -------
 
-The project needs ngspice 45, the SKY130 kit (sky130A under `$PDK_ROOT`), Python 3 with `venv`,
-make, and signoff, the sign-off command that runs the benches at every corner and holds each
-figure to the locked limits in `signoff/astpipe.limits.toml`. Only the last line SIGNOFF PASS of
-`signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending
-list `signoff/pending`, which CI prints.
+The project needs ngspice 45, the SKY130 kit (sky130A under `$PDK_ROOT`), KLayout's Python module
+(`$PYTHON_EXE`, or python3 where it has it), Magic and Netgen for signoff's extraction, Python 3
+with `venv`, make, and signoff, the sign-off command that runs the benches at every corner and
+holds each figure to the locked limits in `signoff/astpipe.limits.toml` and
+`signoff/mdac.limits.toml`. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF
+OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
 On a fresh machine two commands do all the set-up:
 
-    make ramp     # the main job: 64 conversions at tt, the codes, the error and doc/ramp.png
-    make check    # the tests: pytest, then signoff run on each configuration in signoff/
+    make ramp     # the main job: layout, extraction, 64 conversions at tt, the codes and doc/ramp.png
+    make check    # the tests: pytest, layout and extraction, then signoff run on each configuration
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` runs
-`make check`. The design review of the plan is kept in `doc/design_review.rst`, and each design
-failure met, with its cause and fix, in `doc/failures.rst`.
+`make BENCH CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` runs `make
+check`. The design review is kept in `doc/design_review.rst`, the crossings in `doc/corners.rst`,
+and each design failure met, with its cause and fix, in `doc/failures.rst`.
 
 Not done yet
 ------------
 
 - The error model, its bench and the rows sndr, sndr_stretch and model_agreement.
 - The SystemVerilog alignment logic, its self-checking bench, reset test and OpenROAD flow.
-- The layout of the first-stage MDAC and its own configuration of kind analog, where the settle
-  bench is to run on the extracted MDAC at all four corners. Until then the settling figures are
-  schematic figures.
-- OTA gain at the slow corners: the PMOS cascode runs out of headroom near the top of the swing,
-  and the gain bench cannot resolve the centre of the swing there.
-- The output common mode is 18 to 31 mV from vcm in the start-up bench (S1), against a 10 mV aim
-  in the redundancy budget, and 45 mV low at ss_cold in the transient of ota_loop.
-- The crossed corners (slow and cold, fast and hot at low supply, passives against transistors)
-  have not been run.
-- The datasheet, and the planted faults that go with the model, the layout and the logic.
+- The datasheet, and the planted faults that go with the model and the logic.
+- The ramp away from tt: with the redesigned amplifier and the extracted MDAC the 16-conversion
+  ramp misses by 4 to 65 LSB at ss_cold, ss_hot and ff_cold (S3), where S1 met 1 LSB at every
+  corner. The cause is not traced. The common-mode loops settle slowly on the extracted MDAC
+  (start-up 37 to 48 mV) and are suspected.
+- The ramp at a converged tolerance: at reltol = 1e-4 a 64-conversion ramp takes about 70 CPU
+  minutes.
+- The sign-off takes about 270 CPU minutes, over its 200-minute aim, so a 2-core machine would not
+  finish it inside CI's 120 minutes.
+- The booster margin at sf_cold (above).
+- The lvt park device of each closed switch leaks into its node at fast devices and 85 C, which
+  caps the amplifier's gain near 67 dB at fs_hot. A longer or regular-threshold park device would
+  remove most of it.
 
 `signoff/pending` lists each of these that signoff judges.
