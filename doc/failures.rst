@@ -361,4 +361,4 @@ Ramp misses (open)
    40-period lead-in at ss_hot still gave 60 LSB, so the start from the settled state at tt is not
    the cause. The 32-conversion sine at reltol = 1e-4 on the same circuit converts every code
    within 0.53 LSB of its fit (S2), so the ramp's default tolerance is suspected. This was not
-   verified, because a 64-conversion ramp at reltol = 1e-4 would take about 110 CPU minutes.
+   verified, because a 64-conversion ramp at reltol = 1e-4 would take about 75 CPU minutes.

@@ -246,11 +246,11 @@ Not done yet
 - The error model, its bench and the rows sndr, sndr_stretch and model_agreement.
 - The SystemVerilog alignment logic, its self-checking bench, reset test and OpenROAD flow.
 - The datasheet, and the planted faults that go with the model and the logic.
-- The ramp away from tt: with the redesigned amplifier and the extracted MDAC the 16-conversion
-  ramp misses by 4 to 65 LSB at ss_cold, ss_hot and ff_cold (S3), where S1 met 1 LSB at every
-  corner. The cause is not traced. The common-mode loops settle slowly on the extracted MDAC
-  (start-up 37 to 48 mV) and are suspected.
-- The ramp at a converged tolerance: at reltol = 1e-4 a 64-conversion ramp takes about 70 CPU
+- The ramp: with the redesigned amplifier and the extracted MDAC it misses by 129 LSB over 64
+  conversions at tt and by 4 to 65 LSB over 16 at ss_cold, ss_hot and ff_cold (S3), where S1 met
+  1 LSB everywhere. The sine at reltol = 1e-4 converts within 0.53 LSB on the same circuit, so the
+  ramp's default tolerance is suspected. This is not verified.
+- The ramp at a converged tolerance: at reltol = 1e-4 a 64-conversion ramp would take about 75 CPU
   minutes.
 - The sign-off takes about 270 CPU minutes, over its 200-minute aim, so a 2-core machine would not
   finish it inside CI's 120 minutes.
