@@ -361,4 +361,6 @@ Ramp misses (open)
    40-period lead-in at ss_hot still gave 60 LSB, so the start from the settled state at tt is not
    the cause. The 32-conversion sine at reltol = 1e-4 on the same circuit converts every code
    within 0.53 LSB of its fit (S2), so the ramp's default tolerance is suspected. This was not
-   verified, because a 64-conversion ramp at reltol = 1e-4 would take about 75 CPU minutes.
+   verified at tt, because a 64-conversion ramp at reltol = 1e-4 would take about 75 CPU minutes. Rerun at reltol = 1e-4 (run T1, S3's ss_hot deck with only the tolerance changed, run by hand
+   with ngspice), the 16-conversion ramp at ss_hot gave 2 LSB, the 61 LSB conversion gone, so the
+   default tolerance makes the large errors.
