@@ -98,7 +98,7 @@ the second.
 The plot shows the 64-conversion ramp at tt of S3 (max error 129 LSB, rms 28.0 LSB, 10.4 mW). The
 sporadic low codes are the open miss of ramp_typical. The 32-conversion sine of S2 at reltol = 1e-4
 on the same circuit converts every code within 0.53 LSB of its fit, and the ss_hot ramp rerun at
-reltol = 1e-4 gave 2 LSB (Design failures, section Ramp misses), so the default tolerance makes the
+reltol = 1e-4 gave 2 LSB (T1, Design failures, section Ramp misses), so the default tolerance makes the
 large errors.
 
 Layout
