@@ -22,8 +22,8 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 .param tstop={tstart+(conversions+4)*period}
 
 * default tolerance, because reltol = 1e-4 costs 2.5 times the CPU time and the sign-off cannot
-* afford it for 128 conversions. the worst error matched reltol = 1e-4 at tt, but single codes moved
-* by 1 LSB and the first residue by 0.6 mV, so the converged figure is the sine bench's
+* afford it for 128 conversions. this tolerance is not converged here: at ss_hot it gave 61 LSB
+* where reltol = 1e-4 gave 2 LSB, so the converged figure is the sine bench's
 .options klu
 
 * supplies and references at their final values, the circuit at the state that the initial bench
