@@ -7,7 +7,7 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 
 .param conversions=64
 .param period=100n
-.param lead=8
+.param lead=3
 .param tstart={lead*period}
 .param vref=0.6
 .param lsb={2*vref/1024}
@@ -21,13 +21,15 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 .param tlast={tfirst+(conversions-1)*period}
 .param tstop={tstart+(conversions+4)*period}
 
-* default tolerance, because reltol = 1e-4 costs 2.5 times the CPU time and the sign-off cannot
-* afford it for 128 conversions. this tolerance is not converged here: at ss_hot it gave 61 LSB
-* where reltol = 1e-4 gave 2 LSB, so the converged figure is the sine bench's
-.options klu
+* reltol = 3e-4: in 16-conversion ramps at tt and ss_hot its first residue came within 0.05 mV of
+* reltol = 1e-5's and its conversions within 0.05 LSB at the input, in 70 % of the CPU time of
+* reltol = 1e-4. ngspice's default tolerance missed by up to 61 LSB (Design failures, section Ramp
+* misses and the ramp tolerance)
+.options klu reltol=3e-4
 
 * supplies and references at their final values, the circuit at the state that the initial bench
-* settled to at tt, and a lead-in for the bias and common-mode loops to reach this corner's levels
+* settled to at tt, and a lead-in of three periods, in which the bias lines and common-mode loops
+* reach this corner's levels. vcmi drifts for longer at the other corners, which moves no code
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n

@@ -8,7 +8,7 @@ astpipe sine, whole converter from its settled state through a coherent 4.69 MHz
 .param conversions=32
 .param cycles=15
 .param period=100n
-.param lead=8
+.param lead=3
 .param tstart={lead*period}
 .param vref=0.6
 .param tstop={tstart+(conversions+4)*period}
@@ -21,8 +21,8 @@ astpipe sine, whole converter from its settled state through a coherent 4.69 MHz
 * charge sampled at the fall of the early phase, and reltol = 1e-4 agrees with 1e-5 code for code
 .options klu reltol=1e-4
 
-* supplies and references at their final values, the circuit at the state that the initial bench
-* settled to at tt, and a lead-in for the bias and common-mode loops to reach this corner's levels
+* supplies and references at their final values and the circuit at the state that the initial
+* bench settled to at tt, the one corner that the sine runs at, so a short lead-in serves
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n

@@ -37,12 +37,13 @@ xlad vrefp vrefn vtm2 vtm1 vtmid vtp1 vtp2 0 ladder
 xs1 inp inn o1p o1n h1 l1 vrefp vrefn vcm vcmi vtp1 vtm1 p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 stage
 xs2 o1p o1n o2p o2n h2 l2 vrefp vrefn vcm vcmi vtp1 vtm1 p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 stage
 
-* the default tolerance left the output common mode 1.7 mV off
-.options reltol=1e-4
+* the default tolerance left the output common mode 1.7 mV off. a 1 ns step in place of 0.2 ns
+* moved it by 0.05 mV, and reltol = 1e-5 moves it by 0.08 mV
+.options klu reltol=1e-4
 
 .control
 save vdd vcm o1p o1n p2 i(vvdd)
-tran 0.2n 2.05u uic
+tran 1n 2.05u uic
 
 * stage 1 amplifies on p2: take its output common mode over the last 10 ns of the amplify phase
 * that ends nearest 2 us, 1 us after the ramp

@@ -311,7 +311,8 @@ Ramp run time
    short of its level, and risen to 434 mV at ss_hot, and at both it still moves about 3 mV a
    period (the bench prints the largest such drift as lead_drift_mv). At ss_hot it goes on rising
    through the ramp, to 457 mV. Its level does not reach the differential charge, and the codes
-   at every corner are within 1 LSB, so the lead-in stays at 8 periods.
+   at every corner are within 1 LSB, so the lead-in stayed at 8 periods (since shortened to 3, see
+   Ramp misses and the ramp tolerance).
 
    ==========  ==============  ==============  ==========  ==============  ==========
    corner      max_error_lsb   rms_error_lsb   power_mw    lead_drift_mv   CPU
@@ -336,13 +337,33 @@ Ramp probe lost with the extracted mdac
    invalid vector after the transient, and the run was void. The lead-in drift is now read on
    nets that keep their names in both views (vcmi, vbp, vbn and the CMFB control nodes).
 
-Start-up common mode slow with the extracted mdac (open)
-   With the first stage simulated from its extracted netlist, the start-up bench finds the output
+Start-up common mode off with the extracted mdac
+   With the first stage simulated from its extracted netlist, the start-up bench found the output
    common mode 37 to 48 mV from vcm 1 us after the supply ramp at the locked corners (S2), where
-   the schematic with estimated wiring gave 1.0 to 2.5 mV. The extracted netlist puts 117 fF of
-   wiring on the CMFB control node, against 5 fF estimated, which is suspected of slowing each
-   refresh of the control node. This was not traced. The row holds at 50 mV, but the 10 mV aim of
-   the redundancy budget is missed at start-up.
+   the schematic gave 1.0 to 2.5 mV. Slow settling was suspected first, but a 6 us run at tt (run
+   L1, the start-up deck run on by hand) held 43 mV from 2 us to 6 us: a steady offset. The same
+   deck with the schematic mdac gave 2.4 mV, so the layout made it. The control side of the
+   switched-capacitor CMFB holds its level as charge, and every clock edge that couples into the
+   refresh capacitors' bottom plates while they are being charged, or into the control node, moves
+   the output common mode by that charge over the 160 fF of sense capacitance. The extraction put
+   6.4 fF from pa onto one refresh plate and 3.2 fF onto the other, 1.7 and 2.3 fF from ps, and
+   3.3 fF from psb onto the control node, all from trunks and risers running beside each other.
+   Deleting only the psb coupling raised the offset to 80 mV, so the couplings partly cancelled.
+
+   The layout script now treats the CMFB's control node, refresh plates and sense-side nodes like
+   the summing nodes: each trunk has a track of its own with a free track beside it, and no clock
+   riser runs up a row beside one of their risers where the pin leaves room. The largest clock
+   coupling onto them is now 1.5 fF (ps onto the control node, balanced by 1.1 fF from psb), and
+   the start-up offset at tt fell to 18.9 mV with the tracks alone and to 9.9 mV with the risers
+   too (run L1, each from a fresh extraction). The remaining coupling into the control node from
+   pa (1.1 fF) was not found in the drawing: moving the spines apart and freeing the track next to
+   the row changed none of it, so both were left out. Run L2 (``signoff sim`` of the start-up
+   bench at the four locked corners on this layout) gave 9.85 mV at tt, 7.97 at ss_cold, 11.59 at
+   ss_hot and 7.70 at ff_cold. The row startup (50 mV) holds with room, but the 10 mV budget is
+   missed at ss_hot; the project row startup_cm_budget holds the extracted converter to it and
+   stands in the pending list. The bench now steps at most 1 ns instead of 0.2 ns, which moved the
+   figure by 0.05 mV at tt (L1), and with KLU; at reltol = 1e-5 instead of 1e-4 the tt figure
+   moved by 0.08 mV (9.93 against 9.85 mV, L2).
 
 Folded fingers sharing one mismatch draw
    In the folded netlist each group of identical fingers is one instance with m, and a copy made
@@ -352,15 +373,49 @@ Folded fingers sharing one mismatch draw
    netlist, one instance a finger. The nominal runs are unaffected, and no row of the sign-off
    draws mismatch in the mdac.
 
-Ramp misses (open)
-   With the redesigned amplifier and the extracted mdac, the ramp bench gave 129 LSB over 64
-   conversions at tt, and over 16 conversions 61 LSB at ss_hot, 4 LSB at ss_cold, 65 LSB at
-   ff_cold and 1 LSB at tt (S3), where S1 gave 1 LSB everywhere. The errors are sporadic: 10 of
-   64 conversions at tt fall 2 to 129 LSB low, and at ss_hot and ff_cold the conversion at
-   +0.446 V comes out as code 832 for 892 with stages 4 to 8 and the flash all deciding -1. A
-   40-period lead-in at ss_hot still gave 60 LSB, so the start from the settled state at tt is not
-   the cause. The 32-conversion sine at reltol = 1e-4 on the same circuit converts every code
-   within 0.53 LSB of its fit (S2), so the ramp's default tolerance is suspected. This was not
-   verified at tt, because a 64-conversion ramp at reltol = 1e-4 would take about 75 CPU minutes. Rerun at reltol = 1e-4 (run T1, S3's ss_hot deck with only the tolerance changed, run by hand
-   with ngspice), the 16-conversion ramp at ss_hot gave 2 LSB, the 61 LSB conversion gone, so the
-   default tolerance makes the large errors.
+Ramp misses and the ramp tolerance
+   With the redesigned amplifier and the extracted mdac, the ramp bench at ngspice's default
+   tolerance gave 129 LSB over 64 conversions at tt, and over 16 conversions 61 LSB at ss_hot,
+   4 LSB at ss_cold, 65 LSB at ff_cold and 1 LSB at tt (S3), where S1 gave 1 LSB everywhere. The
+   errors were sporadic: 10 of 64 conversions at tt fell 2 to 129 LSB low, and at ss_hot and
+   ff_cold the conversion at +0.446 V came out as code 832 for 892 with stages 4 to 8 and the
+   flash all deciding -1. A 40-period lead-in at ss_hot still gave 60 LSB, so the start from the
+   settled state at tt was not the cause. Rerun at reltol = 1e-4 (run T1, S3's ss_hot deck with
+   only the tolerance changed), the 16-conversion ramp at ss_hot gave 2 LSB with the 61 LSB
+   conversion gone.
+
+   Run T2 then ran S3's 16-conversion decks by hand at tt and ss_hot with each conversion's
+   residues saved, and compared them with reltol = 1e-5. The residue of each stage is taken 1 ns
+   before the end of its amplify phase. A stage-8 residue difference divided by the gain of 256 in
+   front of it is the difference referred to the input, where the decisions agree.
+
+   ===============================  ======  ===========  ===============  ===========  =======
+   setting (KLU in every run)       corner  first        stage 8,         codes        CPU
+                                            residue      referred to the  unlike
+                                                         input            1e-5
+   ===============================  ======  ===========  ===============  ===========  =======
+   reltol = 1e-4                    tt      0.014 mV     0.003 LSB        0            2078 s
+   reltol = 3e-4                    tt      0.047 mV     0.043 LSB        0            1463 s
+   trtol = 1, default reltol        tt      0.012 mV     0.005 LSB        0            1839 s
+   reltol = 1e-5 (reference)        tt      0            0                0            3893 s
+   reltol = 1e-4                    ss_hot  0.015 mV     0.005 LSB        0            2010 s
+   reltol = 3e-4                    ss_hot  0.045 mV     0.018 LSB        2            1428 s
+   reltol = 1e-5 (reference)        ss_hot  0            0                0            3729 s
+   ===============================  ======  ===========  ===============  ===========  =======
+
+   The two codes that moved at ss_hot moved by 1 LSB each, both onto the ideal code, with inputs
+   within a few hundredths of an LSB of a code edge. Tighter step control at the default Newton
+   tolerance (trtol = 1) is as close as reltol = 1e-4, so the time step, not the Newton
+   iterations, makes the error, as the sine runs had shown. The CPU times are user times of
+   ngspice runs with two threads each, while up to twelve ran on 8 cores, and serve as ratios
+   only.
+
+   The ramp bench runs at reltol = 3e-4. Tightened thirtyfold, to reltol = 1e-5, its first
+   residue moves by at most 0.047 mV, under the 0.1 mV that a tenfold tightening may move it, and
+   its conversions referred to the input by at most 0.043 LSB, at 70 % of the CPU time of
+   reltol = 1e-4. At this tolerance the 16-conversion ramp gave 1 LSB at tt, 2 LSB at
+   ss_hot and 1 LSB at ff_cold (ff_cold run by hand in T2 as well). The lead-in went from 8
+   periods to 3: at ss_hot and ff_cold a 3-period lead-in gave the codes of the 8-period one
+   exactly, in 20 % less CPU time. The sine bench, which runs at tt only, where the settled state
+   is the corner's own, has the 3-period lead-in too.
+

@@ -57,7 +57,9 @@ OTA = [
 ]
 FINGER = 12.0
 
-QUIET = {"sump", "sumn", "outp", "outn", "botsp", "botsn", "botfp", "botfn"}
+QUIET = {"sump", "sumn", "outp", "outn", "botsp", "botsn", "botfp", "botfn",
+         "cmfb", "topp", "topn", "botp", "botn"}
+CLOCKS = {"ps", "psb", "pa", "pab", "pse", "pseb", "dp", "dpb", "dz", "dzb", "dn", "dnb"}
 
 # summing-node collectors beside the array, dropping into the channel below it
 COLLECT = {"sump": -30.4, "sumn": 30.4}
@@ -334,6 +336,7 @@ class Row:
 
         # riser slots, the mirrored twin taking the mirror image of its partner's
         used = {round(x / PITCH) for _, x in above}
+        owner = {round(x / PITCH): net for net, x in above}
         slots = {}
         self.risers = []
         self.above = list(above)
@@ -346,10 +349,26 @@ class Row:
                     slot = math.ceil(xa / PITCH - 1e-9)
                     while slot in used:
                         slot += 1
+                    # where the pin has room, no clock riser runs up the row beside a quiet one
+                    calm = slot
+                    while calm in used or self.beside(net, calm, owner):
+                        calm += 1
+                    if calm * PITCH <= xb + 1e-9:
+                        slot = calm
                 assert slot * PITCH <= xb + 1e-9 and slot not in used, "no room for a riser of " + net
                 used.add(slot)
+                owner[slot] = net
                 slots[(index, k)] = slot
                 self.risers.append((net, slot * PITCH, y - tile.bbox[1]))
+
+    @staticmethod
+    def beside(net, slot, owner):
+        """Whether a riser of net at slot would run beside one of the other kind, quiet or clock."""
+        kinds = [QUIET, CLOCKS]
+        for mine, other in (kinds, kinds[::-1]):
+            if net in mine and any(owner.get(slot + d) in other for d in (-1, 1)):
+                return True
+        return False
 
     def nets(self):
         return {net for net, _, _ in self.risers} | {net for net, _ in self.above}
@@ -370,8 +389,8 @@ class Row:
             spans.append((lo, hi, net))
         spans.sort()
 
-        # the summing nodes, outputs and bottom plates get tracks of their own with a free
-        # track beside each, to keep their coupling to the other trunks down
+        # the summing nodes, outputs, bottom plates and cmfb nodes get tracks of their own with a
+        # free track beside each, to keep their coupling to the other trunks down
         ends = []
         self.track = {}
         for lo, hi, net in spans:
