@@ -28,8 +28,10 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 .options klu reltol=3e-4
 
 * supplies and references at their final values, the circuit at the state that the initial bench
-* settled to at tt, and a lead-in of three periods, in which the bias lines and common-mode loops
-* reach this corner's levels. vcmi drifts for longer at the other corners, which moves no code
+* settled to at tt, and a lead-in of three periods. at the other corners the bias lines and vcmi
+* are still moving when the ramp starts, most at ss_cold (vcmi by up to 82 mV in the last period,
+* the bias lines settled after six). at ss_hot and ff_cold the codes equal those after eight
+* periods, and at ss_cold they are within 1 LSB
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n
@@ -97,7 +99,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt vdd p1 p1e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 
-* the slowest nodes, to show that the lead-in has settled them
+* the slowest nodes, to show how far the lead-in has settled them
 let vcmi = v(xadc.vcmi)
 let vbp = v(xadc.vbp)
 let vbn = v(xadc.vbn)

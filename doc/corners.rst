@@ -77,12 +77,15 @@ The figures come from these runs of ``signoff sim signoff/sweeps/crossed.toml`` 
      - clkgen, comp_offset, switch_ron
    * - C4
      - 0057029
-     - startup
+     - startup, stopped after two crossings
+   * - C5
+     - a314d4b
+     - settle, startup, on the layout whose CMFB wiring keeps off the clock lines
 
-The table gives C2, C3 and C4. C4 was stopped after its first two crossings to free the machine
-for the sign-off run, so the start-up figures in parentheses are C1's, on the first amplifier with
-estimated wiring, and the final design has not been run at those six crossings. Columns are in the order ss_cold_plow, ss_hot_plow,
-ff_hot_lowv_plow, ff_hot_lowv_phigh, sf_cold, sf_hot, fs_cold and fs_hot.
+The table gives C2 and C3 for the amplifier's benches and the blocks, and C5 for settle and
+startup, which simulate the drawn mdac's extracted netlist. Columns are in the order
+ss_cold_plow, ss_hot_plow, ff_hot_lowv_plow, ff_hot_lowv_phigh, sf_cold, sf_hot, fs_cold and
+fs_hot.
 
 .. list-table::
    :header-rows: 1
@@ -171,23 +174,23 @@ ff_hot_lowv_plow, ff_hot_lowv_phigh, sf_cold, sf_hot, fs_cold and fs_hot.
    * - settle.error_mv
      - <= 0.8
      - 0.028
-     - 0.127
-     - 0.146
+     - 0.122
+     - 0.141
      - 0.259
-     - 0.063
+     - 0.046
      - 0.126
-     - 0.041
-     - 0.251
+     - 0.040
+     - 0.246
    * - settle.error_mid_mv
      - <= 0.8
-     - 0.005
-     - 0.050
-     - 0.048
-     - 0.121
-     - 0.008
-     - 0.050
-     - 0.012
-     - 0.111
+     - 0.004
+     - 0.060
+     - 0.062
+     - 0.129
+     - 0.006
+     - 0.054
+     - 0.017
+     - 0.125
    * - comp_offset.offset_mv (no mismatch)
      - 
      - 1.42
@@ -260,14 +263,14 @@ ff_hot_lowv_plow, ff_hot_lowv_phigh, sf_cold, sf_hot, fs_cold and fs_hot.
      - 14.6
    * - startup.cm_error_mv
      - <= 50
-     - 45.0
-     - 49.5
-     - (9.9)
-     - (10.3)
-     - (4.2)
-     - (11.4)
-     - (0.3)
-     - (11.2)
+     - 7.3
+     - 12.1
+     - 15.3
+     - 14.4
+     - 7.4
+     - 11.6
+     - 8.1
+     - 19.8
 
 What failed
 -----------
@@ -294,7 +297,10 @@ The open input switch leaks 14.6 nA at fs_hot. The input switches are open only 
 plates are driven by the reference switches, so the leak does not reach the sampled charge.
 
 The start-up bench found the output common mode 45.0 mV from vcm at ss_cold_plow and 49.5 mV at
-ss_hot_plow (C4), against 1.0 and 6.0 mV on the first amplifier with estimated wiring (C1). The
-locked corners give 37 to 48 mV in S2 (astpipe, section Results), inside the 50 mV of the row but
-far from the 10 mV aim of the redundancy budget. The six crossings that C4 did not reach are
-listed in ``signoff/pending``.
+ss_hot_plow (C4), against 1.0 and 6.0 mV on the first amplifier with estimated wiring (C1). Clock
+edges coupling into the drawn CMFB's control side made it (Design failures, section Start-up
+common mode off with the extracted mdac). With that wiring spaced from the clock lines, C5 gives
+7.3 to 19.8 mV at the eight crossings, inside the 50 mV of the row startup everywhere, but above
+the 10 mV of the redundancy budget (row startup_cm_budget) at five of them, most at fs_hot
+(19.8 mV) and ff at 1.71 V and 85 C (15.3 mV). The locked corners give 7.7 to 11.6 mV. The miss
+is listed in ``signoff/pending`` under that row.

@@ -121,15 +121,20 @@ the bench or row that covers it.
      - The 64-conversion ramp took 24 CPU minutes and a 16-conversion ramp up to 25, 2.5 us of
        each being power-up, so the sign-off would run 35 to 45 minutes with the extracted mdac.
      - costs the CI aim
-     - Ramps start from settled bias and common-mode voltages written by a generator, and the
-       start-up bench keeps power-up covered.
+     - Ramps start from settled bias and common-mode voltages written by a generator, with a
+       3-period lead-in, and the start-up bench keeps power-up covered. The start-up bench steps
+       at 1 ns with KLU. The ramp's converged tolerance (R15) costs more than the start saves;
+       the CPU time of every bench is recorded.
      - CPU times in the README
    * - R15
      - At ngspice's default tolerance about 3 % of the conversions of a 4.9 MHz sine came out 2.5
        to 3 LSB off from integration error on stage 1's floating top plates, which the slow ramp
        hides.
      - every converter-level figure
-     - The sine, settle and start-up benches run at reltol = 1e-4, where the sine's codes equal
-       those at 1e-5. The ramp stays at the default tolerance, which it cannot afford to tighten
-       within the sign-off's budget, and is listed as open.
-     - sine bench and row ``sine_code_error``, convergence runs in the design failures
+     - The sine, settle and start-up benches run at reltol = 1e-4 and the ramp at 3e-4. Tightened
+       to 1e-5 in convergence runs, each on the design of its day, the sine's codes, the settling
+       errors and the start-up common mode moved by less than 0.1 LSB or 0.1 mV, and the ramp's
+       first residue by at most 0.047 mV. At the default
+       tolerance the ramp had missed by up to 129 LSB.
+     - sine bench and row ``sine_code_error``, ramp rows, convergence runs T2 and L2 in the design
+       failures

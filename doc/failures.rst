@@ -373,6 +373,15 @@ Folded fingers sharing one mismatch draw
    netlist, one instance a finger. The nominal runs are unaffected, and no row of the sign-off
    draws mismatch in the mdac.
 
+Converter offset under mismatch (open)
+   The mismatch sweep M2 (16-conversion ramps, three fixed seeds at tt and ss_hot, Magic's
+   netlist of the mdac with one instance a finger) gave 6, 1 and 3 LSB at tt and 6, 2 and 3 LSB at
+   ss_hot. Each miss of the 2 LSB is an offset of the whole transfer: the inner codes of a sample
+   sit 5 to 6 LSB low in the first seed and 2 to 3 LSB low in the third, at both corners. The
+   redundancy corrects comparator offsets, so the offset arises in the residue path, where the
+   first stage weighs most. Mismatched charge from its top-plate and input switches and the
+   amplifier's own offset are suspected; it was not traced to a device, and nothing trims it.
+
 Ramp misses and the ramp tolerance
    With the redesigned amplifier and the extracted mdac, the ramp bench at ngspice's default
    tolerance gave 129 LSB over 64 conversions at tt, and over 16 conversions 61 LSB at ss_hot,
@@ -416,6 +425,8 @@ Ramp misses and the ramp tolerance
    reltol = 1e-4. At this tolerance the 16-conversion ramp gave 1 LSB at tt, 2 LSB at
    ss_hot and 1 LSB at ff_cold (ff_cold run by hand in T2 as well). The lead-in went from 8
    periods to 3: at ss_hot and ff_cold a 3-period lead-in gave the codes of the 8-period one
-   exactly, in 20 % less CPU time. The sine bench, which runs at tt only, where the settled state
+   exactly, in 20 % less CPU time. At ss_cold, which was not compared, the sign-off run S5 shows
+   the bias lines settling for about six periods and vcmi moving by 82 mV in the last period
+   before the first sample (lead_drift_mv); its 16 codes were within 1 LSB all the same. The sine bench, which runs at tt only, where the settled state
    is the corner's own, has the 3-period lead-in too.
 

@@ -33,29 +33,28 @@ decode them in their post scripts (`astpipe/ramp_post.py`).
 Results
 -------
 
-Figures come from the sign-off run S2: `.ci/run` in a clean clone of commit 0057029 on 2026-12-21,
-8 cores, with an empty HOME. It ended in SIGNOFF FAIL with its ramp runs void: the ramp bench read
-a node inside the MDAC by its schematic name, which the extracted netlist does not have. The ramp
-rows therefore come from run S3: `signoff sim signoff/astpipe.toml ramp` on commit ead4a4b, where
-the bench reads its lead-in drift on nets that keep their names, run on the same machine while S2
-finished. Every stage of the converter simulates the first-stage MDAC from its extracted netlist
-(capacitance only). The other blocks are schematics without wiring estimates, except where a bench
-builds the amplifier from its cells and adds the extracted wiring itself (ota_gain, ota_loop). The
-worst value is taken over the four locked corners unless the row names one. They are tt, ss at 1.71
-V and -40 or 85 C with passives high, and ff at 1.89 V and -40 C with passives low.
+Figures come from the sign-off run S5: `.ci/run` in a clean clone of commit a314d4b on
+2026-12-21, 8 cores, with an empty HOME. It passed (exit 0) in 72 minutes: 54 tests, then SIGNOFF
+OPEN on `signoff/astpipe.toml`, whose every failed item is in `signoff/pending`, and SIGNOFF PASS on
+`signoff/mdac.toml`. The mismatch sweep M2 ran at lower priority beside it. Every stage of the
+converter simulates the first-stage MDAC from its extracted netlist (capacitance only). The other
+blocks are schematics without wiring estimates, except where a bench builds the amplifier from its
+cells and adds the extracted wiring itself (ota_gain, ota_loop). The worst value is taken over the
+four locked corners unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with
+passives high, and ff at 1.89 V and -40 C with passives low.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| ramp_typical, 64-conversion ramp | at most 2 LSB | 129 LSB (rms 28.0) | tt | not met, listed in `signoff/pending` | extracted mdac, S3 |
-| ramp_corners, 16-conversion ramp | at most 2 LSB | 65 LSB (61 at ss_hot, 4 at ss_cold, 1 at tt) | ff_cold | not met, listed in `signoff/pending` | extracted mdac, S3 |
-| power, during the 64-conversion ramp | at most 20 mW | 10.4 mW | tt | met | extracted mdac, S3 |
-| comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (mean 2.6, sigma 10.1) | ss_hot | met | schematic, mismatch, S2 |
-| settling, full-scale step, 40 ns | at most 0.8 mV | 0.248 mV | ss_hot | met | extracted mdac, S2 |
-| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.248 mV | ss_hot | met | extracted mdac, S4 |
-| ota_gain over +-0.3 V a side | at least 66 dB | 83.3 dB | ss_hot | met | schematic with extracted wiring, S2 |
-| ota_phase_margin | at least 55 deg | 85.3 deg | ff_cold | met | schematic with extracted wiring, S2 |
-| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 63.1 deg | ss_cold | met | schematic with extracted wiring, S2 |
-| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 47.8 mV | ff_cold | met | extracted mdac, S2 |
+| ramp_typical, 64-conversion ramp | at most 2 LSB | 1 LSB (rms 0.43) | tt | met | extracted mdac, S5 |
+| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB (rms 0.35 to 0.75) | all four | met | extracted mdac, S5 |
+| power, during the 64-conversion ramp | at most 20 mW | 10.4 mW | tt | met | extracted mdac, S5 |
+| comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (mean 2.6, sigma 10.1) | ss_hot | met | schematic, mismatch, S5 |
+| settling, full-scale step, 40 ns | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac, S5 |
+| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac, S5 |
+| ota_gain over +-0.3 V a side | at least 66 dB | 83.3 dB | ss_hot | met | schematic with extracted wiring, S5 |
+| ota_phase_margin | at least 55 deg | 85.3 deg | ff_cold | met | schematic with extracted wiring, S5 |
+| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 63.1 deg | ss_cold | met | schematic with extracted wiring, S5 |
+| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.6 mV | ss_hot | met | extracted mdac, S5 |
 | sndr at 4.9 MHz, -0.5 dBFS | at least 56 dB | not measured | | the error model is not built yet | model |
 | sndr_stretch | at least 59 dB | not measured | | stretch, not built yet | model |
 | model_agreement | at most 1 LSB rms | not measured | tt | not built yet | model |
@@ -66,40 +65,35 @@ The project adds rows of its own for the parts that the locked rows do not reach
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.53 LSB (SNDR 61.8 dB) | tt | met | extracted mdac, S2 |
-| ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | extracted mdac, S3 |
-| ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | extracted mdac, S3 |
-| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.118 mV | ss_hot | met | extracted mdac, S2 |
-| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 6.60 mV | ff_cold | met | schematic with extracted wiring, S2 |
-| ota_tail_current | 225 to 275 uA | 237.5 uA | ss_cold | met | schematic, S2 |
-| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 71.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring, S2 |
-| booster_phase_margin | at least 60 deg | 62.2 deg | ss_cold | met | schematic with extracted wiring, S2 |
-| booster_unity_ratio, booster unity-gain frequency over the loop's | at least 2 | 2.09 | ss_cold | met | schematic with extracted wiring, S2 |
-| clock_nonoverlap | at least 1.5 ns | 2.00 ns | ff_cold | met | schematic, S2 |
-| clock_early | at least 0.5 ns | 0.81 ns | ff_cold | met | schematic, S2 |
-| switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic, S2 |
-| switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic, S2 |
-| switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic, S2 |
-| switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic, S2 |
-| switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic, S2 |
+| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.57 LSB (SNDR 60.7 dB) | tt | met | extracted mdac, S5 |
+| ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | extracted mdac, S5 |
+| ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | extracted mdac, S5 |
+| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.124 mV | ss_hot | met | extracted mdac, S5 |
+| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 6.60 mV | ff_cold | met | schematic with extracted wiring, S5 |
+| startup_cm_budget, the start-up common mode held to the same 10 mV | at most 10 mV | 11.6 mV (7.7 to 9.9 at the other corners) | ss_hot | not met, listed in `signoff/pending` | extracted mdac, S5 |
+| ota_tail_current | 225 to 275 uA | 237.5 uA | ss_cold | met | schematic, S5 |
+| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 71.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring, S5 |
+| booster_phase_margin | at least 60 deg | 62.2 deg | ss_cold | met | schematic with extracted wiring, S5 |
+| booster_unity_ratio, booster unity-gain frequency over the loop's | at least 2 | 2.09 | ss_cold | met | schematic with extracted wiring, S5 |
+| clock_nonoverlap | at least 1.5 ns | 2.00 ns | ff_cold | met | schematic, S5 |
+| clock_early | at least 0.5 ns | 0.81 ns | ff_cold | met | schematic, S5 |
+| switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic, S5 |
+| switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic, S5 |
+| switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic, S5 |
+| switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic, S5 |
+| switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic, S5 |
 
-`signoff/mdac.toml` did not run in S2, because the Makefile stops at the first configuration that
-fails. Its figures come from run S4: `signoff run signoff/mdac.toml` on commit 80852e1, which ended
-in SIGNOFF PASS (2.2 minutes, 7.7 CPU minutes).
-
-The planted faults both fail their rows. `tests/faults/bias_vbp_branch_width.patch` draws the bias
-branch that sets vbp a tenth as wide, and the row ota_tail_current catches it.
+The planted faults both fail their rows in S5. `tests/faults/bias_vbp_branch_width.patch` draws
+the bias branch that sets vbp a tenth as wide, and the row ota_tail_current catches it.
 `tests/faults/mdac_cap_unit_swapped.patch` wires one unit capacitor of Cf into Cs in the layout
-script, and LVS of the drawn MDAC catches it. S2's fault check passed for the first and S4's for
-the second.
+script, and LVS of the drawn MDAC catches it.
 
 ![Codes of the 64-conversion ramp at tt](doc/ramp.png)
 
-The plot shows the 64-conversion ramp at tt of S3 (max error 129 LSB, rms 28.0 LSB, 10.4 mW). The
-sporadic low codes are the open miss of ramp_typical. The 32-conversion sine of S2 at reltol = 1e-4
-on the same circuit converts every code within 0.53 LSB of its fit, and the ss_hot ramp rerun at
-reltol = 1e-4 gave 2 LSB (T1, Design failures, section Ramp misses), so the default tolerance makes the
-large errors.
+The plot shows the 64-conversion ramp at tt of S5 (max error 1 LSB, rms 0.43 LSB, 10.4 mW). The
+ramp runs at reltol = 3e-4. At ngspice's default tolerance the same circuit had missed by up to
+129 LSB (run S3), from integration error in the time step, and the tolerance runs T2 (Design
+failures, section Ramp misses and the ramp tolerance) chose the setting.
 
 Layout
 ------
@@ -111,20 +105,26 @@ Layout
 4 x 4 common-centroid array inside a ring of dummy units tied to vss. Bottom plates on metal3 go to
 the switched side and top plates, through via3 to metal4, to the summing nodes. The input pair is
 laid out as ABBA units about one centroid, the n-side switches mirror the p-side ones, and every
-switch PMOS has an n-well of its own. The cell is 236.9 x 202.0 um (47846 um2).
+switch PMOS has an n-well of its own. The summing nodes, outputs, bottom plates and the CMFB's
+control node and refresh plates each run on a routing track of their own with a free track beside
+it, and no clock riser runs up a row beside one of theirs where the pin leaves room: clock edges
+coupling into the CMFB's control side had put the output common mode 37 to 48 mV off (Design
+failures, section Start-up common mode off with the extracted mdac). The cell is 236.9 x 208.4 um
+(49362 um2).
 
 Magic's netlist has one instance a finger. `make extract` runs `signoff extract` and folds the
 identical fingers of each device into one instance with m (`astpipe/fingers.py`), which gives the
 same figures in about a third of the simulation time. Both configurations simulate that folded
 netlist, and signoff holds it to the schematic and to Magic's capacitance.
 
-| Check (S4) | Result |
+| Check (S5, `signoff/mdac.toml`) | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS, Magic and Netgen | match |
-| Extraction | capacitance only, 2917 fF of wiring |
-| settling on the extracted netlist, full-scale step at 40 ns | 0.073, 0.055, 0.248 and 0.015 mV at tt, ss_cold, ss_hot and ff_cold |
-| settling, D = 0 step | 0.030, 0.017, 0.118 and 0.001 mV |
+| LVS, Magic and Netgen | match, 125 devices and 26 ports |
+| Extraction | capacitance only, 2977 fF of wiring |
+| settling on the extracted netlist, full-scale step at 40 ns | 0.074, 0.046, 0.242 and 0.015 mV at tt, ss_cold, ss_hot and ff_cold |
+| settling, D = 0 step | 0.035, 0.016, 0.124 and 0.006 mV |
+| layout fault (a unit of Cf wired into Cs) | caught by LVS |
 
 Views
 -----
@@ -167,33 +167,36 @@ source. vbpc is no longer used by the amplifier, and its MDAC port is a labelled
 Testbenches
 -----------
 
-| Bench | Purpose | Prints | Time in S2 and S3 |
-|---|---|---|---|
-| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, stage bits decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv | 16 conversions: 15 to 16 min at tt and the ss corners, 25 min at ff_cold; 64 conversions: 33 min |
-| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 53 min |
-| initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | 14 min |
-| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 3.3 to 3.5 min |
-| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 50 to 80 s |
-| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 84 to 99 s |
-| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 8 to 24 s a sample |
-| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 16.5 to 18 min |
-| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 46 to 60 s |
-| switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s |
+| Bench | Purpose | Prints | Time a run in S5 | Runs in S5 | Sum |
+|---|---|---|---|---|---|
+| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, stage bits decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv | 16 conversions: 24 to 28 min; 64 conversions: 62 min | 5 | 166 min |
+| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 43 min | 1 | 43 min |
+| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 8 to 27 s a sample | 120 | 36 min |
+| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 8.3 to 9.4 min | 4 | 35 min |
+| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 2.5 to 2.9 min, 1.6 to 1.9 in `signoff/mdac.toml` | 8 | 18 min |
+| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 34 to 85 s | 5, and 4 in the fault check | 6 min |
+| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 74 to 81 s | 4 | 5 min |
+| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 34 to 41 s | 4 | 2.5 min |
+| switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s | 4 | 0.1 min |
+| initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | about 15 min | outside the sign-off | |
 
-The times are wall times of single-threaded runs while up to twelve ran at once on 8 cores, so they
-are up to about 1.5 times the CPU time of a run alone. The initial run is from `make initial`. S2
-took 74 minutes of wall time while S3 and other runs shared the machine. The whole sign-off is
-about 270 CPU minutes, estimated from these times, against an aim of 200.
+The times are wall times of single-threaded ngspice runs, eight at once on 8 cores, taken from each
+run's files; a niced sweep shared the machine, so they are somewhat above the CPU time of a run
+alone. The runs of S5 add up to about 315 minutes, against the aim of 200 CPU minutes, and the
+64-conversion ramp alone sets the wall time at 62 minutes. A 2-core machine would not finish the
+sign-off inside CI's 120 minutes; this is listed in `signoff/pending` (budget). The converged
+tolerance costs it: the ramps alone take 166 minutes at reltol = 3e-4.
 
 The ramp and sine benches start from the settled state in `benches/converter_ic.inc`, written by
-`make initial` from a power-up run at tt, with 8 clock periods of lead-in for the bias and common-
-mode loops to reach each corner's levels. The start-up bench keeps power-up covered. The sine,
-settle and startup benches run at reltol = 1e-4, since at ngspice's default tolerance a fast input
-left up to 2.4 mV of integration error on the first residue. The ramp runs at the default tolerance
-to stay within the sign-off's budget, and its figures are not converged to a tenth of an LSB (see
-`signoff/pending`). The runs behind these choices are in `doc/failures.rst`. ota_gain and ota_loop
-build the first stage from its cells to open the loops and pin the operating point, so they must
-follow any change to `cells/mdac.sp`.
+`make initial` from a power-up run at tt, with 3 clock periods of lead-in. At tt that state is the
+corner's own. At the other corners the bias lines and vcmi are still moving when the ramp starts,
+most at ss_cold (lead_drift_mv 82.5 in S5, the bias lines settled after about six periods), and
+the codes stay within 1 LSB. The start-up bench keeps power-up covered. The sine, settle and
+startup benches run at reltol = 1e-4 and the ramp at reltol = 3e-4. Tightened tenfold or more, in
+the runs of `doc/failures.rst` (each on the design of its day), the sine's codes moved by less
+than 0.1 LSB, the settling errors and the start-up common mode by less than 0.1 mV, and the
+ramp's first residue by at most 0.047 mV. ota_gain and ota_loop build the first stage from its cells to open the loops
+and pin the operating point, so they must follow any change to `cells/mdac.sp`.
 
 Corners and mismatch
 --------------------
@@ -201,26 +204,32 @@ Corners and mismatch
 `make crossed` runs each block's shortest bench once at the crossings of the specification's ranges
 that the locked corners leave out (ss with passives low, ff at 1.71 V and 85 C with passives low
 and high, sf and fs at 1.71 V and -40 or 85 C). `doc/corners.rst` has the crossings, their figures
-and what failed. One miss stays open: the PMOS-side boosters cross unity 1.90 times above the
-differential loop at sf_cold, against the 2 of the row booster_unity_ratio.
+and what failed. Two misses stay open there: the PMOS-side boosters cross unity 1.90 times above
+the differential loop at sf_cold, against the 2 of the row booster_unity_ratio, and the start-up
+common mode of the drawn mdac exceeds the 10 mV budget at five crossings, up to 19.8 mV at fs_hot
+(run C5), though it holds the row startup's 50 mV at all of them.
 
-`make mismatch` runs the 16-conversion ramp with mismatch at three fixed seeds at tt and ss_hot.
-Run M1 (commit 0057029, `signoff sim signoff/sweeps/mismatch.toml ramp --corner tt,ss_hot --at
-conversions=16`) gave:
+`make mismatch` runs the 16-conversion ramp with mismatch at three fixed seeds at tt and ss_hot, on
+Magic's netlist of the mdac with one instance a finger, so that every finger draws its own
+mismatch. Run M2 (commit a314d4b, `signoff sim signoff/sweeps/mismatch.toml ramp --corner tt,ss_hot
+--at conversions=16`, at lower priority beside S5) gave:
 
-| Corner | Sample | max_error_lsb | rms_error_lsb | Note |
+| Corner | Sample | max_error_lsb | rms_error_lsb | Error of the 14 inner codes |
 |---|---|---|---|---|
-| tt | none | 1 | 0.79 | |
-| tt | 1 | 16 | 14.9 | a constant offset of 15 to 16 LSB over the whole ramp |
-| tt | 2, 3 | | | stopped before the end to free the machine for S2 |
-| ss_hot | none | 61 | 15.3 | the same miss as ramp_corners at ss_hot in S3 |
-| ss_hot | 1 to 3 | | | stopped before the end |
+| tt | 1 | 6 | 5.17 | -5 to -6 LSB |
+| tt | 2 | 1 | 0.71 | 0 to -1 LSB |
+| tt | 3 | 3 | 2.18 | -2 to -3 LSB |
+| ss_hot | none | 1 | 0.75 | |
+| ss_hot | 1 | 6 | 4.96 | -5 to -6 LSB |
+| ss_hot | 2 | 2 | 0.97 | 0 to -2 LSB |
+| ss_hot | 3 | 3 | 2.38 | -2 to -3 LSB |
 
-M1 ran on the folded netlist, in which each group of identical fingers shares one mismatch draw, so
-the offset of sample 1 overstates the MDAC's mismatch. Its runs also stopped at the invalid probe
-after the transient, so their codes were decoded from the saved bits by the project's decoder
-outside signoff. `make mismatch` now simulates Magic's netlist, one instance a finger, and has not
-been run since.
+Four of the six samples miss the 2 LSB that the ramp rows hold without mismatch. Each miss is an
+offset: within a sample the inner codes' errors spread over 1 LSB (2 LSB in ss_hot's sample 2), so
+the transfer keeps its shape and shifts by up to 6 LSB (about 7 mV at the input), nearly the same
+at both corners for the same seed. The first and last codes sit at the clipped ends and show no error. The run without
+mismatch at tt was killed (ngspice exit code -9) and gave no figure. Nothing in the converter
+trims its offset, and no row of the specification holds the offset alone.
 
 Running
 -------
@@ -247,15 +256,12 @@ Not done yet
 - The error model, its bench and the rows sndr, sndr_stretch and model_agreement.
 - The SystemVerilog alignment logic, its self-checking bench, reset test and OpenROAD flow.
 - The datasheet, and the planted faults that go with the model and the logic.
-- The ramp: with the redesigned amplifier and the extracted MDAC it misses by 129 LSB over 64
-  conversions at tt and by 4 to 65 LSB over 16 at ss_cold, ss_hot and ff_cold (S3), where S1 met
-  1 LSB everywhere. The sine at reltol = 1e-4 converts within 0.53 LSB on the same circuit, and
-  the ss_hot ramp rerun by hand at reltol = 1e-4 (T1) gave 2 LSB, so the default tolerance makes
-  the large errors. A converged 64-conversion ramp does not fit the sign-off's budget.
-- The ramp at a converged tolerance: at reltol = 1e-4 a 64-conversion ramp would take about 75 CPU
-  minutes.
-- The sign-off takes about 270 CPU minutes, over its 200-minute aim, so a 2-core machine would not
-  finish it inside CI's 120 minutes.
+- The sign-off's runs add up to about 315 minutes on 8 cores (S5), over its aim of 200 CPU
+  minutes, so a 2-core machine would not finish it inside CI's 120 minutes. The ramps at their
+  converged tolerance take 166 of them.
+- The start-up common mode of the drawn mdac: 11.6 mV at ss_hot and up to 19.8 mV at the
+  crossings, against the 10 mV budget (row startup_cm_budget).
+- The converter's offset under mismatch, up to 6 LSB in M2, is neither trimmed nor held by a row.
 - The booster margin at sf_cold (above).
 - The lvt park device of each closed switch leaks into its node at fast devices and 85 C, which
   caps the amplifier's gain near 67 dB at fs_hot. A longer or regular-threshold park device would
