@@ -36,7 +36,9 @@ Results
 Figures come from the sign-off run S5: `.ci/run` in a clean clone of commit a314d4b on
 2026-12-21, 8 cores, with an empty HOME. It passed (exit 0) in 72 minutes: 54 tests, then SIGNOFF
 OPEN on `signoff/astpipe.toml`, whose every failed item is in `signoff/pending`, and SIGNOFF PASS on
-`signoff/mdac.toml`. The mismatch sweep M2 ran at lower priority beside it. Every stage of the
+`signoff/mdac.toml`. The mismatch sweep M2 ran at lower priority beside it. Run S6, `.ci/run` in a
+clean clone of commit 2d3aefa (comments, documents and pending rows changed since S5), passed in
+58 minutes with every figure equal to S5's; the run times below are S6's. Every stage of the
 converter simulates the first-stage MDAC from its extracted netlist (capacitance only). The other
 blocks are schematics without wiring estimates, except where a bench builds the amplifier from its
 cells and adds the extracted wiring itself (ota_gain, ota_loop). The worst value is taken over the
@@ -167,25 +169,26 @@ source. vbpc is no longer used by the amplifier, and its MDAC port is a labelled
 Testbenches
 -----------
 
-| Bench | Purpose | Prints | Time a run in S5 | Runs in S5 | Sum |
+| Bench | Purpose | Prints | Time a run in S6 | Runs in S6 | Sum |
 |---|---|---|---|---|---|
-| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, stage bits decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv | 16 conversions: 24 to 28 min; 64 conversions: 62 min | 5 | 166 min |
-| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 43 min | 1 | 43 min |
-| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 8 to 27 s a sample | 120 | 36 min |
-| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 8.3 to 9.4 min | 4 | 35 min |
-| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 2.5 to 2.9 min, 1.6 to 1.9 in `signoff/mdac.toml` | 8 | 18 min |
-| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 34 to 85 s | 5, and 4 in the fault check | 6 min |
-| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 74 to 81 s | 4 | 5 min |
-| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 34 to 41 s | 4 | 2.5 min |
+| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, stage bits decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv | 16 conversions: 16 to 19 min; 64 conversions: 49 min | 5 | 119 min |
+| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 38 min | 1 | 38 min |
+| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 7 to 13 s a sample | 120 | 19 min |
+| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 6.6 to 8.1 min | 4 | 30 min |
+| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 1.4 to 1.7 min in both configurations | 8 | 12 min |
+| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 23 to 46 s | 5, and 4 in the fault check | 4 min |
+| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 35 to 52 s | 4 | 3 min |
+| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 26 to 29 s | 4 | 2 min |
 | switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s | 4 | 0.1 min |
 | initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | about 15 min | outside the sign-off | |
 
 The times are wall times of single-threaded ngspice runs, eight at once on 8 cores, taken from each
-run's files; a niced sweep shared the machine, so they are somewhat above the CPU time of a run
-alone. The runs of S5 add up to about 315 minutes, against the aim of 200 CPU minutes, and the
-64-conversion ramp alone sets the wall time at 62 minutes. A 2-core machine would not finish the
-sign-off inside CI's 120 minutes; this is listed in `signoff/pending` (budget). The converged
-tolerance costs it: the ramps alone take 166 minutes at reltol = 3e-4.
+run's files, so they are somewhat above the CPU time of a run alone (in S5, with a niced sweep
+beside them, the same runs took about 315 minutes). The runs of S6 add up to about 230 minutes,
+against the aim of 200 CPU minutes, and the 64-conversion ramp alone sets the wall time at 49
+minutes. On a 2-core machine the runs would take about 115 minutes even if they packed perfectly,
+at the edge of CI's 120; this is listed in `signoff/pending` (budget). The converged tolerance
+costs it: the ramps alone take 119 minutes at reltol = 3e-4.
 
 The ramp and sine benches start from the settled state in `benches/converter_ic.inc`, written by
 `make initial` from a power-up run at tt, with 3 clock periods of lead-in. At tt that state is the
@@ -256,9 +259,9 @@ Not done yet
 - The error model, its bench and the rows sndr, sndr_stretch and model_agreement.
 - The SystemVerilog alignment logic, its self-checking bench, reset test and OpenROAD flow.
 - The datasheet, and the planted faults that go with the model and the logic.
-- The sign-off's runs add up to about 315 minutes on 8 cores (S5), over its aim of 200 CPU
-  minutes, so a 2-core machine would not finish it inside CI's 120 minutes. The ramps at their
-  converged tolerance take 166 of them.
+- The sign-off's runs add up to about 230 minutes on 8 cores (S6), over its aim of 200 CPU
+  minutes, so a 2-core machine would need about 115 of CI's 120 minutes at best. The ramps at
+  their converged tolerance take 119 of them.
 - The start-up common mode of the drawn mdac: 11.6 mV at ss_hot and up to 19.8 mV at the
   crossings, against the 10 mV budget (row startup_cm_budget).
 - The converter's offset under mismatch, up to 6 LSB in M2, is neither trimmed nor held by a row.
