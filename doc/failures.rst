@@ -412,12 +412,13 @@ Ramp misses and the ramp tolerance
    reltol = 1e-5 (reference)        ss_hot  0            0                0            3729 s
    ===============================  ======  ===========  ===============  ===========  =======
 
-   The two codes that moved at ss_hot moved by 1 LSB each, both onto the ideal code, with inputs
-   within a few hundredths of an LSB of a code edge. Tighter step control at the default Newton
+   The two codes that moved at ss_hot moved by 1 LSB each, both onto the ideal code. Tighter step
+   control at the default Newton
    tolerance (trtol = 1) is as close as reltol = 1e-4, so the time step, not the Newton
-   iterations, makes the error, as the sine runs had shown. The CPU times are user times of
-   ngspice runs with two threads each, while up to twelve ran on 8 cores, and serve as ratios
-   only.
+   iterations, makes the error, as the sine runs had shown. These runs, like L1, were made with
+   ngspice's own start-up file rather than signoff's, so with two threads each and without the
+   hsa compatibility mode. The CPU times are user times over both threads, while up to twelve
+   runs shared 8 cores, and serve as ratios only.
 
    The ramp bench runs at reltol = 3e-4. Tightened thirtyfold, to reltol = 1e-5, its first
    residue moves by at most 0.047 mV, under the 0.1 mV that a tenfold tightening may move it, and
@@ -427,6 +428,7 @@ Ramp misses and the ramp tolerance
    periods to 3: at ss_hot and ff_cold a 3-period lead-in gave the codes of the 8-period one
    exactly, in 20 % less CPU time. At ss_cold, which was not compared, the sign-off run S5 shows
    the bias lines settling for about six periods and vcmi moving by 82 mV in the last period
-   before the first sample (lead_drift_mv); its 16 codes were within 1 LSB all the same. The sine bench, which runs at tt only, where the settled state
-   is the corner's own, has the 3-period lead-in too.
+   before the first sample (lead_drift_mv); its 16 codes were within 1 LSB all the same. The
+   sine bench, which runs at tt only, where the settled state is the corner's own, has the
+   3-period lead-in too.
 

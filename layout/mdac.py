@@ -334,8 +334,8 @@ class Row:
         self.x0 = min(ox + t.bbox[0] if not m else ox - t.bbox[2] for t, ox, m in self.placed)
         self.x1 = max(ox + t.bbox[2] if not m else ox - t.bbox[0] for t, ox, m in self.placed)
 
-        # riser slots, the mirrored twin taking the mirror image of its partner's
-        used = {round(x / PITCH) for _, x in above}
+        # riser slots and the net on each, the mirrored twin taking the mirror image of its
+        # partner's
         owner = {round(x / PITCH): net for net, x in above}
         slots = {}
         self.risers = []
@@ -347,16 +347,15 @@ class Row:
                     slot = -slots[(index - 1, k)]
                 else:
                     slot = math.ceil(xa / PITCH - 1e-9)
-                    while slot in used:
+                    while slot in owner:
                         slot += 1
                     # where the pin has room, no clock riser runs up the row beside a quiet one
                     calm = slot
-                    while calm in used or self.beside(net, calm, owner):
+                    while calm in owner or self.beside(net, calm, owner):
                         calm += 1
                     if calm * PITCH <= xb + 1e-9:
                         slot = calm
-                assert slot * PITCH <= xb + 1e-9 and slot not in used, "no room for a riser of " + net
-                used.add(slot)
+                assert slot * PITCH <= xb + 1e-9 and slot not in owner, "no room for a riser of " + net
                 owner[slot] = net
                 slots[(index, k)] = slot
                 self.risers.append((net, slot * PITCH, y - tile.bbox[1]))
@@ -364,11 +363,8 @@ class Row:
     @staticmethod
     def beside(net, slot, owner):
         """Whether a riser of net at slot would run beside one of the other kind, quiet or clock."""
-        kinds = [QUIET, CLOCKS]
-        for mine, other in (kinds, kinds[::-1]):
-            if net in mine and any(owner.get(slot + d) in other for d in (-1, 1)):
-                return True
-        return False
+        other = CLOCKS if net in QUIET else QUIET if net in CLOCKS else set()
+        return any(owner.get(slot + d) in other for d in (-1, 1))
 
     def nets(self):
         return {net for net, _, _ in self.risers} | {net for net, _ in self.above}
