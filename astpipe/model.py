@@ -1,0 +1,122 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import decode
+
+VREF = 0.6
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class Stage:
+    """One 1.5-bit flip-around stage: capacitors per side, amplifier and comparator errors."""
+
+    cs: float = 1.0
+    cf: float = 1.0
+    cp: float = 0.0
+    gain_vout: np.ndarray | None = None
+    gain_a0: np.ndarray | None = None
+    tau: float | None = None
+    slew: float | None = None
+    amplify: float | None = None
+    noise_v2: float = 0.0
+    offset_high: float = 0.0
+    offset_low: float = 0.0
+
+    @property
+    def ratio(self):
+        return self.cs / self.cf
+
+    @property
+    def beta(self):
+        return self.cf / (self.cs + self.cf + self.cp)
+
+    def decide(self, v, vref=VREF):
+        """Comparator bits h (at or above +Vref/4) and l (at or above -Vref/4), each with its own offset."""
+        high = (v >= vref / 4 + self.offset_high).astype(int)
+        low = (v >= -vref / 4 + self.offset_low).astype(int)
+        return high, low
+
+    def open_loop_gain(self, vout):
+        if self.gain_a0 is None:
+            return np.full_like(vout, np.inf)
+        return np.interp(vout, self.gain_vout, self.gain_a0)
+
+    def closed_loop(self, ideal):
+        """Output of the finite-gain loop, vo = ideal / (1 + 1 / (A(vo) beta)), by fixed-point steps."""
+        vout = np.array(ideal, dtype=float)
+        if self.gain_a0 is None:
+            return vout
+        for _ in range(4):
+            vout = ideal / (1 + 1 / (self.open_loop_gain(vout) * self.beta))
+        return vout
+
+    def settle(self, final):
+        """Output at the end of the amplify phase after a step from zero: slewing, then the exponential."""
+        if self.tau is None:
+            return final
+        size = np.abs(final)
+        linear = size <= self.slew * self.tau
+        slewing = np.where(linear, 0.0, (size - self.slew * self.tau) / self.slew)
+        start = np.where(linear, size, self.slew * self.tau)
+        remaining = np.clip(self.amplify - slewing, 0, None)
+        error = np.where(slewing >= self.amplify, size - self.slew * self.amplify, start * np.exp(-remaining / self.tau))
+        return final - np.sign(final) * error
+
+    def residue(self, v, digit, vref=VREF, noise=0.0):
+        """(1 + Cs/Cf) vin - D (Cs/Cf) Vref through the finite gain and the settling of the amplify phase."""
+        ideal = (1 + self.ratio) * (v + noise) - digit * self.ratio * vref
+        return self.settle(self.closed_loop(ideal))
+
+
+@dataclass
+class Conversion:
+    high: np.ndarray
+    low: np.ndarray
+    flash: np.ndarray
+    residues: np.ndarray
+    codes: np.ndarray
+
+
+@dataclass
+class Pipeline:
+    """Eight stages and the 2-bit flash with thresholds at -Vref/2, 0 and +Vref/2, decoded by overlap-add."""
+
+    stages: list = field(default_factory=lambda: [Stage() for _ in range(decode.STAGES)])
+    flash_offsets: np.ndarray = field(default_factory=lambda: np.zeros(3))
+    vref: float = VREF
+
+    @classmethod
+    def ideal(cls, comparator_offsets=None, vref=VREF):
+        """Ideal stages; comparator offsets in volts in the order h1 l1 ... h8 l8 f2 f1 f0."""
+        offsets = np.zeros(2 * decode.STAGES + 3) if comparator_offsets is None else np.asarray(comparator_offsets, dtype=float)
+        if offsets.shape != (2 * decode.STAGES + 3,):
+            raise ValueError(f"need {2 * decode.STAGES + 3} comparator offsets, got {offsets.size}")
+        stages = [Stage(offset_high=offsets[2 * k], offset_low=offsets[2 * k + 1]) for k in range(decode.STAGES)]
+        return cls(stages=stages, flash_offsets=offsets[-3:], vref=vref)
+
+    def flash_bits(self, v):
+        thresholds = np.array([self.vref / 2, 0.0, -self.vref / 2]) + self.flash_offsets
+        return (np.asarray(v)[:, None] >= thresholds[None, :]).astype(int)
+
+    def convert(self, vin, rng=None):
+        """Stage bits, residues and codes of sampled differential inputs; noise is drawn only with an rng."""
+        v = np.array(vin, dtype=float).ravel()
+        count = v.size
+        high, low, residues = (np.zeros((count, decode.STAGES), dtype=kind) for kind in (int, int, float))
+        for k, stage in enumerate(self.stages):
+            high[:, k], low[:, k] = stage.decide(v, self.vref)
+            noise = 0.0 if rng is None or stage.noise_v2 == 0 else rng.normal(0, np.sqrt(stage.noise_v2), count)
+            v = stage.residue(v, high[:, k] + low[:, k] - 1, self.vref, noise)
+            residues[:, k] = v
+        flash = self.flash_bits(v)
+        codes = decode.overlap_add(high + low, flash.sum(axis=1))
+        return Conversion(high, low, flash, residues, codes)
+
+    def stage_residues(self, inputs, digits):
+        """Each stage's residue from given stage inputs and digits D (conversions x 8), stage by stage."""
+        inputs, digits = np.asarray(inputs, dtype=float), np.asarray(digits)
+        if inputs.shape != digits.shape or inputs.ndim != 2 or inputs.shape[1] != decode.STAGES:
+            raise ValueError(f"need conversions x {decode.STAGES} stage inputs and digits")
+        return np.column_stack([stage.residue(inputs[:, k], digits[:, k], self.vref) for k, stage in enumerate(self.stages)])
