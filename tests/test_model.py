@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from astpipe import decode, model
+
+LSB = 2 * model.VREF / 1024
+
+
+def inputs_off_edges(count=200000, seed=3):
+    """Random inputs over and beyond full scale, each at least 1e-3 LSB from a code edge."""
+    v = np.random.default_rng(seed).uniform(-1.02 * model.VREF, 1.02 * model.VREF, count)
+    position = (v / LSB) % 1
+    return v[(position > 1e-3) & (position < 1 - 1e-3)]
+
+
+def ramp_codes(pipeline, steps=1024 * 64):
+    # half a step off the grid, so no input sits on a threshold
+    v = -model.VREF + (np.arange(steps) + 0.5) * 2 * model.VREF / steps
+    return pipeline.convert(v).codes
+
+
+def test_ideal_parameters_give_the_ideal_transfer():
+    v = inputs_off_edges()
+    assert np.array_equal(model.Pipeline.ideal().convert(v).codes, decode.ideal_code(v))
+
+
+def test_ideal_ramp_hits_every_code_once_in_order():
+    codes = ramp_codes(model.Pipeline.ideal())
+    assert np.all(np.diff(codes) >= 0)
+    assert set(codes.tolist()) == set(range(1024))
+
+
+def test_stage_gain_low_by_1_in_64_misses_four_codes_at_each_threshold():
+    pipeline = model.Pipeline.ideal()
+    pipeline.stages[0].cs = 63 / 64
+    missing = sorted(set(range(1024)) - set(ramp_codes(pipeline).tolist()))
+    assert missing == [381, 382, 383, 384, 639, 640, 641, 642]
+
+
+def test_stage_gain_high_gives_no_missing_code_but_a_step_back():
+    pipeline = model.Pipeline.ideal()
+    pipeline.stages[0].cs = 65 / 64
+    codes = ramp_codes(pipeline)
+    assert set(codes.tolist()) == set(range(1024))
+    # the transfer steps back by 256 * (1 / 64) = 4 LSB at +-Vref/4, from just under 641 to 637
+    assert np.diff(codes).min() == -3
+
+
+@pytest.mark.parametrize("comparator", range(2 * decode.STAGES))
+def test_comparator_offset_inside_vref_over_4_changes_no_code(comparator):
+    v = inputs_off_edges(50000)
+    for offset in (0.95 * model.VREF / 4, -0.95 * model.VREF / 4):
+        offsets = np.zeros(19)
+        offsets[comparator] = offset
+        assert np.array_equal(model.Pipeline.ideal(offsets).convert(v).codes, decode.ideal_code(v))
+
+
+@pytest.mark.parametrize("comparator", [0, 1, 8, 15])
+def test_comparator_offset_beyond_vref_over_4_changes_codes(comparator):
+    v = inputs_off_edges(50000)
+    offsets = np.zeros(19)
+    offsets[comparator] = (1 if comparator % 2 == 0 else -1) * 1.1 * model.VREF / 4
+    assert np.any(model.Pipeline.ideal(offsets).convert(v).codes != decode.ideal_code(v))
+
+
+def test_flash_offset_has_no_redundancy():
+    v = inputs_off_edges(50000)
+    offsets = np.zeros(19)
+    offsets[17] = 0.05
+    assert np.any(model.Pipeline.ideal(offsets).convert(v).codes != decode.ideal_code(v))
+
+
+def test_finite_gain_scales_the_residue_by_one_over_one_plus_one_over_a_beta():
+    stage = model.Stage(gain_vout=np.array([-1.0, 1.0]), gain_a0=np.array([1000.0, 1000.0]))
+    assert stage.beta == pytest.approx(0.5)
+    assert stage.residue(np.array([0.2]), np.array([0]))[0] == pytest.approx(0.4 / (1 + 1 / 500))
+
+
+def test_gain_that_falls_with_the_output_compresses_large_residues_more():
+    stage = model.Stage(gain_vout=np.array([-0.6, 0.0, 0.6]), gain_a0=np.array([100.0, 10000.0, 100.0]))
+    small, large = stage.residue(np.array([0.01, 0.28]), np.array([0, 0]))
+    assert small / 0.02 == pytest.approx(1 / (1 + 1 / 5000), rel=1e-4)
+    assert 1 - large / 0.56 > 10 * (1 - small / 0.02)
+
+
+def test_settling_slews_then_decays_from_slew_times_tau():
+    stage = model.Stage(tau=2e-9, slew=100e6, amplify=20e-9)
+    # 0.4 V step: the linear slope 0.4 / 2 ns exceeds 0.1 V/ns, so it slews for (0.4 - 0.2) / 0.1 = 2 ns
+    out = stage.settle(np.array([0.4, -0.4]))
+    assert out[0] == pytest.approx(0.4 - 0.2 * np.exp(-18 / 2))
+    assert out[1] == pytest.approx(-out[0])
+
+
+def test_small_steps_settle_exponentially_without_slewing():
+    stage = model.Stage(tau=2e-9, slew=100e6, amplify=10e-9)
+    assert stage.settle(np.array([0.1]))[0] == pytest.approx(0.1 * (1 - np.exp(-5)))
+
+
+def test_a_step_too_large_to_finish_slewing_is_cut_off():
+    stage = model.Stage(tau=1e-9, slew=10e6, amplify=20e-9)
+    assert stage.settle(np.array([0.5]))[0] == pytest.approx(0.2)
+
+
+def test_noise_is_drawn_only_with_a_generator_and_has_its_variance():
+    pipeline = model.Pipeline.ideal()
+    for stage in pipeline.stages:
+        stage.noise_v2 = (1e-3) ** 2
+    v = np.full(20000, 0.1003)
+    quiet = pipeline.convert(v)
+    noisy = pipeline.convert(v, np.random.default_rng(1))
+    assert np.all(quiet.codes == quiet.codes[0])
+    spread = np.std(noisy.residues[:, 0] - quiet.residues[:, 0])
+    assert spread == pytest.approx(2e-3, rel=0.05)
+
+
+def test_stage_residues_follow_the_given_decisions():
+    pipeline = model.Pipeline.ideal()
+    inputs = np.full((2, 8), 0.1)
+    digits = np.array([[1] * 8, [-1] * 8])
+    residues = pipeline.stage_residues(inputs, digits)
+    assert np.allclose(residues[0], 0.2 - 0.6) and np.allclose(residues[1], 0.2 + 0.6)
+
+
+def test_wrong_shapes_fail():
+    with pytest.raises(ValueError):
+        model.Pipeline.ideal(np.zeros(18))
+    with pytest.raises(ValueError):
+        model.Pipeline.ideal().stage_residues(np.zeros((3, 7)), np.zeros((3, 7)))
