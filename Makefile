@@ -10,8 +10,9 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold,sf_hot,fs_cold,fs_hot
 BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_loop settle startup
 JOBS ?= $(shell nproc)
+LOGIC := build/logic
 
-.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract $(BENCHES)
+.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic $(BENCHES)
 
 check: test extract signoff
 
@@ -48,6 +49,14 @@ initial: extract
 
 $(BENCHES): extract
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the alignment logic's self-checking bench and reset test in Icarus, by hand
+logic:
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -o $(LOGIC)/align_tb.vvp rtl/align.sv benches/align_tb.sv
+	vvp -n $(LOGIC)/align_tb.vvp
+	iverilog -g2012 -o $(LOGIC)/align_reset_tb.vvp rtl/align.sv benches/align_reset_tb.sv
+	vvp -n $(LOGIC)/align_reset_tb.vvp
 
 # the drawn first-stage mdac, with klayout's python module
 layout:
