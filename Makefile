@@ -11,6 +11,7 @@ CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold
 BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_loop settle startup
 JOBS ?= $(shell nproc)
 LOGIC := build/logic
+COSIM := $(LOGIC)/align_cosim.vvp
 
 .PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic $(BENCHES)
 
@@ -24,13 +25,13 @@ $(VENV)/done: requirements.txt
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done $(COSIM)
 	@for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 # the main job: 64 conversions at the typical corner, its codes, error and a plot
-ramp: extract
+ramp: extract $(COSIM)
 	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
 	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (extracted first-stage mdac)"
 	cat $(RAMP_RUN)/codes.csv
@@ -40,7 +41,7 @@ ramp: extract
 crossed: extract
 	$(WITH_VENV) signoff sim signoff/sweeps/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossed
 
-mismatch: extract
+mismatch: extract $(COSIM)
 	$(WITH_VENV) signoff sim signoff/sweeps/mismatch.toml ramp --corner tt,ss_hot --at conversions=16 -j $(JOBS) --out build/mismatch
 
 # settled state at tt for the initial conditions of the converter benches; rerun after any change in cells/
@@ -57,6 +58,11 @@ logic:
 	vvp -n $(LOGIC)/align_tb.vvp
 	iverilog -g2012 -o $(LOGIC)/align_reset_tb.vvp rtl/align.sv benches/align_reset_tb.sv
 	vvp -n $(LOGIC)/align_reset_tb.vvp
+
+# the ramp bench runs the logic under d_cosim from this build, which signoff copies into each run
+$(COSIM): rtl/align.sv benches/align_cosim.sv
+	mkdir -p $(LOGIC)
+	iverilog -g2012 -s align_cosim -o $@ $^
 
 # the drawn first-stage mdac, with klayout's python module
 layout:

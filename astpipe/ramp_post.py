@@ -9,6 +9,7 @@ from .waves import crossings, read_log_values, read_wrdata
 STAGES = range(1, decode.STAGES + 1)
 STAGE_BITS = [f"h{k}" for k in STAGES] + [f"l{k}" for k in STAGES]
 FLASH_BITS = ["f2", "f1", "f0"]
+CODE_BITS = [f"code{bit}" for bit in range(decode.BITS)]
 SLOW_NODES = ["vcmi", "vbp", "vbn", "cmfb1", "cmfb2", "cmfb8"]
 
 
@@ -52,25 +53,42 @@ def decode_run(wave, start, count, period):
     return vin, digits, flash, decode.overlap_add(digits, flash)
 
 
+def logic_codes(wave, start, count, period):
+    """The alignment logic's code of each conversion, or -1 where the run holds no decided code."""
+    ends, high = conversions(wave, start, count, period)[1:]
+    time = wave["time"]
+    # a conversion sampled in cycle m leaves the register at the rising edge that starts cycle m + 6,
+    # so its code is read at the fall of p1 in that cycle
+    when = ends + 6 * period
+    codes = np.full(count, -1)
+    inside = np.flatnonzero(when <= time[-1])
+    levels = np.column_stack([np.interp(when[inside], time, wave[name]) / high for name in CODE_BITS])
+    decided = np.all((levels <= 0.2) | (levels >= 0.8), axis=1)
+    codes[inside[decided]] = (levels[decided] >= 0.5).astype(int) @ (1 << np.arange(decode.BITS))
+    return codes
+
+
 def main(folder):
     window = read_log_values(os.path.join(folder, "run.log"), ("ramp_start", "ramp_conversions", "ramp_period", "ramp_vref"))
-    wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS))
+    wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS, *CODE_BITS))
     count = int(round(window["ramp_conversions"]))
     vin, digits, flash, codes = decode_run(wave, window["ramp_start"], count, window["ramp_period"])
+    logic = logic_codes(wave, window["ramp_start"], count, window["ramp_period"])
     ideal = decode.ideal_code(vin, window["ramp_vref"])
     worst, rms = ramp.errors(codes, ideal)
     flash_seen, missing = ramp.coverage(digits, flash)
     slow = read_wrdata(os.path.join(folder, "lead.txt"), SLOW_NODES)
     drift = ramp.drift(slow["time"], [slow[name] for name in SLOW_NODES], window["ramp_start"], window["ramp_period"])
     with open(os.path.join(folder, "codes.csv"), "w") as handle:
-        handle.write("conversion,vin_v,code,ideal\n")
-        for number, (v, code, want) in enumerate(zip(vin, codes, ideal)):
-            handle.write(f"{number},{v:.6f},{code},{want}\n")
+        handle.write("conversion,vin_v,code,ideal,logic\n")
+        for number, (v, code, want, aligned) in enumerate(zip(vin, codes, ideal, logic)):
+            handle.write(f"{number},{v:.6f},{code},{want},{aligned}\n")
     print(f"max_error_lsb = {worst:g}")
     print(f"rms_error_lsb = {rms:.4f}")
     print(f"flash_codes_seen = {flash_seen}")
     print(f"decisions_missing = {missing}")
     print(f"lead_drift_mv = {drift * 1e3:.4f}")
+    print(f"codes_differ = {int(np.sum(logic != codes))}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 .param vlast={vref+4*lsb}
 .param tfirst={tstart+period/2}
 .param tlast={tfirst+(conversions-1)*period}
-.param tstop={tstart+(conversions+4)*period}
+.param tstop={tstart+(conversions+6)*period}
 
 * reltol = 3e-4: in 16-conversion ramps at tt and ss_hot its first residue came within 0.05 mV of
 * reltol = 1e-5's and its conversions within 0.05 LSB at the input, in 70 % of the CPU time of
@@ -82,6 +82,19 @@ cf2 f2 0 5f
 cf1 f1 0 5f
 cf0 f0 0 5f
 
+* alignment logic in Icarus, reset for the first two rising edges of the lead-in. every bridge input
+* switches at vdd/2, because between in_low and in_high a bridge gives x, on which posedge fires twice
+vreset reset 0 pwl(0 {vdd} {1.75*period} {vdd} {1.75*period+0.5n} 0)
+abits [clk reset h8 h7 h6 h5 h4 h3 h2 h1 l8 l7 l6 l5 l4 l3 l2 l1 f2 f1 f0]
++ [dclk dreset dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 df2 df1 df0] threshold
+.model threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
+alogic [dclk dreset dh8 dh7 dh6 dh5 dh4 dh3 dh2 dh1 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 df2 df1 df0]
++ [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] alignment
+.model alignment d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/align_cosim.vvp"]
+acode [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
++ [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] level
+.model level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+
 .csparam tstart={tstart}
 .csparam tstop={tstop}
 .csparam conversions={conversions}
@@ -92,12 +105,16 @@ cf0 f0 0 5f
 save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 save xadc.vcmi xadc.vbp xadc.vbn xadc.xs1.xmdac.cmfb xadc.xs2.xmdac.cmfb xadc.xs8.xmdac.cmfb
+save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+* with any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, which changes the
+* time step of every analogue node. xtrtol keeps the 7 that the ramp tolerance was chosen at
+set xtrtol=7
 tran 1n $&tstop uic
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt vdd p1 p1e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
+wrdata ramp.txt vdd p1 p1e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 
 * the slowest nodes, to show how far the lead-in has settled them
 let vcmi = v(xadc.vcmi)

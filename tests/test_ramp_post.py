@@ -9,9 +9,9 @@ START = 1e-6
 VDD = 1.8
 
 
-def run(count=32, flash_delay=4):
+def run(count=32, flash_delay=4, code_delay=6, step=0.1e-9):
     """Waves as the ramp bench saves them, from an ideal pipeline with the converter's timing."""
-    time = np.arange(0, START + (count + 6) * PERIOD, 0.1e-9)
+    time = np.arange(0, START + (count + 6) * PERIOD, step)
     phase = (time - START) % PERIOD
     wave = {"time": time, "vdd": np.full_like(time, VDD),
             "p1": np.where((phase > 0.75e-9) & (phase < 48.5e-9), VDD, 0.0),
@@ -32,7 +32,24 @@ def run(count=32, flash_delay=4):
         wave[f"l{k}"] = held(low[:, k - 1], (k - 1) * PERIOD / 2 + 1e-9)
     for name, bits in zip(ramp_post.FLASH_BITS, (f2, f1, f0)):
         wave[name] = held(bits.astype(int), flash_delay * PERIOD + 1e-9)
+
+    # the logic's code leaves its register 3 ns after the cycle code_delay periods on starts
+    codes = decode.overlap_add(decode.stage_digits(high, low), decode.flash_value(f2, f1, f0))
+    for bit, name in enumerate(ramp_post.CODE_BITS):
+        wave[name] = held((codes >> bit) & 1, code_delay * PERIOD - 45.5e-9)
     return wave, count
+
+
+def write_run(folder, wave, count, drop=()):
+    """The files of a ramp run: run.log, ramp.txt and lead.txt."""
+    names = ["vdd", "p1", "p1e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS, *ramp_post.CODE_BITS]
+    names = [name for name in names if name not in drop]
+    np.savetxt(folder / "ramp.txt", np.column_stack([wave["time"]] + [wave[name] for name in names]),
+               header=" ".join(["time", *names]), comments="", fmt="%.6e")
+    slow = np.full_like(wave["time"], 0.4)
+    np.savetxt(folder / "lead.txt", np.column_stack([wave["time"]] + [slow] * len(ramp_post.SLOW_NODES)),
+               header=" ".join(["time", *ramp_post.SLOW_NODES]), comments="", fmt="%.6e")
+    (folder / "run.log").write_text(f"ramp_start = {START}\nramp_conversions = {count}\nramp_period = {PERIOD}\nramp_vref = 0.6\n")
 
 
 def test_ideal_pipeline_decodes_without_error():
@@ -63,3 +80,75 @@ def test_undecided_output_fails():
     wave["h3"] = np.full_like(wave["time"], VDD / 2)
     with pytest.raises(ValueError):
         ramp_post.decode_run(wave, START, count, PERIOD)
+
+
+def test_logic_codes_equal_the_decoded_codes():
+    wave, count = run()
+    _, _, _, codes = ramp_post.decode_run(wave, START, count, PERIOD)
+    logic = ramp_post.logic_codes(wave, START, count, PERIOD)
+    assert np.array_equal(logic, codes)
+    assert logic[0] == decode.ideal_code(-0.59 + 1.18 * 48e-9 / (count * PERIOD))
+    assert np.all(np.diff(logic) > 0)
+
+
+@pytest.mark.parametrize("code_delay", [5, 7])
+def test_logic_code_a_cycle_early_or_late_is_seen(code_delay):
+    wave, count = run(code_delay=code_delay)
+    _, _, _, codes = ramp_post.decode_run(wave, START, count, PERIOD)
+    # a code a cycle early leaves the last conversion's code in place
+    assert np.sum(ramp_post.logic_codes(wave, START, count, PERIOD) != codes) >= count - 1
+
+
+def test_logic_code_bits_swapped_are_seen():
+    wave, count = run()
+    _, _, _, codes = ramp_post.decode_run(wave, START, count, PERIOD)
+    wave["code0"], wave["code9"] = wave["code9"], wave["code0"]
+    logic = ramp_post.logic_codes(wave, START, count, PERIOD)
+    assert np.sum(logic != codes) >= count // 2
+
+
+def test_undecided_logic_code_is_never_read():
+    wave, count = run()
+    wave["code4"] = np.full_like(wave["time"], VDD / 2)
+    assert np.all(ramp_post.logic_codes(wave, START, count, PERIOD) == -1)
+
+
+def test_run_ending_before_the_last_code_leaves_it_unread():
+    wave, count = run()
+    keep = wave["time"] < START + (count + 5.3) * PERIOD
+    logic = ramp_post.logic_codes({name: values[keep] for name, values in wave.items()}, START, count, PERIOD)
+    assert logic[-1] == -1 and np.all(logic[:-1] >= 0)
+
+
+def test_main_prints_no_code_differing(tmp_path, capsys):
+    wave, count = run(count=8, step=0.5e-9)
+    write_run(tmp_path, wave, count)
+    ramp_post.main(str(tmp_path))
+    assert "codes_differ = 0" in capsys.readouterr().out.splitlines()
+    rows = [line.split(",") for line in (tmp_path / "codes.csv").read_text().splitlines()]
+    assert rows[0][-1] == "logic" and len(rows) == count + 1
+    assert all(row[2] == row[-1] for row in rows[1:])
+
+
+def test_main_counts_a_late_logic_code(tmp_path, capsys):
+    wave, count = run(count=8, step=0.5e-9, code_delay=7)
+    write_run(tmp_path, wave, count)
+    ramp_post.main(str(tmp_path))
+    assert f"codes_differ = {count}" in capsys.readouterr().out.splitlines()
+
+
+def test_main_fails_without_the_logic_output(tmp_path):
+    wave, count = run(count=8, step=0.5e-9)
+    write_run(tmp_path, wave, count, drop=("code3",))
+    with pytest.raises(ValueError):
+        ramp_post.main(str(tmp_path))
+
+
+def test_main_fails_on_a_garbled_logic_output(tmp_path):
+    wave, count = run(count=8, step=0.5e-9)
+    write_run(tmp_path, wave, count)
+    lines = (tmp_path / "ramp.txt").read_text().splitlines()
+    lines[100] = lines[100].rsplit(" ", 1)[0] + " x"
+    (tmp_path / "ramp.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        ramp_post.main(str(tmp_path))
