@@ -32,9 +32,9 @@ module align_tb;
     int    seed = 1;
     int    differ = 0;
     int    checked = 0;
-    int    extra = 0;
+    int    surplus = 0;
     int    shown = 0;
-    int    conversion;
+    int    due;
 
     align dut (.clk, .reset, .high, .low, .flash, .code);
 
@@ -100,7 +100,7 @@ module align_tb;
             $fclose(file);
         end
         if (lines > CONVERSIONS) begin
-            extra = lines - CONVERSIONS;
+            surplus = lines - CONVERSIONS;
             $display("%s holds %0d conversions, not %0d", path, lines, CONVERSIONS);
         end
 
@@ -109,13 +109,13 @@ module align_tb;
                         && field(n, 0) < 256 && field(n, 1) < 256 && field(n, 2) < 8 && field(n, 3) < 1024;
 
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
-            conversion = cycle - FIRST - LATENCY;
+            due = cycle - FIRST - LATENCY;
 
             // rising edge, then the even stages change
             clk = 1'b1;
             #1;
-            if (conversion >= 0 && conversion < CONVERSIONS)
-                early[conversion] = code;
+            if (due >= 0 && due < CONVERSIONS)
+                early[due] = code;
             #(SKEW - 1);
             for (int k = 2; k <= STAGES; k += 2)
                 drive_stage(k, cycle);
@@ -132,18 +132,18 @@ module align_tb;
 
             // the code of a conversion, read just after the edge and again just before the next
             #(PERIOD / 2 - SKEW - 1);
-            if (conversion >= 0 && conversion < CONVERSIONS && usable[conversion]) begin
+            if (due >= 0 && due < CONVERSIONS && usable[due]) begin
                 checked++;
-                if (early[conversion] !== field(conversion, 3))
-                    report(conversion, "after the edge", early[conversion]);
-                else if (code !== field(conversion, 3))
-                    report(conversion, "before the next edge", code);
+                if (early[due] !== field(due, 3))
+                    report(due, "after the edge", early[due]);
+                else if (code !== field(due, 3))
+                    report(due, "before the next edge", code);
             end
             #1;
         end
 
         $display("%0d of %0d conversions checked, %0d codes differ", checked, CONVERSIONS, differ);
-        $display("failures = %0d", differ + CONVERSIONS - checked + extra);
+        $display("failures = %0d", differ + CONVERSIONS - checked + surplus);
         $finish;
     end
 
