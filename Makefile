@@ -31,7 +31,7 @@ signoff: $(VENV)/done
 # the main job: 64 conversions at the typical corner, its codes, error and a plot
 ramp: extract
 	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
-	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (extracted first-stage mdac)"
+	$(PYTHON) -m astpipe.plot ramp $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (extracted first-stage mdac)"
 	cat $(RAMP_RUN)/codes.csv
 
 # outside CI: each block's shortest bench once at every crossing of the supply, temperature,

@@ -92,12 +92,26 @@ cf0 f0 0 5f
 save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 save xadc.vcmi xadc.vbp xadc.vbn xadc.xs1.xmdac.cmfb xadc.xs2.xmdac.cmfb xadc.xs8.xmdac.cmfb
+save xadc.p2e xadc.o1p xadc.o1n xadc.o2p xadc.o2n xadc.o3p xadc.o3n xadc.o4p xadc.o4n
+save xadc.o5p xadc.o5n xadc.o6p xadc.o6n xadc.o7p xadc.o7n xadc.o8p xadc.o8n
 tran 1n $&tstop uic
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt vdd p1 p1e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
+
+* stage residues, for the error model's comparison
+let p2e = v(xadc.p2e)
+let res1 = v(xadc.o1p) - v(xadc.o1n)
+let res2 = v(xadc.o2p) - v(xadc.o2n)
+let res3 = v(xadc.o3p) - v(xadc.o3n)
+let res4 = v(xadc.o4p) - v(xadc.o4n)
+let res5 = v(xadc.o5p) - v(xadc.o5n)
+let res6 = v(xadc.o6p) - v(xadc.o6n)
+let res7 = v(xadc.o7p) - v(xadc.o7n)
+let res8 = v(xadc.o8p) - v(xadc.o8n)
+wrdata residues.txt p2e res1 res2 res3 res4 res5 res6 res7 res8
 
 * the slowest nodes, to show how far the lead-in has settled them
 let vcmi = v(xadc.vcmi)

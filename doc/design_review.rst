@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, each working
 concrete cases through it at the locked corners. A second reading of the plan and the
-specification added the cases S1 to S4, and a review of the converter as built added R10, R11,
-R14 and R15. The table keeps every finding that held, with the fix that the design carries and
+specification added the cases S1 to S4, and a review of the converter as built added R10 to
+R15. The table keeps every finding that held, with the fix that the design carries and
 the bench or row that covers it.
 
 .. list-table::
@@ -117,6 +117,28 @@ the bench or row that covers it.
        in ota_gain, which builds the amplifier from its schematic. The well diode and the wiring
        estimates left the drawn cells.
      - the benches at every corner with the layout key, lvs of the drawn mdac
+   * - R12
+     - XSPICE's adc_bridge outputs an unknown level between 0.1 and 0.9 V by default. A 0.5 ns
+       clock edge spends about 0.2 ns there, Icarus takes it as x, and ``always @(posedge clk)``
+       fires on 0 to x and again on x to 1, so every delay line of the alignment logic moves two
+       places an edge inside ngspice while the Icarus bench alone passes.
+     - blocks the logic in the ramp bench
+     - Every bridge has one threshold, in_low = in_high = vdd/2. The logic takes every stage bit on
+       the rising edge of clk, which no stage output changes near (the fall of p1 races the
+       flash by its decision time).
+     - ramp bench, ``codes_differ`` against the Python decoder and row ``logic_codes_differ``
+   * - R13
+     - Fed the same sampled inputs, a model with ideal parameters gives the ideal codes, 0.54 LSB
+       rms from the first 64-conversion ramp and so inside the 1 LSB agreement row, and the slow
+       ramp never steps a stage from the opposite full scale. The agreement row alone cannot tell
+       a good model from none.
+     - leaves the SNDR figure unchecked
+     - The compare run saves each stage's residue at the next stage's sampling edge, and the model
+       bench prints the rms difference from the model's residues (each stage fed the
+       transistors' input and decision) beside the same figure for the ideal model. The model's
+       settling term is compared with simulated full-scale steps from the opposite full scale.
+     - model bench at compare = 1, row ``model_residue``; ``settle_model_*_mv`` against
+       ``settle_sim_*_mv`` in every model run
    * - R14
      - The 64-conversion ramp took 24 CPU minutes and a 16-conversion ramp up to 25, 2.5 us of
        each being power-up, so the sign-off would run 35 to 45 minutes with the extracted mdac.

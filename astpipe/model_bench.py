@@ -1,0 +1,160 @@
+import dataclasses
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from . import blocks, decode, model, sinefit
+from .ramp_post import FLASH_BITS, STAGE_BITS, decode_run
+from .waves import crossings, read_log_values, read_wrdata
+
+SAMPLES = 4096
+CYCLES = 2007
+RATE = 10e6
+LEVEL_DBFS = -0.5
+RESIDUES = [f"res{k}" for k in range(1, decode.STAGES + 1)]
+
+
+def pipeline_from_blocks(params, rng):
+    """The model's stages from the block parameters of one corner and mismatch sample."""
+    settling, noise, gain = params["settling"], params["noise"], params["gain"]
+    stage_noise = noise["sampling"] + noise["amplifier"]
+    offsets = params["comparators"]
+    if isinstance(offsets, dict):
+        offsets = rng.normal(offsets["mean"], offsets["sigma"], 2 * decode.STAGES + 3)
+    offsets = np.asarray(offsets, dtype=float)
+    if len(params["stages"]) != decode.STAGES or offsets.shape != (2 * decode.STAGES + 3,):
+        raise ValueError("the block parameters need 8 stages and 19 comparator offsets")
+    vout, a0 = np.asarray(gain["vout"], dtype=float), np.asarray(gain["a0"], dtype=float)
+    if vout.size < 3 or vout.shape != a0.shape or np.any(np.diff(vout) <= 0) or np.any(a0 <= 0):
+        raise ValueError("the gain curve needs rising output levels and positive gains")
+    stages = [model.Stage(cs=caps["cs"], cf=caps["cf"], cp=caps["cp"], gain_vout=vout, gain_a0=a0,
+                          tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"], noise_v2=stage_noise,
+                          offset_high=offsets[2 * k], offset_low=offsets[2 * k + 1])
+              for k, caps in enumerate(params["stages"])]
+    return model.Pipeline(stages=stages, flash_offsets=offsets[-3:])
+
+
+def sine_sndr(pipeline, rng):
+    """SNDR of a coherent 4.9 MHz sine at -0.5 dBFS through the model, by the four-parameter sine fit."""
+    time = np.arange(SAMPLES) / RATE
+    frequency = CYCLES / SAMPLES * RATE
+    amplitude = pipeline.vref * 10 ** (LEVEL_DBFS / 20)
+    codes = pipeline.convert(amplitude * np.sin(2 * np.pi * frequency * time + 0.3), rng).codes
+    return sinefit.sndr_db(time, codes, frequency), frequency
+
+
+def settle_comparison(pipeline, settling):
+    """The model's settling error 40 ns into the amplify phase for the simulated full-scale steps."""
+    stage = pipeline.stages[0]
+    window = model.Stage(tau=stage.tau, slew=stage.slew, amplify=40e-9)
+    out = {}
+    for sign in ("pos", "neg"):
+        final = np.array([settling["step_final"][sign]])
+        out[sign] = abs(float(final[0] - window.settle(final)[0]))
+    return out
+
+
+def ramp_deck(folder, root):
+    """The ramp bench as a deck of its own, on the run's header and netlist."""
+    with open(os.path.join(root, "benches", "ramp.sp")) as handle:
+        title, *body = handle.read().splitlines()
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    for line in body:
+        include = re.match(r"\.include\s+(\S+)", line)
+        if include:
+            line = f".include {os.path.normpath(os.path.join(root, 'benches', include.group(1)))}"
+        lines.append(line.replace("$ROOT", root))
+    path = os.path.join(folder, "ramp.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def stage_samples(wave, start, count, period):
+    """Each stage's differential residue at the next stage's sampling edge, stage 8's at the flash's."""
+    time, high = wave["time"], np.median(wave["vdd"])
+    vin, digits, flash, codes = decode_run(wave, start, count, period)
+    samples = crossings(time, wave["p1e"], high / 2, rising=False)
+    samples = samples[(samples >= start) & (samples < start + count * period)]
+    falls = {"p1e": crossings(time, wave["p1e"], high / 2, rising=False), "p2e": crossings(time, wave["p2e"], high / 2, rising=False),
+             "p1": crossings(time, wave["p1"], high / 2, rising=False)}
+    residues = np.zeros((count, decode.STAGES))
+    for k in range(1, decode.STAGES + 1):
+        edges = falls["p1"] if k == decode.STAGES else falls["p2e" if k % 2 else "p1e"]
+        # the edge that ends the next stage's sampling phase, k half periods after stage 1's
+        index = np.searchsorted(edges, samples + (k - 0.5) * period / 2)
+        if index.max() >= edges.size:
+            raise ValueError(f"the run ends before stage {k}'s last residue is sampled")
+        residues[:, k - 1] = np.interp(edges[index], time, wave[RESIDUES[k - 1]])
+    return vin, digits, codes, residues
+
+
+def compare_ramp(folder, root, pipeline):
+    """Run the 64-conversion transistor ramp and hold the model's codes and residues to it."""
+    deck = ramp_deck(folder, root)
+    with open(os.path.join(folder, "ramp.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"the transistor ramp failed (ngspice exit {result.returncode}), see ramp.log")
+    window = read_log_values(os.path.join(folder, "ramp.log"), ("ramp_start", "ramp_conversions", "ramp_period", "ramp_vref"))
+    wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS))
+    extra = read_wrdata(os.path.join(folder, "residues.txt"), ("p2e", *RESIDUES))
+    if extra["time"].shape != wave["time"].shape or np.any(extra["time"] != wave["time"]):
+        raise ValueError("residues.txt and ramp.txt hold different time points")
+    wave.update({name: extra[name] for name in ("p2e", *RESIDUES)})
+    count = int(round(window["ramp_conversions"]))
+    vin, digits, codes, residues = stage_samples(wave, window["ramp_start"], count, window["ramp_period"])
+    lsb = 2 * window["ramp_vref"] / decode.FULL_SCALE_CODES
+    predicted = pipeline.convert(vin).codes
+    inputs = np.column_stack([vin, residues[:, :-1]])
+    error = pipeline.stage_residues(inputs, digits - 1) - residues
+    ideal_error = model.Pipeline.ideal(vref=pipeline.vref).stage_residues(inputs, digits - 1) - residues
+    return {
+        "ramp_error_lsb_rms": float(np.sqrt(np.mean((predicted - codes) ** 2.0))),
+        "ramp_error_lsb_max": float(np.max(np.abs(predicted - codes))),
+        "ramp_ideal_error_lsb_rms": float(np.sqrt(np.mean((decode.ideal_code(vin, window["ramp_vref"]) - codes) ** 2.0))),
+        "residue_error_mv": float(np.sqrt(np.mean(error ** 2)) * 1e3),
+        "residue_error_ideal_mv": float(np.sqrt(np.mean(ideal_error ** 2)) * 1e3),
+        "residue_error_ratio": float(np.sqrt(np.mean(error ** 2) / np.mean(ideal_error ** 2))),
+        "ramp_lsb_mv": lsb * 1e3,
+    }
+
+
+def main(folder, root):
+    seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+    rng = np.random.default_rng(seed)
+    params = blocks.measure(folder)
+    pipeline = pipeline_from_blocks(params, rng)
+    sndr, frequency = sine_sndr(pipeline, rng)
+    quiet = dataclasses.replace(pipeline, stages=[dataclasses.replace(stage, noise_v2=0.0) for stage in pipeline.stages])
+    sndr_quiet, _ = sine_sndr(quiet, None)
+    first = pipeline.stages[0]
+    settled = settle_comparison(pipeline, params["settling"])
+    figures = {
+        "sndr_db": sndr,
+        "sndr_noiseless_db": sndr_quiet,
+        "sine_frequency_mhz": frequency / 1e6,
+        "stage_gain_error_pct": 100 * (1 - first.residue(np.array([0.15]), np.array([0]))[0] / 0.3),
+        "noise_input_uv": 1e6 * np.sqrt(first.noise_v2),
+        "settle_model_pos_mv": 1e3 * settled["pos"],
+        "settle_model_neg_mv": 1e3 * settled["neg"],
+        "settle_sim_pos_mv": 1e3 * abs(params["settling"]["step_error_40ns"]["pos"]),
+        "settle_sim_neg_mv": 1e3 * abs(params["settling"]["step_error_40ns"]["neg"]),
+    }
+    if os.environ.get("SIGNOFF_COMPARE", "0") not in ("0", "0.0", ""):
+        figures.update(compare_ramp(folder, root, quiet))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump({"figures": figures, "blocks": params}, handle, indent=1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(os.environ["SIGNOFF_DIR"], os.getcwd())
