@@ -11,7 +11,7 @@ CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold
 BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_loop settle startup
 JOBS ?= $(shell nproc)
 
-.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract $(BENCHES)
+.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract flow $(BENCHES)
 
 check: test extract signoff
 
@@ -48,6 +48,10 @@ initial: extract
 
 $(BENCHES): extract
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the alignment logic through the stock OpenROAD flow on sky130hd, into build/flow
+flow:
+	flow/run.sh
 
 # the drawn first-stage mdac, with klayout's python module
 layout:
