@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 LOGIC := build/logic
 COSIM := $(LOGIC)/align_cosim.vvp
 
-.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic $(BENCHES)
+.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic flow $(BENCHES)
 
 check: test extract signoff
 
@@ -33,7 +33,7 @@ signoff: $(VENV)/done $(COSIM)
 # the main job: 64 conversions at the typical corner, its codes, error and a plot
 ramp: extract $(COSIM)
 	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
-	$(PYTHON) -m astpipe.plot $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (extracted first-stage mdac)"
+	$(PYTHON) -m astpipe.plot ramp $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (extracted first-stage mdac)"
 	cat $(RAMP_RUN)/codes.csv
 
 # outside CI: each block's shortest bench once at every crossing of the supply, temperature,
@@ -50,6 +50,10 @@ initial: extract
 
 $(BENCHES): extract
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the alignment logic through the stock OpenROAD flow on sky130hd, into build/flow
+flow:
+	flow/run.sh
 
 # the alignment logic's self-checking bench and reset test in Icarus, by hand
 logic:
