@@ -21,6 +21,7 @@ class Stage:
     slew: float | None = None
     amplify: float | None = None
     noise_v2: float = 0.0
+    reference: float | None = None
     offset_high: float = 0.0
     offset_low: float = 0.0
 
@@ -52,21 +53,26 @@ class Stage:
             vout = ideal / (1 + 1 / (self.open_loop_gain(vout) * self.beta))
         return vout
 
-    def settle(self, final):
-        """Output at the end of the amplify phase after a step from zero: slewing, then the exponential."""
+    def settle(self, final, start=0.0):
+        """Output at the end of the amplify phase after a step from start: slewing, then the exponential."""
         if self.tau is None:
             return final
-        size = np.abs(final)
+        step = final - start
+        size = np.abs(step)
         linear = size <= self.slew * self.tau
         slewing = np.where(linear, 0.0, (size - self.slew * self.tau) / self.slew)
-        start = np.where(linear, size, self.slew * self.tau)
+        begin = np.where(linear, size, self.slew * self.tau)
         remaining = np.clip(self.amplify - slewing, 0, None)
-        error = np.where(slewing >= self.amplify, size - self.slew * self.amplify, start * np.exp(-remaining / self.tau))
-        return final - np.sign(final) * error
+        error = np.where(slewing >= self.amplify, size - self.slew * self.amplify, begin * np.exp(-remaining / self.tau))
+        return final - np.sign(step) * error
 
     def residue(self, v, digit, vref=VREF, noise=0.0):
-        """(1 + Cs/Cf) vin - D (Cs/Cf) Vref through the finite gain and the settling of the amplify phase."""
-        ideal = (1 + self.ratio) * (v + noise) - digit * self.ratio * vref
+        """(1 + Cs/Cf) vin - D (Cs/Cf) Vref through the finite gain and the settling of the amplify phase.
+
+        The DAC takes the reference that reaches the stage when one is given, else the nominal vref.
+        """
+        dac = vref if self.reference is None else self.reference
+        ideal = (1 + self.ratio) * (v + noise) - digit * self.ratio * dac
         return self.settle(self.closed_loop(ideal))
 
 

@@ -55,7 +55,7 @@ def settle_comparison(pipeline, settling):
     out = {}
     for sign in ("pos", "neg"):
         final = np.array([settling["step_final"][sign]])
-        out[sign] = abs(float(final[0] - window.settle(final)[0]))
+        out[sign] = abs(float(final[0] - window.settle(final, settling["step_start"][sign])[0]))
     return out
 
 
@@ -76,7 +76,7 @@ def ramp_deck(folder, root):
 
 
 def stage_samples(wave, start, count, period):
-    """Each stage's differential residue at the next stage's sampling edge, stage 8's at the flash's."""
+    """Each stage's differential residue at the fall of the next stage's early sampling phase."""
     time, high = wave["time"], np.median(wave["vdd"])
     vin, digits, flash, codes = decode_run(wave, start, count, period)
     samples = crossings(time, wave["p1e"], high / 2, rising=False)
@@ -85,7 +85,7 @@ def stage_samples(wave, start, count, period):
              "p1": crossings(time, wave["p1"], high / 2, rising=False)}
     residues = np.zeros((count, decode.STAGES))
     for k in range(1, decode.STAGES + 1):
-        edges = falls["p1"] if k == decode.STAGES else falls["p2e" if k % 2 else "p1e"]
+        edges = falls["p2e" if k % 2 else "p1e"]
         # the edge that ends the next stage's sampling phase, k half periods after stage 1's
         index = np.searchsorted(edges, samples + (k - 0.5) * period / 2)
         if index.max() >= edges.size:
@@ -112,8 +112,13 @@ def compare_ramp(folder, root, pipeline):
     lsb = 2 * window["ramp_vref"] / decode.FULL_SCALE_CODES
     predicted = pipeline.convert(vin).codes
     inputs = np.column_stack([vin, residues[:, :-1]])
-    error = pipeline.stage_residues(inputs, digits - 1) - residues
-    ideal_error = model.Pipeline.ideal(vref=pipeline.vref).stage_residues(inputs, digits - 1) - residues
+    # beyond full scale the later stages saturate, which the model leaves out, so the residues are
+    # compared over the conversions whose every stage input lies inside +-Vref
+    inside = np.all(np.abs(inputs) < window["ramp_vref"], axis=1)
+    if inside.sum() < count // 2:
+        raise ValueError(f"only {inside.sum()} of {count} conversions keep every stage inside full scale")
+    error = (pipeline.stage_residues(inputs, digits - 1) - residues)[inside]
+    ideal_error = (model.Pipeline.ideal(vref=pipeline.vref).stage_residues(inputs, digits - 1) - residues)[inside]
     return {
         "ramp_error_lsb_rms": float(np.sqrt(np.mean((predicted - codes) ** 2.0))),
         "ramp_error_lsb_max": float(np.max(np.abs(predicted - codes))),
@@ -121,6 +126,7 @@ def compare_ramp(folder, root, pipeline):
         "residue_error_mv": float(np.sqrt(np.mean(error ** 2)) * 1e3),
         "residue_error_ideal_mv": float(np.sqrt(np.mean(ideal_error ** 2)) * 1e3),
         "residue_error_ratio": float(np.sqrt(np.mean(error ** 2) / np.mean(ideal_error ** 2))),
+        "residue_conversions": int(inside.sum()),
         "ramp_lsb_mv": lsb * 1e3,
     }
 

@@ -126,3 +126,15 @@ def test_wrong_shapes_fail():
         model.Pipeline.ideal(np.zeros(18))
     with pytest.raises(ValueError):
         model.Pipeline.ideal().stage_residues(np.zeros((3, 7)), np.zeros((3, 7)))
+
+
+def test_settling_from_a_kicked_start_counts_the_whole_step():
+    stage = model.Stage(tau=1e-9, slew=1e9, amplify=10e-9)
+    out = stage.settle(np.array([0.3]), np.array([-0.2]))
+    assert out[0] == pytest.approx(0.3 - 0.5 * np.exp(-10))
+
+
+def test_a_low_reference_moves_only_the_dac_term():
+    stage = model.Stage(reference=0.599)
+    residues = stage.residue(np.array([0.3, 0.3, 0.3]), np.array([1, 0, -1]))
+    assert np.allclose(residues, [0.6 - 0.599, 0.6, 0.6 + 0.599])
