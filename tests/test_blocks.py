@@ -1,0 +1,200 @@
+import numpy as np
+import pytest
+
+from astpipe import blocks
+
+CASES = blocks.ROOT + "/tests/cases"
+TAU = 4e-9
+SLEW = 90e6
+
+
+def step(final, start=0.0, rise=10e-9, length=150e-9, vdd=1.8):
+    """A slew-limited step that turns exponential once the error falls to slew times tau."""
+    time = np.linspace(0, rise + length + 10e-9, 40001)
+    phase = np.where((time >= rise) & (time < rise + length), vdd, 0.0)
+    size = abs(final - start)
+    knee = (size - SLEW * TAU) / SLEW
+    after = np.maximum(time - rise, 0)
+    error = np.where(after < knee, size - SLEW * after, SLEW * TAU * np.exp(-(after - knee) / TAU))
+    output = final - np.sign(final - start) * error
+    return time, phase, output, SLEW * TAU * np.exp(-(40e-9 - knee) / TAU)
+
+
+@pytest.mark.parametrize("final,start", [(0.6, -0.2), (-0.6, 0.2)])
+def test_step_known_tau_slew_and_error(final, start):
+    time, phase, output, error = step(final, start)
+    fit = blocks.step_response(time, phase, output)
+    assert fit["tau"] == pytest.approx(TAU, rel=0.01)
+    assert fit["slew"] == pytest.approx(SLEW, rel=0.01)
+    assert fit["final"] == pytest.approx(final, abs=1e-6)
+    assert fit["start"] == pytest.approx(start, abs=1e-3)
+    assert fit["error"] == pytest.approx(-np.sign(final - start) * error, rel=0.02)
+
+
+def test_step_faster_settling_gives_smaller_tau():
+    time, phase, output, _ = step(0.6, -0.2)
+    slow = blocks.step_response(time[::2] * 2, phase[::2], output[::2])
+    assert slow["tau"] == pytest.approx(2 * TAU, rel=0.01)
+    assert slow["slew"] == pytest.approx(SLEW / 2, rel=0.01)
+
+
+def test_step_bad_input_fails():
+    time, phase, output, _ = step(0.6, -0.2)
+    with pytest.raises(ValueError):
+        blocks.step_response(time, np.zeros_like(time), output)
+    with pytest.raises(ValueError):
+        blocks.step_response(time, phase, np.where(time > 50e-9, np.nan, output))
+    with pytest.raises(ValueError):
+        blocks.step_response(time[:100], phase, output)
+    short = np.where(time > 40e-9, 0.0, phase)
+    with pytest.raises(ValueError):
+        blocks.step_response(time, short, output)
+    with pytest.raises(ValueError):
+        blocks.step_response(time, phase, np.full_like(time, 0.3))
+
+
+def sweep_log(gain, lines=None):
+    vod = np.round(np.arange(-0.8, 0.81, 0.1), 6)
+    text = ["Circuit: sweep"]
+    for v in vod[::-1]:
+        text += [f"point {v:.6f}", f"vod = {v:.10e}", f"vid = {v / gain(v) + 3e-5:.10e}"]
+    return "\n".join(text if lines is None else lines(text))
+
+
+def test_gain_curve_known_answer():
+    gain = lambda v: 2e4 * (1 - 0.5 * v ** 2)
+    vout, a0 = blocks.gain_curve(sweep_log(gain))
+    assert vout[0] == pytest.approx(-0.75) and vout[-1] == pytest.approx(0.75)
+    assert np.all(np.diff(vout) > 0)
+    centre = np.argmin(np.abs(vout - 0.05))
+    assert a0[centre] == pytest.approx(gain(0.05), rel=0.02)
+    assert a0[0] < 0.8 * a0[centre]
+
+
+def test_gain_curve_bad_input_fails():
+    with pytest.raises(ValueError):
+        blocks.gain_curve(sweep_log(lambda v: -2e4))
+    with pytest.raises(ValueError):
+        blocks.gain_curve(sweep_log(lambda v: 2e4, lambda text: text[:3 * 5]))
+    with pytest.raises(ValueError):
+        blocks.gain_curve(sweep_log(lambda v: 2e4, lambda text: [line for line in text if not line.startswith("vid")]))
+    with pytest.raises(ValueError):
+        blocks.gain_curve("no sweep here")
+
+
+NOISE_LOG = """section amplify
+inoise_total = 1.0e-04
+onoise_total = 3.0e-04
+onoise_total.m.xs1.x2.msky130_fd_pr__pfet_01v8_lvt = 2.0e-04
+onoise_total_r.xbias.xrm.rbody = 1.0e-08
+section sampling
+onoise_total = 7.0e-05
+onoise_total.m.xs1.x45.msky130_fd_pr__pfet_01v8_lvt = 5.0e-05
+"""
+
+
+def test_noise_is_the_square_of_the_rms_total():
+    sections = blocks.noise_sections(NOISE_LOG)
+    assert blocks.integrated_noise(sections["amplify"], "amplify") == pytest.approx(9e-8)
+    assert blocks.integrated_noise(sections["sampling"], "sampling") == pytest.approx(4.9e-9)
+    assert sections["amplify"]["onoise_total_r.xbias.xrm.rbody"] == pytest.approx(1e-8)
+
+
+def test_noise_bad_input_fails():
+    sections = blocks.noise_sections(NOISE_LOG.replace("2.0e-04", "nan"))
+    with pytest.raises(ValueError):
+        blocks.integrated_noise(sections["amplify"], "amplify")
+    sections = blocks.noise_sections(NOISE_LOG.replace("= 5.0e-05", "= -5.0e-05"))
+    with pytest.raises(ValueError):
+        blocks.integrated_noise(sections["sampling"], "sampling")
+    sections = blocks.noise_sections(NOISE_LOG.replace("onoise_total = 7.0e-05\n", ""))
+    with pytest.raises(ValueError):
+        blocks.integrated_noise(sections["sampling"], "sampling")
+    with pytest.raises(ValueError):
+        blocks.noise_sections("section amplify\nonoise_total = many\n")
+
+
+def test_capacitor_reading_known_answer():
+    units, extra = blocks.mdac_capacitors(f"{CASES}/blocks_mdac.spice")
+    assert [len(units[group]) for group in ("csp", "cfp", "csn", "cfn")] == [2, 2, 1, 1]
+    assert units["cfp"][1]["m"] == "2"
+    assert extra["p"]["cs"] == pytest.approx(8e-15)
+    assert extra["p"]["cf"] == pytest.approx(9e-15)
+    assert extra["p"]["cp"] == pytest.approx(60e-15)
+    assert extra["n"]["cs"] == pytest.approx(4e-15)
+    assert extra["n"]["cp"] == pytest.approx(50e-15)
+    deck = blocks.capacitor_deck(units, stages=2)
+    assert deck["units"].count(blocks.MIM) == 12
+    assert "xcfp2u1 cfp2 0 sky130_fd_pr__cap_mim_m3_1 l=7.74 w=7.74 m=2" in deck["units"]
+
+
+def test_capacitor_reading_bad_input_fails(tmp_path):
+    text = open(f"{CASES}/blocks_mdac.spice").read()
+    path = tmp_path / "cells.spice"
+    path.write_text(text.replace("X6 sumn botfn", "X6 sumn botfx"))
+    with pytest.raises(ValueError):
+        blocks.mdac_capacitors(path)
+    path.write_text(text.replace("Cw4 sump vss 30f", "Cw4 sump vss thirty"))
+    with pytest.raises(ValueError):
+        blocks.mdac_capacitors(path)
+    assert blocks.value("1.5f") == pytest.approx(1.5e-15)
+    assert blocks.value("2e-15") == pytest.approx(2e-15)
+
+
+def test_comparator_wiring_follows_the_levels():
+    wiring = blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice")
+    assert [comparator["label"] for comparator in wiring] == blocks.COMPARATOR_ORDER
+    thresholds = {comparator["label"]: comparator["threshold"] for comparator in wiring}
+    assert thresholds["h1"] == pytest.approx(0.15) and thresholds["l1"] == pytest.approx(-0.15)
+    assert thresholds["f2"] == pytest.approx(0.3) and thresholds["f1"] == 0 and thresholds["f0"] == pytest.approx(-0.3)
+    clocks = {comparator["label"]: comparator["clk"] for comparator in wiring}
+    assert clocks["h1"] == "p1b" and clocks["l2"] == "p2b" and clocks["f0"] == "p1b"
+
+
+def test_comparator_wiring_bad_level_fails(tmp_path):
+    for name in ("astpipe.sp", "flash.sp"):
+        (tmp_path / name).write_text(open(f"{blocks.ROOT}/cells/{name}").read())
+    stage = open(f"{blocks.ROOT}/cells/stage.sp").read()
+    (tmp_path / "stage.sp").write_text(stage.replace("xcl inp inn vtm1 vtp1", "xcl inp inn vtm1 vcm"))
+    with pytest.raises(ValueError):
+        blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice", cells=tmp_path)
+    (tmp_path / "stage.sp").write_text(stage.replace("xcl ", "* xcl "))
+    with pytest.raises(ValueError):
+        blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice", cells=tmp_path)
+
+
+def test_trip_offsets_known_answer_and_failures(tmp_path):
+    wiring = blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice")
+    trips = {comparator["label"]: comparator["threshold"] + 0.001 * index for index, comparator in enumerate(wiring)}
+    log = tmp_path / "comparators.log"
+    lines = [f"trip_{label} = {trip:.6f}" for label, trip in trips.items()]
+    log.write_text("\n".join(lines + ["unsettled_decisions = 0"]))
+    offsets = blocks.trip_offsets(log, wiring)
+    assert offsets == pytest.approx([0.001 * index for index in range(19)], abs=1e-9)
+    log.write_text("\n".join(lines + ["unsettled_decisions = 2"]))
+    with pytest.raises(RuntimeError):
+        blocks.trip_offsets(log, wiring)
+    log.write_text("\n".join(lines[1:] + ["unsettled_decisions = 0"]))
+    with pytest.raises(ValueError):
+        blocks.trip_offsets(log, wiring)
+    log.write_text("\n".join([f"trip_h1 = {0.15 + 0.1 - 0.1 / 2 ** 11:.8f}"] + lines[1:] + ["unsettled_decisions = 0"]))
+    with pytest.raises(RuntimeError):
+        blocks.trip_offsets(log, wiring)
+
+
+def test_amplify_time_known_answer():
+    time = np.linspace(0, 200e-9, 20001)
+    phase = np.where((time % 100e-9 > 60e-9) & (time % 100e-9 < 98e-9), 1.8, 0.0)
+    early = np.where((time % 100e-9 > 60e-9) & (time % 100e-9 < 97.2e-9), 1.8, 0.0)
+    assert blocks.amplify_time(time, phase, early, 0.9, 5e-9) == pytest.approx(37.2e-9, abs=0.02e-9)
+    with pytest.raises(ValueError):
+        blocks.amplify_time(time, phase, np.zeros_like(time), 0.9, 5e-9)
+    with pytest.raises(ValueError):
+        blocks.amplify_time(time, np.zeros_like(time), early, 0.9, 5e-9)
+
+
+def test_deck_template_needs_every_value():
+    with pytest.raises(KeyError):
+        blocks.fill("capacitors.sp", {"header": "h"})
+    text = blocks.fill("capacitors.sp", {"header": "h.spice", "netlist": "n.spice", "units": "x", "prints": "p"})
+    assert text.splitlines()[0].startswith("drawn sampling") and "{{" not in text
