@@ -74,7 +74,7 @@ xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * the summing nodes sit at their transient common mode and follow the output difference less
 * vdiff, and the control node follows the output common mode less its transient shift, all
 * through noiseless resistors that carry no dc current, so vdiff opens the outputs apart. the
-* fixtures leave the loop above about 10 kHz
+* fixtures hold the loop only below about 1 kHz, and the noise is integrated from 10 kHz
 vdiff diff 0 dc 0
 vincm incm 0 dc {{incm}}
 vinshift inshift 0 dc {{inshift}}
