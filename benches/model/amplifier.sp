@@ -97,6 +97,7 @@ esample sampled 0 vol='({{cs}} * (v(xs1.botsp) - v(xs1.sump)) + {{cf}} * (v(xs1.
 .options sparse reltol={{reltol}} abstol=1e-15 vntol=1e-12
 
 .control
+set num_threads=1
 * gain, one operating point for each step of the output difference, stepped out from the pinned state
 {{sweep}}
 let supply = v(vdd)

@@ -11,6 +11,7 @@ drawn sampling and feedback capacitors of the eight stages, one copy of every un
 .options klu
 
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 {{prints}}
 .endc

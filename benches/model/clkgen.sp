@@ -24,6 +24,7 @@ xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 .options klu reltol={{reltol}}
 
 .control
+set num_threads=1
 tran 10p 115n 0 0.5n uic
 set wr_singlescale
 set wr_vecnames

@@ -40,6 +40,7 @@ rp2b p2bsrc p2b 50
 .options klu noinit reltol={{reltol}}
 
 .control
+set num_threads=1
 {{bisection}}
 .endc
 .end

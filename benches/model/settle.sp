@@ -126,6 +126,7 @@ xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .options klu reltol={{reltol}}
 
 .control
+set num_threads=1
 tran 0.1n 603n 0 1n uic
 set wr_singlescale
 set wr_vecnames
