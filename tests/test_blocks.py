@@ -198,3 +198,11 @@ def test_deck_template_needs_every_value():
         blocks.fill("capacitors.sp", {"header": "h"})
     text = blocks.fill("capacitors.sp", {"header": "h.spice", "netlist": "n.spice", "units": "x", "prints": "p"})
     assert text.splitlines()[0].startswith("drawn sampling") and "{{" not in text
+
+
+def test_failed_simulation_raises(tmp_path):
+    good = "good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    log, cpu = blocks.run_deck(tmp_path, "good", good)
+    assert "v(a) = 1" in log and cpu >= 0
+    with pytest.raises(RuntimeError):
+        blocks.run_deck(tmp_path, "bad", good.replace("print v(a)", "print v(nowhere)"))
