@@ -23,7 +23,8 @@ TEMPLATES = os.path.join(ROOT, "benches", "model")
 # ideal ladder taps against vcm
 TAPS = {"vtp2": 0.15, "vtp1": 0.075, "vtmid": 0.0, "vtm1": -0.075, "vtm2": -0.15}
 COMPARATOR_ORDER = [f"{bit}{stage}" for stage in range(1, 9) for bit in "hl"] + ["f2", "f1", "f0"]
-FAILURE = re.compile(r"^\s*(error\b|.*\baborted\b|.*timestep too small|.*simulation interrupted)", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*(error\b|.*\baborted\b|.*timestep too small|.*simulation interrupted"
+                     r"|.*is not available or has zero length)", re.IGNORECASE)
 
 
 def fill(template, values):
