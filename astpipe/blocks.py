@@ -553,6 +553,18 @@ def clock_amplify(folder, header, netlist, vdd, reltol=1e-4):
     return times, cpu
 
 
+def reference(folder, header, netlist, reltol=1e-4):
+    """vrefp - vrefn at the converter's side of the package, with the ladder's current through it."""
+    output, cpu = run_deck(folder, "reference", fill("reference.sp", {"header": header, "netlist": netlist, "reltol": reltol}))
+    found = re.findall(r"^delivered\s*=\s*(\S+)", output, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError("reference: no delivered reference in the log")
+    delivered = float(found[0])
+    if not 0.55 < delivered < 0.65:
+        raise ValueError(f"reference: {delivered} V reaches the stages, far from 0.6 V")
+    return delivered, cpu
+
+
 def environment():
     """The run's header, netlist and supply, as signoff sets them for a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -581,6 +593,7 @@ def measure(folder, tighten=1):
                                                     reltol=1e-7 / tighten)
     phases, cpu["clkgen"] = clock_amplify(folder, header, netlist, vdd, reltol=1e-4 / tighten)
     offsets, cpu["comparators"] = comparator_offsets(folder, header, netlist, reltol=1e-3 / tighten)
+    delivered, cpu["reference"] = reference(folder, header, netlist, reltol=1e-4 / tighten)
     settling = {"tau": float(np.mean([step["tau"] for step in steps.values()])),
                 "slew": float(np.mean([step["slew"] for step in steps.values()])),
                 "amplify": min(phases.values()),
@@ -591,7 +604,7 @@ def measure(folder, tighten=1):
                 "step_slew": {case: step["slew"] for case, step in steps.items()},
                 "amplify_phases": {"p1_to_p1e": phases[1], "p2_to_p2e": phases[2]}}
     return {"stages": stages, "gain": {"vout": [float(v) for v in gain["vout"]], "a0": [float(a) for a in gain["a0"]]},
-            "settling": settling, "noise": noise, "noise_poly": poly, "comparators": offsets,
+            "settling": settling, "reference": delivered, "noise": noise, "noise_poly": poly, "comparators": offsets,
             "cpu_decks": cpu, "cpu_s": float(sum(cpu.values()))}
 
 
