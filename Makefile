@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 LOGIC := build/logic
 COSIM := $(LOGIC)/align_cosim.vvp
 
-.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic flow $(BENCHES)
+.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic flow model-cases $(BENCHES)
 
 check: test extract signoff
 
@@ -80,3 +80,12 @@ extract: layout $(VENV)/done
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png
+
+# the transistor sine codes and the model's block parameters at tt that tests/test_model_sine.py
+# compares, copied from the run folders of a sign-off run
+SINE_RUN ?= build/signoff/astpipe/spec/sine/tt
+MODEL_RUN ?= build/signoff/astpipe/spec/model/tt
+RUN_NAME ?= the last sign-off run
+model-cases:
+	{ echo "# sine bench codes at tt from $(RUN_NAME), copied by make model-cases"; cat $(SINE_RUN)/codes.csv; } > tests/cases/sine_tt_codes.csv
+	$(PYTHON) -c "import json, sys; blocks = json.load(open('$(MODEL_RUN)/model.json'))['blocks']; json.dump({'source': 'block parameters of the model bench at tt from $(RUN_NAME), copied by make model-cases', 'blocks': blocks}, open('tests/cases/model_tt_blocks.json', 'w'), indent=1)"
