@@ -22,6 +22,7 @@ class Stage:
     amplify: float | None = None
     noise_v2: float = 0.0
     reference: float | None = None
+    offset: float = 0.0
     offset_high: float = 0.0
     offset_low: float = 0.0
 
@@ -69,11 +70,12 @@ class Stage:
     def residue(self, v, digit, vref=VREF, noise=0.0):
         """(1 + Cs/Cf) vin - D (Cs/Cf) Vref through the finite gain and the settling of the amplify phase.
 
-        The DAC takes the reference that reaches the stage when one is given, else the nominal vref.
+        The DAC takes the reference that reaches the stage when one is given, else the nominal vref,
+        and the offset adds at the output.
         """
         dac = vref if self.reference is None else self.reference
         ideal = (1 + self.ratio) * (v + noise) - digit * self.ratio * dac
-        return self.settle(self.closed_loop(ideal))
+        return self.settle(self.closed_loop(ideal)) + self.offset
 
 
 @dataclass

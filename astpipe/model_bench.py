@@ -34,9 +34,15 @@ def pipeline_from_blocks(params, rng):
         raise ValueError("the gain curve needs rising output levels and positive gains")
     stages = [model.Stage(cs=caps["cs"], cf=caps["cf"], cp=caps["cp"], gain_vout=vout, gain_a0=a0,
                           tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"], noise_v2=stage_noise,
-                          reference=params["reference"],
                           offset_high=offsets[2 * k], offset_low=offsets[2 * k + 1])
               for k, caps in enumerate(params["stages"])]
+    # the first stage samples the bench's input, the others an amplifier's output, and each kind
+    # has its own simulated dac step and offset
+    for k, stage in enumerate(stages):
+        measured = params["dac"]["first" if k == 0 else "later"]
+        loop = float(stage.closed_loop(np.array([measured["level"]]))[0]) / measured["level"]
+        stage.reference = measured["level"] / (stage.ratio * loop)
+        stage.offset = measured["offset"]
     return model.Pipeline(stages=stages, flash_offsets=offsets[-3:])
 
 
@@ -149,6 +155,10 @@ def main(folder, root):
         "stage_gain_error_pct": 100 * (1 - first.residue(np.array([0.15]), np.array([0]))[0] / 0.3),
         "noise_input_uv": 1e6 * np.sqrt(first.noise_v2),
         "reference_v": params["reference"],
+        "dac_first_v": params["dac"]["first"]["level"],
+        "dac_later_v": params["dac"]["later"]["level"],
+        "offset_first_mv": 1e3 * params["dac"]["first"]["offset"],
+        "offset_later_mv": 1e3 * params["dac"]["later"]["offset"],
         "settle_model_pos_mv": 1e3 * settled["pos"],
         "settle_model_neg_mv": 1e3 * settled["neg"],
         "settle_sim_pos_mv": 1e3 * abs(params["settling"]["step_error_40ns"]["pos"]),

@@ -206,3 +206,34 @@ def test_failed_simulation_raises(tmp_path):
     assert "v(a) = 1" in log and cpu >= 0
     with pytest.raises(RuntimeError):
         blocks.run_deck(tmp_path, "bad", good.replace("print v(a)", "print v(nowhere)"))
+
+
+def dac_wave(level_first, offset_first, level_second, offset_second, gain=2.0):
+    """Square phases of the dac deck and residues that hold each conversion's value from its own edge."""
+    time = np.arange(0, 900e-9, 0.1e-9)
+    p1e = np.where((time % 100e-9 > 0.5e-9) & (time % 100e-9 < 47.5e-9), 1.8, 0.0)
+    p2e = np.where((time % 100e-9 > 50.5e-9) & (time % 100e-9 < 97.5e-9), 1.8, 0.0)
+    res1, res2 = np.zeros_like(time), np.zeros_like(time)
+    for n, (one, two) in enumerate(zip(blocks.DAC_FIRST, blocks.DAC_SECOND)):
+        edge = (blocks.DAC_LEAD + n) * 100e-9 + 97.5e-9
+        first = -one * level_first + offset_first
+        res1[(time > edge - 40e-9) & (time < edge + 2e-9)] = first
+        res2[(time > edge + 10e-9) & (time < edge + 52e-9)] = gain * first - two * level_second + offset_second
+    return {"time": time, "p1e": p1e, "p2e": p2e, "res1": res1, "res2": res2}
+
+
+def test_dac_fit_known_answer():
+    fit = blocks.dac_fit(dac_wave(0.5993, -0.2e-3, 0.5996, 0.17e-3))
+    assert fit["first"]["level"] == pytest.approx(0.5993, abs=1e-7)
+    assert fit["first"]["offset"] == pytest.approx(-0.2e-3, abs=1e-7)
+    assert fit["later"]["level"] == pytest.approx(0.5996, abs=1e-7)
+    assert fit["later"]["offset"] == pytest.approx(0.17e-3, abs=1e-7)
+
+
+def test_dac_fit_swapped_sign_and_missing_edges_fail():
+    with pytest.raises(ValueError):
+        blocks.dac_fit(dac_wave(-0.6, 0, 0.6, 0))
+    wave = dac_wave(0.6, 0, 0.6, 0)
+    wave["p2e"] = np.zeros_like(wave["p2e"])
+    with pytest.raises(ValueError):
+        blocks.dac_fit(wave)
