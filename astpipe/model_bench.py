@@ -40,7 +40,9 @@ def pipeline_from_blocks(params, rng):
     # has its own simulated dac step and offset
     for k, stage in enumerate(stages):
         measured = params["dac"]["first" if k == 0 else "later"]
-        loop = float(stage.closed_loop(np.array([measured["level"]]))[0]) / measured["level"]
+        # the deck reads its residues at the same edge as the converter, so the step it gives has
+        # been through the loop gain and the settling that the model applies again
+        loop = float(stage.settle(stage.closed_loop(np.array([measured["level"]])))[0]) / measured["level"]
         stage.reference = measured["level"] / (stage.ratio * loop)
         stage.offset = measured["offset"]
     return model.Pipeline(stages=stages, flash_offsets=offsets[-3:])

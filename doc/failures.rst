@@ -432,3 +432,77 @@ Ramp misses and the ramp tolerance
    sine bench, which runs at tt only, where the settled state is the corner's own, has the
    3-period lead-in too.
 
+
+Gain curve from a transient ramp biased at the ends
+   A slow differential ramp on the Cs bottom plates, the first method of the model's gain curve,
+   put a dynamic term of about 2.4 mV on the summing nodes against a static change of 25 uV over
+   the whole swing, and the boosters' lag after each ramp start biased the ends: 94.6 dB at +0.6 V
+   against 87 dB from DC points. An up and a down ramp averaged did not remove it. The model's
+   gain comes from pinned DC operating points of the stage (17 of them over +-0.8 V), which agree
+   with a 20 mV DC sweep within 0.05 dB.
+
+Comparator offsets doubled on one ladder
+   With all sixteen stage comparators of the model's comparator deck latching at once on one
+   ladder, the taps vtp1 and vtm1 were kicked by 24 to 32 mV and every stage comparator read a
+   systematic offset of -+7.3 mV. In the converter the odd and even stages latch half a period
+   apart. The deck gives each latch phase its own ladder, so each tap is kicked by the same
+   comparators as in the converter (-+2.7 mV at tt). The second ladder draws its own resistor
+   mismatch, so odd and even stages no longer share their tap errors under mismatch.
+
+XSPICE devices lower the transient tolerance
+   With the alignment logic's bridges and d_cosim instance in a deck, ngspice lowers trtol from 7
+   to 1 for the whole circuit and prints one line about it, which changes the time step of every
+   analogue node. The ramp deck sets ``xtrtol = 7`` in its control block, so it keeps the step
+   control that its tolerance runs T2 were made at.
+
+Detailed routing held up at the core edge
+   At the flow's default 1 um core margin, the via stacks of the rightmost met4 power stripe sat
+   within met3 spacing of the code output pins on the right edge, and the detailed router took 28
+   iterations and 12 minutes to clear four violations. With CORE_MARGIN = 5 routing is clean at
+   its second iteration in about 45 s.
+
+Stage 8's residue read at the flash's edge
+   The model bench first read stage 8's residue at the fall of p1, where the flash latches. By
+   then the feedback switch has begun to open and the output has moved by about 3 mV, so stage
+   8's residues differed from the ideal transfer by 44 mV rms against 0.4 mV for the other
+   stages. Every residue, stage 8's too, is now read at the fall of the early phase that ends the
+   amplify phase, where the next stage's charge is frozen. The flash latches a value disturbed by
+   those 3 mV, which is 0.02 mV referred to the input.
+
+Model residues against the transistors (open)
+   The compare run of the model bench feeds each stage of the model the transistors' own stage
+   input and decision and compares its residue with the transistors' at the next stage's
+   sampling edge. Run E1 (the 64-conversion ramp at tt through the model bench, commit b7b11e8)
+   gave these residues, and the block parameters of runs E2 and E3 (the model bench at tt,
+   commits 01d4126 and 474b052) were fed to the model offline. A least-squares fit of each
+   stage's residues in E1 to gain, DAC level and offset gives a gain of 1.9982 (stage 8) to
+   2.0001, a DAC level of 0.5991 to 0.5996 V and offsets of -0.23 mV (stage 1) and +0.12 to
+   +0.18 mV (stages 2 to 8), with 0.04 to 0.09 mV rms left. The gain and settling terms of the model are near 0.01 mV, so the DAC level and the
+   offsets make the difference. Over the 62 conversions inside full scale:
+
+   ==========================================================  ==================  =====
+   model                                                       residue error rms   ratio
+   ==========================================================  ==================  =====
+   ideal parameters                                            0.402 mV            1
+   1: block parameters, DAC at the nominal 0.6 V               0.380 mV            0.94
+   2: DAC at the reference that reaches the stages, the        0.368 mV            0.91
+   ladder's 74 uA through the package (0.59925 V)
+   3: DAC step and offset of each stage from a block deck      0.338 mV            0.84
+   (run E3, commit 474b052)
+   DAC level of the fit (0.59964 V), for comparison            0.200 mV            0.50
+   ==========================================================  ==================  =====
+
+   The third attempt simulates the DAC step and offset of stage 1 with zero input and of a
+   second stage fed by it, with the ladder on the references (0.59925 and 0.59917 V, -0.03 and
+   +0.31 mV at tt). The block deck reproduces the reference that the ladder leaves but not the
+   0.4 mV more that the transistor converter's DAC steps show, nor stage 1's -0.23 mV offset. The
+   cause was not found. The deck leaves out the other stages' reference charge, the comparators
+   and the clock generator's edges. The row model_residue holds the ratio to 0.5 and is not met.
+
+Effective sampling instant
+   The transistor sine bench takes the input at the fall of p1e through vdd/2, but the switches
+   freeze it about 0.5 ns earlier. The model's codes for the input at that instant differ from
+   the transistors' by 7 LSB near the zero crossings of a 4.69 MHz sine, and by at most 1 LSB
+   (0.50 rms, against 0.53 for the ideal model) with the input taken 0.5 ns earlier. The delay
+   costs no SNDR, so the model leaves it out, and the comparison in ``tests/test_model_sine.py``
+   fits it within +-1 ns.

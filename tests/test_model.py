@@ -138,3 +138,32 @@ def test_a_low_reference_moves_only_the_dac_term():
     stage = model.Stage(reference=0.599)
     residues = stage.residue(np.array([0.3, 0.3, 0.3]), np.array([1, 0, -1]))
     assert np.allclose(residues, [0.6 - 0.599, 0.6, 0.6 + 0.599])
+
+
+def test_ideal_sine_through_the_bench_gives_the_quantisation_limit():
+    from astpipe import model_bench
+
+    sndr, frequency = model_bench.sine_sndr(model.Pipeline.ideal(), None)
+    assert frequency == pytest.approx(4.9e6, rel=1e-3)
+    # 6.02 * 10 + 1.76 - 0.5 dB
+    assert sndr == pytest.approx(61.46, abs=0.15)
+
+
+def test_block_parameters_reach_every_stage():
+    import json
+    import os
+
+    from astpipe import model_bench
+
+    with open(os.path.join(os.path.dirname(__file__), "cases", "model_tt_blocks.json")) as handle:
+        blocks = json.load(handle)["blocks"]
+    pipeline = model_bench.pipeline_from_blocks(blocks, np.random.default_rng(0))
+    assert len(pipeline.stages) == 8
+    first, later = pipeline.stages[0], pipeline.stages[1]
+    assert first.offset == blocks["dac"]["first"]["offset"] and later.offset == blocks["dac"]["later"]["offset"]
+    step = first.residue(np.array([0.0]), np.array([1]))[0] - first.offset
+    assert step == pytest.approx(-blocks["dac"]["first"]["level"], rel=1e-6)
+    assert first.noise_v2 == pytest.approx(blocks["noise"]["sampling"] + blocks["noise"]["amplifier"])
+    broken = dict(blocks, comparators=blocks["comparators"][:18])
+    with pytest.raises(ValueError):
+        model_bench.pipeline_from_blocks(broken, np.random.default_rng(0))
