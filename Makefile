@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 LOGIC := build/logic
 COSIM := $(LOGIC)/align_cosim.vvp
 
-.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic flow model-cases $(BENCHES)
+.PHONY: check test signoff ramp initial crossed mismatch layout layout-png extract logic flow model-cases plots $(BENCHES)
 
 check: test extract signoff
 
@@ -89,3 +89,11 @@ RUN_NAME ?= the last sign-off run
 model-cases:
 	{ echo "# sine bench codes at tt from $(RUN_NAME), copied by make model-cases"; cat $(SINE_RUN)/codes.csv; } > tests/cases/sine_tt_codes.csv
 	$(PYTHON) -c "import json, sys; blocks = json.load(open('$(MODEL_RUN)/model.json'))['blocks']; json.dump({'source': 'block parameters of the model bench at tt from $(RUN_NAME), copied by make model-cases', 'blocks': blocks}, open('tests/cases/model_tt_blocks.json', 'w'), indent=1)"
+
+# the datasheet's curves from a sign-off run's folders: transistor ramp, extracted settling at
+# ss_hot, and the model's spectrum and linearity at tt
+SPEC_RUN ?= build/signoff/astpipe/spec
+plots:
+	$(PYTHON) -m astpipe.plot ramp $(SPEC_RUN)/ramp/tt/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (transistors, extracted first-stage mdac)"
+	$(PYTHON) -m astpipe.plot settle $(SPEC_RUN)/settle/ss_hot doc/settle.png "first-stage settling at ss_hot (extracted mdac)"
+	$(PYTHON) -m astpipe.plot model $(SPEC_RUN)/model/tt/model.json doc/spectrum.png doc/linearity.png "error model at tt, 4.9 MHz, -0.5 dBFS"

@@ -15,6 +15,7 @@ import sys
 import numpy as np
 
 from .fingers import logical_lines, split_instance
+from .settling import amplify_window
 from .waves import crossings, read_log_values, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -117,6 +118,9 @@ def comparator_wiring(netlist, cells=os.path.join(ROOT, "cells")):
     return [dict(label=label, **wiring[label]) for label in COMPARATOR_ORDER]
 
 
+OPEN_DECISION_WIDTH = 1e-3
+
+
 def comparator_deck(wiring, steps=11, span=0.1, common=0.9):
     """Deck sections for the bisection of every comparator at once, each on its own input."""
     instances, latches, probes = [], [], ["v(vdd)"]
@@ -145,16 +149,19 @@ def comparator_deck(wiring, steps=11, span=0.1, common=0.9):
         label = comparator["label"]
         lines += [f"  let side = {common} + middle[{index}] / 2", f"  alter v{label}p dc = $&side",
                   f"  let side = {common} - middle[{index}] / 2", f"  alter v{label}n dc = $&side"]
-    lines += ["  tran 10p 1.2n 0 20p", f"  let decided = vector({count}) * 0", "  let level = v(vdd)[0] / 2",
+    lines += ["  tran 10p 2.5n 0 20p", f"  let decided = vector({count}) * 0", "  let level = v(vdd)[0] / 2",
               "  let settled = 1"]
     for index, comparator in enumerate(wiring):
         label = comparator["label"]
         lines += [f"  let last = v({label})[length(v({label})) - 1]", f"  let decided[{index}] = last gt level",
                   "  let settled = settled * (abs(last - level) gt 0.8 * level)"]
-    lines += ["  set stepplot = $curplot", "  setplot const",
+    # a decision still open when the window ends has an overdrive near zero, so it can stand as it
+    # reads once the interval is below 1 mV; above that an open decision is a failure
+    lines += ["  set stepplot = $curplot", "  setplot const", "  let width = high[0] - low[0]",
               "  let high = {$stepplot}.decided * middle + (1 - {$stepplot}.decided) * high",
               "  let low = {$stepplot}.decided * low + (1 - {$stepplot}.decided) * middle",
-              "  let unsettled = unsettled + 1 - {$stepplot}.settled", "  destroy $stepplot", "end",
+              f"  let unsettled = unsettled + (width gt {OPEN_DECISION_WIDTH:g}) * (1 - {{$stepplot}}.settled)",
+              "  destroy $stepplot", "end",
               "let trip = (low + high) / 2"]
     for index, comparator in enumerate(wiring):
         lines += [f"let value = trip[{index}]", f"echo \"trip_{comparator['label']} = $&value\""]
@@ -294,16 +301,7 @@ def step_response(time, phase, output, delay=40e-9, window=5e-9, guard=1e-9):
         raise ValueError("time, phase and output differ in length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase)) and np.all(np.isfinite(output))):
         raise ValueError("a value is not a number")
-    if phase.max() - phase.min() < 0.5:
-        raise ValueError("the amplify phase never switches")
-    level = (phase.min() + phase.max()) / 2
-    rises = crossings(time, phase, level, rising=True)
-    if rises.size == 0:
-        raise ValueError("the amplify phase never rises")
-    start = rises[0]
-    falls = crossings(time, phase, level, rising=False)
-    falls = falls[falls > start]
-    end = (falls[0] if falls.size else time[-1]) - guard
+    start, end = amplify_window(time, phase, guard)
     if start + max(delay, 30e-9) > end - window:
         raise ValueError(f"the amplify phase ({(end - start) * 1e9:.1f} ns) is too short to see a final value")
     grid = np.arange(start, end, 0.05e-9)

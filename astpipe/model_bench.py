@@ -154,7 +154,7 @@ def main(folder, root):
         "sndr_db": sndr,
         "sndr_noiseless_db": sndr_quiet,
         "sine_frequency_mhz": frequency / 1e6,
-        "stage_gain_error_pct": 100 * (1 - first.residue(np.array([0.15]), np.array([0]))[0] / 0.3),
+        "stage_gain_error_pct": 100 * (1 - (first.residue(np.array([0.15]), np.array([0]))[0] - first.offset) / 0.3),
         "noise_input_uv": 1e6 * np.sqrt(first.noise_v2),
         "reference_v": params["reference"],
         "dac_first_v": params["dac"]["first"]["level"],

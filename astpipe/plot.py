@@ -82,7 +82,7 @@ def model_curves(model_json, spectrum_png, linearity_png, title):
     figure.savefig(spectrum_png, dpi=90)
 
     # code density of a fine ramp, noise left out
-    steps = 1024 * 64
+    steps = 1024 * 1024
     ramp = -pipeline.vref + (np.arange(steps) + 0.5) * 2 * pipeline.vref / steps
     counts = np.bincount(pipeline.convert(ramp).codes, minlength=1024)[1:-1]
     dnl = counts / counts.mean() - 1
@@ -90,7 +90,7 @@ def model_curves(model_json, spectrum_png, linearity_png, title):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     upper.plot(np.arange(1, 1023), dnl, linewidth=0.6)
     upper.set_ylabel("DNL (LSB)")
-    upper.set_title(title)
+    upper.set_title(f"{title.split(',')[0]}, code density of a slow ramp")
     lower.plot(np.arange(1, 1023), inl - inl.mean(), linewidth=0.6)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")

@@ -3,11 +3,8 @@ import numpy as np
 from .waves import crossings
 
 
-def settling_error(time, phase, output, delay=40e-9, window=5e-9, guard=1e-9):
-    """|output(delay after the amplify phase rises) - final|, final = mean over window, ending guard before the phase falls."""
-    time, phase, output = (np.asarray(v, dtype=float) for v in (time, phase, output))
-    if not (time.shape == phase.shape == output.shape) or time.size < 2:
-        raise ValueError("time, phase and output differ in length")
+def amplify_window(time, phase, guard=1e-9):
+    """Rise of the first amplify phase, and guard before its fall or the end of the run."""
     level = (phase.min() + phase.max()) / 2
     if phase.max() - phase.min() < 0.5:
         raise ValueError("the amplify phase never switches")
@@ -17,9 +14,16 @@ def settling_error(time, phase, output, delay=40e-9, window=5e-9, guard=1e-9):
     start = rises[0]
     falls = crossings(time, phase, level, rising=False)
     falls = falls[falls > start]
-    end = falls[0] if falls.size else time[-1]
     # the output steps as the feedback switch opens, so the final window stops short of the fall
-    end -= guard
+    return start, (falls[0] if falls.size else time[-1]) - guard
+
+
+def settling_error(time, phase, output, delay=40e-9, window=5e-9, guard=1e-9):
+    """|output(delay after the amplify phase rises) - final|, final = mean over window, ending guard before the phase falls."""
+    time, phase, output = (np.asarray(v, dtype=float) for v in (time, phase, output))
+    if not (time.shape == phase.shape == output.shape) or time.size < 2:
+        raise ValueError("time, phase and output differ in length")
+    start, end = amplify_window(time, phase, guard)
     if start + delay > end - window:
         raise ValueError(f"the amplify phase ({(end - start) * 1e9:.1f} ns) is too short to see a final value")
     final_part = (time >= end - window) & (time <= end)
