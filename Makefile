@@ -33,7 +33,7 @@ signoff: $(VENV)/done $(COSIM)
 # the main job: 64 conversions at the typical corner, its codes, error and a plot
 ramp: extract $(COSIM)
 	$(WITH_VENV) signoff sim $(CONFIG) ramp --corner tt --at conversions=64
-	$(PYTHON) -m astpipe.plot ramp $(RAMP_RUN)/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (extracted first-stage mdac)"
+	$(PYTHON) -m astpipe.plot ramp $(RAMP_RUN)/codes.csv doc/ramp.png "64-conversion ramp at tt, transistors, extracted mdac"
 	cat $(RAMP_RUN)/codes.csv
 
 # outside CI: each block's shortest bench once at every crossing of the supply, temperature,
@@ -94,6 +94,6 @@ model-cases:
 # ss_hot, and the model's spectrum and linearity at tt
 SPEC_RUN ?= build/signoff/astpipe/spec
 plots:
-	$(PYTHON) -m astpipe.plot ramp $(SPEC_RUN)/ramp/tt/codes.csv doc/ramp.png "astpipe ramp, 64 conversions, tt (transistors, extracted first-stage mdac)"
+	$(PYTHON) -m astpipe.plot ramp $(SPEC_RUN)/ramp/tt/codes.csv doc/ramp.png "64-conversion ramp at tt, transistors, extracted mdac"
 	$(PYTHON) -m astpipe.plot settle $(SPEC_RUN)/settle/ss_hot doc/settle.png "first-stage settling at ss_hot (extracted mdac)"
 	$(PYTHON) -m astpipe.plot model $(SPEC_RUN)/model/tt/model.json doc/spectrum.png doc/linearity.png "error model at tt, 4.9 MHz, -0.5 dBFS"

@@ -55,7 +55,8 @@ the bench or row that covers it.
        missed in-phase gain and settling errors.
      - minor
      - Budget recomputed (58.8 dB). Capacitors are not enlarged for matching.
-     - sndr rows, from the error model (not built yet)
+     - sndr rows, from the error model with capacitors drawn for each stage and sample (59.76 dB at
+       worst in S9)
    * - R7
      - With regular nfet comparator pairs at ss_cold, a 20 mV common-mode difference between
        residue and ladder moved the threshold by 33 mV, leaving 5 mV of redundancy.

@@ -497,7 +497,9 @@ Model residues against the transistors (open)
    +0.31 mV at tt). The block deck reproduces the reference that the ladder leaves but not the
    0.4 mV more that the transistor converter's DAC steps show, nor stage 1's -0.23 mV offset. The
    cause was not found. The deck leaves out the other stages' reference charge, the comparators
-   and the clock generator's edges. The row model_residue holds the ratio to 0.5 and is not met.
+   and the clock generator's edges. In the sign-off run S9 the model bench's own compare run gave
+   0.331 against 0.404 mV (ratio 0.82). The row model_residue holds the ratio to 0.5 and is not
+   met.
 
 Effective sampling instant
    The transistor sine bench takes the input at the fall of p1e through vdd/2, but the switches
@@ -506,3 +508,12 @@ Effective sampling instant
    (0.50 rms, against 0.53 for the ideal model) with the input taken 0.5 ns earlier. The delay
    costs no SNDR, so the model leaves it out, and the comparison in ``tests/test_model_sine.py``
    fits it within +-1 ns.
+
+Comparator decisions open at ss_cold
+   In the first sign-off run with the model (S8, stopped early), every model run at ss_cold under
+   mismatch failed: the bisection of the 19 comparators read each decision 0.65 ns after the
+   latch edge, and at ss_cold one to three comparators were still undecided there with 0.5 to
+   1 mV of overdrive. The deck now reads the decisions 2 ns after the edge, and a decision still
+   open at that point is accepted only once the interval is below 1 mV, where its overdrive is
+   too small to move the trip point by more than the resolution. The comparator deck costs about
+   29 CPU s instead of 20.

@@ -17,6 +17,7 @@ its extracted netlist.
  ibias --[bias]------ vbp vbpc vbnc vbn vcmi
  vrefp,vrefn --[ladder]-- thresholds at vcm +-75 mV and +-150 mV
  stage = mdac (switches, Cs/Cf, ota, cmfb) + 2 comparators + dacctl
+ 19 stage bits --[align: delay, overlap-add]-- code[9:0]
 ```
 
 Odd stages sample on p1 and amplify on p2, even stages the other way round, and the flash latches
@@ -27,72 +28,82 @@ switches open, and the comparators latch after that. The output code of a conver
     code = sum over stages i = 1..8 of (h_i + l_i) * 2^(9 - i)  +  (f2 + f1 + f0)
 
 which runs from 0 to 1023 with no clipping. The stage bits of one conversion appear over four clock
-cycles. The alignment logic that delays and adds them is not built yet, so the converter benches
-decode them in their post scripts (`astpipe/ramp_post.py`).
+cycles, and the alignment logic (`rtl/align.sv`) delays them to one edge and adds them. The
+datasheet is `doc/datasheet.rst`.
 
 Results
 -------
 
-Figures come from the sign-off run S5: `.ci/run` in a clean clone of commit a314d4b on
-2026-12-21, 8 cores, with an empty HOME. It passed (exit 0) in 72 minutes: 54 tests, then SIGNOFF
-OPEN on `signoff/astpipe.toml`, whose every failed item is in `signoff/pending`, and SIGNOFF PASS on
-`signoff/mdac.toml`. The mismatch sweep M2 ran at lower priority beside it. Run S6, `.ci/run` in a
-clean clone of commit 2d3aefa (comments, documents and pending rows changed since S5), passed in
-58 minutes with every figure equal to S5's; the run times below are S6's. Every stage of the
-converter simulates the first-stage MDAC from its extracted netlist (capacitance only). The other
-blocks are schematics without wiring estimates, except where a bench builds the amplifier from its
-cells and adds the extracted wiring itself (ota_gain, ota_loop). The worst value is taken over the
-four locked corners unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with
-passives high, and ff at 1.89 V and -40 C with passives low.
+Figures come from the sign-off run S9: `.ci/run` in a clean clone of commit c7278c3 on
+2026-12-21, 8 cores, with an empty HOME. It passed (exit 0) in 72 minutes: 143 tests, then SIGNOFF
+OPEN on `signoff/astpipe.toml`, whose two failed rows (model_residue and startup_cm_budget) are in
+`signoff/pending`, and SIGNOFF PASS on `signoff/mdac.toml`. Every stage of the converter simulates
+the first-stage MDAC from its extracted netlist (capacitance only). The other blocks are
+schematics without wiring estimates, except where a bench builds the amplifier from its cells and
+adds the extracted wiring itself (ota_gain, ota_loop). The worst value is taken over the four
+locked corners unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with passives
+high, and ff at 1.89 V and -40 C with passives low. SNDR comes from the error model, with the
+parameters of block simulations at each corner and each of five mismatch samples.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| ramp_typical, 64-conversion ramp | at most 2 LSB | 1 LSB (rms 0.43) | tt | met | extracted mdac, S5 |
-| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB (rms 0.35 to 0.75) | all four | met | extracted mdac, S5 |
-| power, during the 64-conversion ramp | at most 20 mW | 10.4 mW | tt | met | extracted mdac, S5 |
-| comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (mean 2.6, sigma 10.1) | ss_hot | met | schematic, mismatch, S5 |
-| settling, full-scale step, 40 ns | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac, S5 |
-| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac, S5 |
-| ota_gain over +-0.3 V a side | at least 66 dB | 83.3 dB | ss_hot | met | schematic with extracted wiring, S5 |
-| ota_phase_margin | at least 55 deg | 85.3 deg | ff_cold | met | schematic with extracted wiring, S5 |
-| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 63.1 deg | ss_cold | met | schematic with extracted wiring, S5 |
-| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.6 mV | ss_hot | met | extracted mdac, S5 |
-| sndr at 4.9 MHz, -0.5 dBFS | at least 56 dB | not measured | | the error model is not built yet | model |
-| sndr_stretch | at least 59 dB | not measured | | stretch, not built yet | model |
-| model_agreement | at most 1 LSB rms | not measured | tt | not built yet | model |
-| logic_bench, logic_reset | 0 | not measured | | the alignment logic is not built yet | |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not measured | | the alignment logic is not built yet | |
+| ramp_typical, 64-conversion ramp | at most 2 LSB | 1 LSB (rms 0.43) | tt | met | extracted mdac |
+| model_agreement, model codes against the 64-conversion ramp's | at most 1 LSB rms | 0.45 LSB rms (1 LSB at most) | tt | met | model and extracted mdac |
+| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB (rms 0.25 to 0.75) | all four | met | extracted mdac |
+| sndr at 4.9 MHz, -0.5 dBFS, 5 samples a corner | at least 56 dB | 59.76 dB (59.76 to 60.51) | ss_hot, sample 3 | met | model |
+| sndr_stretch | at least 59 dB | 59.76 dB | ss_hot, sample 3 | met (stretch) | model |
+| comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (-27.6 to 32.7) | ss_hot | met | schematic, mismatch |
+| settling, full-scale step, 40 ns | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac |
+| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac |
+| ota_gain over +-0.3 V a side | at least 66 dB | 83.3 dB | ss_hot | met | schematic with extracted wiring |
+| ota_phase_margin | at least 55 deg | 85.3 deg | ff_cold | met | schematic with extracted wiring |
+| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 63.1 deg | ss_cold | met | schematic with extracted wiring |
+| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.6 mV | ss_hot | met | extracted mdac |
+| power, during the 64-conversion ramp | at most 20 mW | 10.4 mW | tt | met | extracted mdac |
+| logic_bench, 4096 conversions | 0 failures | 0 | | met | RTL, Icarus |
+| logic_reset | 0 unknown outputs | 0 | | met | RTL, Icarus |
+| flow_violations, routing DRC and antenna | 0 | 0 | | met | sky130hd flow |
+| flow_setup_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 39.59 ns | slow | met | sky130hd flow |
+| flow_hold_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.241 ns | fast | met | sky130hd flow |
 
 The project adds rows of its own for the parts that the locked rows do not reach.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.57 LSB (SNDR 60.7 dB) | tt | met | extracted mdac, S5 |
-| ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | extracted mdac, S5 |
-| ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | extracted mdac, S5 |
-| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.124 mV | ss_hot | met | extracted mdac, S5 |
-| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 6.60 mV | ff_cold | met | schematic with extracted wiring, S5 |
-| startup_cm_budget, the start-up common mode held to the same 10 mV | at most 10 mV | 11.6 mV (7.7 to 9.9 at the other corners) | ss_hot | not met, listed in `signoff/pending` | extracted mdac, S5 |
-| ota_tail_current | 225 to 275 uA | 237.5 uA | ss_cold | met | schematic, S5 |
-| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 71.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring, S5 |
-| booster_phase_margin | at least 60 deg | 62.2 deg | ss_cold | met | schematic with extracted wiring, S5 |
-| booster_unity_ratio, booster unity-gain frequency over the loop's | at least 2 | 2.09 | ss_cold | met | schematic with extracted wiring, S5 |
-| clock_nonoverlap | at least 1.5 ns | 2.00 ns | ff_cold | met | schematic, S5 |
-| clock_early | at least 0.5 ns | 0.81 ns | ff_cold | met | schematic, S5 |
-| switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic, S5 |
-| switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic, S5 |
-| switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic, S5 |
-| switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic, S5 |
-| switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic, S5 |
+| model_residue, the model's stage residues against the transistors' over the ideal model's | at most 0.5 | 0.82 (0.331 against 0.404 mV rms) | tt | not met, listed in `signoff/pending` | model and extracted mdac |
+| model_settling, the model's 40 ns error for the simulated full-scale step | at most 0.8 mV | 0.052 mV (simulated 0.060 and 0.070 mV) | tt | met | model |
+| logic_codes_differ, the logic in the 16-conversion ramp against the post script's decoding | 0 | 0 | all four | met | RTL in the transistor run |
+| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.57 LSB (SNDR 60.7 dB) | tt | met | extracted mdac |
+| ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | extracted mdac |
+| ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | extracted mdac |
+| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.124 mV | ss_hot | met | extracted mdac |
+| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 6.60 mV | ff_cold | met | schematic with extracted wiring |
+| startup_cm_budget, the start-up common mode held to the same 10 mV | at most 10 mV | 11.6 mV (7.7 to 9.9 at the other corners) | ss_hot | not met, listed in `signoff/pending` | extracted mdac |
+| ota_tail_current | 225 to 275 uA | 237.5 uA | ss_cold | met | schematic |
+| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 71.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring |
+| booster_phase_margin | at least 60 deg | 62.2 deg | ss_cold | met | schematic with extracted wiring |
+| booster_unity_ratio, booster unity-gain frequency over the loop's | at least 2 | 2.09 | ss_cold | met | schematic with extracted wiring |
+| clock_nonoverlap | at least 1.5 ns | 2.00 ns | ff_cold | met | schematic |
+| clock_early | at least 0.5 ns | 0.81 ns | ff_cold | met | schematic |
+| switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic |
+| switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic |
+| switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic |
+| switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic |
+| switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic |
 
-The planted faults both fail their rows in S5. `tests/faults/bias_vbp_branch_width.patch` draws
-the bias branch that sets vbp a tenth as wide, and the row ota_tail_current catches it.
-`tests/faults/mdac_cap_unit_swapped.patch` wires one unit capacitor of Cf into Cs in the layout
-script, and LVS of the drawn MDAC catches it.
+The four planted faults all fail their rows in S9.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/bias_vbp_branch_width.patch` | the bias branch that sets vbp drawn a tenth as wide | ota_tail_current |
+| `tests/faults/bias_load_replica_digits.patch` | the width of the bias load-replica diode typed 61 um for 16 um | model_settling, through the model's block simulations |
+| `tests/faults/mdac_cap_unit_swapped.patch` | one unit capacitor of Cf wired into Cs in the layout script | LVS of the drawn MDAC (`signoff/mdac.toml`) |
+| `tests/faults/align_stage_delay.patch` | stage 5's bits one register short in the alignment logic | logic_bench |
 
 ![Codes of the 64-conversion ramp at tt](doc/ramp.png)
 
-The plot shows the 64-conversion ramp at tt of S5 (max error 1 LSB, rms 0.43 LSB, 10.4 mW). The
+The plot shows the 64-conversion ramp at tt of S9 (max error 1 LSB, rms 0.43 LSB, 10.4 mW). The
+alignment logic, run inside ngspice, gave the same 64 codes as the post script's decoding. The
 ramp runs at reltol = 3e-4. At ngspice's default tolerance the same circuit had missed by up to
 129 LSB (run S3), from integration error in the time step, and the tolerance runs T2 (Design
 failures, section Ramp misses and the ramp tolerance) chose the setting.
@@ -119,7 +130,7 @@ identical fingers of each device into one instance with m (`astpipe/fingers.py`)
 same figures in about a third of the simulation time. Both configurations simulate that folded
 netlist, and signoff holds it to the schematic and to Magic's capacitance.
 
-| Check (S5, `signoff/mdac.toml`) | Result |
+| Check (S9, `signoff/mdac.toml`) | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and Netgen | match, 125 devices and 26 ports |
@@ -127,6 +138,145 @@ netlist, and signoff holds it to the schematic and to Magic's capacitance.
 | settling on the extracted netlist, full-scale step at 40 ns | 0.074, 0.046, 0.242 and 0.015 mV at tt, ss_cold, ss_hot and ff_cold |
 | settling, D = 0 step | 0.035, 0.016, 0.124 and 0.006 mV |
 | layout fault (a unit of Cf wired into Cs) | caught by LVS |
+
+Error model
+-----------
+
+`astpipe/model.py` predicts the converter's codes from parameters that block simulations of the
+final cells measure at the run's own corner and mismatch seed. Each stage decides with its two
+comparators, each with its own offset, and passes on
+
+    residue = [(1 + Cs/Cf) (vin + noise) - D (Cs/Cf) Vref] / (1 + 1 / (A(vout) beta)), then settled
+
+where A(vout) is the amplifier's open-loop gain at the output level and beta = Cf / (Cs + Cf +
+Cp). The output steps from zero at the start of the amplify phase, slews at the simulated rate
+until the remaining error equals the slew rate times tau, and then settles exponentially for the
+rest of the amplify time. A stage offset adds at the output. The flash decides on stage 8's
+residue with its own three offsets, and the codes are the overlap-add of `astpipe/decode.py`.
+
+The model bench (`astpipe/model_bench.py`, a command bench of `signoff/astpipe.toml`) runs the
+block decks of `benches/model/` through signoff's header and netlist (`astpipe/blocks.py`):
+
+| Deck | Measures |
+|---|---|
+| capacitors | each stage's Cs and Cf from the drawn MIM units, one copy a unit for each stage so that every stage draws its own mismatch, and the wiring on the summing node |
+| settle | full-scale steps of the extracted first stage into a second one preset to the opposite full scale: tau, slew rate, the 40 ns error and the node voltages for the pinned decks |
+| amplifier | open-loop gain at 17 pinned operating points over +-0.8 V, and `.noise` of the sampling network and of the amplifier in its amplify-phase feedback with its bias, both referred to the stage input |
+| clkgen | the amplify time from the start of the amplify phase to the next stage's sampling edge, with the converter's phase loads |
+| comparators | the trip point of each of the 19 comparators with the ladder, by a bisection that runs all of them at once |
+| reference | vrefp - vrefn after the ladder's current through the package |
+| dac | the DAC step and offset of a first stage fed from the bench and of a second one fed by it |
+
+Noise is a `.noise` estimate, since ngspice has no periodic noise analysis, and each figure that
+holds it says so. The bench then converts 4096 samples of a coherent 4.9 MHz sine at -0.5 dBFS
+(2007 cycles) with noise drawn under the run's seed and prints `sndr_db` from the IEEE 1241 sine
+fit. At compare = 1 it also runs the 64-conversion transistor ramp at tt through the same netlist,
+saves every stage's residue at the next stage's sampling edge, and prints `ramp_error_lsb_rms`
+(the model's codes against the transistors' for the same sampled inputs), `residue_error_mv`
+(each model stage fed the transistors' own input and decision) and the same for the ideal model.
+Every model run also prints the model's settling error at 40 ns for the simulated full-scale
+steps beside the simulated one.
+
+Block parameters in S9, at tt without mismatch and in the first mismatch sample of the other
+corners (the same seed draws the same mismatch at every corner):
+
+| Parameter | tt | ss_cold, sample 1 | ss_hot, sample 1 | ff_cold, sample 1 |
+|---|---|---|---|---|
+| tau, closed loop | 3.96 ns | 3.56 ns | 4.59 ns | 3.26 ns |
+| slew rate, differential | 91.8 V/us | 106.8 V/us | 80.9 V/us | 148.8 V/us |
+| amplify time | 44.4 ns | 43.5 ns | 42.6 ns | 45.9 ns |
+| open-loop gain at 0 V, least over +-0.6 V | 88.4, 87.3 dB | 89.6, 87.6 dB | 84.9, 81.5 dB | 92.2, 91.5 dB |
+| noise at a stage input, sampling and amplifier (.noise estimate) | 4.7e-9, 2.6e-8 V2 | 3.4e-9, 1.7e-8 V2 | 5.4e-9, 2.9e-8 V2 | 3.5e-9, 2.1e-8 V2 |
+| reference after the ladder's current | 0.59925 V | 0.59933 V | 0.59936 V | 0.59913 V |
+| DAC step, first and later stages | 0.59925, 0.59917 V | 0.59915, 0.59949 V | 0.59937, 0.59929 V | 0.59927, 0.59911 V |
+| output offset, first and later stages | -0.03, +0.31 mV | -23.4, +16.8 mV | -22.6, +15.7 mV | -24.7, +17.2 mV |
+| comparator offsets, stages and flash | -+2.7 mV, +1.7/0/-1.7 mV | -17.7 to +28.5 mV | -17.6 to +29.1 mV | -18.7 to +26.3 mV |
+| SNDR at 4.9 MHz | 60.25 dB | 60.43 dB | 59.98 dB | 60.37 dB |
+
+Over the five mismatch samples SNDR lies between 59.99 and 60.13 dB at tt, 60.04 and 60.51 dB at
+ss_cold, 59.76 and 59.98 dB at ss_hot and 60.23 and 60.37 dB at ff_cold. Without noise the model
+gives 60.7 to 61.5 dB (61.48 dB at tt, 60.25 dB with noise), so quantisation sets most of the
+rest. The stage
+offsets under mismatch come from the extracted mdac's transistors, which draw one value for each
+folded group of fingers, so they are overstated; they lie inside the redundancy and shift the
+transfer without costing SNDR. A model run took 74 to 125 CPU s in S9 with eight runs sharing the
+machine, 91 s alone at ff_cold, and the compare run 56 minutes.
+
+At compare = 1 (tt, S9) the model's codes for the 64 sampled inputs of the transistor ramp differ
+from the transistors' by 0.45 LSB rms and 1 LSB at most (row model_agreement); the ideal transfer
+differs from them by 0.43 LSB rms, so this row alone says little (design review R13). The stage
+residues over the 62 conversions inside full scale come 0.331 mV rms from the transistors',
+against 0.404 mV for the ideal model (ratio 0.82, row model_residue, not met). The model's 40 ns
+settling error for the simulated full-scale steps is 0.052 mV against the simulated 0.060 and
+0.070 mV. `tests/test_model_sine.py` holds the model's codes to the transistor sine bench's at
+4.69 MHz: within 1 LSB each (0.50 LSB rms, 0.53 for the ideal model) once the input is taken at
+the switches' effective sampling instant, 0.5 ns before the fall of p1e crosses vdd/2.
+
+Alignment logic
+---------------
+
+`rtl/align.sv` takes every stage bit on the rising edge of clk, when no comparator output is
+moving. Stage k's bits are taken k/2 edges (rounded down) after stage 1's and wait in a delay line
+of 4 - k/2 registers, the flash's with stage 8's, and the overlap-add goes into a registered
+10-bit code. The code of the conversion sampled at the fall of clk between rising edges m and
+m + 1 is on `code` after rising edge m + 6. Reset is synchronous and clears every register.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | converter clock, every input and the code taken on its rising edge |
+| reset | input | 1 | synchronous, active high |
+| high[8:1] | input | 8 | stage k's comparator at or above +Vref/4 |
+| low[8:1] | input | 8 | stage k's comparator at or above -Vref/4 |
+| flash[2:0] | input | 3 | f2 f1 f0, thermometer code |
+| code[9:0] | output | 10 | registered code, six rising edges after the sampling phase |
+
+The self-checking bench (`benches/align_tb.sv`, Icarus) drives the 4096 conversions of
+`tests/cases/align_vectors.txt`, written by the error model with comparator offsets up to 149 mV
+(`python3 -m astpipe.vectors tests/cases/align_vectors.txt`), each stage's bits on the cycle they
+appear in the converter, and checks every code at its latency. The reset test
+(`benches/align_reset_tb.sv`) drives every input with unknown and random values around a reset
+and counts output bits that are x or z afterwards. The ramp bench runs the same RTL in Icarus
+inside ngspice through d_cosim: every stage bit, clk and a bench reset enter through adc_bridge
+with one threshold at vdd/2, the code leaves through dac_bridge, and the post script counts the
+conversions whose logic code differs from its own decoding of the same stage bits
+(`codes_differ`). The ramp deck sets `xtrtol = 7`, because ngspice otherwise lowers trtol to 1
+for the whole circuit once XSPICE devices are in it.
+
+In S9 the logic bench checked all 4096 codes with no failure, the reset test found no unknown
+output, and in every 16-conversion ramp and in the 64-conversion ramp the logic's codes equal the
+post script's (codes_differ = 0 at all four corners). The planted fault, stage 5's bits one
+register short, fails logic_bench in S9's fault check.
+
+Digital flow
+------------
+
+`make flow` (`flow/run.sh`) takes the alignment logic through the stock OpenROAD flow on
+sky130hd, from synthesis with yosys's slang front end to the routed and filled layout
+(`6_final.odb` and `6_final.gds` in `build/flow`). The flow repairs timing at two Liberty
+corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, the nearest views outside the
+supply and temperature range, and its hold repair aims 0.2 ns above zero because it works on
+estimated wiring. The core is placed at 40 % utilisation with 5 um between core and die edge
+(Design failures, section Detailed routing held up at the core edge). The clock period is
+100 ns. Even stages change 2.5 to 10 ns after the rise of clk and odd stages and the flash the
+same time after its fall, so the SDC gives each group that window from its own edge, and reset
+and code have 20 ns of the period outside the block. The SDC sets a 5 % derate (early 0.95, late
+1.05). The script then times `6_final.odb` with the flow's extraction in one OpenROAD session for
+each Liberty corner, and `astpipe/flow_report.py` prints the routing DRC and antenna violations
+and the worse slack of the two corners.
+
+| Figure (S9) | slow | fast | Worst |
+|---|---|---|---|
+| routing DRC and antenna violations | | | 0 |
+| setup slack | 39.585 ns | 39.920 ns | 39.585 ns |
+| hold slack | 0.803 ns | 0.241 ns | 0.241 ns |
+
+In run F1 (commit c34da2b, the same RTL and flow settings) the block had 244 cells (61
+flip-flops, 82 gates, 15 clock buffers and inverters, 32 port and repair buffers, 54 tap cells)
+and 387 fill cells, 2577 um2 of cells in a 79.4 x 79.4 um die, and KLayout's DRC deck of the flow
+found no violation in its GDS. The
+worst setup path starts at a flash input, and the worst hold path lies between two registers of
+stage 4's delay line. The flow took 2.9 minutes on 2 cores in S9. LVS of the block has not been
+run, because the flow's `make lvs` fails as installed.
 
 Views
 -----
@@ -139,6 +289,11 @@ Views
 | Layout plot | `doc/mdac_layout.png` | `make layout-png` |
 | Testbenches | `benches/*.sp` | plain ngspice decks |
 | Settled state | `benches/converter_ic.inc` | generated by `make initial` at tt, rerun after any change in `cells/` or the layout |
+| Alignment logic | `rtl/align.sv` | synthesisable SystemVerilog |
+| Logic testbenches | `benches/align_tb.sv`, `benches/align_reset_tb.sv`, `benches/align_cosim.sv` | Icarus; the last wraps the logic for d_cosim in the ramp bench |
+| Digital flow | `flow/` | stock OpenROAD flow on sky130hd, `make flow`, into `build/flow` |
+| Error model | `astpipe/model.py`, `astpipe/model_bench.py`, `astpipe/blocks.py` | with its block decks in `benches/model/` |
+| Datasheet | `doc/datasheet.rst` | its curves made by `make plots` from a sign-off run |
 | Measurement code | `astpipe/` | Python, numpy only, tested in `tests/` |
 | Sign-off | `signoff/astpipe.toml`, `signoff/mdac.toml` | the locked limits beside them |
 | Sweeps outside CI | `signoff/sweeps/` | crossings of the ranges and mismatch of the ramp |
@@ -169,31 +324,35 @@ source. vbpc is no longer used by the amplifier, and its MDAC port is a labelled
 Testbenches
 -----------
 
-| Bench | Purpose | Prints | Time a run in S6 | Runs in S6 | Sum |
+| Bench | Purpose | Prints | Time a run in S9 | Runs in S9 | Sum |
 |---|---|---|---|---|---|
-| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, stage bits decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv | 16 conversions: 16 to 19 min; 64 conversions: 49 min | 5 | 119 min |
-| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 38 min | 1 | 38 min |
-| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 7 to 13 s a sample | 120 | 19 min |
-| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 6.6 to 8.1 min | 4 | 30 min |
-| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 1.4 to 1.7 min in both configurations | 8 | 12 min |
-| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 23 to 46 s | 5, and 4 in the fault check | 4 min |
-| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 35 to 52 s | 4 | 3 min |
-| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 26 to 29 s | 4 | 2 min |
+| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, the alignment logic in Icarus through d_cosim, stage bits also decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv, codes_differ | 16 conversions: 18 to 20 min; 64 conversions: 55 min | 5 | 131 min |
+| model | block simulations of the final cells, then the error model: SNDR of a 4.9 MHz sine; at compare = 1 also the 64-conversion transistor ramp, codes and residues against the model's | sndr_db, settle_model_*_mv, settle_sim_*_mv, block parameters; ramp_error_lsb_rms, residue_error_mv, residue_error_ideal_mv, residue_error_ratio | 1.3 to 2.1 min (74 to 125 CPU s); 56 min with compare | 22 | 91 min |
+| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 44 min | 1 | 44 min |
+| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 6 to 12 s a sample | 120 | 16 min |
+| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 7.6 to 8.7 min | 4 | 32 min |
+| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 1.3 to 1.5 min | 4, and 4 in `signoff/mdac.toml` | 7 min |
+| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 28 to 37 s | 5, and 4 in the fault check | 5 min |
+| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 35 to 53 s | 4 | 3 min |
+| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 32 to 35 s | 4 | 2 min |
 | switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s | 4 | 0.1 min |
+| flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 2.9 min on 2 cores | 1 | 3 min |
+| logic_bench, logic_reset | the alignment logic in Icarus, 4096 conversions of the model and a reset with unknown inputs | failures, unknown_outputs | 1 s | 1 each | |
 | initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | about 15 min | outside the sign-off | |
 
 The times are wall times of single-threaded ngspice runs, eight at once on 8 cores, taken from each
-run's files, so they are somewhat above the CPU time of a run alone (in S5, with a niced sweep
-beside them, the same runs took about 315 minutes). The runs of S6 add up to about 230 minutes,
-against the aim of 200 CPU minutes, and the 64-conversion ramp alone sets the wall time at 49
-minutes. On a 2-core machine the runs would take about 115 minutes even if they packed perfectly,
-at the edge of CI's 120; this is listed in `signoff/pending` (budget). The converged tolerance
-costs it: the ramps alone take 119 minutes at reltol = 3e-4.
+run's files, so they are above the CPU time of a run alone: a model run at ff_cold took 91 CPU s
+alone against 111 to 125 s in S9. The runs of S9 add up to about 340 minutes (S9's user time
+was 340 minutes), against the aim of 200 CPU minutes, and the two 64-conversion ramps (ramp_typical
+and the model's compare run, which benches cannot share) set the wall time near 56 minutes. On a
+2-core machine the runs would take about 170 minutes, beyond CI's 120; this is listed in
+`signoff/pending` (budget). The converged tolerance costs most of it: the transistor ramps alone
+take 187 minutes at reltol = 3e-4.
 
 The ramp and sine benches start from the settled state in `benches/converter_ic.inc`, written by
 `make initial` from a power-up run at tt, with 3 clock periods of lead-in. At tt that state is the
 corner's own. At the other corners the bias lines and vcmi are still moving when the ramp starts,
-most at ss_cold (lead_drift_mv 82.5 in S5, the bias lines settled after about six periods), and
+most at ss_cold (lead_drift_mv 82.6 in S9, the bias lines settled after about six periods), and
 the codes stay within 1 LSB. The start-up bench keeps power-up covered. The sine, settle and
 startup benches run at reltol = 1e-4 and the ramp at reltol = 3e-4. Tightened tenfold or more, in
 the runs of `doc/failures.rst` (each on the design of its day), the sine's codes moved by less
@@ -249,19 +408,32 @@ On a fresh machine two commands do all the set-up:
     make ramp     # the main job: layout, extraction, 64 conversions at tt, the codes and doc/ramp.png
     make check    # the tests: pytest, layout and extraction, then signoff run on each configuration
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` runs `make
+`make BENCH CORNER=ss_cold` runs one bench at one corner while designing. `make logic` runs the
+logic's bench and reset test in Icarus, `make flow` the digital flow, `make plots` the datasheet's
+curves from the run folders of a sign-off run, and `make model-cases` copies the transistor sine
+codes and the model's block parameters at tt that `tests/test_model_sine.py` compares. `.ci/run` runs `make
 check`. The design review is kept in `doc/design_review.rst`, the crossings in `doc/corners.rst`,
 and each design failure met, with its cause and fix, in `doc/failures.rst`.
 
 Not done yet
 ------------
 
-- The error model, its bench and the rows sndr, sndr_stretch and model_agreement.
-- The SystemVerilog alignment logic, its self-checking bench, reset test and OpenROAD flow.
-- The datasheet, and the planted faults that go with the model and the logic.
-- The sign-off's runs add up to about 230 minutes on 8 cores (S6), over its aim of 200 CPU
-  minutes, so a 2-core machine would need about 115 of CI's 120 minutes at best. The ramps at
-  their converged tolerance take 119 of them.
+- The model's stage residues come 0.331 mV rms from the transistors' at tt in S9 against 0.404 mV
+  for the ideal model, a ratio of 0.82 against the 0.5 of the row model_residue, after three
+  recorded attempts (Design failures, section Model residues against the transistors). The DAC
+  steps of the transistor converter lie about 0.4 mV above what a block deck of one or two stages
+  gives, for a cause not found.
+- The model leaves out the input switch's tracking distortion, stages saturating beyond full
+  scale and the effective sampling instant. Stages 2 to 8 share the amplifier, settling and noise
+  parameters of stage 1 and the DAC step and offset of one simulated second stage; only their
+  capacitors and comparators draw their own mismatch.
+- The sign-off's runs add up to about 340 minutes on 8 cores (S9), over its aim of 200 CPU
+  minutes, so a 2-core machine would need about 170 minutes, beyond CI's 120. The transistor
+  ramps at their converged tolerance take 187 of them, and a model run at ff_cold takes 111 to
+  125 CPU s with eight runs sharing the machine (91 s alone), above the 2 minutes that a model
+  run may take.
+- The alignment logic has no LVS of its routed layout, because the flow's `make lvs` fails as
+  installed.
 - The start-up common mode of the drawn mdac: 11.6 mV at ss_hot and up to 19.8 mV at the
   crossings, against the 10 mV budget (row startup_cm_budget).
 - The converter's offset under mismatch, up to 6 LSB in M2, is neither trimmed nor held by a row.
