@@ -19,14 +19,11 @@ LEVEL_DBFS = -0.5
 RESIDUES = [f"res{k}" for k in range(1, decode.STAGES + 1)]
 
 
-def pipeline_from_blocks(params, rng):
+def pipeline_from_blocks(params):
     """The model's stages from the block parameters of one corner and mismatch sample."""
     settling, noise, gain = params["settling"], params["noise"], params["gain"]
     stage_noise = noise["sampling"] + noise["amplifier"]
-    offsets = params["comparators"]
-    if isinstance(offsets, dict):
-        offsets = rng.normal(offsets["mean"], offsets["sigma"], 2 * decode.STAGES + 3)
-    offsets = np.asarray(offsets, dtype=float)
+    offsets = np.asarray(params["comparators"], dtype=float)
     if len(params["stages"]) != decode.STAGES or offsets.shape != (2 * decode.STAGES + 3,):
         raise ValueError("the block parameters need 8 stages and 19 comparator offsets")
     vout, a0 = np.asarray(gain["vout"], dtype=float), np.asarray(gain["a0"], dtype=float)
@@ -144,7 +141,7 @@ def main(folder, root):
     seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
     rng = np.random.default_rng(seed)
     params = blocks.measure(folder)
-    pipeline = pipeline_from_blocks(params, rng)
+    pipeline = pipeline_from_blocks(params)
     sndr, frequency = sine_sndr(pipeline, rng)
     quiet = dataclasses.replace(pipeline, stages=[dataclasses.replace(stage, noise_v2=0.0) for stage in pipeline.stages])
     sndr_quiet, _ = sine_sndr(quiet, None)

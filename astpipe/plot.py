@@ -63,7 +63,7 @@ def model_curves(model_json, spectrum_png, linearity_png, title):
     with open(model_json) as handle:
         params = json.load(handle)["blocks"]
     rng = np.random.default_rng(1)
-    pipeline = model_bench.pipeline_from_blocks(params, rng)
+    pipeline = model_bench.pipeline_from_blocks(params)
 
     time = np.arange(model_bench.SAMPLES) / model_bench.RATE
     frequency = model_bench.CYCLES / model_bench.SAMPLES * model_bench.RATE

@@ -157,7 +157,7 @@ def test_block_parameters_reach_every_stage():
 
     with open(os.path.join(os.path.dirname(__file__), "cases", "model_tt_blocks.json")) as handle:
         blocks = json.load(handle)["blocks"]
-    pipeline = model_bench.pipeline_from_blocks(blocks, np.random.default_rng(0))
+    pipeline = model_bench.pipeline_from_blocks(blocks)
     assert len(pipeline.stages) == 8
     first, later = pipeline.stages[0], pipeline.stages[1]
     assert first.offset == blocks["dac"]["first"]["offset"] and later.offset == blocks["dac"]["later"]["offset"]
@@ -166,4 +166,4 @@ def test_block_parameters_reach_every_stage():
     assert first.noise_v2 == pytest.approx(blocks["noise"]["sampling"] + blocks["noise"]["amplifier"])
     broken = dict(blocks, comparators=blocks["comparators"][:18])
     with pytest.raises(ValueError):
-        model_bench.pipeline_from_blocks(broken, np.random.default_rng(0))
+        model_bench.pipeline_from_blocks(broken)

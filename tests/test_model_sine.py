@@ -20,7 +20,7 @@ def transistor_sine():
 def model_at_tt():
     with open(os.path.join(CASES, "model_tt_blocks.json")) as handle:
         blocks = json.load(handle)["blocks"]
-    pipeline = model_bench.pipeline_from_blocks(blocks, np.random.default_rng(0))
+    pipeline = model_bench.pipeline_from_blocks(blocks)
     return dataclasses.replace(pipeline, stages=[dataclasses.replace(stage, noise_v2=0.0) for stage in pipeline.stages])
 
 
