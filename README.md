@@ -167,15 +167,15 @@ block decks of `benches/model/` through signoff's header and netlist (`astpipe/b
 | reference | vrefp - vrefn after the ladder's current through the package |
 | dac | the DAC step and offset of a first stage fed from the bench and of a second one fed by it |
 
-Noise is a `.noise` estimate, since ngspice has no periodic noise analysis, and each figure that
-holds it says so. The bench then converts 4096 samples of a coherent 4.9 MHz sine at -0.5 dBFS
-(2007 cycles) with noise drawn under the run's seed and prints `sndr_db` from the IEEE 1241 sine
-fit. At compare = 1 it also runs the 64-conversion transistor ramp at tt through the same netlist,
-saves every stage's residue at the next stage's sampling edge, and prints `ramp_error_lsb_rms`
-(the model's codes against the transistors' for the same sampled inputs), `residue_error_mv`
-(each model stage fed the transistors' own input and decision) and the same for the ideal model.
-Every model run also prints the model's settling error at 40 ns for the simulated full-scale
-steps beside the simulated one.
+Noise is a `.noise` estimate, since ngspice has no periodic noise analysis, and the tables here and
+in the datasheet say so. The bench then converts 4096 samples of a coherent 4.9 MHz sine at -0.5
+dBFS (2007 cycles) with noise drawn under the run's seed and prints `sndr_db` from the IEEE 1241
+sine fit. At compare = 1 it also runs the 64-conversion transistor ramp at tt through the same
+netlist, saves every stage's residue at the next stage's sampling edge, and prints
+`ramp_error_lsb_rms` (the model's codes against the transistors' for the same sampled inputs),
+`residue_error_mv` (each model stage fed the transistors' own input and decision) and the same for
+the ideal model. Every model run also prints the model's settling error at 40 ns for the simulated
+full-scale steps beside the simulated one.
 
 Block parameters in S9, at tt without mismatch and in the first mismatch sample of the other
 corners (the same seed draws the same mismatch at every corner):
