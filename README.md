@@ -37,7 +37,9 @@ Results
 Figures come from the sign-off run S9: `.ci/run` in a clean clone of commit c7278c3 on
 2026-12-21, 8 cores, with an empty HOME. It passed (exit 0) in 72 minutes: 143 tests, then SIGNOFF
 OPEN on `signoff/astpipe.toml`, whose two failed rows (model_residue and startup_cm_budget) are in
-`signoff/pending`, and SIGNOFF PASS on `signoff/mdac.toml`. Every stage of the converter simulates
+`signoff/pending`, and SIGNOFF PASS on `signoff/mdac.toml`. Run S10, `.ci/run` in a clean clone of
+commit 636b548 (documents and an unused branch of the model bench changed since S9), passed in 72
+minutes with every figure equal to S9's. Every stage of the converter simulates
 the first-stage MDAC from its extracted netlist (capacitance only). The other blocks are
 schematics without wiring estimates, except where a bench builds the amplifier from its cells and
 adds the extracted wiring itself (ota_gain, ota_loop). The worst value is taken over the four
