@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import blocks, decode, model, sinefit
-from .ramp_post import FLASH_BITS, STAGE_BITS, decode_run
+from .ramp_post import FLASH_BITS, STAGE_BITS, conversions, decode_run
 from .waves import crossings, read_log_values, read_wrdata
 
 SAMPLES = 4096
@@ -83,12 +83,10 @@ def ramp_deck(folder, root):
 
 def stage_samples(wave, start, count, period):
     """Each stage's differential residue at the fall of the next stage's early sampling phase."""
-    time, high = wave["time"], np.median(wave["vdd"])
-    vin, digits, flash, codes = decode_run(wave, start, count, period)
-    samples = crossings(time, wave["p1e"], high / 2, rising=False)
-    samples = samples[(samples >= start) & (samples < start + count * period)]
-    falls = {"p1e": crossings(time, wave["p1e"], high / 2, rising=False), "p2e": crossings(time, wave["p2e"], high / 2, rising=False),
-             "p1": crossings(time, wave["p1"], high / 2, rising=False)}
+    time = wave["time"]
+    vin, digits, _, codes = decode_run(wave, start, count, period)
+    samples, _, high = conversions(wave, start, count, period)
+    falls = {name: crossings(time, wave[name], high / 2, rising=False) for name in ("p1e", "p2e")}
     residues = np.zeros((count, decode.STAGES))
     for k in range(1, decode.STAGES + 1):
         edges = falls["p2e" if k % 2 else "p1e"]
