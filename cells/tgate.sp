@@ -22,7 +22,10 @@ xfollown a on well vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 
 * well parked at vdd while open
 * the park device sits in its own vdd well, because its drain would otherwise
-* forward-bias into the switched well while closed.
-xpark vdd on well vdd sky130_fd_pr__pfet_01v8_lvt w={wpark} l=0.35 ad={wpark*0.29} as={wpark*0.29} pd={2*(wpark+0.29)} ps={2*(wpark+0.29)} $ well above 1.25 V within 1 ns of opening
+* forward-bias into the switched well while closed. it is regular-threshold: an lvt park device
+* that is off leaks microamperes from vdd into the switched well at fast devices and 85 C, and
+* through the well follower into the driven node, which took an amplifier output that drives
+* closed gates down to 56.6 dB of gain at fs_hot
+xpark vdd on well vdd sky130_fd_pr__pfet_01v8 w={wpark} l=0.35 ad={wpark*0.29} as={wpark*0.29} pd={2*(wpark+0.29)} ps={2*(wpark+0.29)} $ regular vt, it pulls the well up within 1 ns of opening
 
 .ends tgate

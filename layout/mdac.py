@@ -309,7 +309,7 @@ class Builder:
             self.transistor("pfet_01v8_lvt", wp, 0.35, a, onb, b, well),
             self.transistor("pfet_01v8_lvt", 2, 1, a, onb, well, well),
             self.transistor("nfet_01v8_lvt", 0.42, 0.15, a, on, well, "vss"),
-            self.transistor("pfet_01v8_lvt", wpark, 0.35, "vdd", on, well, "vdd"),
+            self.transistor("pfet_01v8", wpark, 0.35, "vdd", on, well, "vdd"),
         ]
 
 
