@@ -94,6 +94,9 @@ class Pipeline:
     stages: list = field(default_factory=lambda: [Stage() for _ in range(decode.STAGES)])
     flash_offsets: np.ndarray = field(default_factory=lambda: np.zeros(3))
     vref: float = VREF
+    tracking_level: np.ndarray | None = None
+    tracking_lag: np.ndarray | None = None
+    common_mode: float = 0.9
 
     @classmethod
     def ideal(cls, comparator_offsets=None, vref=VREF):
@@ -108,9 +111,21 @@ class Pipeline:
         thresholds = np.array([self.vref / 2, 0.0, -self.vref / 2]) + self.flash_offsets
         return (np.asarray(v)[:, None] >= thresholds[None, :]).astype(int)
 
-    def convert(self, vin, rng=None):
-        """Stage bits, residues and codes of sampled differential inputs; noise is drawn only with an rng."""
+    def sampled(self, vin, slope):
+        """The differential input that the sampling network holds, each side lagging its pin by its own
+        level's tracking delay, for an input moving at slope (V/s, differential)."""
+        if self.tracking_lag is None:
+            return vin
+        side = self.common_mode + vin / 2, self.common_mode - vin / 2
+        lag = sum(np.interp(level, self.tracking_level, self.tracking_lag) for level in side)
+        return vin - np.asarray(slope, dtype=float) / 2 * lag
+
+    def convert(self, vin, rng=None, slope=None):
+        """Stage bits, residues and codes of differential inputs at the sampling instants, moving at slope
+        (V/s) when given; noise is drawn only with an rng."""
         v = np.array(vin, dtype=float).ravel()
+        if slope is not None:
+            v = self.sampled(v, np.ravel(slope))
         count = v.size
         high, low, residues = (np.zeros((count, decode.STAGES), dtype=kind) for kind in (int, int, float))
         for k, stage in enumerate(self.stages):

@@ -9,14 +9,15 @@ import sys
 import numpy as np
 
 from . import blocks, decode, model, sinefit
-from .ramp_post import FLASH_BITS, STAGE_BITS, conversions, decode_run
-from .waves import crossings, read_log_values, read_wrdata
+from .ramp_post import conversions, decode_run, ramp_figures, read_run
+from .waves import crossings, read_wrdata
 
 SAMPLES = 4096
 CYCLES = 2007
 RATE = 10e6
 LEVEL_DBFS = -0.5
 RESIDUES = [f"res{k}" for k in range(1, decode.STAGES + 1)]
+COMPARE_CONVERSIONS = 64
 
 
 def pipeline_from_blocks(params):
@@ -42,7 +43,11 @@ def pipeline_from_blocks(params):
         loop = float(stage.settle(stage.closed_loop(np.array([measured["level"]])))[0]) / measured["level"]
         stage.reference = measured["level"] / (stage.ratio * loop)
         stage.offset = measured["offset"]
-    return model.Pipeline(stages=stages, flash_offsets=offsets[-3:])
+    tracking = params["tracking"]
+    level, lag = np.asarray(tracking["level"], dtype=float), np.asarray(tracking["lag"], dtype=float)
+    if level.size < 3 or level.shape != lag.shape or np.any(np.diff(level) <= 0) or np.any(lag <= 0):
+        raise ValueError("the tracking table needs rising input levels and positive lags")
+    return model.Pipeline(stages=stages, flash_offsets=offsets[-3:], tracking_level=level, tracking_lag=lag)
 
 
 def sine_sndr(pipeline, rng):
@@ -50,7 +55,9 @@ def sine_sndr(pipeline, rng):
     time = np.arange(SAMPLES) / RATE
     frequency = CYCLES / SAMPLES * RATE
     amplitude = pipeline.vref * 10 ** (LEVEL_DBFS / 20)
-    codes = pipeline.convert(amplitude * np.sin(2 * np.pi * frequency * time + 0.3), rng).codes
+    phase = 2 * np.pi * frequency * time + 0.3
+    slope = 2 * np.pi * frequency * amplitude * np.cos(phase)
+    codes = pipeline.convert(amplitude * np.sin(phase), rng, slope).codes
     return sinefit.sndr_db(time, codes, frequency), frequency
 
 
@@ -65,8 +72,8 @@ def settle_comparison(pipeline, settling):
     return out
 
 
-def ramp_deck(folder, root):
-    """The ramp bench as a deck of its own, on the run's header and netlist."""
+def ramp_deck(folder, root, count=COMPARE_CONVERSIONS):
+    """The ramp bench as a deck of its own, on the run's header and netlist, over count conversions."""
     with open(os.path.join(root, "benches", "ramp.sp")) as handle:
         title, *body = handle.read().splitlines()
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
@@ -74,7 +81,11 @@ def ramp_deck(folder, root):
         include = re.match(r"\.include\s+(\S+)", line)
         if include:
             line = f".include {os.path.normpath(os.path.join(root, 'benches', include.group(1)))}"
+        if re.match(r"\.param\s+conversions\s*=", line):
+            line = f".param conversions={count}"
         lines.append(line.replace("$ROOT", root))
+    if sum(line == f".param conversions={count}" for line in lines) != 1:
+        raise ValueError("the ramp bench has no single conversions parameter")
     path = os.path.join(folder, "ramp.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -105,8 +116,8 @@ def compare_ramp(folder, root, pipeline):
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RuntimeError(f"the transistor ramp failed (ngspice exit {result.returncode}), see ramp.log")
-    window = read_log_values(os.path.join(folder, "ramp.log"), ("ramp_start", "ramp_conversions", "ramp_period", "ramp_vref"))
-    wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS))
+    window, wave = read_run(folder, "ramp.log")
+    transistors = ramp_figures(folder, window, wave)
     extra = read_wrdata(os.path.join(folder, "residues.txt"), ("p2e", *RESIDUES))
     if extra["time"].shape != wave["time"].shape or np.any(extra["time"] != wave["time"]):
         raise ValueError("residues.txt and ramp.txt hold different time points")
@@ -114,16 +125,23 @@ def compare_ramp(folder, root, pipeline):
     count = int(round(window["ramp_conversions"]))
     vin, digits, codes, residues = stage_samples(wave, window["ramp_start"], count, window["ramp_period"])
     lsb = 2 * window["ramp_vref"] / decode.FULL_SCALE_CODES
-    predicted = pipeline.convert(vin).codes
+    slope = np.gradient(vin) / window["ramp_period"]
+    predicted = pipeline.convert(vin, slope=slope).codes
     inputs = np.column_stack([vin, residues[:, :-1]])
     # beyond full scale the later stages saturate, which the model leaves out, so the residues are
     # compared over the conversions whose every stage input lies inside +-Vref
     inside = np.all(np.abs(inputs) < window["ramp_vref"], axis=1)
     if inside.sum() < count // 2:
         raise ValueError(f"only {inside.sum()} of {count} conversions keep every stage inside full scale")
-    error = (pipeline.stage_residues(inputs, digits - 1) - residues)[inside]
+    held = np.column_stack([pipeline.sampled(vin, slope), residues[:, :-1]])
+    error = (pipeline.stage_residues(held, digits - 1) - residues)[inside]
     ideal_error = (model.Pipeline.ideal(vref=pipeline.vref).stage_residues(inputs, digits - 1) - residues)[inside]
     return {
+        "ramp_max_error_lsb": transistors["max_error_lsb"],
+        "ramp_rms_error_lsb": transistors["rms_error_lsb"],
+        "ramp_power_mw": transistors["power_mw"],
+        "ramp_codes_differ": transistors["codes_differ"],
+        "ramp_lead_drift_mv": transistors["lead_drift_mv"],
         "ramp_error_lsb_rms": float(np.sqrt(np.mean((predicted - codes) ** 2.0))),
         "ramp_error_lsb_max": float(np.max(np.abs(predicted - codes))),
         "ramp_ideal_error_lsb_rms": float(np.sqrt(np.mean((decode.ideal_code(vin, window["ramp_vref"]) - codes) ** 2.0))),

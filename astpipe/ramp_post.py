@@ -68,27 +68,50 @@ def logic_codes(wave, start, count, period):
     return codes
 
 
-def main(folder):
-    window = read_log_values(os.path.join(folder, "run.log"), ("ramp_start", "ramp_conversions", "ramp_period", "ramp_vref"))
+def average_power(path, start, stop):
+    """Average of the deck's supply_mw over start to stop, by the trapezoid rule on its own time points."""
+    data = read_wrdata(path, ("supply_mw",))
+    time, power = data["time"], data["supply_mw"]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise ValueError(f"{path}: the run does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    p = np.concatenate([[np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]])
+    return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(t)) / (stop - start))
+
+
+def read_run(folder, log):
+    """The ramp window from the deck's log and the waves that the decoding needs."""
+    window = read_log_values(os.path.join(folder, log), ("ramp_start", "ramp_conversions", "ramp_period", "ramp_vref"))
     wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS, *CODE_BITS))
+    return window, wave
+
+
+def ramp_figures(folder, window, wave):
+    """The ramp's figures, with its codes written to codes.csv."""
     count = int(round(window["ramp_conversions"]))
-    vin, digits, flash, codes = decode_run(wave, window["ramp_start"], count, window["ramp_period"])
-    logic = logic_codes(wave, window["ramp_start"], count, window["ramp_period"])
+    start, period = window["ramp_start"], window["ramp_period"]
+    vin, digits, flash, codes = decode_run(wave, start, count, period)
+    aligned = logic_codes(wave, start, count, period)
     ideal = decode.ideal_code(vin, window["ramp_vref"])
     worst, rms = ramp.errors(codes, ideal)
     flash_seen, missing = ramp.coverage(digits, flash)
     slow = read_wrdata(os.path.join(folder, "lead.txt"), SLOW_NODES)
-    drift = ramp.drift(slow["time"], [slow[name] for name in SLOW_NODES], window["ramp_start"], window["ramp_period"])
+    drift = ramp.drift(slow["time"], [slow[name] for name in SLOW_NODES], start, period)
+    power = average_power(os.path.join(folder, "power.txt"), start, start + (count + 6) * period)
     with open(os.path.join(folder, "codes.csv"), "w") as handle:
         handle.write("conversion,vin_v,code,ideal,logic\n")
-        for number, (v, code, want, aligned) in enumerate(zip(vin, codes, ideal, logic)):
-            handle.write(f"{number},{v:.6f},{code},{want},{aligned}\n")
-    print(f"max_error_lsb = {worst:g}")
-    print(f"rms_error_lsb = {rms:.4f}")
-    print(f"flash_codes_seen = {flash_seen}")
-    print(f"decisions_missing = {missing}")
-    print(f"lead_drift_mv = {drift * 1e3:.4f}")
-    print(f"codes_differ = {int(np.sum(logic != codes))}")
+        for number, (v, code, want, logic_code) in enumerate(zip(vin, codes, ideal, aligned)):
+            handle.write(f"{number},{v:.6f},{code},{want},{logic_code}\n")
+    return {"max_error_lsb": worst, "rms_error_lsb": rms, "flash_codes_seen": flash_seen,
+            "decisions_missing": missing, "lead_drift_mv": drift * 1e3,
+            "codes_differ": int(np.sum(aligned != codes)), "power_mw": power}
+
+
+def main(folder):
+    window, wave = read_run(folder, "run.log")
+    for name, value in ramp_figures(folder, window, wave).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

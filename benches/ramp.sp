@@ -5,7 +5,7 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 .include ../cells/astpipe.sp
 .include converter_ic.inc
 
-.param conversions=64
+.param conversions=16
 .param period=100n
 .param lead=3
 .param tstart={lead*period}
@@ -23,15 +23,13 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 
 * reltol = 3e-4: in 16-conversion ramps at tt and ss_hot its first residue came within 0.05 mV of
 * reltol = 1e-5's and its conversions within 0.05 LSB at the input, in 70 % of the CPU time of
-* reltol = 1e-4. ngspice's default tolerance missed by up to 61 LSB (Design failures, section Ramp
+* reltol = 1e-4. ngspice's default tolerance missed by up to 129 LSB (Design failures, section Ramp
 * misses and the ramp tolerance)
 .options klu reltol=3e-4
 
-* supplies and references at their final values, the circuit at the state that the initial bench
-* settled to at tt, and a lead-in of three periods. at the other corners the bias lines and vcmi
-* are still moving when the ramp starts, most at ss_cold (vcmi by up to 82 mV in the last period,
-* the bias lines settled after six). at ss_hot and ff_cold the codes equal those after eight
-* periods, and at ss_cold they are within 1 LSB
+* supplies and references at their final values, and the circuit at the state that the initial bench
+* settled to at tt, except the bias cell, whose nodes come from the operating point that the
+* transient solves at the run's own corner with every other node held at its initial condition
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n
@@ -111,7 +109,7 @@ save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 * with any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, which changes the
 * time step of every analogue node. xtrtol keeps the 7 that the ramp tolerance was chosen at
 set xtrtol=7
-tran 1n $&tstop uic
+tran 1n $&tstop
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
 set wr_singlescale
@@ -141,7 +139,7 @@ wrdata lead.txt vcmi vbp vbn cmfb1 cmfb2 cmfb8
 
 * power of every supply and reference pin, and the bias current drawn from vdd
 let supply_mw = 1000*(-v(vdd)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn) - v(vcms)*i(vvcm) + v(vdd)*10u)
-meas tran power_mw avg supply_mw from=$&tstart to=$&tstop
+wrdata power.txt supply_mw
 
 echo "ramp_start = $&tstart"
 echo "ramp_conversions = $&conversions"

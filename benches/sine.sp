@@ -21,8 +21,9 @@ astpipe sine, whole converter from its settled state through a coherent 4.69 MHz
 * charge sampled at the fall of the early phase, and reltol = 1e-4 agrees with 1e-5 code for code
 .options klu reltol=1e-4
 
-* supplies and references at their final values and the circuit at the state that the initial
-* bench settled to at tt, the one corner that the sine runs at, so a short lead-in serves
+* supplies and references at their final values, and the circuit at the state that the initial bench
+* settled to at tt, except the bias cell, whose nodes come from the operating point that the
+* transient solves at the run's own corner with every other node held at its initial condition
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n
@@ -82,7 +83,7 @@ cf0 f0 0 5f
 .control
 * the first residue as stage 2 samples it is kept for tolerance checks
 save vdd inp inn xadc.p1 xadc.p1e xadc.p2e xadc.o1p xadc.o1n h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
-tran 1n $&tstop uic
+tran 1n $&tstop
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
 let p2e = v(xadc.p2e)

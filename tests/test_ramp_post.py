@@ -41,7 +41,7 @@ def run(count=32, flash_delay=4, code_delay=6, step=0.1e-9):
 
 
 def write_run(folder, wave, count, drop=()):
-    """The files of a ramp run: run.log, ramp.txt and lead.txt."""
+    """The files of a ramp run: run.log, ramp.txt, lead.txt and power.txt (4 mW before the window, 6 mW in it)."""
     names = ["vdd", "p1", "p1e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS, *ramp_post.CODE_BITS]
     names = [name for name in names if name not in drop]
     np.savetxt(folder / "ramp.txt", np.column_stack([wave["time"]] + [wave[name] for name in names]),
@@ -49,6 +49,9 @@ def write_run(folder, wave, count, drop=()):
     slow = np.full_like(wave["time"], 0.4)
     np.savetxt(folder / "lead.txt", np.column_stack([wave["time"]] + [slow] * len(ramp_post.SLOW_NODES)),
                header=" ".join(["time", *ramp_post.SLOW_NODES]), comments="", fmt="%.6e")
+    time = np.linspace(0, START + (count + 6) * PERIOD, 400)
+    np.savetxt(folder / "power.txt", np.column_stack([time, np.where(time < START, 4.0, 6.0)]),
+               header="time supply_mw", comments="", fmt="%.9e")
     (folder / "run.log").write_text(f"ramp_start = {START}\nramp_conversions = {count}\nramp_period = {PERIOD}\nramp_vref = 0.6\n")
 
 
@@ -124,7 +127,10 @@ def test_main_prints_no_code_differing(tmp_path, capsys):
     wave, count = run(count=8, step=0.5e-9)
     write_run(tmp_path, wave, count)
     ramp_post.main(str(tmp_path))
-    assert "codes_differ = 0" in capsys.readouterr().out.splitlines()
+    printed = capsys.readouterr().out.splitlines()
+    assert "codes_differ = 0" in printed
+    power = [float(line.split("=")[1]) for line in printed if line.startswith("power_mw =")]
+    assert power == [pytest.approx(6.0, rel=0.01)]
     rows = [line.split(",") for line in (tmp_path / "codes.csv").read_text().splitlines()]
     assert rows[0][-1] == "logic" and len(rows) == count + 1
     assert all(row[2] == row[-1] for row in rows[1:])
@@ -151,4 +157,28 @@ def test_main_fails_on_a_garbled_logic_output(tmp_path):
     lines[100] = lines[100].rsplit(" ", 1)[0] + " x"
     (tmp_path / "ramp.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
+        ramp_post.main(str(tmp_path))
+
+
+def test_power_is_the_time_average_over_the_window(tmp_path):
+    time = np.array([0.0, 1.0, 2.0, 3.0, 10.0])
+    power = np.array([9.0, 1.0, 3.0, 3.0, 3.0])
+    np.savetxt(tmp_path / "power.txt", np.column_stack([time, power]), header="time supply_mw", comments="")
+    # from 1 to 3: 2 mW for a unit, then 3 mW for a unit
+    assert ramp_post.average_power(tmp_path / "power.txt", 1.0, 3.0) == pytest.approx(2.5)
+    assert ramp_post.average_power(tmp_path / "power.txt", 0.5, 1.5) == pytest.approx(3.0 * 0.5 + 1.5 * 0.5)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 2.0), (1.0, 11.0), (2.0, 2.0)])
+def test_power_window_outside_the_run_fails(tmp_path, start, stop):
+    np.savetxt(tmp_path / "power.txt", np.array([[0.0, 1.0], [10.0, 1.0]]), header="time supply_mw", comments="")
+    with pytest.raises(ValueError):
+        ramp_post.average_power(tmp_path / "power.txt", start, stop)
+
+
+def test_main_fails_without_the_power_file(tmp_path):
+    wave, count = run(count=8, step=0.5e-9)
+    write_run(tmp_path, wave, count)
+    (tmp_path / "power.txt").unlink()
+    with pytest.raises(OSError):
         ramp_post.main(str(tmp_path))
