@@ -8,7 +8,9 @@ import sys
 
 import numpy as np
 
-from . import blocks, decode, model, sinefit
+from benches.model.parameters import measure
+
+from . import decode, model, sinefit
 from .ramp_post import FLASH_BITS, STAGE_BITS, conversions, decode_run
 from .waves import crossings, read_log_values, read_wrdata
 
@@ -138,7 +140,7 @@ def compare_ramp(folder, root, pipeline):
 def main(folder, root):
     seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
     rng = np.random.default_rng(seed)
-    params = blocks.measure(folder)
+    params = measure(folder)
     pipeline = pipeline_from_blocks(params)
     sndr, frequency = sine_sndr(pipeline, rng)
     quiet = dataclasses.replace(pipeline, stages=[dataclasses.replace(stage, noise_v2=0.0) for stage in pipeline.stages])

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from astpipe import blocks
+from benches.model import amplifier, capacitors, clkgen, common, comparators, dac, settle
 
-CASES = blocks.ROOT + "/tests/cases"
+CASES = common.ROOT + "/tests/cases"
 TAU = 4e-9
 SLEW = 90e6
 
@@ -23,7 +23,7 @@ def step(final, start=0.0, rise=10e-9, length=150e-9, vdd=1.8):
 @pytest.mark.parametrize("final,start", [(0.6, -0.2), (-0.6, 0.2)])
 def test_step_known_tau_slew_and_error(final, start):
     time, phase, output, error = step(final, start)
-    fit = blocks.step_response(time, phase, output)
+    fit = settle.step_response(time, phase, output)
     assert fit["tau"] == pytest.approx(TAU, rel=0.01)
     assert fit["slew"] == pytest.approx(SLEW, rel=0.01)
     assert fit["final"] == pytest.approx(final, abs=1e-6)
@@ -33,7 +33,7 @@ def test_step_known_tau_slew_and_error(final, start):
 
 def test_step_faster_settling_gives_smaller_tau():
     time, phase, output, _ = step(0.6, -0.2)
-    slow = blocks.step_response(time[::2] * 2, phase[::2], output[::2])
+    slow = settle.step_response(time[::2] * 2, phase[::2], output[::2])
     assert slow["tau"] == pytest.approx(2 * TAU, rel=0.01)
     assert slow["slew"] == pytest.approx(SLEW / 2, rel=0.01)
 
@@ -41,16 +41,16 @@ def test_step_faster_settling_gives_smaller_tau():
 def test_step_bad_input_fails():
     time, phase, output, _ = step(0.6, -0.2)
     with pytest.raises(ValueError):
-        blocks.step_response(time, np.zeros_like(time), output)
+        settle.step_response(time, np.zeros_like(time), output)
     with pytest.raises(ValueError):
-        blocks.step_response(time, phase, np.where(time > 50e-9, np.nan, output))
+        settle.step_response(time, phase, np.where(time > 50e-9, np.nan, output))
     with pytest.raises(ValueError):
-        blocks.step_response(time[:100], phase, output)
+        settle.step_response(time[:100], phase, output)
     short = np.where(time > 40e-9, 0.0, phase)
     with pytest.raises(ValueError):
-        blocks.step_response(time, short, output)
+        settle.step_response(time, short, output)
     with pytest.raises(ValueError):
-        blocks.step_response(time, phase, np.full_like(time, 0.3))
+        settle.step_response(time, phase, np.full_like(time, 0.3))
 
 
 def sweep_log(gain, lines=None):
@@ -63,7 +63,7 @@ def sweep_log(gain, lines=None):
 
 def test_gain_curve_known_answer():
     gain = lambda v: 2e4 * (1 - 0.5 * v ** 2)
-    vout, a0 = blocks.gain_curve(sweep_log(gain))
+    vout, a0 = amplifier.gain_curve(sweep_log(gain))
     assert vout[0] == pytest.approx(-0.75) and vout[-1] == pytest.approx(0.75)
     assert np.all(np.diff(vout) > 0)
     centre = np.argmin(np.abs(vout - 0.05))
@@ -73,13 +73,13 @@ def test_gain_curve_known_answer():
 
 def test_gain_curve_bad_input_fails():
     with pytest.raises(ValueError):
-        blocks.gain_curve(sweep_log(lambda v: -2e4))
+        amplifier.gain_curve(sweep_log(lambda v: -2e4))
     with pytest.raises(ValueError):
-        blocks.gain_curve(sweep_log(lambda v: 2e4, lambda text: text[:3 * 5]))
+        amplifier.gain_curve(sweep_log(lambda v: 2e4, lambda text: text[:3 * 5]))
     with pytest.raises(ValueError):
-        blocks.gain_curve(sweep_log(lambda v: 2e4, lambda text: [line for line in text if not line.startswith("vid")]))
+        amplifier.gain_curve(sweep_log(lambda v: 2e4, lambda text: [line for line in text if not line.startswith("vid")]))
     with pytest.raises(ValueError):
-        blocks.gain_curve("no sweep here")
+        amplifier.gain_curve("no sweep here")
 
 
 NOISE_LOG = """section amplify
@@ -94,28 +94,28 @@ onoise_total.m.xs1.x45.msky130_fd_pr__pfet_01v8_lvt = 5.0e-05
 
 
 def test_noise_is_the_square_of_the_rms_total():
-    sections = blocks.noise_sections(NOISE_LOG)
-    assert blocks.integrated_noise(sections["amplify"], "amplify") == pytest.approx(9e-8)
-    assert blocks.integrated_noise(sections["sampling"], "sampling") == pytest.approx(4.9e-9)
+    sections = amplifier.noise_sections(NOISE_LOG)
+    assert amplifier.integrated_noise(sections["amplify"], "amplify") == pytest.approx(9e-8)
+    assert amplifier.integrated_noise(sections["sampling"], "sampling") == pytest.approx(4.9e-9)
     assert sections["amplify"]["onoise_total_r.xbias.xrm.rbody"] == pytest.approx(1e-8)
 
 
 def test_noise_bad_input_fails():
-    sections = blocks.noise_sections(NOISE_LOG.replace("2.0e-04", "nan"))
+    sections = amplifier.noise_sections(NOISE_LOG.replace("2.0e-04", "nan"))
     with pytest.raises(ValueError):
-        blocks.integrated_noise(sections["amplify"], "amplify")
-    sections = blocks.noise_sections(NOISE_LOG.replace("= 5.0e-05", "= -5.0e-05"))
+        amplifier.integrated_noise(sections["amplify"], "amplify")
+    sections = amplifier.noise_sections(NOISE_LOG.replace("= 5.0e-05", "= -5.0e-05"))
     with pytest.raises(ValueError):
-        blocks.integrated_noise(sections["sampling"], "sampling")
-    sections = blocks.noise_sections(NOISE_LOG.replace("onoise_total = 7.0e-05\n", ""))
+        amplifier.integrated_noise(sections["sampling"], "sampling")
+    sections = amplifier.noise_sections(NOISE_LOG.replace("onoise_total = 7.0e-05\n", ""))
     with pytest.raises(ValueError):
-        blocks.integrated_noise(sections["sampling"], "sampling")
+        amplifier.integrated_noise(sections["sampling"], "sampling")
     with pytest.raises(ValueError):
-        blocks.noise_sections("section amplify\nonoise_total = many\n")
+        amplifier.noise_sections("section amplify\nonoise_total = many\n")
 
 
 def test_capacitor_reading_known_answer():
-    units, extra = blocks.mdac_capacitors(f"{CASES}/blocks_mdac.spice")
+    units, extra = capacitors.mdac_capacitors(f"{CASES}/blocks_mdac.spice")
     assert [len(units[group]) for group in ("csp", "cfp", "csn", "cfn")] == [2, 2, 1, 1]
     assert units["cfp"][1]["m"] == "2"
     assert extra["p"]["cs"] == pytest.approx(8e-15)
@@ -123,8 +123,8 @@ def test_capacitor_reading_known_answer():
     assert extra["p"]["cp"] == pytest.approx(60e-15)
     assert extra["n"]["cs"] == pytest.approx(4e-15)
     assert extra["n"]["cp"] == pytest.approx(50e-15)
-    deck = blocks.capacitor_deck(units, stages=2)
-    assert deck["units"].count(blocks.MIM) == 12
+    deck = capacitors.capacitor_deck(units, stages=2)
+    assert deck["units"].count(capacitors.MIM) == 12
     assert "xcfp2u1 cfp2 0 sky130_fd_pr__cap_mim_m3_1 l=7.74 w=7.74 m=2" in deck["units"]
 
 
@@ -133,17 +133,17 @@ def test_capacitor_reading_bad_input_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(text.replace("X6 sumn botfn", "X6 sumn botfx"))
     with pytest.raises(ValueError):
-        blocks.mdac_capacitors(path)
+        capacitors.mdac_capacitors(path)
     path.write_text(text.replace("Cw4 sump vss 30f", "Cw4 sump vss thirty"))
     with pytest.raises(ValueError):
-        blocks.mdac_capacitors(path)
-    assert blocks.value("1.5f") == pytest.approx(1.5e-15)
-    assert blocks.value("2e-15") == pytest.approx(2e-15)
+        capacitors.mdac_capacitors(path)
+    assert common.value("1.5f") == pytest.approx(1.5e-15)
+    assert common.value("2e-15") == pytest.approx(2e-15)
 
 
 def test_comparator_wiring_follows_the_levels():
-    wiring = blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice")
-    assert [comparator["label"] for comparator in wiring] == blocks.COMPARATOR_ORDER
+    wiring = comparators.comparator_wiring(f"{CASES}/blocks_mdac.spice")
+    assert [comparator["label"] for comparator in wiring] == comparators.COMPARATOR_ORDER
     thresholds = {comparator["label"]: comparator["threshold"] for comparator in wiring}
     assert thresholds["h1"] == pytest.approx(0.15) and thresholds["l1"] == pytest.approx(-0.15)
     assert thresholds["f2"] == pytest.approx(0.3) and thresholds["f1"] == 0 and thresholds["f0"] == pytest.approx(-0.3)
@@ -153,59 +153,59 @@ def test_comparator_wiring_follows_the_levels():
 
 def test_comparator_wiring_bad_level_fails(tmp_path):
     for name in ("astpipe.sp", "flash.sp"):
-        (tmp_path / name).write_text(open(f"{blocks.ROOT}/cells/{name}").read())
-    stage = open(f"{blocks.ROOT}/cells/stage.sp").read()
+        (tmp_path / name).write_text(open(f"{common.ROOT}/cells/{name}").read())
+    stage = open(f"{common.ROOT}/cells/stage.sp").read()
     (tmp_path / "stage.sp").write_text(stage.replace("xcl inp inn vtm1 vtp1", "xcl inp inn vtm1 vcm"))
     with pytest.raises(ValueError):
-        blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice", cells=tmp_path)
+        comparators.comparator_wiring(f"{CASES}/blocks_mdac.spice", cells=tmp_path)
     (tmp_path / "stage.sp").write_text(stage.replace("xcl ", "* xcl "))
     with pytest.raises(ValueError):
-        blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice", cells=tmp_path)
+        comparators.comparator_wiring(f"{CASES}/blocks_mdac.spice", cells=tmp_path)
 
 
 def test_trip_offsets_known_answer_and_failures(tmp_path):
-    wiring = blocks.comparator_wiring(f"{CASES}/blocks_mdac.spice")
+    wiring = comparators.comparator_wiring(f"{CASES}/blocks_mdac.spice")
     trips = {comparator["label"]: comparator["threshold"] + 0.001 * index for index, comparator in enumerate(wiring)}
     log = tmp_path / "comparators.log"
     lines = [f"trip_{label} = {trip:.6f}" for label, trip in trips.items()]
     log.write_text("\n".join(lines + ["unsettled_decisions = 0"]))
-    offsets = blocks.trip_offsets(log, wiring)
+    offsets = comparators.trip_offsets(log, wiring)
     assert offsets == pytest.approx([0.001 * index for index in range(19)], abs=1e-9)
     log.write_text("\n".join(lines + ["unsettled_decisions = 2"]))
     with pytest.raises(RuntimeError):
-        blocks.trip_offsets(log, wiring)
+        comparators.trip_offsets(log, wiring)
     log.write_text("\n".join(lines[1:] + ["unsettled_decisions = 0"]))
     with pytest.raises(ValueError):
-        blocks.trip_offsets(log, wiring)
+        comparators.trip_offsets(log, wiring)
     log.write_text("\n".join([f"trip_h1 = {0.15 + 0.1 - 0.1 / 2 ** 11:.8f}"] + lines[1:] + ["unsettled_decisions = 0"]))
     with pytest.raises(RuntimeError):
-        blocks.trip_offsets(log, wiring)
+        comparators.trip_offsets(log, wiring)
 
 
 def test_amplify_time_known_answer():
     time = np.linspace(0, 200e-9, 20001)
     phase = np.where((time % 100e-9 > 60e-9) & (time % 100e-9 < 98e-9), 1.8, 0.0)
     early = np.where((time % 100e-9 > 60e-9) & (time % 100e-9 < 97.2e-9), 1.8, 0.0)
-    assert blocks.amplify_time(time, phase, early, 0.9, 5e-9) == pytest.approx(37.2e-9, abs=0.02e-9)
+    assert clkgen.amplify_time(time, phase, early, 0.9, 5e-9) == pytest.approx(37.2e-9, abs=0.02e-9)
     with pytest.raises(ValueError):
-        blocks.amplify_time(time, phase, np.zeros_like(time), 0.9, 5e-9)
+        clkgen.amplify_time(time, phase, np.zeros_like(time), 0.9, 5e-9)
     with pytest.raises(ValueError):
-        blocks.amplify_time(time, np.zeros_like(time), early, 0.9, 5e-9)
+        clkgen.amplify_time(time, np.zeros_like(time), early, 0.9, 5e-9)
 
 
 def test_deck_template_needs_every_value():
     with pytest.raises(KeyError):
-        blocks.fill("capacitors.sp", {"header": "h"})
-    text = blocks.fill("capacitors.sp", {"header": "h.spice", "netlist": "n.spice", "units": "x", "prints": "p"})
+        common.fill("capacitors.sp", {"header": "h"})
+    text = common.fill("capacitors.sp", {"header": "h.spice", "netlist": "n.spice", "units": "x", "prints": "p"})
     assert text.splitlines()[0].startswith("drawn sampling") and "{{" not in text
 
 
 def test_failed_simulation_raises(tmp_path):
     good = "good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
-    log, cpu = blocks.run_deck(tmp_path, "good", good)
+    log, cpu = common.run_deck(tmp_path, "good", good)
     assert "v(a) = 1" in log and cpu >= 0
     with pytest.raises(RuntimeError):
-        blocks.run_deck(tmp_path, "bad", good.replace("print v(a)", "print v(nowhere)"))
+        common.run_deck(tmp_path, "bad", good.replace("print v(a)", "print v(nowhere)"))
 
 
 def dac_wave(level_first, offset_first, level_second, offset_second, gain=2.0):
@@ -214,8 +214,8 @@ def dac_wave(level_first, offset_first, level_second, offset_second, gain=2.0):
     p1e = np.where((time % 100e-9 > 0.5e-9) & (time % 100e-9 < 47.5e-9), 1.8, 0.0)
     p2e = np.where((time % 100e-9 > 50.5e-9) & (time % 100e-9 < 97.5e-9), 1.8, 0.0)
     res1, res2 = np.zeros_like(time), np.zeros_like(time)
-    for n, (one, two) in enumerate(zip(blocks.DAC_FIRST, blocks.DAC_SECOND)):
-        edge = (blocks.DAC_LEAD + n) * 100e-9 + 97.5e-9
+    for n, (one, two) in enumerate(zip(dac.DAC_FIRST, dac.DAC_SECOND)):
+        edge = (dac.DAC_LEAD + n) * 100e-9 + 97.5e-9
         first = -one * level_first + offset_first
         res1[(time > edge - 40e-9) & (time < edge + 2e-9)] = first
         res2[(time > edge + 10e-9) & (time < edge + 52e-9)] = gain * first - two * level_second + offset_second
@@ -223,7 +223,7 @@ def dac_wave(level_first, offset_first, level_second, offset_second, gain=2.0):
 
 
 def test_dac_fit_known_answer():
-    fit = blocks.dac_fit(dac_wave(0.5993, -0.2e-3, 0.5996, 0.17e-3))
+    fit = dac.dac_fit(dac_wave(0.5993, -0.2e-3, 0.5996, 0.17e-3))
     assert fit["first"]["level"] == pytest.approx(0.5993, abs=1e-7)
     assert fit["first"]["offset"] == pytest.approx(-0.2e-3, abs=1e-7)
     assert fit["later"]["level"] == pytest.approx(0.5996, abs=1e-7)
@@ -232,8 +232,8 @@ def test_dac_fit_known_answer():
 
 def test_dac_fit_swapped_sign_and_missing_edges_fail():
     with pytest.raises(ValueError):
-        blocks.dac_fit(dac_wave(-0.6, 0, 0.6, 0))
+        dac.dac_fit(dac_wave(-0.6, 0, 0.6, 0))
     wave = dac_wave(0.6, 0, 0.6, 0)
     wave["p2e"] = np.zeros_like(wave["p2e"])
     with pytest.raises(ValueError):
-        blocks.dac_fit(wave)
+        dac.dac_fit(wave)

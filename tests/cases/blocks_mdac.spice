@@ -1,4 +1,4 @@
-* a small mdac for the capacitor reading of astpipe.blocks, with round figures
+* a small mdac for the capacitor reading of the model's block decks, with round figures
 .subckt mdac inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
 X1 sump botsp sky130_fd_pr__cap_mim_m3_1 l=7.74 w=7.74
 X2 botsp sump sky130_fd_pr__cap_mim_m3_1 l=7.74 w=7.74

@@ -1,0 +1,104 @@
+import numpy as np
+
+from .common import fill, run_deck
+
+GAIN_SPAN = 0.8
+GAIN_STEP = 0.1
+POLY = "r.xbias.xrm.rbody"
+
+
+def sweep_lines(start, span=GAIN_SPAN, step=GAIN_STEP):
+    """Control lines that solve one operating point for each output difference on the grid,
+    stepped out in both directions from the pinned difference start."""
+    targets = np.round(np.arange(-span, span + step / 2, step), 6)
+    nearest = int(np.argmin(np.abs(targets - start)))
+    order = list(targets[nearest::-1]) + list(targets[nearest + 1:])
+    drives = " ".join(f"{target - start:.6f}" for target in order)
+    return "\n".join([f"foreach drive {drives}", "  alter vdiff dc = $drive", "  op",
+                      "  let vod = v(o1p) - v(o1n)", "  let vid = v(xs1.sumn) - v(xs1.sump)",
+                      "  echo \"point $drive\"", "  print vod vid", "end"])
+
+
+def gain_curve(log, span=0.7):
+    """Open-loop gain d(vod)/d(vid) between neighbouring points of the sweep, at their mean vod."""
+    points, current = [], None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["point"]:
+            current = {}
+            points.append(current)
+        elif current is not None and len(words) == 3 and words[0] in ("vod", "vid") and words[1] == "=":
+            current[words[0]] = float(words[2])
+    if any(set(point) != {"vod", "vid"} for point in points):
+        raise ValueError("a sweep point lacks its vod or vid")
+    points = [[point["vod"], point["vid"]] for point in points]
+    if len(points) < 3:
+        raise ValueError("the gain sweep printed no points")
+    points = np.array(points)
+    if not np.all(np.isfinite(points)):
+        raise ValueError("a sweep point is not a number")
+    points = points[np.argsort(points[:, 0])]
+    vod, vid = points[:, 0], points[:, 1]
+    if vod[0] > -span or vod[-1] < span:
+        raise ValueError(f"the sweep covers {vod[0]:.3f} to {vod[-1]:.3f} V, short of +-{span} V")
+    dvod, dvid = np.diff(vod), np.diff(vid)
+    if np.any(dvod <= 0) or np.any(dvid <= 0):
+        raise ValueError("the output difference does not rise with the input difference over the sweep")
+    return (vod[1:] + vod[:-1]) / 2, dvod / dvid
+
+
+def noise_sections(log):
+    """The 'name = value' lines printed after each 'section NAME' line of a log."""
+    sections, current = {}, None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["section"] and len(words) == 2:
+            current = sections.setdefault(words[1], {})
+        elif current is not None and len(words) == 3 and words[1] == "=":
+            try:
+                current[words[0]] = float(words[2])
+            except ValueError:
+                raise ValueError(f"garbled noise line: {line!r}") from None
+    return sections
+
+
+def integrated_noise(section, name):
+    """Integrated output noise in V2 of one .noise run, with every device's share checked."""
+    if "onoise_total" not in section:
+        raise ValueError(f"{name} noise: no onoise_total")
+    shares = {key: value for key, value in section.items() if key.startswith(("onoise_total_", "onoise_total."))}
+    if not shares:
+        raise ValueError(f"{name} noise: no device contributions")
+    bad = [key for key, value in shares.items() if not np.isfinite(value) or value < 0]
+    if bad or not np.isfinite(section["onoise_total"]) or section["onoise_total"] <= 0:
+        raise ValueError(f"{name} noise: {', '.join(bad[:3]) or 'total'} is negative or not a number")
+    return section["onoise_total"] ** 2
+
+
+def amplifier(folder, header, netlist, states, cs, cf, reltol=1e-7):
+    """Gain curve, amplify-phase noise and sampling noise of the first stage around operating points
+    pinned to the settled transient."""
+    with open(netlist) as handle:
+        if "g5v0d10v5" in handle.read():
+            raise ValueError("a 5 V device in the cells gives .noise negative thermal noise")
+    amplify, sampling = states["amplify"], states["sampling"]
+    vod = amplify["outp"] - amplify["outn"]
+    values = {"header": header, "netlist": netlist, "cs": f"{cs:.6e}", "cf": f"{cf:.6e}",
+              "incm": f"{(amplify['sump'] + amplify['sumn']) / 2:.9f}",
+              "inshift": f"{(amplify['sump'] - amplify['sumn'] - vod) / 2:.9f}",
+              "shift": f"{(amplify['outp'] + amplify['outn']) / 2 - amplify['control']:.9f}",
+              "sampling_shift": f"{(sampling['outp'] + sampling['outn']) / 2 - sampling['control']:.9f}",
+              "centre": f"{-vod:.9f}", "sweep": sweep_lines(vod), "reltol": reltol}
+    log, cpu = run_deck(folder, "amplifier", fill("amplifier.sp", values))
+    vout, a0 = gain_curve(log)
+    sections = noise_sections(log)
+    for section in ("amplify", "vcmi", "sampling"):
+        if section not in sections:
+            raise ValueError(f"amplifier: no {section} noise printed")
+    poly = {section: sections[section].get(f"onoise_total_{POLY}") for section in ("amplify", "vcmi")}
+    if any(share is None or not np.isfinite(share) for share in poly.values()) or poly["vcmi"] <= 0:
+        raise ValueError(f"the bias's poly resistor makes no noise: {poly}")
+    gain = (cs + cf) / cf
+    noise = {"sampling": integrated_noise(sections["sampling"], "sampling"),
+             "amplifier": integrated_noise(sections["amplify"], "amplify") / gain ** 2}
+    return {"vout": vout, "a0": a0}, noise, {key: value ** 2 for key, value in poly.items()}, cpu

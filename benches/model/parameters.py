@@ -1,0 +1,56 @@
+import json
+import os
+
+import numpy as np
+
+from . import amplifier, capacitors, clkgen, comparators, dac, reference, settle
+from .common import environment
+
+
+def measure(folder, tighten=1):
+    """Block parameters of the error model at the run's corner and seed, in SI units.
+
+    The decks go into folder. tighten divides every deck's reltol, for the tolerance check. The
+    noise figures are .noise estimates around operating points pinned to the settled transient,
+    since ngspice has no periodic noise analysis.
+    """
+    header, netlist, vdd = environment()
+    cpu = {}
+    stages, cpu["capacitors"] = capacitors.stage_capacitors(folder, header, netlist)
+    steps, states, cpu["settle"] = settle.settle(folder, header, netlist, reltol=1e-4 / tighten)
+    first = stages[0]
+    gain, noise, poly, cpu["amplifier"] = amplifier.amplifier(folder, header, netlist, states, first["cs"], first["cf"],
+                                                              reltol=1e-7 / tighten)
+    phases, cpu["clkgen"] = clkgen.clock_amplify(folder, header, netlist, vdd, reltol=1e-4 / tighten)
+    offsets, cpu["comparators"] = comparators.comparator_offsets(folder, header, netlist, reltol=1e-3 / tighten)
+    delivered, cpu["reference"] = reference.reference(folder, header, netlist, reltol=1e-4 / tighten)
+    levels, cpu["dac"] = dac.dac_levels(folder, header, netlist, vdd, reltol=1e-4 / tighten)
+    settling = {"tau": float(np.mean([step["tau"] for step in steps.values()])),
+                "slew": float(np.mean([step["slew"] for step in steps.values()])),
+                "amplify": min(phases.values()),
+                "step_error_40ns": {case: step["error"] for case, step in steps.items()},
+                "step_final": {case: step["final"] for case, step in steps.items()},
+                "step_start": {case: step["start"] for case, step in steps.items()},
+                "step_tau": {case: float(step["tau"]) for case, step in steps.items()},
+                "step_slew": {case: step["slew"] for case, step in steps.items()},
+                "amplify_phases": {"p1_to_p1e": phases[1], "p2_to_p2e": phases[2]}}
+    return {"stages": stages, "gain": {"vout": [float(v) for v in gain["vout"]], "a0": [float(a) for a in gain["a0"]]},
+            "settling": settling, "reference": delivered, "dac": levels, "noise": noise, "noise_poly": poly, "comparators": offsets,
+            "cpu_decks": cpu, "cpu_s": float(sum(cpu.values()))}
+
+
+def scalars(tree, prefix=""):
+    """name = value pairs of every scalar in a nest of dicts, lists left out."""
+    for key, item in tree.items():
+        if isinstance(item, dict):
+            yield from scalars(item, f"{prefix}{key}_")
+        elif not isinstance(item, list):
+            yield f"{prefix}{key}", item
+
+
+def main(folder):
+    parameters = measure(folder)
+    with open(os.path.join(folder, "blocks.json"), "w") as handle:
+        json.dump(parameters, handle, indent=1)
+    for name, item in scalars(parameters):
+        print(f"{name} = {item:.6g}")

@@ -157,7 +157,9 @@ rest of the amplify time. A stage offset adds at the output. The flash decides o
 residue with its own three offsets, and the codes are the overlap-add of `astpipe/decode.py`.
 
 The model bench (`astpipe/model_bench.py`, a command bench of `signoff/astpipe.toml`) runs the
-block decks of `benches/model/` through signoff's header and netlist (`astpipe/blocks.py`):
+block decks of `benches/model/` through signoff's header and netlist. Each deck is written and read
+by the Python module of the same name beside it (`settle.py` for `settle.sp`). `common.py` there runs
+a deck and reads its files, and `parameters.py` runs every deck and gathers the model's parameters:
 
 | Deck | Measures |
 |---|---|
@@ -294,7 +296,7 @@ Views
 | Alignment logic | `rtl/align.sv` | synthesisable SystemVerilog |
 | Logic testbenches | `benches/align_tb.sv`, `benches/align_reset_tb.sv`, `benches/align_cosim.sv` | Icarus; the last wraps the logic for d_cosim in the ramp bench |
 | Digital flow | `flow/` | stock OpenROAD flow on sky130hd, `make flow`, into `build/flow` |
-| Error model | `astpipe/model.py`, `astpipe/model_bench.py`, `astpipe/blocks.py` | with its block decks in `benches/model/` |
+| Error model | `astpipe/model.py`, `astpipe/model_bench.py` | with its block decks and the modules that read them in `benches/model/` |
 | Datasheet | `doc/datasheet.rst` | its curves made by `make plots` from a sign-off run |
 | Measurement code | `astpipe/` | Python, numpy only, tested in `tests/` |
 | Sign-off | `signoff/astpipe.toml`, `signoff/mdac.toml` | the locked limits beside them |
