@@ -77,6 +77,7 @@ layout:
 extract: layout $(VENV)/done
 	$(WITH_VENV) signoff extract signoff/mdac.toml mdac -D extracted= --to build/extracted/magic
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac.spice build/extracted/mdac_folded.spice
+	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc build/extracted/mdac_folded.spice $(addprefix cells/,comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png

@@ -4,19 +4,15 @@ clock generator timing, edges and power
 vsupply vdd 0 {vdd}
 vclock clocksource 0 pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
 rclock clocksource clk 50
+vchannel channel 0 0.9
 
 * device
 xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 
-* switch gate loads of four stages, about 2 pF on each output
-xload1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xload2 p1b 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xload3 p1e 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xload4 p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xload5 p2 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xload6 p2b 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xload7 p2e 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xload8 p2eb 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* load, every gate of the converter on a phase net as a device of its own model and size, its
+* channel held at vcm, and the phase wiring of the extracted mdac in every stage, as make extract
+* writes them for the model's clock deck
+.include ../build/extracted/clock_load.inc
 .ic v(p1)=0 v(p2)=0 v(p1e)=0 v(p2e)=0
 
 * probes

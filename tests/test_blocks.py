@@ -237,3 +237,36 @@ def test_dac_fit_swapped_sign_and_missing_edges_fail():
     wave["p2e"] = np.zeros_like(wave["p2e"])
     with pytest.raises(ValueError):
         dac.dac_fit(wave)
+
+
+CLOCK_MDAC = """.subckt mdac inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
+X1 inp pse botsp vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.2 m=2
+X2 inp pseb botsp vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.2
+Cw1 pse vss 10f
+Cw2 ps pa 3f
+.ends mdac
+"""
+CLOCK_CELLS = [f"{common.CELLS}/{name}.sp" for name in ("comparator", "dacctl", "clkgen", "bias", "ladder")]
+
+
+def test_phase_load_counts_every_stage(tmp_path):
+    mdac = tmp_path / "mdac.spice"
+    mdac.write_text(CLOCK_MDAC)
+    lines = clkgen.phase_load([mdac, *CLOCK_CELLS]).splitlines()
+    loads = [" ".join(line.split()[1:]) for line in lines if line.startswith("xload")]
+    wires = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("cwire")}
+    for phase in ("p1e", "p2e"):
+        assert f"channel {phase} channel 0 sky130_fd_pr__nfet_01v8 w=3.3 l=0.2 m=8" in loads
+        assert f"channel {phase}b channel vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 m=4" in loads
+        assert wires[("0", phase)] == pytest.approx(40e-15)
+    assert wires[("p1", "p2")] == pytest.approx(24e-15)
+
+
+def test_phase_load_without_gates_on_an_early_phase_fails(tmp_path):
+    mdac = tmp_path / "mdac.spice"
+    mdac.write_text(CLOCK_MDAC.replace("X1 inp pse", "X1 inp psb"))
+    with pytest.raises(ValueError):
+        clkgen.phase_load([mdac, *CLOCK_CELLS])
+    mdac.write_text(CLOCK_MDAC.replace("w=3.3 l=0.2 m=2", "l=0.2 m=2"))
+    with pytest.raises(ValueError):
+        clkgen.phase_load([mdac, *CLOCK_CELLS])

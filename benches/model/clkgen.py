@@ -1,5 +1,6 @@
 import os
 import re
+import sys
 
 from astpipe.waves import crossings
 
@@ -29,10 +30,11 @@ def flatten(definitions, name, outside, prefix=""):
     return devices, wiring
 
 
-def phase_load(netlist, cells=CELLS):
-    """Deck lines that load each clock phase with the converter's own gates and phase wiring."""
+def phase_load(netlists, cells=CELLS):
+    """Deck lines that load each clock phase with the converter's own gates and phase wiring, from
+    the netlists of the leaf cells."""
     definitions = {}
-    for path in (netlist, os.path.join(cells, "stage.sp"), os.path.join(cells, "flash.sp"),
+    for path in (*netlists, os.path.join(cells, "stage.sp"), os.path.join(cells, "flash.sp"),
                  os.path.join(cells, "astpipe.sp")):
         definitions.update(subcircuits(path))
     for name in ("clkgen", "bias", "ladder"):
@@ -82,9 +84,19 @@ def amplify_time(time, phase, early, level, after):
 
 def clock_amplify(folder, header, netlist, vdd, reltol=1e-4):
     """Amplify time of each phase of the clock generator in its converter load, in its first period."""
-    values = {"header": header, "netlist": netlist, "load": phase_load(netlist), "reltol": reltol}
+    values = {"header": header, "netlist": netlist, "load": phase_load([netlist]), "reltol": reltol}
     log, cpu = run_deck(folder, "clkgen", fill("clkgen.sp", values))
     wave = read_wave(folder, "clkgen_phases.txt", ("phase1", "early1", "phase2", "early2"))
     times = {phase: amplify_time(wave["time"], wave[f"phase{phase}"], wave[f"early{phase}"], vdd / 2, 5e-9)
              for phase in (1, 2)}
     return times, cpu
+
+
+def main(output, *netlists):
+    with open(output, "w") as handle:
+        handle.write(f"* gates and phase wiring of the converter on each clock phase, from {' '.join(netlists)}\n")
+        handle.write(phase_load(netlists) + "\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -338,7 +338,7 @@ Testbenches
 | settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 1.3 to 1.5 min | 4, and 4 in `signoff/mdac.toml` | 7 min |
 | ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 28 to 37 s | 5, and 4 in the fault check | 5 min |
 | ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 35 to 53 s | 4 | 3 min |
-| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 32 to 35 s | 4 | 2 min |
+| clkgen | clock generator loaded by the converter's gates and phase wiring, the list that `make extract` writes for it and the model's clock deck builds | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 32 to 35 s | 4 | 2 min |
 | switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s | 4 | 0.1 min |
 | flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 2.9 min on 2 cores | 1 | 3 min |
 | logic_bench, logic_reset | the alignment logic in Icarus, 4096 conversions of the model and a reset with unknown inputs | failures, unknown_outputs | 1 s | 1 each | |
