@@ -6,6 +6,14 @@ from . import decode
 
 VREF = 0.6
 BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+def stage_noise(sampling, amplifier, cs, cf, temperature):
+    """Noise at a differential stage's input in V2, from the sampling network's and the amplifier's
+    estimates, with the sampling part never below 2kT/C of Cs + Cf a side at temperature (C)."""
+    floor = 2 * BOLTZMANN * (temperature + KELVIN) / (cs + cf)
+    return max(sampling, floor) + amplifier
 
 
 @dataclass

@@ -24,7 +24,6 @@ RESIDUES = [f"res{k}" for k in range(1, decode.STAGES + 1)]
 def pipeline_from_blocks(params):
     """The model's stages from the block parameters of one corner and mismatch sample."""
     settling, noise, gain = params["settling"], params["noise"], params["gain"]
-    stage_noise = noise["sampling"] + noise["amplifier"]
     offsets = np.asarray(params["comparators"], dtype=float)
     if len(params["stages"]) != decode.STAGES or offsets.shape != (2 * decode.STAGES + 3,):
         raise ValueError("the block parameters need 8 stages and 19 comparator offsets")
@@ -32,7 +31,9 @@ def pipeline_from_blocks(params):
     if vout.size < 3 or vout.shape != a0.shape or np.any(np.diff(vout) <= 0) or np.any(a0 <= 0):
         raise ValueError("the gain curve needs rising output levels and positive gains")
     stages = [model.Stage(cs=caps["cs"], cf=caps["cf"], cp=caps["cp"], gain_vout=vout, gain_a0=a0,
-                          tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"], noise_v2=stage_noise,
+                          tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"],
+                          noise_v2=model.stage_noise(noise["sampling"], noise["amplifier"], caps["cs"], caps["cf"],
+                                                     params["temperature"]),
                           offset_high=offsets[2 * k], offset_low=offsets[2 * k + 1])
               for k, caps in enumerate(params["stages"])]
     # the first stage samples the bench's input, the others an amplifier's output, and each kind

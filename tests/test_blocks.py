@@ -114,6 +114,13 @@ def test_noise_bad_input_fails():
         amplifier.noise_sections("section amplify\nonoise_total = many\n")
 
 
+def test_top_plate_parasitic_is_the_node_less_cs_and_cf():
+    assert amplifier.top_plate_parasitic({"node": 1.45e-12}, 0.5e-12, 0.51e-12) == pytest.approx(0.44e-12)
+    for section in ({"node": 0.9e-12}, {"node": -1.45e-12}, {"node": float("nan")}, {}):
+        with pytest.raises(ValueError):
+            amplifier.top_plate_parasitic(section, 0.5e-12, 0.51e-12)
+
+
 def test_capacitor_reading_known_answer():
     units, extra = capacitors.mdac_capacitors(f"{CASES}/blocks_mdac.spice")
     assert [len(units[group]) for group in ("csp", "cfp", "csn", "cfn")] == [2, 2, 1, 1]

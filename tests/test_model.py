@@ -163,7 +163,22 @@ def test_block_parameters_reach_every_stage():
     assert first.offset == blocks["dac"]["first"]["offset"] and later.offset == blocks["dac"]["later"]["offset"]
     step = first.residue(np.array([0.0]), np.array([1]))[0] - first.offset
     assert step == pytest.approx(-blocks["dac"]["first"]["level"], rel=1e-6)
-    assert first.noise_v2 == pytest.approx(blocks["noise"]["sampling"] + blocks["noise"]["amplifier"])
+    # the sampling estimate of that run lies below 2kT/C, so the floor stands in for it
+    floor = 2 * model.BOLTZMANN * 300.15 / (blocks["stages"][0]["cs"] + blocks["stages"][0]["cf"])
+    assert blocks["noise"]["sampling"] < floor
+    assert first.noise_v2 == pytest.approx(floor + blocks["noise"]["amplifier"])
+    assert later.noise_v2 == pytest.approx(2 * model.BOLTZMANN * 300.15 / (blocks["stages"][1]["cs"] + blocks["stages"][1]["cf"])
+                                           + blocks["noise"]["amplifier"])
     broken = dict(blocks, comparators=blocks["comparators"][:18])
     with pytest.raises(ValueError):
         model_bench.pipeline_from_blocks(broken)
+
+
+def test_sampling_noise_keeps_2kt_over_c_as_its_floor():
+    # 1 pF a side at 27 C: 2kT/C = 8.29e-9 V2
+    floor = 2 * 1.380649e-23 * 300.15 / 1e-12
+    assert floor == pytest.approx(8.288e-9, rel=1e-3)
+    assert model.stage_noise(4.7e-9, 2.6e-8, 0.5e-12, 0.5e-12, 27.0) == pytest.approx(floor + 2.6e-8)
+    assert model.stage_noise(1.2e-8, 2.6e-8, 0.5e-12, 0.5e-12, 27.0) == pytest.approx(1.2e-8 + 2.6e-8)
+    assert model.stage_noise(0.0, 0.0, 0.5e-12, 0.5e-12, 85.0) == pytest.approx(floor * 358.15 / 300.15)
+    assert model.stage_noise(0.0, 0.0, 0.25e-12, 0.25e-12, 27.0) == pytest.approx(2 * floor)

@@ -75,6 +75,15 @@ def integrated_noise(section, name):
     return section["onoise_total"] ** 2
 
 
+def top_plate_parasitic(section, cs, cf):
+    """Capacitance a side on the summing node beyond Cs and Cf, from the node capacitance that the
+    deck measures with the top plates open."""
+    node = section.get("node")
+    if node is None or not np.isfinite(node) or node <= cs + cf:
+        raise ValueError(f"summing node capacitance {node} is not above Cs + Cf = {cs + cf:.4e} F")
+    return node - cs - cf
+
+
 def amplifier(folder, header, netlist, states, cs, cf, reltol=1e-7):
     """Gain curve, amplify-phase noise and sampling noise of the first stage around operating points
     pinned to the settled transient."""
@@ -92,13 +101,14 @@ def amplifier(folder, header, netlist, states, cs, cf, reltol=1e-7):
     log, cpu = run_deck(folder, "amplifier", fill("amplifier.sp", values))
     vout, a0 = gain_curve(log)
     sections = noise_sections(log)
-    for section in ("amplify", "vcmi", "sampling"):
+    for section in ("amplify", "vcmi", "plate", "sampling"):
         if section not in sections:
-            raise ValueError(f"amplifier: no {section} noise printed")
+            raise ValueError(f"amplifier: no {section} section printed")
     poly = {section: sections[section].get(f"onoise_total_{POLY}") for section in ("amplify", "vcmi")}
     if any(share is None or not np.isfinite(share) for share in poly.values()) or poly["vcmi"] <= 0:
         raise ValueError(f"the bias's poly resistor makes no noise: {poly}")
     gain = (cs + cf) / cf
     noise = {"sampling": integrated_noise(sections["sampling"], "sampling"),
-             "amplifier": integrated_noise(sections["amplify"], "amplify") / gain ** 2}
+             "amplifier": integrated_noise(sections["amplify"], "amplify") / gain ** 2,
+             "top_plate": top_plate_parasitic(sections["plate"], cs, cf)}
     return {"vout": vout, "a0": a0}, noise, {key: value ** 2 for key, value in poly.items()}, cpu

@@ -51,11 +51,11 @@ vdz2b dz2b 0 {vdd}
 vdn2 dn2 0 0
 vdn2b dn2b 0 {vdd}
 
-* input, noiseless, since the source of a later stage is the amplifier before it
+* input through the bench's 50 ohm, which makes noise with the input switches while they sample
 vinpsrc inpsrc 0 dc 0.9 ac 1
 vinnsrc innsrc 0 0.9
-rinp inpsrc inp 50 noisy=0
-rinn innsrc inn 50 noisy=0
+rinp inpsrc inp 50
+rinn innsrc inn 50
 
 * device
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
@@ -88,9 +88,13 @@ rfixcp fixcp xs1.cmfb 2e8 noisy=0
 rfixcn fixcn xs1.cmfb 2e8 noisy=0
 rfix2c xs2.cmfb vbn 1e8 noisy=0
 
-* charge on the first stage's Cs and Cf over their sum, differential, for the sampling noise
-esample sampled 0 vol='({{cs}} * (v(xs1.botsp) - v(xs1.sump)) + {{cf}} * (v(xs1.botfp) - v(xs1.sump))
+* charge that the top plates freeze over Cs + Cf, differential, for the sampling noise: the charge
+* on the first stage's Cs and Cf, and that on the rest of the summing node (wiring, the amplifier's
+* input gates, the switches), whose gain the control section sets from the measured node
+esample sampled plate vol='({{cs}} * (v(xs1.botsp) - v(xs1.sump)) + {{cf}} * (v(xs1.botfp) - v(xs1.sump))
 + - {{cs}} * (v(xs1.botsn) - v(xs1.sumn)) - {{cf}} * (v(xs1.botfn) - v(xs1.sumn))) / ({{cs}} + {{cf}})'
+eplate plate 0 xs1.sump xs1.sumn 0
+isum xs1.sumn xs1.sump dc 0 ac 0
 
 * ngspice has no periodic noise analysis, so both noise figures are .noise estimates with the
 * switches held in one phase. KLU breaks .noise, so this deck runs on the sparse solver
@@ -126,6 +130,25 @@ alter vdp1 dc = 0
 alter vdp1b dc = $supply
 alter vshcp dc = {{sampling_shift}}
 alter vshcn dc = {{sampling_shift}}
+
+* summing-node capacitance a side, with the top plates just open and the bottom plates on the input
+alter vp1e dc = 0
+alter vp1eb dc = $supply
+alter @vrefpsrc[acmag] = 0
+alter @vinpsrc[acmag] = 0
+alter @isum[acmag] = 1
+ac lin 1 10meg 10meg
+let node = 2 * imag(1 / (v(xs1.sump) - v(xs1.sumn))) / (2 * pi * real(frequency))
+let plate = ({{cs}} + {{cf}} - node) / ({{cs}} + {{cf}})
+alter eplate gain = $&plate
+echo "section plate"
+print node
+alter @isum[acmag] = 0
+alter @vinpsrc[acmag] = 1
+alter @vrefpsrc[acmag] = 1
+alter vp1e dc = $supply
+alter vp1eb dc = 0
+
 noise v(sampled) vinpsrc dec 10 10k 100g 1
 echo "section sampling"
 print all

@@ -14,15 +14,16 @@ FAILURE = re.compile(r"^\s*(error\b|.*\baborted\b|.*timestep too small|.*simulat
 
 
 def environment():
-    """The run's header, netlist and supply, as signoff sets them for a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    """The run's header, netlist, supply and temperature, as signoff sets them for a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise RuntimeError(f"{', '.join(missing)} not set: run this through signoff")
     for name in names[:2]:
         if not os.path.isfile(os.environ[name]):
             raise RuntimeError(f"{name} names no file: {os.environ[name]}")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]))
 
 
 def fill(template, values):

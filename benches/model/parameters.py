@@ -14,7 +14,7 @@ def measure(folder, tighten=1):
     noise figures are .noise estimates around operating points pinned to the settled transient,
     since ngspice has no periodic noise analysis.
     """
-    header, netlist, vdd = environment()
+    header, netlist, vdd, temperature = environment()
     cpu = {}
     stages, cpu["capacitors"] = capacitors.stage_capacitors(folder, header, netlist)
     steps, states, cpu["settle"] = settle.settle(folder, header, netlist, reltol=1e-4 / tighten)
@@ -36,7 +36,7 @@ def measure(folder, tighten=1):
                 "amplify_phases": {"p1_to_p1e": phases[1], "p2_to_p2e": phases[2]}}
     return {"stages": stages, "gain": {"vout": [float(v) for v in gain["vout"]], "a0": [float(a) for a in gain["a0"]]},
             "settling": settling, "reference": delivered, "dac": levels, "noise": noise, "noise_poly": poly, "comparators": offsets,
-            "cpu_decks": cpu, "cpu_s": float(sum(cpu.values()))}
+            "temperature": temperature, "cpu_decks": cpu, "cpu_s": float(sum(cpu.values()))}
 
 
 def scalars(tree, prefix=""):

@@ -153,8 +153,10 @@ comparators, each with its own offset, and passes on
 where A(vout) is the amplifier's open-loop gain at the output level and beta = Cf / (Cs + Cf +
 Cp). The output steps from zero at the start of the amplify phase, slews at the simulated rate
 until the remaining error equals the slew rate times tau, and then settles exponentially for the
-rest of the amplify time. A stage offset adds at the output. The flash decides on stage 8's
-residue with its own three offsets, and the codes are the overlap-add of `astpipe/decode.py`.
+rest of the amplify time. A stage offset adds at the output. The noise is drawn with the variance
+of the sampling network's and the amplifier's estimates added, and the sampling part is never taken
+below 2kT/C of Cs + Cf a side at the run's temperature. The flash decides on stage 8's residue with
+its own three offsets, and the codes are the overlap-add of `astpipe/decode.py`.
 
 The model bench (`astpipe/model_bench.py`, a command bench of `signoff/astpipe.toml`) runs the
 block decks of `benches/model/` through signoff's header and netlist. Each deck is written and read
@@ -165,7 +167,7 @@ a deck and reads its files, and `parameters.py` runs every deck and gathers the 
 |---|---|
 | capacitors | each stage's Cs and Cf from the drawn MIM units, one copy a unit for each stage so that every stage draws its own mismatch, and the wiring on the summing node |
 | settle | full-scale steps of the extracted first stage into a second one preset to the opposite full scale: tau, slew rate, the 40 ns error and the node voltages for the pinned decks |
-| amplifier | open-loop gain at 17 pinned operating points over +-0.8 V, and `.noise` of the sampling network and of the amplifier in its amplify-phase feedback with its bias, both referred to the stage input |
+| amplifier | open-loop gain at 17 pinned operating points over +-0.8 V, `.noise` of the sampling network and of the amplifier in its amplify-phase feedback with its bias, both referred to the stage input. The sampling network is driven through the bench's 50 ohm, and its noise is taken on the charge of the whole summing node, whose capacitance beyond Cs and Cf (wiring, the amplifier's input gates, the switches) the deck measures with the top plates open |
 | clkgen | the amplify time from the start of the amplify phase to the next stage's sampling edge, with the converter's phase loads |
 | comparators | the trip point of each of the 19 comparators with the ladder, by a bisection that runs all of them at once |
 | reference | vrefp - vrefn after the ladder's current through the package |
