@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.model import amplifier, capacitors, clkgen, common, comparators, dac, settle
+from benches.model import amplifier, capacitors, clkgen, common, comparators, dac, parameters, settle
 
 CASES = common.ROOT + "/tests/cases"
 TAU = 4e-9
@@ -36,6 +36,15 @@ def test_step_faster_settling_gives_smaller_tau():
     slow = settle.step_response(time[::2] * 2, phase[::2], output[::2])
     assert slow["tau"] == pytest.approx(2 * TAU, rel=0.01)
     assert slow["slew"] == pytest.approx(SLEW / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("kick", [-0.05, 0.05])
+def test_step_start_is_the_output_farthest_from_its_final_value(kick):
+    # a kick in the gap before the amplify phase, away from the final value or toward it
+    time, phase, output, _ = step(0.6, -0.2)
+    gap = (time > 8.5e-9) & (time < 10e-9)
+    output = np.where(gap, -0.2 + kick * np.sin(np.pi * (time - 8.5e-9) / 1.5e-9), output)
+    assert settle.step_response(time, phase, output)["start"] == pytest.approx(min(-0.2, -0.2 + kick), abs=1e-4)
 
 
 def test_step_bad_input_fails():
@@ -133,6 +142,21 @@ def test_capacitor_reading_known_answer():
     deck = capacitors.capacitor_deck(units, stages=2)
     assert deck["units"].count(capacitors.MIM) == 12
     assert "xcfp2u1 cfp2 0 sky130_fd_pr__cap_mim_m3_1 l=7.74 w=7.74 m=2" in deck["units"]
+
+
+@pytest.mark.parametrize("bad", ["csp1", "cfn2"])
+def test_a_capacitance_that_is_not_positive_fails(tmp_path, monkeypatch, bad):
+    units, _ = capacitors.mdac_capacitors(f"{CASES}/blocks_mdac.spice")
+    values = {f"{group}{stage}": 0.5e-12 for stage in (1, 2) for group in units}
+    values[bad] = -0.5e-12
+    (tmp_path / "capacitors.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    monkeypatch.setattr(capacitors, "run_deck", lambda folder, name, text: ("", 0.0))
+    with pytest.raises(ValueError):
+        capacitors.stage_capacitors(tmp_path, "h.spice", f"{CASES}/blocks_mdac.spice", stages=2)
+    values[bad] = 0.5e-12
+    (tmp_path / "capacitors.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    stages, _ = capacitors.stage_capacitors(tmp_path, "h.spice", f"{CASES}/blocks_mdac.spice", stages=2)
+    assert stages[1]["cs_pn"][0] == pytest.approx(0.5e-12 + 8e-15)
 
 
 def test_capacitor_reading_bad_input_fails(tmp_path):
@@ -237,13 +261,27 @@ def test_dac_fit_known_answer():
     assert fit["later"]["offset"] == pytest.approx(0.17e-3, abs=1e-7)
 
 
+@pytest.mark.parametrize("shorter", [1, 2])
+def test_settling_takes_the_shorter_amplify_phase(shorter):
+    steps = {"pos": {"tau": 4e-9, "slew": 90e6, "error": 5e-5, "final": 0.6, "start": -0.4},
+             "neg": {"tau": 5e-9, "slew": 80e6, "error": -6e-5, "final": -0.6, "start": 0.3}}
+    phases = {phase: 43e-9 if phase == shorter else 45e-9 for phase in (1, 2)}
+    settling = parameters.settling_parameters(steps, phases)
+    assert settling["amplify"] == 43e-9
+    assert settling["tau"] == pytest.approx(4.5e-9) and settling["slew"] == pytest.approx(85e6)
+    assert settling["step_start"] == {"pos": -0.4, "neg": 0.3}
+    assert settling["step_final"] == {"pos": 0.6, "neg": -0.6}
+    assert settling["step_error_40ns"] == {"pos": 5e-5, "neg": -6e-5}
+
+
 def test_dac_fit_swapped_sign_and_missing_edges_fail():
     with pytest.raises(ValueError):
         dac.dac_fit(dac_wave(-0.6, 0, 0.6, 0))
-    wave = dac_wave(0.6, 0, 0.6, 0)
-    wave["p2e"] = np.zeros_like(wave["p2e"])
-    with pytest.raises(ValueError):
-        dac.dac_fit(wave)
+    for phase in ("p1e", "p2e"):
+        wave = dac_wave(0.6, 0, 0.6, 0)
+        wave[phase] = np.zeros_like(wave[phase])
+        with pytest.raises(ValueError):
+            dac.dac_fit(wave)
 
 
 CLOCK_MDAC = """.subckt mdac inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss

@@ -42,6 +42,15 @@ def test_drift_of_a_settling_node():
     assert ramp.drift(time, [0.8 - settling], 800e-9, 100e-9) == pytest.approx(want, rel=1e-3)
 
 
+def test_drift_is_the_largest_of_any_order():
+    time = np.linspace(0, 1e-6, 10001)
+    small = 0.4 + 0.01 * np.exp(-time / 200e-9)
+    large = 0.9 - 0.05 * np.exp(-time / 200e-9)
+    want = 0.05 * (np.exp(-700e-9 / 200e-9) - np.exp(-800e-9 / 200e-9))
+    assert ramp.drift(time, [small, large], 800e-9, 100e-9) == pytest.approx(want, rel=1e-3)
+    assert ramp.drift(time, [large, small], 800e-9, 100e-9) == pytest.approx(want, rel=1e-3)
+
+
 def test_drift_needs_the_period_before_the_start():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(ValueError):

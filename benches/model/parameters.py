@@ -7,6 +7,20 @@ from . import amplifier, capacitors, clkgen, comparators, dac, reference, settle
 from .common import environment
 
 
+def settling_parameters(steps, phases):
+    """The model's settling from the full-scale steps, each stage given the shorter of the two amplify
+    times."""
+    return {"tau": float(np.mean([step["tau"] for step in steps.values()])),
+            "slew": float(np.mean([step["slew"] for step in steps.values()])),
+            "amplify": min(phases.values()),
+            "step_error_40ns": {case: step["error"] for case, step in steps.items()},
+            "step_final": {case: step["final"] for case, step in steps.items()},
+            "step_start": {case: step["start"] for case, step in steps.items()},
+            "step_tau": {case: float(step["tau"]) for case, step in steps.items()},
+            "step_slew": {case: step["slew"] for case, step in steps.items()},
+            "amplify_phases": {"p1_to_p1e": phases[1], "p2_to_p2e": phases[2]}}
+
+
 def measure(folder, tighten=1):
     """Block parameters of the error model at the run's corner and seed, in SI units.
 
@@ -25,18 +39,10 @@ def measure(folder, tighten=1):
     offsets, cpu["comparators"] = comparators.comparator_offsets(folder, header, netlist, reltol=1e-3 / tighten)
     delivered, cpu["reference"] = reference.reference(folder, header, netlist, reltol=1e-4 / tighten)
     levels, cpu["dac"] = dac.dac_levels(folder, header, netlist, vdd, reltol=1e-4 / tighten)
-    settling = {"tau": float(np.mean([step["tau"] for step in steps.values()])),
-                "slew": float(np.mean([step["slew"] for step in steps.values()])),
-                "amplify": min(phases.values()),
-                "step_error_40ns": {case: step["error"] for case, step in steps.items()},
-                "step_final": {case: step["final"] for case, step in steps.items()},
-                "step_start": {case: step["start"] for case, step in steps.items()},
-                "step_tau": {case: float(step["tau"]) for case, step in steps.items()},
-                "step_slew": {case: step["slew"] for case, step in steps.items()},
-                "amplify_phases": {"p1_to_p1e": phases[1], "p2_to_p2e": phases[2]}}
     return {"stages": stages, "gain": {"vout": [float(v) for v in gain["vout"]], "a0": [float(a) for a in gain["a0"]]},
-            "settling": settling, "reference": delivered, "dac": levels, "noise": noise, "noise_poly": poly, "comparators": offsets,
-            "temperature": temperature, "cpu_decks": cpu, "cpu_s": float(sum(cpu.values()))}
+            "settling": settling_parameters(steps, phases), "reference": delivered, "dac": levels, "noise": noise,
+            "noise_poly": poly, "comparators": offsets, "temperature": temperature, "cpu_decks": cpu,
+            "cpu_s": float(sum(cpu.values()))}
 
 
 def scalars(tree, prefix=""):
