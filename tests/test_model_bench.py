@@ -148,6 +148,7 @@ def garble(path, edit):
     lambda lines: lines[:1] + lines[2:] + lines[-1:],
     lambda lines: lines[:1] + [f"{float(line.split()[0]) + 1e-12:.12e} " + " ".join(line.split()[1:]) for line in lines[1:]],
     lambda lines: lines[:1] + [line + " 0.0" for line in lines[1:]],
+    lambda lines: lines[:-1] + [" ".join(lines[-1].split()[:4])],
 ])
 def test_a_garbled_or_misaligned_residue_file_fails(tmp_path, fake_ngspice, edit):
     pipeline = truth()
