@@ -90,7 +90,8 @@ rfix2c xs2.cmfb vbn 1e8 noisy=0
 
 * charge that the top plates freeze over Cs + Cf, differential, for the sampling noise: the charge
 * on the first stage's Cs and Cf, and that on the rest of the summing node (wiring, the amplifier's
-* input gates, the switches), whose gain the control section sets from the measured node
+* input gates, the switches), whose gain the control section sets from the node's measured
+* capacitance
 esample sampled plate vol='({{cs}} * (v(xs1.botsp) - v(xs1.sump)) + {{cf}} * (v(xs1.botfp) - v(xs1.sump))
 + - {{cs}} * (v(xs1.botsn) - v(xs1.sumn)) - {{cf}} * (v(xs1.botfn) - v(xs1.sumn))) / ({{cs}} + {{cf}})'
 eplate plate 0 xs1.sump xs1.sumn 0
