@@ -8,7 +8,9 @@ import sys
 
 import numpy as np
 
-from . import blocks, decode, model, sinefit
+from benches.model.parameters import measure
+
+from . import decode, model, sinefit
 from .ramp_post import conversions, decode_run, ramp_figures, read_run
 from .waves import crossings, read_wrdata
 
@@ -23,7 +25,6 @@ COMPARE_CONVERSIONS = 64
 def pipeline_from_blocks(params):
     """The model's stages from the block parameters of one corner and mismatch sample."""
     settling, noise, gain = params["settling"], params["noise"], params["gain"]
-    stage_noise = noise["sampling"] + noise["amplifier"]
     offsets = np.asarray(params["comparators"], dtype=float)
     if len(params["stages"]) != decode.STAGES or offsets.shape != (2 * decode.STAGES + 3,):
         raise ValueError("the block parameters need 8 stages and 19 comparator offsets")
@@ -31,7 +32,9 @@ def pipeline_from_blocks(params):
     if vout.size < 3 or vout.shape != a0.shape or np.any(np.diff(vout) <= 0) or np.any(a0 <= 0):
         raise ValueError("the gain curve needs rising output levels and positive gains")
     stages = [model.Stage(cs=caps["cs"], cf=caps["cf"], cp=caps["cp"], gain_vout=vout, gain_a0=a0,
-                          tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"], noise_v2=stage_noise,
+                          tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"],
+                          noise_v2=model.stage_noise(noise["sampling"], noise["amplifier"], caps["cs"], caps["cf"],
+                                                     params["temperature"]),
                           offset_high=offsets[2 * k], offset_low=offsets[2 * k + 1])
               for k, caps in enumerate(params["stages"])]
     # the first stage samples the bench's input, the others an amplifier's output, and each kind
@@ -156,7 +159,7 @@ def compare_ramp(folder, root, pipeline):
 def main(folder, root):
     seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
     rng = np.random.default_rng(seed)
-    params = blocks.measure(folder)
+    params = measure(folder)
     pipeline = pipeline_from_blocks(params)
     sndr, frequency = sine_sndr(pipeline, rng)
     quiet = dataclasses.replace(pipeline, stages=[dataclasses.replace(stage, noise_v2=0.0) for stage in pipeline.stages])

@@ -153,17 +153,21 @@ comparators, each with its own offset, and passes on
 where A(vout) is the amplifier's open-loop gain at the output level and beta = Cf / (Cs + Cf +
 Cp). The output steps from zero at the start of the amplify phase, slews at the simulated rate
 until the remaining error equals the slew rate times tau, and then settles exponentially for the
-rest of the amplify time. A stage offset adds at the output. The flash decides on stage 8's
-residue with its own three offsets, and the codes are the overlap-add of `astpipe/decode.py`.
+rest of the amplify time. A stage offset adds at the output. The noise is drawn with the variance
+of the sampling network's and the amplifier's estimates added, and the sampling part is never taken
+below 2kT/C of Cs + Cf a side at the run's temperature. The flash decides on stage 8's residue with
+its own three offsets, and the codes are the overlap-add of `astpipe/decode.py`.
 
 The model bench (`astpipe/model_bench.py`, a command bench of `signoff/astpipe.toml`) runs the
-block decks of `benches/model/` through signoff's header and netlist (`astpipe/blocks.py`):
+block decks of `benches/model/` through signoff's header and netlist. Each deck is written and read
+by the Python module of the same name beside it (`settle.py` for `settle.sp`). `common.py` there runs
+a deck and reads its files, and `parameters.py` runs every deck and gathers the model's parameters:
 
 | Deck | Measures |
 |---|---|
 | capacitors | each stage's Cs and Cf from the drawn MIM units, one copy a unit for each stage so that every stage draws its own mismatch, and the wiring on the summing node |
 | settle | full-scale steps of the extracted first stage into a second one preset to the opposite full scale: tau, slew rate, the 40 ns error and the node voltages for the pinned decks |
-| amplifier | open-loop gain at 17 pinned operating points over +-0.8 V, and `.noise` of the sampling network and of the amplifier in its amplify-phase feedback with its bias, both referred to the stage input |
+| amplifier | open-loop gain at 17 pinned operating points over +-0.8 V, `.noise` of the sampling network and of the amplifier in its amplify-phase feedback with its bias, both referred to the stage input. The sampling network is driven through the bench's 50 ohm, and its noise is taken on the charge of the whole summing node, whose capacitance beyond Cs and Cf (wiring, the amplifier's input gates, the switches) the deck measures with the top plates open |
 | clkgen | the amplify time from the start of the amplify phase to the next stage's sampling edge, with the converter's phase loads |
 | comparators | the trip point of each of the 19 comparators with the ladder, by a bisection that runs all of them at once |
 | reference | vrefp - vrefn after the ladder's current through the package |
@@ -294,7 +298,7 @@ Views
 | Alignment logic | `rtl/align.sv` | synthesisable SystemVerilog |
 | Logic testbenches | `benches/align_tb.sv`, `benches/align_reset_tb.sv`, `benches/align_cosim.sv` | Icarus; the last wraps the logic for d_cosim in the ramp bench |
 | Digital flow | `flow/` | stock OpenROAD flow on sky130hd, `make flow`, into `build/flow` |
-| Error model | `astpipe/model.py`, `astpipe/model_bench.py`, `astpipe/blocks.py` | with its block decks in `benches/model/` |
+| Error model | `astpipe/model.py`, `astpipe/model_bench.py` | with its block decks and the modules that read them in `benches/model/` |
 | Datasheet | `doc/datasheet.rst` | its curves made by `make plots` from a sign-off run |
 | Measurement code | `astpipe/` | Python, numpy only, tested in `tests/` |
 | Sign-off | `signoff/astpipe.toml`, `signoff/mdac.toml` | the locked limits beside them |
@@ -336,7 +340,7 @@ Testbenches
 | settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 1.3 to 1.5 min | 4, and 4 in `signoff/mdac.toml` | 7 min |
 | ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 28 to 37 s | 5, and 4 in the fault check | 5 min |
 | ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 35 to 53 s | 4 | 3 min |
-| clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 32 to 35 s | 4 | 2 min |
+| clkgen | clock generator loaded by the converter's gates and phase wiring, the list that `make extract` writes for it and the model's clock deck builds | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 32 to 35 s | 4 | 2 min |
 | switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s | 4 | 0.1 min |
 | flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 2.9 min on 2 cores | 1 | 3 min |
 | logic_bench, logic_reset | the alignment logic in Icarus, 4096 conversions of the model and a reset with unknown inputs | failures, unknown_outputs | 1 s | 1 each | |
