@@ -8,7 +8,7 @@ astpipe sine, whole converter from its settled state through a coherent 4.69 MHz
 .param conversions=32
 .param cycles=15
 .param period=100n
-.param lead=3
+.param lead=8
 .param tstart={lead*period}
 .param vref=0.6
 .param tstop={tstart+(conversions+4)*period}
@@ -23,7 +23,9 @@ astpipe sine, whole converter from its settled state through a coherent 4.69 MHz
 
 * supplies and references at their final values, and the circuit at the state that the initial bench
 * settled to at tt, except the bias cell, whose nodes come from the operating point that the
-* transient solves at the run's own corner with every other node held at its initial condition
+* transient solves at the run's own corner with every other node held at its initial condition.
+* released from that state at ss_cold, vcmi and the common-mode loops swing by up to 100 mV and
+* recover over about six periods, so the lead-in is eight
 vvdd vdd 0 {vdd}
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n

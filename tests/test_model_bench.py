@@ -24,7 +24,7 @@ def truth():
 
 
 def clocks(count):
-    time = np.arange(0, START + (count + 6) * PERIOD, 0.1e-9)
+    time = np.linspace(0, START + (count + 6) * PERIOD, int(round((START + (count + 6) * PERIOD) / 0.1e-9)) + 1)
     phase = (time - START) % PERIOD
     return {"time": time, "vdd": np.full_like(time, VDD),
             "p1": np.where((phase > 0.75e-9) & (phase < 48.5e-9), VDD, 0.0),
@@ -64,6 +64,9 @@ def compare_run(pipeline, count=COUNT, shift=0.0):
         wave[f"res{k}"] = residue
     for name, column in zip(ramp_post.FLASH_BITS, result.flash.T):
         wave[name] = held(column, decode.STAGES * PERIOD / 2 + 1e-9)
+    # the alignment logic's code leaves its register six cycles after the sampling phase
+    for bit, name in enumerate(ramp_post.CODE_BITS):
+        wave[name] = held((result.codes >> bit) & 1, 6 * PERIOD - 45.5e-9)
     return wave, sampled, result
 
 
@@ -92,8 +95,12 @@ def test_a_run_that_ends_before_the_last_residue_fails():
 
 
 def write_run(folder, wave):
-    names = ["vdd", "p1", "p1e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS]
-    for file, columns in (("ramp.txt", names), ("residues.txt", ["p2e", *model_bench.RESIDUES])):
+    names = ["vdd", "p1", "p1e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS, *ramp_post.CODE_BITS]
+    wave = dict(wave, supply_mw=np.full_like(wave["time"], 5.0))
+    for name in ramp_post.SLOW_NODES:
+        wave[name] = np.full_like(wave["time"], 0.4)
+    for file, columns in (("ramp.txt", names), ("residues.txt", ["p2e", *model_bench.RESIDUES]),
+                          ("lead.txt", ramp_post.SLOW_NODES), ("power.txt", ["supply_mw"])):
         np.savetxt(folder / file, np.column_stack([wave["time"]] + [wave[name] for name in columns]),
                    header=" ".join(["time", *columns]), comments="", fmt="%.12e")
 
@@ -116,6 +123,8 @@ def test_compare_run_known_answer(tmp_path, fake_ngspice):
     write_run(tmp_path, wave)
     figures = model_bench.compare_ramp(str(tmp_path), ROOT, pipeline)
     assert figures["ramp_error_lsb_rms"] == 0 and figures["ramp_error_lsb_max"] == 0
+    assert figures["ramp_codes_differ"] == 0 and figures["ramp_power_mw"] == pytest.approx(5.0)
+    assert figures["ramp_max_error_lsb"] == np.max(np.abs(result.codes - decode.ideal_code(sampled, VREF)))
     assert figures["residue_error_mv"] < 1e-6
 
     # the ideal stage misses stage k's residue by k % of vin - D Vref
