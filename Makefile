@@ -82,14 +82,18 @@ extract: layout $(VENV)/done
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png
 
-# the transistor sine codes and the model's block parameters at tt that tests/test_model_sine.py
-# compares, copied from the run folders of a sign-off run
-SINE_RUN ?= build/signoff/astpipe/spec/sine/tt
-MODEL_RUN ?= build/signoff/astpipe/spec/model/tt
+# the transistor sine codes at tt and ss_cold that tests/test_model_sine.py compares, copied from
+# the sine runs of a sign-off run, and the model's block parameters at both, without mismatch
+SINE_RUN ?= build/signoff/astpipe/spec/sine
 RUN_NAME ?= the last sign-off run
+CASE_MODEL := build/model-cases/spec/model
 model-cases:
-	{ echo "# sine bench codes at tt from $(RUN_NAME), copied by make model-cases"; cat $(SINE_RUN)/codes.csv; } > tests/cases/sine_tt_codes.csv
-	$(PYTHON) -c "import json, sys; blocks = json.load(open('$(MODEL_RUN)/model.json'))['blocks']; json.dump({'source': 'block parameters of the model bench at tt from $(RUN_NAME), copied by make model-cases', 'blocks': blocks}, open('tests/cases/model_tt_blocks.json', 'w'), indent=1)"
+	$(WITH_VENV) signoff sim $(CONFIG) model --corner tt,ss_cold --at compare=0 --samples 0 -j 2 --out build/model-cases
+	for corner in tt ss_cold; do \
+	  { echo "# sine bench codes at $$corner from $(RUN_NAME), copied by make model-cases"; cat $(SINE_RUN)/$$corner/codes.csv; } > tests/cases/sine_$${corner}_codes.csv; \
+	  $(PYTHON) -c "import json, sys; blocks = json.load(open(sys.argv[1]))['blocks']; json.dump({'source': 'block parameters of the model bench at ' + sys.argv[2] + ' without mismatch, written by make model-cases', 'blocks': blocks}, open(sys.argv[3], 'w'), indent=1)" \
+	    $(CASE_MODEL)/$${corner}_compare_0.0/model.json $$corner tests/cases/model_$${corner}_blocks.json || exit 1; \
+	done
 
 # the datasheet's curves from a sign-off run's folders: transistor ramp, extracted settling at
 # ss_hot, and the model's spectrum and linearity at tt

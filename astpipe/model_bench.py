@@ -31,7 +31,12 @@ def pipeline_from_blocks(params):
     vout, a0 = np.asarray(gain["vout"], dtype=float), np.asarray(gain["a0"], dtype=float)
     if vout.size < 3 or vout.shape != a0.shape or np.any(np.diff(vout) <= 0) or np.any(a0 <= 0):
         raise ValueError("the gain curve needs rising output levels and positive gains")
-    stages = [model.Stage(cs=caps["cs"], cf=caps["cf"], cp=caps["cp"], gain_vout=vout, gain_a0=a0,
+    # the summing node's whole capacitance beyond Cs and Cf, the amplifier's input gates with the wiring,
+    # sets the feedback factor, measured on the first stage, whose mdac every stage shares
+    parasitic = noise["top_plate"]
+    if not 0 < parasitic < 5e-12:
+        raise ValueError(f"the summing node's parasitic capacitance {parasitic} F is out of range")
+    stages = [model.Stage(cs=caps["cs"], cf=caps["cf"], cp=parasitic, gain_vout=vout, gain_a0=a0,
                           tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"],
                           noise_v2=model.stage_noise(noise["sampling"], noise["amplifier"], caps["cs"], caps["cf"],
                                                      params["temperature"]),
@@ -53,14 +58,19 @@ def pipeline_from_blocks(params):
     return model.Pipeline(stages=stages, flash_offsets=offsets[-3:], tracking_level=level, tracking_lag=lag)
 
 
-def sine_sndr(pipeline, rng):
-    """SNDR of a coherent 4.9 MHz sine at -0.5 dBFS through the model, by the four-parameter sine fit."""
+def sine_codes(pipeline, rng):
+    """Codes of a coherent 4.9 MHz sine at -0.5 dBFS through the model, with their times and frequency."""
     time = np.arange(SAMPLES) / RATE
     frequency = CYCLES / SAMPLES * RATE
     amplitude = pipeline.vref * 10 ** (LEVEL_DBFS / 20)
     phase = 2 * np.pi * frequency * time + 0.3
     slope = 2 * np.pi * frequency * amplitude * np.cos(phase)
-    codes = pipeline.convert(amplitude * np.sin(phase), rng, slope).codes
+    return time, pipeline.convert(amplitude * np.sin(phase), rng, slope).codes, frequency
+
+
+def sine_sndr(pipeline, rng):
+    """SNDR of the model's sine codes, by the four-parameter sine fit."""
+    time, codes, frequency = sine_codes(pipeline, rng)
     return sinefit.sndr_db(time, codes, frequency), frequency
 
 
@@ -187,7 +197,7 @@ def main(folder, root):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     with open(os.path.join(folder, "model.json"), "w") as handle:
-        json.dump({"figures": figures, "blocks": params}, handle, indent=1)
+        json.dump({"figures": figures, "seed": seed, "blocks": params}, handle, indent=1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -58,20 +58,17 @@ def settle(folder, png, title):
 def model_curves(model_json, spectrum_png, linearity_png, title):
     import json
 
-    from . import model_bench
+    from . import model_bench, sinefit
 
     with open(model_json) as handle:
-        params = json.load(handle)["blocks"]
-    rng = np.random.default_rng(1)
-    pipeline = model_bench.pipeline_from_blocks(params)
+        run = json.load(handle)
+    pipeline = model_bench.pipeline_from_blocks(run["blocks"])
 
-    time = np.arange(model_bench.SAMPLES) / model_bench.RATE
-    frequency = model_bench.CYCLES / model_bench.SAMPLES * model_bench.RATE
-    amplitude = pipeline.vref * 10 ** (model_bench.LEVEL_DBFS / 20)
-    codes = pipeline.convert(amplitude * np.sin(2 * np.pi * frequency * time + 0.3), rng).codes
+    # the noise of the run's own seed, so that the plot shows the codes of the printed SNDR
+    time, codes, frequency = model_bench.sine_codes(pipeline, np.random.default_rng(run["seed"]))
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power_db = 10 * np.log10(power / power.max() + 1e-20)
-    sndr, _ = model_bench.sine_sndr(pipeline, np.random.default_rng(1))
+    sndr = sinefit.sndr_db(time, codes, frequency)
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(np.arange(power.size) * model_bench.RATE / model_bench.SAMPLES / 1e6, power_db, linewidth=0.6)
     axis.set_ylim(-130, 5)

@@ -66,7 +66,8 @@ the bench or row that covers it.
    * - R8
      - The sign-off run took about 200 CPU minutes, with the longest runs queued last.
      - costs the CI aim
-     - Long rows first, ``minutes = 60`` on the ramp and model, a run budget for each bench.
+     - Long rows first, ``minutes = 90`` on the ramp, model and sine benches, a run budget for each
+       bench.
      - CPU times in the README
    * - R9
      - In the start-up bench vdd rose from 0 V while vrefp sat at 1.2 V, forward-biasing the DAC
@@ -91,9 +92,9 @@ the bench or row that covers it.
      - The settling row asks for the extracted MDAC, but the configuration of kind models only
        simulates the schematic, so layout capacitance could take it past 0.8 mV unseen.
      - release risk
-     - The drawn mdac gets its own configuration of kind analog with the settle bench at all four
-       corners. Until then the settling figure is a schematic figure.
-     - pending list (``mdac_layout``)
+     - The drawn mdac has its own configuration of kind analog with the settle bench at all four
+       corners on its extracted netlist, and every stage of the converter simulates that netlist.
+     - ``signoff/mdac.toml``, row ``settling`` on the extracted netlist
    * - S4
      - Stage 8 drives only the flash, so its OTA sees about a third of the load that ota_loop
        measures and can ring with little margin.

@@ -163,12 +163,10 @@ def test_block_parameters_reach_every_stage():
     assert first.offset == blocks["dac"]["first"]["offset"] and later.offset == blocks["dac"]["later"]["offset"]
     step = first.residue(np.array([0.0]), np.array([1]))[0] - first.offset
     assert step == pytest.approx(-blocks["dac"]["first"]["level"], rel=1e-6)
-    # the sampling estimate of that run lies below 2kT/C, so the floor stands in for it
-    floor = 2 * model.BOLTZMANN * 300.15 / (blocks["stages"][0]["cs"] + blocks["stages"][0]["cf"])
-    assert blocks["noise"]["sampling"] < floor
-    assert first.noise_v2 == pytest.approx(floor + blocks["noise"]["amplifier"])
-    assert later.noise_v2 == pytest.approx(2 * model.BOLTZMANN * 300.15 / (blocks["stages"][1]["cs"] + blocks["stages"][1]["cf"])
-                                           + blocks["noise"]["amplifier"])
+    # each stage takes the larger of the sampling estimate and 2kT/C of its own capacitors
+    for stage, caps in zip(pipeline.stages, blocks["stages"]):
+        floor = 2 * model.BOLTZMANN * (blocks["temperature"] + 273.15) / (caps["cs"] + caps["cf"])
+        assert stage.noise_v2 == pytest.approx(max(floor, blocks["noise"]["sampling"]) + blocks["noise"]["amplifier"])
     broken = dict(blocks, comparators=blocks["comparators"][:18])
     with pytest.raises(ValueError):
         model_bench.pipeline_from_blocks(broken)
