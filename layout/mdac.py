@@ -60,6 +60,7 @@ FINGER = 12.0
 QUIET = {"sump", "sumn", "outp", "outn", "botsp", "botsn", "botfp", "botfn",
          "cmfb", "topp", "topn", "botp", "botn"}
 CLOCKS = {"ps", "psb", "pa", "pab", "pse", "pseb", "dp", "dpb", "dz", "dzb", "dn", "dnb"}
+CONTROL = {"cmfb", "topp", "topn", "botp", "botn"}
 
 # summing-node collectors beside the array, dropping into the channel below it
 COLLECT = {"sump": -30.4, "sumn": 30.4}
@@ -247,13 +248,14 @@ class Builder:
         self.cells[key] = tile
         return tile
 
-    def transistor(self, model, w, l, drain, gate, source, body, finger=FINGER):
+    def transistor(self, model, w, l, drain, gate, source, body, finger=FINGER, low=False):
         nf = max(1, math.ceil(w / finger - 1e-9))
         wf = snap(w / nf)
         assert abs(wf * nf - w) / w < 0.005, (model, w)
         regions = ["d" if i % 2 == 0 else "s" for i in range(nf + 1)]
-        tile = self.mos(model, wf, l, regions, ["g"] * nf, {"d": ("up", 0), "s": ("down", 0)},
-                        {"g": "top"})
+        # both straps under the device when low, for a trunk below the row
+        straps = {"d": ("down", 1), "s": ("down", 0)} if low else {"d": ("up", 0), "s": ("down", 0)}
+        tile = self.mos(model, wf, l, regions, ["g"] * nf, straps, {"g": "top"})
         nets = {"s:d": drain, "s:s": source, "g:top": gate, "b": body}
         return tile.renamed([nets[p[0]] for p in tile.pins])
 
@@ -275,9 +277,9 @@ class Builder:
                 "g:bottom": gates[1], "b": body}
         return tile.renamed([nets[p[0]] for p in tile.pins])
 
-    # one mim capacitor with its plates brought out to straps
-    def mim(self, w, top, bottom):
-        key = ("mim", w)
+    # one mim capacitor with its plates brought out to straps, both below it when low
+    def mim(self, w, top, bottom, low=False):
+        key = ("mim", w, low)
         if key not in self.cells:
             cell = self.layout.create_cell("mim_%d" % len(self.cells))
             d = Drawing(self.layout, cell)
@@ -291,13 +293,17 @@ class Builder:
             for vy in [0.35 + 0.8 * k for k in range(int((w - 0.7) / 0.8) + 1)]:
                 d.square("via3", w / 2 - 0.2, vy, 0.2)
                 d.square("via3", w / 2 + 0.2, vy, 0.2)
-            d.box("m4", w / 2 - 0.5, 0.15, w / 2 + 0.5, w + 2.3)
-            d.box("m3", w / 2 - 0.3, w + 1.6, w / 2 + 0.3, w + 2.3)
-            d.square("via3", w / 2, w + 1.95, 0.2)
-            d.square("via2", w / 2, w + 1.95, 0.2)
-            d.box("m2", -3.5, w + 1.74, w + 0.8, w + 2.16)
-            self.cells[key] = Tile(cell, (-3.7, -1.3, w + 1.0, w + 2.6),
-                                   [("bottom", -0.6, -3.3, -2.2), ("top", w + 1.95, -3.3, w + 0.6)])
+            ty = -1.95 if low else w + 1.95
+            if low:
+                d.box("m4", w / 2 - 0.5, ty - 0.35, w / 2 + 0.5, w - 0.15)
+            else:
+                d.box("m4", w / 2 - 0.5, 0.15, w / 2 + 0.5, ty + 0.35)
+            d.box("m3", w / 2 - 0.3, ty - 0.35, w / 2 + 0.3, ty + 0.35)
+            d.square("via3", w / 2, ty, 0.2)
+            d.square("via2", w / 2, ty, 0.2)
+            d.box("m2", -3.5, ty - 0.21, w + 0.8, ty + 0.21)
+            bbox = (-3.7, -2.6, w + 1.0, w + 0.5) if low else (-3.7, -1.3, w + 1.0, w + 2.6)
+            self.cells[key] = Tile(cell, bbox, [("bottom", -0.6, -3.3, -2.2), ("top", ty, -3.3, w + 0.6)])
         tile = self.cells[key]
         return tile.renamed([bottom, top])
 
@@ -314,10 +320,12 @@ class Builder:
 
 
 class Row:
-    """Tiles side by side, the right-hand ones mirrored, with a channel of metal2 trunks above."""
+    """Tiles side by side, the right-hand ones mirrored, with a channel of metal2 trunks above and,
+    for the nets in below, one under the tiles."""
 
-    def __init__(self, left, centre, right, above=()):
+    def __init__(self, left, centre, right, above=(), below=()):
         self.placed = []
+        self.below = set(below)
         widths = [t.bbox[2] - t.bbox[0] for t in centre]
         total = sum(widths) + 1.5 * max(0, len(centre) - 1)
         x = -total / 2
@@ -390,41 +398,51 @@ class Row:
         ends = []
         self.track = {}
         for lo, hi, net in spans:
-            if net in QUIET:
+            if net in QUIET and net not in self.below:
                 self.track[net] = len(ends)
                 ends += [math.inf, math.inf]
+        lower = []
         for lo, hi, net in spans:
-            if net in QUIET:
+            if net in QUIET and net not in self.below:
                 continue
-            for t, last in enumerate(ends):
+            chosen = lower if net in self.below else ends
+            for t, last in enumerate(chosen):
                 if last + 1.4 <= lo:
-                    ends[t] = hi
+                    chosen[t] = hi
                     self.track[net] = t
                     break
             else:
-                ends.append(hi)
-                self.track[net] = len(ends) - 1
+                chosen.append(hi)
+                self.track[net] = len(chosen) - 1
         self.spans = spans
         self.channel = PITCH * len(ends) + 1.0
+        self.lower = PITCH * len(lower) + 1.0 if lower else 0.0
+
+    # the first net of the lower channel, the widest, takes its bottom track, so the others lie
+    # between it and the tiles' well straps
+    def trunk_y(self, net, y0):
+        if net in self.below:
+            return y0 + 1.0 + PITCH * self.track[net]
+        return y0 + self.lower + self.height + 0.8 + PITCH * self.track[net]
 
     def draw(self, b, y0, trunks):
         for tile, ox, mirrored in self.placed:
-            oy = y0 - tile.bbox[1]
+            oy = y0 + self.lower - tile.bbox[1]
             trans = kdb.DCplxTrans(1, 180, True, ox, oy) if mirrored else kdb.DCplxTrans(1, 0, False, ox, oy)
             b.top.insert(kdb.DCellInstArray(tile.cell.cell_index(), trans))
-        base = y0 + self.height + 0.8
         for lo, hi, net in self.spans:
-            y = base + PITCH * self.track[net]
+            y = self.trunk_y(net, y0)
             b.draw.box("m2", lo - 0.3, y - 0.21, hi + 0.3, y + 0.21)
             trunks.setdefault(net, []).append((y, lo, hi))
         for net, x, y in self.risers:
-            yt = base + PITCH * self.track[net]
-            b.draw.box("m3", x - 0.2, y0 + y - 0.2, x + 0.2, yt + 0.2)
-            b.draw.square("via2", x, y0 + y, 0.2)
+            yp = y0 + self.lower + y
+            yt = self.trunk_y(net, y0)
+            b.draw.box("m3", x - 0.2, min(yp, yt) - 0.2, x + 0.2, max(yp, yt) + 0.2)
+            b.draw.square("via2", x, yp, 0.2)
             b.draw.square("via2", x, yt, 0.2)
-        top = y0 + self.height + self.channel
+        top = y0 + self.lower + self.height + self.channel
         for net, x in self.above:
-            yt = base + PITCH * self.track[net]
+            yt = self.trunk_y(net, y0)
             b.draw.box("m3", x - 0.2, yt - 0.2, x + 0.2, top + 1.0)
             b.draw.square("via2", x, yt, 0.2)
         return top
@@ -516,14 +534,14 @@ def plan(b):
     result = []
     sides = []
     for s in "pn":
-        tiles = [b.mim(6.17, "out" + s, "cmfb"), b.mim(6.17, "top" + s, "bot" + s)]
+        tiles = [b.mim(6.17, "out" + s, "cmfb"), b.mim(6.17, "top" + s, "bot" + s, low=True)]
         tiles += b.tgate("out" + s, "top" + s, "ps", "psb", 4, 6, "wso" + s)
         tiles += b.tgate("vcm", "top" + s, "pa", "pab", 4, 6, "wrc" + s)
-        tiles += [b.transistor("nfet_01v8_lvt", 2, 0.15, "bot" + s, "ps", "cmfb", "vss"),
+        tiles += [b.transistor("nfet_01v8_lvt", 2, 0.15, "bot" + s, "ps", "cmfb", "vss", low=True),
                   b.transistor("nfet_01v8_lvt", 2, 0.15, "vbn", "pa", "bot" + s, "vss")]
         sides.append(tiles)
     centre = b.tgate("outp", "outn", "ps", "psb", 4, 6, "weq")
-    centre.append(b.transistor("nfet_01v8_lvt", 2, 0.15, "cmfb", "psb", "cmfb", "vss"))
+    centre.append(b.transistor("nfet_01v8_lvt", 2, 0.15, "cmfb", "psb", "cmfb", "vss", low=True))
     result.append((sides[0], centre, sides[1]))
 
     # reference switches
@@ -553,7 +571,11 @@ def plan(b):
 def build():
     b = Builder()
     entries = plan(b)
-    rows = [Row(*entry) for entry in entries[:-1]]
+    # the cmfb row's control node and refresh plates run under it, reached from straps under the
+    # devices. clock risers that crossed or ran beside them in the channel above coupled 1.1 fF
+    # from pa and 1.5 fF from ps onto the control node, each against less from its complement
+    rows = [Row(*entries[0], below=CONTROL)]
+    rows += [Row(*entry) for entry in entries[1:-1]]
     rows.append(Row(*entries[-1], above=list(COLLECT.items())))
 
     # spines for every net that leaves its row, just outside the rows that it passes, on
@@ -571,7 +593,7 @@ def build():
     taken = []
     for net in shared:
         low, high = min(reach[net]), max(reach[net])
-        passed = rows[low + 1:high + 1]
+        passed = rows[low + (net not in rows[low].below):high + 1]
         xs = [x for row in rows for n, x, _ in row.risers if n == net]
         right = sum(xs) / len(xs) > 0.5 or net in ("botsn", "botfn")
         if right:

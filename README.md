@@ -120,12 +120,12 @@ Layout
 4 x 4 common-centroid array inside a ring of dummy units tied to vss. Bottom plates on metal3 go to
 the switched side and top plates, through via3 to metal4, to the summing nodes. The input pair is
 laid out as ABBA units about one centroid, the n-side switches mirror the p-side ones, and every
-switch PMOS has an n-well of its own. The summing nodes, outputs, bottom plates and the CMFB's
-control node and refresh plates each run on a routing track of their own with a free track beside
-it, and no clock riser runs up a row beside one of theirs where the pin leaves room: clock edges
-coupling into the CMFB's control side had put the output common mode 37 to 48 mV off (Design
-failures, section Start-up common mode off with the extracted mdac). The cell is 236.9 x 208.4 um
-(49362 um2).
+switch PMOS has an n-well of its own. The summing nodes, outputs and bottom plates each run on a
+routing track of their own with a free track beside it, and no clock riser runs up a row beside
+one of theirs where the pin leaves room. The CMFB's control node and refresh plates run in a
+channel under the CMFB row, reached from straps under their devices, so no clock riser crosses or
+runs beside them (Design failures, section Start-up common mode off with the extracted mdac). The
+cell is 239.5 x 203.1 um (48651 um2).
 
 Magic's netlist has one instance a finger. `make extract` runs `signoff extract` and folds the
 identical fingers of each device into one instance with m (`astpipe/fingers.py`), which gives the
