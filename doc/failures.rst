@@ -365,6 +365,57 @@ Start-up common mode off with the extracted mdac
    figure by 0.05 mV at tt (L1), and with KLU; at reltol = 1e-5 instead of 1e-4 the tt figure
    moved by 0.08 mV (9.93 against 9.85 mV, L2).
 
+   Run L3 traced the remaining couplings in Magic's extraction back to the drawing. Most of them
+   were crossings, not parallel runs. Every clock riser (metal3) whose track lay above the control
+   node's in the CMFB row's channel crossed its trunk (metal2) at about 0.13 fF, eight times for
+   pa, four for pab, eleven for ps and seven for psb, and the same held for the refresh plates.
+   Magic also counts sidewall coupling across up to 8 um, and the pa riser of each bias-side
+   refresh switch ran 3.2 um from a control-node riser with nothing between them. That is the
+   1.1 fF from pa that moving the spines and freeing tracks had not changed.
+
+   The control node and the refresh plates now run in a channel under the CMFB row. The
+   control-side switches and the dummy have both diffusion straps under the device, and each
+   refresh capacitor has its top plate brought out below it, so their risers go down while every
+   clock riser goes up from a gate. The control node takes the bottom track, and the plates lie
+   between it and the tiles' well straps. Magic's coupling from the clocks, in fF, before and after
+   the change:
+
+   ============  =====  =====  =====  =====
+   net, layout   pa     pab    ps     psb
+   ============  =====  =====  =====  =====
+   cmfb, before  1.07   0.49   1.50   1.11
+   cmfb, after   0.01   0.00   0.14   0.13
+   topp, before  0.15   0.32   0.33   0.71
+   topp, after   0.06   0.19   0.06   0.19
+   botp, before  0.45   0.16   0.56   0.16
+   botp, after   0.04   0.00   0.12   0.00
+   ============  =====  =====  =====  =====
+
+   The n-side plates read the same to within 0.2 fF. What is left on the control node lies inside
+   its switches and the dummy, balanced between ps and psb.
+
+   The offset did not follow the couplings. At ss_hot the start-up bench
+   (``signoff sim signoff/astpipe.toml startup --corner ss_hot``) gave 11.50 mV before the change,
+   with the regular-threshold park devices, and 11.76 mV after it. With the control node on the track next to the tiles it gave 12.39 mV,
+   because the well straps of the switches then coupled 0.37 fF each into it. All four corners
+   on the adopted layout (``--corner tt,ss_cold,ss_hot,ff_cold -j 2``) gave 9.97 mV at tt,
+   7.80 at ss_cold, 11.76 at ss_hot and 7.44 at ff_cold. A variant that kept the channel above the
+   row but put the control node and plates on its top tracks, with each phase's trunk as long as
+   its complement's, gave 7.41 mV at ss_hot. It leaves 0.95 fF from pa against 0.47 fF from pab on
+   the control node, and that difference cancels part of an offset that has another cause, so
+   it was not adopted.
+
+   The cause lies in the devices, not in the wiring. The same ss_hot deck run by hand on the
+   extracted netlist with every wiring capacitor deleted gave 11.88 mV, and with the schematic mdac
+   (``--schematic``) 2.25 mV. The schematic with the amplifier's devices split into the drawn
+   fingers (at most 12 um wide, with m) gave 11.68 mV, 8.52 mV with only the PMOS devices split
+   and 5.45 mV with only the NMOS ones. The models' width dependence gives the drawn fingers other
+   currents at the bias cell's gate voltages than the single wide devices that the bias replicas
+   were sized against, and the CMFB corrects this with a control voltage away from vbn. The clock
+   couplings of the earlier layout had cancelled about 2 mV of it at ss_hot. A fix writes the
+   amplifier's schematic as the drawn fingers and sizes the bias replicas again against them; it
+   was not made, and startup_cm_budget stays in the pending list.
+
 Folded fingers sharing one mismatch draw
    In the folded netlist each group of identical fingers is one instance with m, and a copy made
    with m shares one mismatch draw, so a group draws the mismatch of a single finger for all of
