@@ -401,9 +401,9 @@ Start-up common mode off with the extracted mdac
    on the adopted layout (``--corner tt,ss_cold,ss_hot,ff_cold -j 2``) gave 9.97 mV at tt,
    7.80 at ss_cold, 11.76 at ss_hot and 7.44 at ff_cold. A variant that kept the channel above the
    row but put the control node and plates on its top tracks, with each phase's trunk as long as
-   its complement's, gave 7.41 mV at ss_hot. It leaves 0.95 fF from pa against 0.47 fF from pab on
-   the control node, and that difference cancels part of an offset that has another cause, so
-   it was not adopted.
+   its complement's, gave 4.97 mV at tt, 3.83 at ss_cold, 7.41 at ss_hot and 1.54 at ff_cold. It
+   leaves 0.95 fF from pa against 0.47 fF from pab on the control node, and that difference
+   cancels part of an offset that has another cause, so it was not adopted.
 
    The cause lies in the devices, not in the wiring. The same ss_hot deck run by hand on the
    extracted netlist with every wiring capacitor deleted gave 11.88 mV, and with the schematic mdac
