@@ -104,7 +104,6 @@ class Pipeline:
     vref: float = VREF
     tracking_level: np.ndarray | None = None
     tracking_lag: np.ndarray | None = None
-    common_mode: float = 0.9
 
     @classmethod
     def ideal(cls, comparator_offsets=None, vref=VREF):
@@ -120,13 +119,11 @@ class Pipeline:
         return (np.asarray(v)[:, None] >= thresholds[None, :]).astype(int)
 
     def sampled(self, vin, slope):
-        """The differential input that the sampling network holds, each side lagging its pin by its own
-        level's tracking delay, for an input moving at slope (V/s, differential)."""
+        """The differential input that the sampling network holds, lagging the pins by the tracking delay
+        at its level, for an input moving at slope (V/s)."""
         if self.tracking_lag is None:
             return vin
-        side = self.common_mode + vin / 2, self.common_mode - vin / 2
-        lag = sum(np.interp(level, self.tracking_level, self.tracking_lag) for level in side)
-        return vin - np.asarray(slope, dtype=float) / 2 * lag
+        return vin - np.asarray(slope, dtype=float) * np.interp(vin, self.tracking_level, self.tracking_lag)
 
     def convert(self, vin, rng=None, slope=None):
         """Stage bits, residues and codes of differential inputs at the sampling instants, moving at slope

@@ -319,34 +319,25 @@ def test_phase_load_without_gates_on_an_early_phase_fails(tmp_path):
 
 def test_tracking_lag_of_a_delayed_copy():
     time = np.linspace(0, 300e-9, 30001)
-    pin = np.interp(time, [0, 10e-9, 150e-9, 290e-9], [0.15, 0.15, 0.85, 0.15])
+    pin = np.interp(time, [0, 10e-9, 150e-9, 290e-9], [-0.7, -0.7, 0.7, -0.7])
     held = np.interp(time - 300e-12, time, pin)
-    lag = tracking.lags(time, pin, held, slope=0.7 / 140e-9)
+    lag = tracking.lags(time, pin, held, slope=1.4 / 140e-9)
     assert lag == pytest.approx(np.full(tracking.LEVELS.size, 300e-12), rel=1e-3)
 
 
 def test_tracking_lag_is_the_mean_of_both_ramps():
     time = np.linspace(0, 300e-9, 30001)
-    pin = np.interp(time, [0, 10e-9, 150e-9, 290e-9], [0.15, 0.15, 0.85, 0.15])
+    pin = np.interp(time, [0, 10e-9, 150e-9, 290e-9], [-0.7, -0.7, 0.7, -0.7])
     rising = time < 150e-9
-    held = np.where(rising, np.interp(time - 200e-12, time, pin), np.interp(time - 400e-12, time, pin))
-    assert tracking.lags(time, pin, held, slope=0.7 / 140e-9) == pytest.approx(np.full(tracking.LEVELS.size, 300e-12), rel=2e-3)
+    # an offset of 1 mV between the held charge and the pins cancels in the mean
+    held = np.where(rising, np.interp(time - 200e-12, time, pin), np.interp(time - 400e-12, time, pin)) + 1e-3
+    assert tracking.lags(time, pin, held, slope=1.4 / 140e-9) == pytest.approx(np.full(tracking.LEVELS.size, 300e-12), rel=2e-3)
 
 
 def test_tracking_input_short_of_a_level_fails():
     time = np.linspace(0, 300e-9, 3001)
-    pin = np.interp(time, [0, 150e-9, 300e-9], [0.15, 0.7, 0.15])
+    pin = np.interp(time, [0, 150e-9, 300e-9], [-0.7, 0.3, -0.7])
     with pytest.raises(ValueError):
-        tracking.lags(time, pin, pin, slope=0.55 / 150e-9)
+        tracking.lags(time, pin, pin, slope=1.0 / 150e-9)
     with pytest.raises(ValueError):
         tracking.lags(time, time, time)
-
-
-def test_net_wiring_sums_every_capacitor_on_the_net(tmp_path):
-    netlist = tmp_path / "mdac.spice"
-    netlist.write_text(".subckt mdac sump botsp vss\nC1 sump vss 10f\nC2 botsp sump 2.5f\nC3 botsp vss 1e-15\n.ends\n"
-                       ".subckt other sump vss\nC1 sump vss 100f\n.ends\n")
-    assert tracking.net_wiring(netlist, "sump") == pytest.approx(12.5e-15)
-    assert tracking.net_wiring(netlist, "botsp") == pytest.approx(3.5e-15)
-    with pytest.raises(ValueError):
-        tracking.net_wiring(netlist, "sump", cell="stage")

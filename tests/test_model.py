@@ -173,20 +173,18 @@ def test_block_parameters_reach_every_stage():
 
 
 def test_a_constant_tracking_lag_is_a_delay():
-    levels = np.array([0.6, 0.9, 1.2])
     pipeline = model.Pipeline.ideal()
-    pipeline.tracking_level, pipeline.tracking_lag = levels, np.full(3, 100e-12)
-    # each side lags 100 ps, so the held difference is the input 100 ps earlier
+    pipeline.tracking_level, pipeline.tracking_lag = np.array([-0.6, 0.0, 0.6]), np.full(3, 100e-12)
     assert pipeline.sampled(np.array([0.2]), np.array([1e6]))[0] == pytest.approx(0.2 - 1e6 * 100e-12)
     assert pipeline.sampled(np.array([0.2]), np.array([0.0]))[0] == 0.2
 
 
-def test_a_tracking_lag_that_grows_with_level_is_even_in_the_input():
+def test_the_tracking_lag_is_taken_at_the_input_level():
     pipeline = model.Pipeline.ideal()
-    pipeline.tracking_level, pipeline.tracking_lag = np.array([0.6, 0.9, 1.2]), np.array([100e-12, 200e-12, 300e-12])
-    # at +0.4 V the sides sit at 1.1 and 0.7 V: 266.7 and 133.3 ps, 400 ps in all
-    held = pipeline.sampled(np.array([0.4, -0.4]), np.array([2e6, 2e6]))
-    assert held == pytest.approx([0.4 - 1e6 * 400e-12, -0.4 - 1e6 * 400e-12])
+    pipeline.tracking_level, pipeline.tracking_lag = np.array([-0.6, 0.0, 0.6]), np.array([300e-12, 500e-12, 300e-12])
+    # at +-0.3 V the lag is 400 ps, at 0 V 500 ps
+    held = pipeline.sampled(np.array([0.3, -0.3, 0.0]), np.array([2e6, -2e6, 2e6]))
+    assert held == pytest.approx([0.3 - 2e6 * 400e-12, -0.3 + 2e6 * 400e-12, -2e6 * 500e-12])
 
 
 def test_no_tracking_table_leaves_the_input():

@@ -43,16 +43,15 @@ def rms(difference):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_model_comes_closer_to_the_transistor_codes_than_the_ideal_transfer(corner):
-    # both are compared at the instant that suits the model best, since the switches' turn-off moves
-    # the sampling instant by a fraction of a nanosecond, a delay that costs no SNDR
+    # each is taken at the instant that suits it best, since the switches' turn-off moves the sampling
+    # instant by a fraction of a nanosecond, a delay that costs no SNDR
     vin, codes = transistor_sine(corner)
     pipeline = noiseless_model(corner)
     ideal = model.Pipeline.ideal(vref=pipeline.vref)
     errors = [rms(codes_at_shift(pipeline, vin, shift) - codes) for shift in SHIFTS]
     best = SHIFTS[int(np.argmin(errors))]
-    difference = codes_at_shift(pipeline, vin, best) - codes
-    assert np.max(np.abs(difference)) <= 1
-    assert rms(difference) < rms(codes_at_shift(ideal, vin, best) - codes)
+    assert np.max(np.abs(codes_at_shift(pipeline, vin, best) - codes)) <= 1
+    assert min(errors) < min(rms(codes_at_shift(ideal, vin, shift) - codes) for shift in SHIFTS)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

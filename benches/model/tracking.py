@@ -1,39 +1,16 @@
 import numpy as np
 
-from astpipe.fingers import logical_lines
+from .common import fill, read_wave, run_deck
 
-from .common import CELLS, fill, read_wave, run_deck, value
-
-LOW, HIGH = 0.55, 1.25
-SLOPE = 5e6
-LEVELS = np.round(np.arange(0.6, 1.2001, 0.05), 3)
-LEAD = 20e-9
+LOW, HIGH = -0.7, 0.7
+SLOPE = 10e6
+LEVELS = np.round(np.arange(-0.6, 0.6001, 0.1), 3)
+LEAD = 100e-9
 
 
-def net_wiring(netlist, net, cell="mdac"):
-    """Every extracted capacitor of the cell that touches net, summed as if to ground."""
-    with open(netlist) as handle:
-        lines = logical_lines(handle.readlines())
-    inside, total, found = False, 0.0, False
-    for line in lines:
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1] == cell
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] == "c" and len(words) >= 4 and net in words[1:3]:
-            total += value(words[3])
-    if not found:
-        raise ValueError(f"{netlist}: no {cell} subcircuit")
-    return total
-
-
-def lags(time, pin, held, slope=SLOPE, levels=LEVELS, common=0.4):
-    """Tracking delay at each input level, the mean of the rising and the falling ramp."""
+def lags(time, pin, held, slope=SLOPE, levels=LEVELS, common=0.0):
+    """Tracking delay at each input level, the mean of the rising and the falling ramp, which also
+    cancels any offset between the held charge and the pins."""
     time, pin, held = (np.asarray(wave, dtype=float) for wave in (time, pin, held))
     turn = int(np.argmax(pin))
     if turn in (0, pin.size - 1):
@@ -52,15 +29,14 @@ def lags(time, pin, held, slope=SLOPE, levels=LEVELS, common=0.4):
     return np.array(out)
 
 
-def tracking(folder, header, netlist, reltol=1e-6):
-    """Delay of the charge held on one side's capacitors behind its input pin, by input level."""
+def tracking(folder, header, netlist, reltol=1e-5):
+    """Delay of the differential charge held on the first stage's capacitors behind its input pins, by
+    input level, with every switch on the bottom plates in place."""
     rise = LEAD
     top = rise + (HIGH - LOW) / SLOPE
     fall = top + (HIGH - LOW) / SLOPE
-    values = {"header": header, "tgate": f"{CELLS}/tgate.sp", "low": LOW, "high": HIGH,
-              "rise": f"{rise:.6e}", "top": f"{top:.6e}", "fall": f"{fall:.6e}",
-              "wire_bottom": f"{net_wiring(netlist, 'botsp'):.6e}", "wire_sum": f"{net_wiring(netlist, 'sump'):.6e}",
-              "reltol": reltol}
+    values = {"header": header, "netlist": netlist, "low": LOW, "high": HIGH,
+              "rise": f"{rise:.6e}", "top": f"{top:.6e}", "fall": f"{fall:.6e}", "reltol": reltol}
     _, cpu = run_deck(folder, "tracking", fill("tracking.sp", values))
     wave = read_wave(folder, "tracking.txt", ("pin", "held"))
     inside = wave["time"] > rise

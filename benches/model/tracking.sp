@@ -1,43 +1,60 @@
-tracking of a fast input by one side of the first stage's sampling network
+tracking of a fast differential input by the first stage's sampling network
 
 .include {{header}}
-.include {{tgate}}
+.include {{netlist}}
 
-* supplies and the sampling phase, held on
+* supplies and bias
 vvdd vdd 0 {vdd}
-vvcmi vcmi 0 0.4
+ibias 0 ibias 10u
+rbias ibias 0 1meg
+cbias ibias 0 1p
+
+* references through the package, with the converter's own decoupling
+vrefpsrc vrefpsrc 0 1.2
+rrefp vrefpsrc vrefpl 5
+lrefp vrefpl vrefp 2n
+vrefnsrc vrefnsrc 0 0.6
+rrefn vrefnsrc vrefnl 5
+lrefn vrefnl vrefn 2n
+vcmsrc vcmsrc 0 0.9
+rcm vcmsrc vcml 5
+lcm vcml vcm 2n
+xdrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+xdrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+
+* held in the sampling phase, every reference switch open
 vps ps 0 {vdd}
 vpsb psb 0 0
-vpse pse 0 {vdd}
+vpa pa 0 0
+vpab pab 0 {vdd}
 
-* input pin driven through the bench's 50 ohm, up across the range and back down at a fixed slope
-vinsrc insrc 0 pwl(0 {{low}} {{rise}} {{low}} {{top}} {{high}} {{fall}} {{low}})
-rin insrc inp 50
+* input pins driven through the bench's 50 ohm, the difference up across the range and back down
+vinp inpsrc 0 pwl(0 {0.9+{{low}}/2} {{rise}} {0.9+{{low}}/2} {{top}} {0.9+{{high}}/2} {{fall}} {0.9+{{low}}/2})
+vinn innsrc 0 pwl(0 {0.9-{{low}}/2} {{rise}} {0.9-{{low}}/2} {{top}} {0.9-{{high}}/2} {{fall}} {0.9-{{low}}/2})
+rinp inpsrc inp 50
+rinn innsrc inn 50
 
-* one side as the mdac draws it, a half-size input gate on each capacitor
-xins inp bots ps psb vdd 0 tgate wn=15 wp=70
-xinf inp botf ps psb vdd 0 tgate wn=15 wp=70
-xcs sum bots sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
-xcf sum botf sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
-xtop sum pse vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* device, the drawn first stage with every switch that loads its bottom plates
+xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
+xs1 inp inn o1p o1n vrefp vrefn vcm vcmi 0 vdd 0 vdd 0 vdd ps psb ps psb pa pab vbp vbpc vbnc vbn vdd 0 mdac
+xnextp o1p vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xnextn o1n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* bottom-plate and summing-node wiring of the drawn mdac
-cwbots bots 0 {{wire_bottom}}
-cwbotf botf 0 {{wire_bottom}}
-cwsum sum 0 {{wire_sum}}
-
-.ic v(bots)={{low}} v(botf)={{low}} v(sum)=0.4
+* a head start for the bias lines and the common-mode loop
+.ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
+.ic v(xs1.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
 
 * probes
-.save v(inp) v(bots) v(botf) v(sum) v(vcmi)
+.save v(inp) v(inn) v(xs1.botsp) v(xs1.botfp) v(xs1.sump) v(xs1.botsn) v(xs1.botfn) v(xs1.sumn)
 
-.options reltol={{reltol}} vntol=1e-9 abstol=1e-15
+.options klu reltol={{reltol}}
 
 .control
 set num_threads=1
-tran 5p {{fall}} 0 5p uic
-let pin = v(inp) - v(vcmi)
-let held = (v(bots) + v(botf)) / 2 - v(sum)
+tran 10p {{fall}} 0 10p uic
+let pin = v(inp) - v(inn)
+let held = (v(xs1.botsp) + v(xs1.botfp)) / 2 - v(xs1.sump) - (v(xs1.botsn) + v(xs1.botfn)) / 2 + v(xs1.sumn)
 set wr_singlescale
 set wr_vecnames
 wrdata tracking.txt pin held
