@@ -1,0 +1,102 @@
+import re
+import sys
+
+from .blocks import value
+from .fingers import logical_lines
+
+GROUND = "vss"
+NAME = re.compile(r"[a-z][a-z0-9]*(_[a-z0-9]+)*")
+
+# the mdac's ports under the benches' node names, for the stage under test and the one it drives
+PORTS = {
+    "first": {"inp": "inp", "inn": "inn", "outp": "o1p", "outn": "o1n",
+              "dp": "dp1", "dpb": "dp1b", "dz": "dz1", "dzb": "dz1b", "dn": "dn1", "dnb": "dn1b",
+              "ps": "p1", "psb": "p1b", "pse": "p1e", "pseb": "p1eb", "pa": "p2", "pab": "p2b"},
+    "next": {"inp": "o1p", "inn": "o1n", "outp": "o2p", "outn": "o2n",
+             "dp": "dp2", "dpb": "dp2b", "dz": "dz2", "dzb": "dz2b", "dn": "dn2", "dnb": "dn2b",
+             "ps": "p2", "psb": "p2b", "pse": "p2e", "pseb": "p2eb", "pa": "p1", "pab": "p1b"},
+}
+SHARED = ("vrefp", "vrefn", "vcm", "vcmi", "vbp", "vbpc", "vbnc", "vbn", "vdd")
+SUFFIX = {"first": "", "next": "2"}
+
+
+def net_wiring(path, cell="mdac"):
+    """Ports of the cell and the wiring capacitance on each of its nets, every capacitor counted
+    in full on both of its nets."""
+    with open(path) as handle:
+        lines = logical_lines(handle.readlines())
+    ports = None
+    totals = {}
+    inside = False
+    for number, line in enumerate(lines, 1):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell
+            if inside:
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] != "c":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"{path}:{number}: capacitor {words[0]} has no value")
+        capacitance = value(words[3])
+        for net in (words[1].lower(), words[2].lower()):
+            totals[net] = totals.get(net, 0.0) + capacitance
+    if ports is None:
+        raise ValueError(f"{path}: no subcircuit {cell}")
+    if not totals:
+        raise ValueError(f"{path}: no wiring capacitance in {cell}")
+    return ports, totals
+
+
+def bench_node(net, stage, ports):
+    """The node name that the benches give an extracted net of the given stage."""
+    if net in ports:
+        if net in SHARED:
+            return net
+        if net not in PORTS[stage]:
+            raise ValueError(f"port {net} has no node in the benches")
+        return PORTS[stage][net]
+    if not NAME.fullmatch(net):
+        raise ValueError(f"net {net} has no name that a bench can reach")
+    parts = net.split("_")
+    if parts[0].startswith("x"):
+        return ".".join([parts[0] + SUFFIX[stage], *parts[1:]])
+    if len(parts) > 1:
+        raise ValueError(f"net {net} is neither an mdac net nor inside an instance")
+    return net + SUFFIX[stage]
+
+
+def include_lines(ports, totals, stage):
+    prefix = "cw1" if stage == "first" else "cw2"
+    lines = []
+    for net in sorted(totals):
+        if net == GROUND:
+            continue
+        node = bench_node(net, stage, ports)
+        lines.append(f"{prefix}_{node.replace('.', '_')} {node} 0 {totals[net] * 1e15:.2f}f")
+    return lines
+
+
+def write(netlist, first, following):
+    ports, totals = net_wiring(netlist)
+    missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS["first"]]
+    if missing:
+        raise ValueError(f"{netlist}: ports {', '.join(missing)} have no node in the benches")
+    for stage, path in (("first", first), ("next", following)):
+        lines = include_lines(ports, totals, stage)
+        with open(path, "w") as handle:
+            handle.write(f"* wiring of the extracted mdac as the {stage} stage, each net's capacitance summed as if to ground\n")
+            handle.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: python -m astpipe.wiring NETLIST FIRST_INCLUDE NEXT_INCLUDE")
+    write(*sys.argv[1:])

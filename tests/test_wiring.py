@@ -1,0 +1,81 @@
+import pytest
+
+from astpipe import wiring
+
+CASE = "tests/cases/wiring_mdac.spice"
+
+
+def capacitors(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        name, node, ground, farads = line.split()
+        assert ground == "0" and farads.endswith("f")
+        assert name not in found
+        found[node] = float(farads[:-1])
+    return found
+
+
+def test_nets_summed_as_if_to_ground():
+    ports, totals = wiring.net_wiring(CASE)
+    assert ports[:4] == ["inp", "inn", "outp", "outn"]
+    femto = {net: round(c * 1e15, 6) for net, c in totals.items()}
+    assert femto["sump"] == 42.5
+    assert femto["outp"] == 24
+    assert femto["cmfb"] == 5.5
+    assert femto["xcmfb_topp"] == 4.5
+    assert femto["vss"] == 69
+    assert "comparator" not in femto and femto["inp"] == 1
+
+
+def test_first_stage_names(tmp_path):
+    first, following = tmp_path / "first.inc", tmp_path / "next.inc"
+    wiring.write(CASE, first, following)
+    nodes = capacitors(first)
+    assert nodes == {"sump": 42.5, "botsp": 10, "xota.tail": 2.5, "o1p": 24, "cmfb": 5.5,
+                     "xcmfb.topp": 4.5, "xcmfb.botp": 7, "xcmfb.xsop.well": 12, "p1": 3, "inp": 1, "p1e": 1}
+
+
+def test_next_stage_names(tmp_path):
+    first, following = tmp_path / "first.inc", tmp_path / "next.inc"
+    wiring.write(CASE, first, following)
+    nodes = capacitors(following)
+    assert nodes == {"sump2": 42.5, "botsp2": 10, "xota2.tail": 2.5, "o2p": 24, "cmfb2": 5.5,
+                     "xcmfb2.topp": 4.5, "xcmfb2.botp": 7, "xcmfb2.xsop.well": 12, "p2": 3, "o1p": 1, "p2e": 1}
+
+
+def test_shared_ports_keep_their_names():
+    assert wiring.bench_node("vcmi", "next", ["vcmi"]) == "vcmi"
+    assert wiring.bench_node("vdd", "first", ["vdd"]) == "vdd"
+
+
+@pytest.mark.parametrize("net", ["a_120_n40#", "w_n31_n98#", "bot_extra"])
+def test_unlabelled_net_fails(net):
+    with pytest.raises(ValueError):
+        wiring.bench_node(net, "first", ["inp"])
+
+
+def test_unknown_port_fails(tmp_path):
+    path = tmp_path / "mdac.spice"
+    path.write_text(".subckt mdac inp trim vss\nC0 inp trim 1f\n.ends mdac\n")
+    with pytest.raises(ValueError):
+        wiring.write(path, tmp_path / "first.inc", tmp_path / "next.inc")
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        wiring.net_wiring(tmp_path / "absent.spice")
+    path = tmp_path / "mdac.spice"
+    path.write_text(".subckt ota inp inn\nC0 inp inn 1f\n.ends ota\n")
+    with pytest.raises(ValueError):
+        wiring.net_wiring(path)
+    path.write_text(".subckt mdac inp inn vss\nX1 inp inn sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends mdac\n")
+    with pytest.raises(ValueError):
+        wiring.net_wiring(path)
+    path.write_text(".subckt mdac inp inn vss\nC0 inp inn one\n.ends mdac\n")
+    with pytest.raises(ValueError):
+        wiring.net_wiring(path)
+    path.write_text(".subckt mdac inp inn vss\nC0 inp inn\n.ends mdac\n")
+    with pytest.raises(ValueError):
+        wiring.net_wiring(path)
