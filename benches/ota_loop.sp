@@ -3,6 +3,9 @@ open-loop margins of the first-stage amplifier, differential, common mode and bo
 .include ../cells/tgate.sp
 .include ../cells/ota.sp
 .include ../cells/cmfb.sp
+.include ../cells/bias.sp
+.include ../cells/comparator.sp
+.include ../cells/ladder.sp
 
 * supplies and bias
 vvdd vdd 0 {vdd}
@@ -10,7 +13,7 @@ ibias 0 ibias 10u
 rbias ibias 0 1meg
 cbias ibias 0 1p
 
-* references through the package, with the converter's own decoupling
+* references through the package, with the converter's own decoupling and ladder
 vrefpsrc vrefpsrc 0 1.2
 rrefp vrefpsrc vrefpl 5
 lrefp vrefpl vrefp 2n
@@ -23,6 +26,7 @@ lcm vcml vcm 2n
 xdrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 xdrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+xlad vrefp vrefn vtm2 vtm1 vtmid vtp1 vtp2 0 ladder
 
 * phases and decoded levels, D = 0 in both stages
 * the transient runs twelve regular cycles, so that the switched-capacitor common-mode loop
@@ -168,41 +172,17 @@ xrzp vcm botsp dz1 dz1b vdd 0 tgate wn=40 wp=40
 xrpn botsn dn1b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrnn botsn dp1 vrefn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrzn vcm botsn dz1 dz1b vdd 0 tgate wn=40 wp=40
-xota gaten gatep o1p o1n cmfbota vbp vbpc vbnc vbn vdd 0 ota
+xota gaten gatep o1p o1n cmfb vbp vbpc vbnc vbn vdd 0 ota
 xcmfb o1p o1n cmfbret vcm vbn p1 p1b p2 p2b vdd 0 cmfb
 xeq o1p o1n p1 p1b vdd 0 tgate wn=4 wp=6
-* wiring from the extracted mdac, every capacitor on a net summed as if to ground
-cwsp sump 0 90f
-cwsn sumn 0 89f
-cwbsp botsp 0 147f
-cwbfp botfp 0 131f
-cwbsn botsn 0 148f
-cwbfn botfn 0 132f
-cwop o1p 0 124f
-cwon o1n 0 130f
-cwc cmfbota 0 117f
-cwt xota.tail 0 295f
-cwfp xota.foldp 0 117f
-cwfn xota.foldn 0 124f
-cwlp xota.loadp 0 51f
-cwln xota.loadn 0 52f
-cwgp xota.gatep 0 39f
-cwgn xota.gaten 0 40f
-cwpp xota.gpp 0 44f
-cwpn xota.gpn 0 43f
-cwshp xota.shiftp 0 39f
-cwshn xota.shiftn 0 38f
-cwspp xota.shpp 0 38f
-cwspn xota.shpn 0 37f
-
 * loop breaks, zero at dc
 * each pairs a series voltage source with a shunt current source for double injection
 vtp gatep sump dc 0 ac 0
 vtn gaten sumn dc 0 ac 0
 itp 0 gatep dc 0 ac 0
 itn 0 gaten dc 0 ac 0
-vtc cmfbota cmfbret dc 0 ac 0
-itc 0 cmfbota dc 0 ac 0
+vtc cmfb cmfbret dc 0 ac 0
+itc 0 cmfb dc 0 ac 0
 
 * booster loop breaks, absent until the booster runs
 * each booster input is driven through 1 F, which leaves its dc point alone and opens its
@@ -237,37 +217,41 @@ xrzn2 vcm botsn2 dz2 dz2b vdd 0 tgate wn=40 wp=40
 xota2 sumn2 sump2 o2p o2n cmfb2 vbp vbpc vbnc vbn vdd 0 ota
 xcmfb2 o2p o2n cmfb2 vcm vbn p2 p2b p1 p1b vdd 0 cmfb
 xeq2 o2p o2n p2 p2b vdd 0 tgate wn=4 wp=6
-* wiring from the extracted mdac, every capacitor on a net summed as if to ground
-cwsp2 sump2 0 90f
-cwsn2 sumn2 0 89f
-cwbsp2 botsp2 0 147f
-cwbfp2 botfp2 0 131f
-cwbsn2 botsn2 0 148f
-cwbfn2 botfn2 0 132f
-cwop2 o2p 0 124f
-cwon2 o2n 0 130f
-cwc2 cmfb2 0 117f
-cwt2 xota2.tail 0 295f
-cwfp2 xota2.foldp 0 117f
-cwfn2 xota2.foldn 0 124f
-cwlp2 xota2.loadp 0 51f
-cwln2 xota2.loadn 0 52f
-cwgp2 xota2.gatep 0 39f
-cwgn2 xota2.gaten 0 40f
-cwpp2 xota2.gpp 0 44f
-cwpn2 xota2.gpn 0 43f
-cwshp2 xota2.shiftp 0 39f
-cwshn2 xota2.shiftn 0 38f
-cwspp2 xota2.shpp 0 38f
-cwspn2 xota2.shpn 0 37f
+* comparators of both stages, each on its stage's input
+xch1 inp inn vtp1 vtm1 p1b h1 h1b vdd 0 comparator
+xcl1 inp inn vtm1 vtp1 p1b l1 l1b vdd 0 comparator
+xch2 o1p o1n vtp1 vtm1 p2b h2 h2b vdd 0 comparator
+xcl2 o1p o1n vtm1 vtp1 p2b l2 l2b vdd 0 comparator
 
-* loads, estimated
-ccmp1p inp 0 20f
-ccmp1n inn 0 20f
-ccmp2p o1p 0 20f
-ccmp2n o1n 0 20f
-xnextp o2p vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* third stage's input on the next stage's outputs: input gates, Cs and Cf with the switches on
+* their bottom plates, top-plate switches and comparators, driven as the first stage's, whose
+* decoded levels it shares at D = 0. its amplifier is left out, since only Cs and Cf join it to
+* the second stage's outputs, and so is its wiring, which loads only the second stage. vcm stands
+* in for its own outputs
+xcsp3 sump3 botsp3 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfp3 sump3 botfp3 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcsn3 sumn3 botsn3 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xcfn3 sumn3 botfn3 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=4
+xinsp3 o2p botsp3 p1 p1b vdd 0 tgate wn=15 wp=70
+xinfp3 o2p botfp3 p1 p1b vdd 0 tgate wn=15 wp=70
+xinsn3 o2n botsn3 p1 p1b vdd 0 tgate wn=15 wp=70
+xinfn3 o2n botfn3 p1 p1b vdd 0 tgate wn=15 wp=70
+xtopp3 sump3 p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtopn3 sumn3 p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfbp3 vcm botfp3 p2 p2b vdd 0 tgate wn=15 wp=45
+xfbn3 vcm botfn3 p2 p2b vdd 0 tgate wn=15 wp=45
+xrpp3 botsp3 dp1b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrnp3 botsp3 dn1 vrefn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrzp3 vcm botsp3 dz1 dz1b vdd 0 tgate wn=40 wp=40
+xrpn3 botsn3 dn1b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrnn3 botsn3 dp1 vrefn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrzn3 vcm botsn3 dz1 dz1b vdd 0 tgate wn=40 wp=40
+xch3 o2p o2n vtp1 vtm1 p1b h3 h3b vdd 0 comparator
+xcl3 o2p o2n vtm1 vtp1 p1b l3 l3b vdd 0 comparator
+
+* wiring of both mdacs from the extracted netlist, written by make extract
+.include ../build/extracted/mdac_wiring.inc
+.include ../build/extracted/mdac_wiring_next.inc
 
 * dc fixtures for the operating point
 * the summing nodes follow the outputs and the control node follows their mean,
@@ -283,14 +267,21 @@ rfixcn fixcn cmfbret 2e8
 rfix2p sump2 vcmi 1e8
 rfix2n sumn2 vcmi 1e8
 rfix2c cmfb2 vbn 1e8
+rfix3p sump3 vcmi 1e8
+rfix3n sumn3 vcmi 1e8
 
 * a head start for the bias lines and the common-mode loops
 .ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
-.ic v(cmfbret)=0.77 v(cmfbota)=0.77 v(cmfb2)=0.77 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+.ic v(cmfbret)=0.77 v(cmfb)=0.77 v(cmfb2)=0.77 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
 
+* the comparators' output latches at the D = 0 decision, so that no operating point settles
+* between their two states
+.nodeset v(h1)=0 v(h1b)={vdd} v(l1)={vdd} v(l1b)=0 v(h2)=0 v(h2b)={vdd} v(l2)={vdd} v(l2b)=0
+.nodeset v(h3)=0 v(h3b)={vdd} v(l3)={vdd} v(l3b)=0
+
 * probes
-.save v(vdd) v(vcm) v(o1p) v(o1n) v(sump) v(sumn) v(gatep) v(gaten) v(cmfbret) v(cmfbota) i(vtp) i(vtn) i(vtc)
+.save v(vdd) v(vcm) v(o1p) v(o1n) v(sump) v(sumn) v(gatep) v(gaten) v(cmfbret) v(cmfb) i(vtp) i(vtn) i(vtc)
 .save v(xota.foldp) v(xota.shiftp) v(xota.loadp) v(xota.shpp)
 
 .control
@@ -327,107 +318,155 @@ meas tran step_peak max vod from=1251n to=1291n
 let small_step_overshoot_pct = 100 * (step_peak - step_final) / step_final
 set small_step_overshoot_pct = "$&small_step_overshoot_pct"
 
-* amplify state, pinned to the transient
-let shp = tran1.amp_op - tran1.amp_sp
-let shn = tran1.amp_on - tran1.amp_sn
-let shc = (tran1.amp_op + tran1.amp_on) / 2 - tran1.amp_c
-alter vshp dc = $&shp
-alter vshn dc = $&shn
-alter vshcp dc = $&shc
-alter vshcn dc = $&shc
-op
-let supply = v(vdd)
-let cm_amp = 1000 * ((v(o1p) + v(o1n)) / 2 - (tran1.amp_op + tran1.amp_on) / 2)
-let tail_amp = 1000 * (abs(@m.xota.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
-set supply = "$&supply"
-set cm_amp = "$&cm_amp"
-set tail_amp = "$&tail_amp"
+* amplify state, pinned to the transient at output differences of -0.6, 0 and +0.6 V
+* the summing nodes keep their transient levels while the outputs open apart, and the control
+* node follows the output common mode as before. each figure is kept for each difference
+setplot new
+set store = $curplot
+foreach figure pm unity gain cmpm cmoffset tail bnpm bppm bnmhz bpmhz ratio
+  let $figure = vector(3)
+end
+set sides = ( neg mid pos )
+set differences = ( -0.6 0 0.6 )
+set index = 0
+foreach side $sides
+  let position = $index + 1
+  set position = "$&position"
+  let spread = $differences[$position] - (tran1.amp_op - tran1.amp_on)
+  let shp = tran1.amp_op - tran1.amp_sp + spread / 2
+  let shn = tran1.amp_on - tran1.amp_sn - spread / 2
+  let shc = (tran1.amp_op + tran1.amp_on) / 2 - tran1.amp_c
+  alter vshp dc = $&shp
+  alter vshn dc = $&shn
+  alter vshcp dc = $&shc
+  alter vshcn dc = $&shc
+  op
+  let supply = v(vdd)
+  let difference = v(o1p) - v(o1n)
+  let cm_amp = 1000 * ((v(o1p) + v(o1n)) / 2 - (tran1.amp_op + tran1.amp_on) / 2)
+  let tail_amp = 1000 * (abs(@m.xota.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+  set supply = "$&supply"
+  set cm_amp = "$&cm_amp"
+  set tail_amp = "$&tail_amp"
+  echo "output_difference_v_$side = $&difference"
 
-* differential loop, voltage then current injection
-alter @vtp[acmag] = 1
-alter @vtn[acmag] = 1
-alter @vtn[acphase] = 180
-ac dec 20 1k 10g
-let tvd = (v(sump) - v(sumn)) / (v(gatep) - v(gaten))
-alter @vtp[acmag] = 0
-alter @vtn[acmag] = 0
-alter @itp[acmag] = 1
-alter @itn[acmag] = 1
-alter @itn[acphase] = 180
-ac dec 20 1k 10g
-let ird = i(vtn) - i(vtp)
-let tid = ird / (ird + 2)
-let tdif = -(ac1.tvd * tid - 1) / (ac1.tvd + tid - 2)
-let magd = mag(tdif)
-let phd = 180 / pi * cph(tdif)
-meas ac fud when magd=1 fall=1
-meas ac phud find phd at=fud
-let pm_deg = 180 + phud
-let dc_gain_db = db(magd[0])
-let unity_mhz = fud / 1e6
-set pm_deg = "$&pm_deg"
-set dc_gain_db = "$&dc_gain_db"
-set unity_mhz = "$&unity_mhz"
-alter @itp[acmag] = 0
-alter @itn[acmag] = 0
+  * differential loop, voltage then current injection
+  alter @vtp[acmag] = 1
+  alter @vtn[acmag] = 1
+  alter @vtn[acphase] = 180
+  ac dec 20 1k 10g
+  set voltage = $curplot
+  let tvd = (v(sump) - v(sumn)) / (v(gatep) - v(gaten))
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  alter @itp[acmag] = 1
+  alter @itn[acmag] = 1
+  alter @itn[acphase] = 180
+  ac dec 20 1k 10g
+  let ird = i(vtn) - i(vtp)
+  let tid = ird / (ird + 2)
+  let tdif = -({$voltage}.tvd * tid - 1) / ({$voltage}.tvd + tid - 2)
+  let magd = mag(tdif)
+  let phd = 180 / pi * cph(tdif)
+  meas ac fud when magd=1 fall=1
+  meas ac phud find phd at=fud
+  let pm_deg = 180 + phud
+  let dc_gain_db = db(magd[0])
+  let unity_mhz = fud / 1e6
+  set pm_deg = "$&pm_deg"
+  set dc_gain_db = "$&dc_gain_db"
+  set unity_mhz = "$&unity_mhz"
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
 
-* common-mode loop in the amplify state
-alter @vtc[acmag] = 1
-ac dec 20 1k 10g
-let tvc = v(cmfbret) / v(cmfbota)
-alter @vtc[acmag] = 0
-alter @itc[acmag] = 1
-ac dec 20 1k 10g
-let irc = -i(vtc)
-let tic = irc / (irc + 1)
-let tcm = -(ac3.tvc * tic - 1) / (ac3.tvc + tic - 2)
-let magc = mag(tcm)
-let phc = 180 / pi * cph(tcm)
-meas ac fuca when magc=1 fall=1
-meas ac phuca find phc at=fuca
-let cm_pm_amp = 180 + phuca
-set cm_pm_amp = "$&cm_pm_amp"
-alter @itc[acmag] = 0
+  * common-mode loop
+  alter @vtc[acmag] = 1
+  ac dec 20 1k 10g
+  set voltage = $curplot
+  let tvc = v(cmfbret) / v(cmfb)
+  alter @vtc[acmag] = 0
+  alter @itc[acmag] = 1
+  ac dec 20 1k 10g
+  let irc = -i(vtc)
+  let tic = irc / (irc + 1)
+  let tcm = -({$voltage}.tvc * tic - 1) / ({$voltage}.tvc + tic - 2)
+  let magc = mag(tcm)
+  let phc = 180 / pi * cph(tcm)
+  meas ac fuca when magc=1 fall=1
+  meas ac phuca find phc at=fuca
+  let cm_pm_amp = 180 + phuca
+  set cm_pm_amp = "$&cm_pm_amp"
+  alter @itc[acmag] = 0
 
-* booster loops, each the product of the forward transfer with its input forced and the
-* level shift's transfer with the loop closed
-alter @inbst[acmag] = 1
-alter @ipbst[acmag] = 1
-ac dec 20 1k 10g
-let shiftn = v(xota.shiftp) / v(xota.foldp)
-let shiftp = v(xota.shpp) / v(xota.loadp)
-alter @inbst[acmag] = 0
-alter @ipbst[acmag] = 0
-alter cnbst capacitance = 1
-alter @vnbst[acmag] = 1
-ac dec 20 1k 10g
-let tbn = -v(xota.foldp) / v(xota.shiftp) * ac5.shiftn
-let magbn = mag(tbn)
-let phbn = 180 / pi * cph(tbn)
-meas ac fubn when magbn=1 fall=1
-meas ac phubn find phbn at=fubn
-alter @vnbst[acmag] = 0
-alter cnbst capacitance = 1e-30
-alter cpbst capacitance = 1
-alter @vpbst[acmag] = 1
-ac dec 20 1k 10g
-let tbp = -v(xota.loadp) / v(xota.shpp) * ac5.shiftp
-let magbp = mag(tbp)
-let phbp = 180 / pi * cph(tbp)
-meas ac fubp when magbp=1 fall=1
-meas ac phubp find phbp at=fubp
-alter @vpbst[acmag] = 0
-alter cpbst capacitance = 1e-30
-let booster_n_pm = 180 + ac6.phubn
-let booster_p_pm = 180 + phubp
-let booster_n_mhz = ac6.fubn / 1e6
-let booster_p_mhz = fubp / 1e6
-set booster_n_pm = "$&booster_n_pm"
-set booster_p_pm = "$&booster_p_pm"
-set booster_n_mhz = "$&booster_n_mhz"
-set booster_p_mhz = "$&booster_p_mhz"
+  * booster loops, each the product of the forward transfer with its input forced and the
+  * level shift's transfer with the loop closed
+  alter @inbst[acmag] = 1
+  alter @ipbst[acmag] = 1
+  ac dec 20 1k 10g
+  set shifts = $curplot
+  let shiftn = v(xota.shiftp) / v(xota.foldp)
+  let shiftp = v(xota.shpp) / v(xota.loadp)
+  alter @inbst[acmag] = 0
+  alter @ipbst[acmag] = 0
+  alter cnbst capacitance = 1
+  alter @vnbst[acmag] = 1
+  ac dec 20 1k 10g
+  let tbn = -v(xota.foldp) / v(xota.shiftp) * {$shifts}.shiftn
+  let magbn = mag(tbn)
+  let phbn = 180 / pi * cph(tbn)
+  meas ac fubn when magbn=1 fall=1
+  meas ac phubn find phbn at=fubn
+  let booster_n_pm = 180 + phubn
+  let booster_n_mhz = fubn / 1e6
+  set booster_n_pm = "$&booster_n_pm"
+  set booster_n_mhz = "$&booster_n_mhz"
+  alter @vnbst[acmag] = 0
+  alter cnbst capacitance = 1e-30
+  alter cpbst capacitance = 1
+  alter @vpbst[acmag] = 1
+  ac dec 20 1k 10g
+  let tbp = -v(xota.loadp) / v(xota.shpp) * {$shifts}.shiftp
+  let magbp = mag(tbp)
+  let phbp = 180 / pi * cph(tbp)
+  meas ac fubp when magbp=1 fall=1
+  meas ac phubp find phbp at=fubp
+  let booster_p_pm = 180 + phubp
+  let booster_p_mhz = fubp / 1e6
+  set booster_p_pm = "$&booster_p_pm"
+  set booster_p_mhz = "$&booster_p_mhz"
+  alter @vpbst[acmag] = 0
+  alter cpbst capacitance = 1e-30
 
-* sampling state: feedback and next stage open, outputs equalised
+  * this difference's figures
+  setplot $store
+  let pm[$index] = $pm_deg
+  let unity[$index] = $unity_mhz
+  let gain[$index] = $dc_gain_db
+  let cmpm[$index] = $cm_pm_amp
+  let cmoffset[$index] = $cm_amp
+  let tail[$index] = $tail_amp
+  let bnpm[$index] = $booster_n_pm
+  let bppm[$index] = $booster_p_pm
+  let bnmhz[$index] = $booster_n_mhz
+  let bpmhz[$index] = $booster_p_mhz
+  let ratio[$index] = min($booster_n_mhz, $booster_p_mhz) / $unity_mhz
+  let here = ratio[$index]
+  echo "pm_deg_$side = $pm_deg"
+  echo "unity_mhz_$side = $unity_mhz"
+  echo "loop_gain_1khz_db_$side = $dc_gain_db"
+  echo "cm_pm_amplify_deg_$side = $cm_pm_amp"
+  echo "cm_offset_amplify_mv_$side = $cm_amp"
+  echo "tail_margin_amplify_mv_$side = $tail_amp"
+  echo "booster_nmos_pm_deg_$side = $booster_n_pm"
+  echo "booster_pmos_pm_deg_$side = $booster_p_pm"
+  echo "booster_nmos_unity_mhz_$side = $booster_n_mhz"
+  echo "booster_pmos_unity_mhz_$side = $booster_p_mhz"
+  echo "booster_unity_ratio_$side = $&here"
+  let index = $index + 1
+  set index = "$&index"
+end
+
+* sampling state: feedback and next stage open, outputs equalised, so only the zero difference
 alter vp1 dc = $supply
 alter vp1b dc = 0
 alter vp1e dc = $supply
@@ -454,13 +493,14 @@ set cm_samp = "$&cm_samp"
 set tail_samp = "$&tail_samp"
 alter @vtc[acmag] = 1
 ac dec 20 1k 10g
-let tvs = v(cmfbret) / v(cmfbota)
+set voltage = $curplot
+let tvs = v(cmfbret) / v(cmfb)
 alter @vtc[acmag] = 0
 alter @itc[acmag] = 1
 ac dec 20 1k 10g
 let irs = -i(vtc)
 let tis = irs / (irs + 1)
-let tcs = -(ac8.tvs * tis - 1) / (ac8.tvs + tis - 2)
+let tcs = -({$voltage}.tvs * tis - 1) / ({$voltage}.tvs + tis - 2)
 let mags = mag(tcs)
 let phs = 180 / pi * cph(tcs)
 meas ac fucs when mags=1 fall=1
@@ -468,42 +508,45 @@ meas ac phucs find phs at=fucs
 let cm_pm_samp = 180 + phucs
 set cm_pm_samp = "$&cm_pm_samp"
 
-* figures
-let a = $cm_pm_amp
-let b = $cm_pm_samp
-let cm_pm_deg = (a lt b) * a + (a ge b) * b
-let a = $cm_amp
+* figures, the worst over the differences and, for the common-mode loop, the sampling state
+setplot $store
+let pm_deg = vecmin(pm)
+let booster_pm_deg = min(vecmin(bnpm), vecmin(bppm))
+let booster_unity_mhz = min(vecmin(bnmhz), vecmin(bpmhz))
+let booster_unity_ratio = vecmin(ratio)
+let cm_pm_amplify_deg = vecmin(cmpm)
+let cm_pm_deg = min(cm_pm_amplify_deg, $cm_pm_samp)
+let high = vecmax(cmoffset)
+let low = vecmin(cmoffset)
+let cm_offset_amplify_mv = (abs(high) ge abs(low)) * high + (abs(high) lt abs(low)) * low
 let b = $cm_samp
-let cm_offset_mv = (abs(a) gt abs(b)) * a + (abs(a) le abs(b)) * b
-let a = $tail_amp
-let b = $tail_samp
-let tail_margin_mv = (a lt b) * a + (a ge b) * b
-let a = $booster_n_pm
-let b = $booster_p_pm
-let booster_pm_deg = (a lt b) * a + (a ge b) * b
-let a = $booster_n_mhz
-let b = $booster_p_mhz
-let booster_unity_mhz = (a lt b) * a + (a ge b) * b
-echo "pm_deg = $pm_deg"
+let cm_offset_mv = (abs(cm_offset_amplify_mv) ge abs(b)) * cm_offset_amplify_mv + (abs(cm_offset_amplify_mv) lt abs(b)) * b
+let tail_margin_mv = min(vecmin(tail), $tail_samp)
+let loop_gain_1khz_db = vecmin(gain)
+let unity_mhz = vecmin(unity)
+let booster_nmos_pm_deg = vecmin(bnpm)
+let booster_pmos_pm_deg = vecmin(bppm)
+let booster_nmos_unity_mhz = vecmin(bnmhz)
+let booster_pmos_unity_mhz = vecmin(bpmhz)
+echo "pm_deg = $&pm_deg"
 echo "small_step_overshoot_pct = $small_step_overshoot_pct"
 echo "booster_pm_deg = $&booster_pm_deg"
-let booster_unity_ratio = booster_unity_mhz / $unity_mhz
 echo "booster_unity_mhz = $&booster_unity_mhz"
 echo "booster_unity_ratio = $&booster_unity_ratio"
 echo "cm_error_settled_mv = $cm_error_settled_mv"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
-echo "loop_gain_1khz_db = $dc_gain_db"
-echo "unity_mhz = $unity_mhz"
-echo "cm_pm_amplify_deg = $cm_pm_amp"
+echo "loop_gain_1khz_db = $&loop_gain_1khz_db"
+echo "unity_mhz = $&unity_mhz"
+echo "cm_pm_amplify_deg = $&cm_pm_amplify_deg"
 echo "cm_pm_sampling_deg = $cm_pm_samp"
-echo "cm_offset_amplify_mv = $cm_amp"
+echo "cm_offset_amplify_mv = $&cm_offset_amplify_mv"
 echo "cm_offset_sampling_mv = $cm_samp"
 echo "cm_error_long_mv = $cm_error_long_mv"
-echo "booster_nmos_pm_deg = $booster_n_pm"
-echo "booster_pmos_pm_deg = $booster_p_pm"
-echo "booster_nmos_unity_mhz = $booster_n_mhz"
-echo "booster_pmos_unity_mhz = $booster_p_mhz"
+echo "booster_nmos_pm_deg = $&booster_nmos_pm_deg"
+echo "booster_pmos_pm_deg = $&booster_pmos_pm_deg"
+echo "booster_nmos_unity_mhz = $&booster_nmos_unity_mhz"
+echo "booster_pmos_unity_mhz = $&booster_pmos_unity_mhz"
 .endc
 .end
