@@ -74,11 +74,12 @@ layout:
 
 # magic's netlist has one instance a finger; folding identical fingers into one instance with m
 # gives the same figures in about a third of the simulation time. the wiring includes of
-# ota_gain and ota_loop are written from the folded netlist
+# ota_gain, ota_loop and switch_ron are written from the folded netlist
 extract: layout $(VENV)/done
 	$(WITH_VENV) signoff extract signoff/mdac.toml mdac -D extracted= --to build/extracted/magic
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac.spice build/extracted/mdac_folded.spice
-	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc build/extracted/mdac_wiring_next.inc
+	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
+		build/extracted/mdac_wiring_next.inc build/extracted/mdac_wiring.param
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png

@@ -84,7 +84,11 @@ def include_lines(ports, totals, stage):
     return lines
 
 
-def write(netlist, first, following):
+def parameter_lines(totals):
+    return [f".param wiring_{net} = {totals[net] * 1e15:.2f}f" for net in sorted(totals) if net != GROUND]
+
+
+def write(netlist, first, following, parameters):
     ports, totals = net_wiring(netlist)
     missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS["first"]]
     if missing:
@@ -94,9 +98,12 @@ def write(netlist, first, following):
         with open(path, "w") as handle:
             handle.write(f"* wiring of the extracted mdac as the {stage} stage, each net's capacitance summed as if to ground\n")
             handle.write("\n".join(lines) + "\n")
+    with open(parameters, "w") as handle:
+        handle.write("* wiring of each net of the extracted mdac, summed as if to ground, under its extracted name\n")
+        handle.write("\n".join(parameter_lines(totals)) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python -m astpipe.wiring NETLIST FIRST_INCLUDE NEXT_INCLUDE")
+    if len(sys.argv) != 5:
+        sys.exit("usage: python -m astpipe.wiring NETLIST FIRST_INCLUDE NEXT_INCLUDE PARAMETERS")
     write(*sys.argv[1:])

@@ -29,8 +29,20 @@ vupb upb high 0
 xdown downa downb 0 vdd vdd 0 tgate wn=30 wp=140
 xup upa upb 0 vdd vdd 0 tgate wn=30 wp=140
 
+* one half of the input switch as the mdac has it, closed on its capacitor at the lowest signal
+* level, so that its well starts lowest, then opened with 0.5 ns edges. its well carries the
+* drawn gate's well wiring, written by make extract
+.include ../build/extracted/mdac_wiring.param
+vlevel level 0 0.6
+vopen open 0 pulse({vdd} 0 2n 0.5n 0.5n 50n 100n)
+vopenb openb 0 pulse(0 {vdd} 2n 0.5n 0.5n 50n 100n)
+xopening level plate open openb vdd 0 tgate wn=15 wp=70
+cplate plate 0 0.5p
+cwell xopening.well 0 {wiring_xinsp_well}
+
 * probes
 .save i(vinput) i(vdz) i(vfeedback) i(vequaliser) i(vdowna) i(vdownb) i(vupa) i(vupb)
+.save v(open) v(xopening.well)
 
 .control
 dc vsignal 0.6 1.2 0.01
@@ -49,5 +61,12 @@ let leakdown = max(abs(i(vdowna)[0]), abs(i(vdownb)[0]))
 let leakup = max(abs(i(vupa)[0]), abs(i(vupb)[0]))
 let leak_off_na = 1e9*max(leakdown, leakup)
 print ron_input_max_ohm ron_input_spread_ohm ron_dz_ohm ron_feedback_max_ohm ron_equaliser_ohm leak_off_na
+
+* well 1 ns after the gate's control crosses half the supply
+tran 0.01n 6n
+let half = vecmax(v(open)) / 2
+meas tran opened when v(open)=half fall=1
+let read = opened + 1n
+meas tran well_open_v find v(xopening.well) at=read
 .endc
 .end

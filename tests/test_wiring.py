@@ -31,7 +31,7 @@ def test_nets_summed_as_if_to_ground():
 
 def test_first_stage_names(tmp_path):
     first, following = tmp_path / "first.inc", tmp_path / "next.inc"
-    wiring.write(CASE, first, following)
+    wiring.write(CASE, first, following, tmp_path / "wiring.param")
     nodes = capacitors(first)
     assert nodes == {"sump": 42.5, "botsp": 10, "xota.tail": 2.5, "o1p": 24, "cmfb": 5.5,
                      "xcmfb.topp": 4.5, "xcmfb.botp": 7, "xcmfb.xsop.well": 12, "p1": 3, "inp": 1, "p1e": 1}
@@ -39,10 +39,23 @@ def test_first_stage_names(tmp_path):
 
 def test_next_stage_names(tmp_path):
     first, following = tmp_path / "first.inc", tmp_path / "next.inc"
-    wiring.write(CASE, first, following)
+    wiring.write(CASE, first, following, tmp_path / "wiring.param")
     nodes = capacitors(following)
     assert nodes == {"sump2": 42.5, "botsp2": 10, "xota2.tail": 2.5, "o2p": 24, "cmfb2": 5.5,
                      "xcmfb2.topp": 4.5, "xcmfb2.botp": 7, "xcmfb2.xsop.well": 12, "p2": 3, "o1p": 1, "p2e": 1}
+
+
+def test_parameters_under_extracted_names(tmp_path):
+    path = tmp_path / "wiring.param"
+    wiring.write(CASE, tmp_path / "first.inc", tmp_path / "next.inc", path)
+    lines = path.read_text().splitlines()[1:]
+    found = {}
+    for line in lines:
+        keyword, name, equals, farads = line.split()
+        assert keyword == ".param" and equals == "=" and farads.endswith("f")
+        found[name] = float(farads[:-1])
+    assert found["wiring_xcmfb_xsop_well"] == 12 and found["wiring_sump"] == 42.5
+    assert found["wiring_outp"] == 24 and "wiring_vss" not in found
 
 
 def test_shared_ports_keep_their_names():
@@ -60,7 +73,7 @@ def test_unknown_port_fails(tmp_path):
     path = tmp_path / "mdac.spice"
     path.write_text(".subckt mdac inp trim vss\nC0 inp trim 1f\n.ends mdac\n")
     with pytest.raises(ValueError):
-        wiring.write(path, tmp_path / "first.inc", tmp_path / "next.inc")
+        wiring.write(path, tmp_path / "first.inc", tmp_path / "next.inc", tmp_path / "wiring.param")
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
