@@ -517,3 +517,38 @@ Comparator decisions open at ss_cold
    open at that point is accepted only once the interval is below 1 mV, where its overdrive is
    too small to move the trip point by more than the resolution. The comparator deck costs about
    29 CPU s instead of 20.
+
+Gain bench blind to the next stage's gates
+   ota_gain loaded each amplifier output with 20 fF for the comparators and one MIM capacitor for
+   the next stage, so the leakage of that stage's closed input gates never reached the outputs.
+   With the next stage's input as the converter has it (its four input gates closed, Cs and Cf
+   with their bottom-plate switches, top-plate switches and both comparators on each output), the
+   gain at fs_hot was 56.5 dB with lvt park devices in the gates and 83.2 dB with the
+   regular-threshold park devices that the gate now has. ota_loop takes the same loads, with the
+   third stage's input on the second stage's outputs. Regular-threshold park devices raise the
+   well of an input gate from 0.6 V to 1.595 V (ss_cold) and 1.583 V (ss_hot) 1 ns after the gate
+   opens, with the drawn gate's 44 fF of well wiring, and to within 50 mV of the supply after 1.35
+   and 1.40 ns.
+
+Operating point of the gain sweep lost
+   With the next stage's comparators in the gain bench, one operating point at tt (0.6 V apart)
+   failed to converge and ngspice fell back to a transient operating point that settled with the
+   outputs 0.17 V apart. The old reading took the magnitude of each step's gain and defaulted to
+   1e6 dB, so such a point could pass. The gain is now read by a post script from the points that
+   the deck writes, and the run fails unless both ends of the swing are reached with a positive
+   slope at every point between. The comparators' output latches start each operating point at
+   the D = 0 decision (``.nodeset``), and the third stage's comparators, which only load the
+   second stage, stay out of the gain bench, so every point converges at the locked corners.
+
+Loop margins at mid-scale only
+   ota_loop pinned its amplify state near zero output difference. Pinned at -0.6, 0 and +0.6 V,
+   the PMOS-side booster crosses unity lower at +0.6 V (83.9 against 86.2 MHz at ss_cold) while
+   the loop crosses higher (40.4 against 39.0 MHz), so the unity ratio falls from 2.21 to 2.07 at
+   ss_cold and from 2.04 to 1.90 at sf_cold. The bench now prints each difference's figures and
+   the worst of them.
+
+Hand-typed wiring
+   The wiring capacitances that ota_gain and ota_loop carried had been typed in from an earlier
+   extraction: 117 fF on the CMFB's control node against 95 fF now, and none on the CMFB's plates
+   (23 to 31 fF each) or on the switch wells (29 to 44 fF). ``make extract`` now writes them from
+   the extracted netlist, and both benches include them.

@@ -42,7 +42,7 @@ commit 636b548 (documents and an unused branch of the model bench changed since 
 minutes with every figure equal to S9's. Every stage of the converter simulates
 the first-stage MDAC from its extracted netlist (capacitance only). The other blocks are
 schematics without wiring estimates, except where a bench builds the amplifier from its cells and
-adds the extracted wiring itself (ota_gain, ota_loop). The worst value is taken over the four
+includes the extracted wiring that `make extract` writes (ota_gain, ota_loop). The worst value is taken over the four
 locked corners unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with passives
 high, and ff at 1.89 V and -40 C with passives low. SNDR comes from the error model, with the
 parameters of block simulations at each corner and each of five mismatch samples.
@@ -130,7 +130,11 @@ failures, section Start-up common mode off with the extracted mdac). The cell is
 Magic's netlist has one instance a finger. `make extract` runs `signoff extract` and folds the
 identical fingers of each device into one instance with m (`astpipe/fingers.py`), which gives the
 same figures in about a third of the simulation time. Both configurations simulate that folded
-netlist, and signoff holds it to the schematic and to Magic's capacitance.
+netlist, and signoff holds it to the schematic and to Magic's capacitance. From the folded netlist
+`astpipe/wiring.py` then sums each net's capacitors as if to ground and writes them under the
+benches' node names, as includes for the first stage and for the stage it drives
+(`build/extracted/mdac_wiring.inc`, `mdac_wiring_next.inc`) and as parameters under the extracted
+names (`mdac_wiring.param`). A bench that includes them fails when they are missing.
 
 | Check (S9, `signoff/mdac.toml`) | Result |
 |---|---|
@@ -334,10 +338,10 @@ Testbenches
 | comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 6 to 12 s a sample | 120 | 16 min |
 | startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 7.6 to 8.7 min | 4 | 32 min |
 | settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 1.3 to 1.5 min | 4, and 4 in `signoff/mdac.toml` | 7 min |
-| ota_gain | the first stage from its cells, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference over +-0.6 V | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 28 to 37 s | 5, and 4 in the fault check | 5 min |
-| ota_loop | .ac around the pinned operating point, differential, common-mode and booster loops, amplify and sampling states, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct | 35 to 53 s | 4 | 3 min |
+| ota_gain | the first stage from its cells with its extracted wiring, loaded by the next stage's input gates, Cs and Cf, switches and comparators, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference out to +-0.64 V; the post script fails unless both ends of +-0.6 V are reached with a positive slope at every point between | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 28 to 37 s | 5, and 4 in the fault check | 5 min |
+| ota_loop | the first two stages from their cells with their extracted wiring, the third stage's input and every stage's comparators; .ac of the differential, common-mode and booster loops in the amplify state pinned at output differences of -0.6, 0 and +0.6 V and in the sampling state, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct, the worst over the differences, and each difference's own | 35 to 53 s | 4 | 3 min |
 | clkgen | clock generator with 2 pF on each output | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 32 to 35 s | 4 | 2 min |
-| switch_ron | each transmission gate at its use's size, swept over the signal range | ron_*_ohm, leak_off_na | 1 s | 4 | 0.1 min |
+| switch_ron | each transmission gate at its use's size, swept over the signal range, and an input gate opening from 0.6 V with its drawn well wiring | ron_*_ohm, leak_off_na, well_open_v | 1 s | 4 | 0.1 min |
 | flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 2.9 min on 2 cores | 1 | 3 min |
 | logic_bench, logic_reset | the alignment logic in Icarus, 4096 conversions of the model and a reset with unknown inputs | failures, unknown_outputs | 1 s | 1 each | |
 | initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | about 15 min | outside the sign-off | |
@@ -440,8 +444,5 @@ Not done yet
   crossings, against the 10 mV budget (row startup_cm_budget).
 - The converter's offset under mismatch, up to 6 LSB in M2, is neither trimmed nor held by a row.
 - The booster margin at sf_cold (above).
-- The lvt park device of each closed switch leaks into its node at fast devices and 85 C, which
-  caps the amplifier's gain near 67 dB at fs_hot. A longer or regular-threshold park device would
-  remove most of it.
 
 `signoff/pending` lists each of these that signoff judges.
