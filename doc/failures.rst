@@ -531,14 +531,16 @@ Gain bench blind to the next stage's gates
    and 1.40 ns.
 
 Operating point of the gain sweep lost
-   With the next stage's comparators in the gain bench, one operating point at tt (0.6 V apart)
-   failed to converge and ngspice fell back to a transient operating point that settled with the
-   outputs 0.17 V apart. The old reading took the magnitude of each step's gain and defaulted to
-   1e6 dB, so such a point could pass. The gain is now read by a post script from the points that
-   the deck writes, and the run fails unless both ends of the swing are reached with a positive
-   slope at every point between. The comparators' output latches start each operating point at
-   the D = 0 decision (``.nodeset``), and the third stage's comparators, which only load the
-   second stage, stay out of the gain bench, so every point converges at the locked corners.
+   With the whole next stage and the third stage's input in the gain bench, one operating point
+   at tt (0.6 V apart) failed to converge and ngspice fell back to a transient operating point
+   that settled with the outputs 0.17 V apart, and at ss_cold most points failed. The old reading
+   took the magnitude of each step's gain and defaulted to 1e6 dB, so such a point could pass.
+   The gain is now read by a post script from the points that the deck writes, and the run fails
+   unless both ends of the swing are reached with a positive slope at every point between. The
+   bench keeps only the part of the next stage that reaches the outputs at dc (its amplifier is
+   joined to them through Cs and Cf alone), leaves the third stage out, and starts the
+   comparators' output latches of every operating point at the D = 0 decision. Every point then
+   converged at the four locked corners, at each of them with 1.71 V and 85 C, and at fs_hot.
 
 Loop margins at mid-scale only
    ota_loop pinned its amplify state near zero output difference. Pinned at -0.6, 0 and +0.6 V,
