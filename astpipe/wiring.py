@@ -1,7 +1,9 @@
+import glob
+import os
 import re
 import sys
 
-from .blocks import value
+from .blocks import ROOT, value
 from .fingers import logical_lines
 
 GROUND = "vss"
@@ -55,6 +57,47 @@ def net_wiring(path, cell="mdac"):
     return ports, totals
 
 
+def schematic_cells(folder=os.path.join(ROOT, "cells")):
+    """Each subcircuit of the schematic cells with its nodes and its instances' subcircuits."""
+    cells = {}
+    for path in sorted(glob.glob(os.path.join(folder, "*.sp"))):
+        with open(path) as handle:
+            lines = logical_lines(handle.readlines())
+        current = None
+        for line in lines:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = {"nodes": {word.lower() for word in words[2:] if "=" not in word}, "instances": {}}
+                cells[words[1].lower()] = current
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword[0] == "x":
+                terms = [word.lower() for word in words[1:] if "=" not in word]
+                current["nodes"].update(terms[:-1])
+                current["instances"][keyword] = terms[-1]
+    return cells
+
+
+def check_schematic(nets, ports, cells, cell="mdac"):
+    """Every extracted net that is not a port must be a node of the schematic, so that no wiring
+    lands on a node of its own in a bench."""
+    for net in nets:
+        if net in ports or net == GROUND:
+            continue
+        parts = net.split("_")
+        current = cell
+        for part in parts[:-1]:
+            model = cells.get(current, {}).get("instances", {}).get(part)
+            if model not in cells:
+                raise ValueError(f"net {net}: {current} has no subcircuit instance {part}")
+            current = model
+        if parts[-1] not in cells[current]["nodes"]:
+            raise ValueError(f"net {net}: {current} has no node {parts[-1]}")
+
+
 def bench_node(net, stage, ports):
     """The node name that the benches give an extracted net of the given stage."""
     if net in ports:
@@ -88,8 +131,13 @@ def parameter_lines(totals):
     return [f".param wiring_{net} = {totals[net] * 1e15:.2f}f" for net in sorted(totals) if net != GROUND]
 
 
-def write(netlist, first, following, parameters):
+def write(netlist, first, following, parameters, cells=None):
+    # a failed run must leave no include behind from an earlier layout
+    for path in (first, following, parameters):
+        if os.path.exists(path):
+            os.remove(path)
     ports, totals = net_wiring(netlist)
+    check_schematic(totals, ports, cells if cells is not None else schematic_cells())
     missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS["first"]]
     if missing:
         raise ValueError(f"{netlist}: ports {', '.join(missing)} have no node in the benches")

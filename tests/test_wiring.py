@@ -92,3 +92,32 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
     path.write_text(".subckt mdac inp inn vss\nC0 inp inn\n.ends mdac\n")
     with pytest.raises(ValueError):
         wiring.net_wiring(path)
+
+
+def test_every_net_is_a_schematic_node():
+    cells = {"mdac": {"nodes": {"inp", "sump", "cmfb"}, "instances": {"xota": "ota", "xcmfb": "cmfb"}},
+             "ota": {"nodes": {"tail", "foldp"}, "instances": {}},
+             "cmfb": {"nodes": {"topp"}, "instances": {"xsop": "tgate"}},
+             "tgate": {"nodes": {"well"}, "instances": {}}}
+    wiring.check_schematic(["inp", "sump", "xota_tail", "xcmfb_topp", "xcmfb_xsop_well", "vss"], ["inp", "vss"], cells)
+    for net in ("sumq", "xota_trunk", "xeq_well", "xcmfb_xrcp_well", "xcmfb_xsop_gate"):
+        with pytest.raises(ValueError):
+            wiring.check_schematic([net], ["inp", "vss"], cells)
+
+
+def test_schematic_cells_read_from_the_project():
+    cells = wiring.schematic_cells()
+    assert cells["mdac"]["instances"]["xota"] == "ota"
+    assert cells["cmfb"]["instances"]["xsop"] == "tgate"
+    assert {"sump", "botsp", "cmfb"} <= cells["mdac"]["nodes"]
+
+
+def test_net_missing_from_the_schematic_fails(tmp_path):
+    path = tmp_path / "mdac.spice"
+    text = open(CASE).read().replace("Cw9 inp pse 1f", "Cw9 inp xota_spare 1f")
+    path.write_text(text)
+    first = tmp_path / "first.inc"
+    first.write_text("* from an earlier layout\n")
+    with pytest.raises(ValueError):
+        wiring.write(path, first, tmp_path / "next.inc", tmp_path / "wiring.param")
+    assert not first.exists()
