@@ -1,0 +1,158 @@
+import glob
+import os
+import re
+import sys
+
+from benches.model.common import ROOT, value
+
+from .fingers import logical_lines
+
+GROUND = "vss"
+NAME = re.compile(r"[a-z][a-z0-9]*(_[a-z0-9]+)*")
+
+# the mdac's ports under the benches' node names, for the stage under test and the one it drives
+PORTS = {
+    "first": {"inp": "inp", "inn": "inn", "outp": "o1p", "outn": "o1n",
+              "dp": "dp1", "dpb": "dp1b", "dz": "dz1", "dzb": "dz1b", "dn": "dn1", "dnb": "dn1b",
+              "ps": "p1", "psb": "p1b", "pse": "p1e", "pseb": "p1eb", "pa": "p2", "pab": "p2b"},
+    "next": {"inp": "o1p", "inn": "o1n", "outp": "o2p", "outn": "o2n",
+             "dp": "dp2", "dpb": "dp2b", "dz": "dz2", "dzb": "dz2b", "dn": "dn2", "dnb": "dn2b",
+             "ps": "p2", "psb": "p2b", "pse": "p2e", "pseb": "p2eb", "pa": "p1", "pab": "p1b"},
+}
+SHARED = ("vrefp", "vrefn", "vcm", "vcmi", "vbp", "vbpc", "vbnc", "vbn", "vdd")
+SUFFIX = {"first": "", "next": "2"}
+
+
+def net_wiring(path, cell="mdac"):
+    """Ports of the cell and the wiring capacitance on each of its nets, every capacitor counted
+    in full on both of its nets."""
+    with open(path) as handle:
+        lines = logical_lines(handle.readlines())
+    ports = None
+    totals = {}
+    inside = False
+    for number, line in enumerate(lines, 1):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell
+            if inside:
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] != "c":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"{path}:{number}: capacitor {words[0]} has no value")
+        capacitance = value(words[3])
+        for net in (words[1].lower(), words[2].lower()):
+            totals[net] = totals.get(net, 0.0) + capacitance
+    if ports is None:
+        raise ValueError(f"{path}: no subcircuit {cell}")
+    if not totals:
+        raise ValueError(f"{path}: no wiring capacitance in {cell}")
+    return ports, totals
+
+
+def schematic_cells(folder=os.path.join(ROOT, "cells")):
+    """Each subcircuit of the schematic cells with its nodes and its instances' subcircuits."""
+    cells = {}
+    for path in sorted(glob.glob(os.path.join(folder, "*.sp"))):
+        with open(path) as handle:
+            lines = logical_lines(handle.readlines())
+        current = None
+        for line in lines:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = {"nodes": {word.lower() for word in words[2:] if "=" not in word}, "instances": {}}
+                cells[words[1].lower()] = current
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and keyword[0] == "x":
+                terms = [word.lower() for word in words[1:] if "=" not in word]
+                current["nodes"].update(terms[:-1])
+                current["instances"][keyword] = terms[-1]
+    return cells
+
+
+def check_schematic(nets, ports, cells, cell="mdac"):
+    """Every extracted net that is not a port must be a node of the schematic, so that no wiring
+    lands on a node of its own in a bench."""
+    for net in nets:
+        if net in ports or net == GROUND:
+            continue
+        parts = net.split("_")
+        current = cell
+        for part in parts[:-1]:
+            model = cells.get(current, {}).get("instances", {}).get(part)
+            if model not in cells:
+                raise ValueError(f"net {net}: {current} has no subcircuit instance {part}")
+            current = model
+        if parts[-1] not in cells[current]["nodes"]:
+            raise ValueError(f"net {net}: {current} has no node {parts[-1]}")
+
+
+def bench_node(net, stage, ports):
+    """The node name that the benches give an extracted net of the given stage."""
+    if net in ports:
+        if net in SHARED:
+            return net
+        if net not in PORTS[stage]:
+            raise ValueError(f"port {net} has no node in the benches")
+        return PORTS[stage][net]
+    if not NAME.fullmatch(net):
+        raise ValueError(f"net {net} has no name that a bench can reach")
+    parts = net.split("_")
+    if parts[0].startswith("x"):
+        return ".".join([parts[0] + SUFFIX[stage], *parts[1:]])
+    if len(parts) > 1:
+        raise ValueError(f"net {net} is neither an mdac net nor inside an instance")
+    return net + SUFFIX[stage]
+
+
+def include_lines(ports, totals, stage):
+    prefix = "cw1" if stage == "first" else "cw2"
+    lines = []
+    for net in sorted(totals):
+        if net == GROUND:
+            continue
+        node = bench_node(net, stage, ports)
+        lines.append(f"{prefix}_{node.replace('.', '_')} {node} 0 {totals[net] * 1e15:.2f}f")
+    return lines
+
+
+def parameter_lines(totals):
+    return [f".param wiring_{net} = {totals[net] * 1e15:.2f}f" for net in sorted(totals) if net != GROUND]
+
+
+def write(netlist, first, following, parameters, cells=None):
+    # a failed run must leave no include behind from an earlier layout
+    for path in (first, following, parameters):
+        if os.path.exists(path):
+            os.remove(path)
+    ports, totals = net_wiring(netlist)
+    check_schematic(totals, ports, cells if cells is not None else schematic_cells())
+    missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS["first"]]
+    if missing:
+        raise ValueError(f"{netlist}: ports {', '.join(missing)} have no node in the benches")
+    for stage, path in (("first", first), ("next", following)):
+        lines = include_lines(ports, totals, stage)
+        with open(path, "w") as handle:
+            handle.write(f"* wiring of the extracted mdac as the {stage} stage, each net's capacitance summed as if to ground\n")
+            handle.write("\n".join(lines) + "\n")
+    with open(parameters, "w") as handle:
+        handle.write("* wiring of each net of the extracted mdac, summed as if to ground, under its extracted name\n")
+        handle.write("\n".join(parameter_lines(totals)) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        sys.exit("usage: python -m astpipe.wiring NETLIST FIRST_INCLUDE NEXT_INCLUDE PARAMETERS")
+    write(*sys.argv[1:])
