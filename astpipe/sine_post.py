@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 from . import sinefit
-from .ramp_post import FLASH_BITS, STAGE_BITS, decode_run
-from .waves import read_log_values, read_wrdata
+from .ramp_post import FLASH_BITS, STAGE_BITS, conversions, decode_run
+from .waves import crossings, read_log_values, read_wrdata
 
 
 def code_errors(codes, period, frequency):
@@ -21,16 +21,27 @@ def code_errors(codes, period, frequency):
     return float(np.max(np.abs(codes - sine))), float(sinefit.sndr_db(time, codes, frequency))
 
 
+def first_residues(wave, start, count, period):
+    """Stage 1's residue at the fall of p2e that ends its amplify phase, where stage 2 samples it."""
+    samples, _, high = conversions(wave, start, count, period)
+    edges = crossings(wave["time"], wave["p2e"], high / 2, rising=False)
+    index = np.searchsorted(edges, samples + period / 4)
+    if index.max() >= edges.size or np.any(edges[index] > samples + period):
+        raise ValueError("no fall of p2e within a period of a sampling edge")
+    return np.interp(edges[index], wave["time"], wave["residue1"])
+
+
 def main(folder):
     window = read_log_values(os.path.join(folder, "run.log"), ("sine_start", "sine_conversions", "sine_cycles", "sine_period"))
-    wave = read_wrdata(os.path.join(folder, "sine.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS))
+    wave = read_wrdata(os.path.join(folder, "sine.txt"), ("vdd", "p1", "p1e", "p2e", "residue1", "inp", "inn", *STAGE_BITS, *FLASH_BITS))
     count, period = int(round(window["sine_conversions"])), window["sine_period"]
-    vin, _, _, codes = decode_run(wave, window["sine_start"], count, period)
+    vin, digits, _, codes = decode_run(wave, window["sine_start"], count, period)
+    residues = first_residues(wave, window["sine_start"], count, period)
     worst, sndr = code_errors(codes, period, window["sine_cycles"] / (count * period))
     with open(os.path.join(folder, "codes.csv"), "w") as handle:
-        handle.write("conversion,vin_v,code\n")
-        for number, (v, code) in enumerate(zip(vin, codes)):
-            handle.write(f"{number},{v:.6f},{code}\n")
+        handle.write("conversion,vin_v,code,digit1,residue1_v\n")
+        for number, (v, code, digit, residue) in enumerate(zip(vin, codes, digits[:, 0] - 1, residues)):
+            handle.write(f"{number},{v:.6f},{code},{digit},{residue:.7f}\n")
     print(f"max_code_error_lsb = {worst:.4f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"conversions = {count}")

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, each working
 concrete cases through it at the locked corners. A second reading of the plan and the
-specification added the cases S1 to S4, and a review of the converter as built added R10 to
-R15. The table keeps every finding that held, with the fix that the design carries and
+specification added the cases S1 to S4, a review of the converter as built added R10 to
+R15, and a review of the drawn converter, with an audit of its measurement code, added R16 to
+R25 and R31. The table keeps every finding that held, with the fix that the design carries and
 the bench or row that covers it.
 
 .. list-table::
@@ -162,3 +163,83 @@ the bench or row that covers it.
        tolerance the ramp had missed by up to 129 LSB.
      - sine bench and row ``sine_code_error``, ramp rows, convergence runs T2 and L2 in the design
        failures
+   * - R16
+     - Each closed transmission gate's park device was an lvt PMOS that leaks from vdd into the
+       switched well and through the well follower into the driven node. The gain bench left the
+       next stage's input gates off the amplifier outputs, and with them the gain was 61.7 dB at
+       ff, 1.71 V, 85 C and 56.6 dB at fs_hot.
+     - fails a row
+     - Every park device is regular-threshold, in ``cells/tgate.sp`` and in the drawn mdac.
+       ota_gain and ota_loop load the outputs with the next stage's input gates, Cs and Cf, its
+       bottom-plate switches and both comparators.
+     - ota_gain, row ``ota_gain_fast_hot``, the fs_hot crossing (83.2 dB, and 56.5 dB with the
+       park device put back to lvt on a copy), switch_ron ``well_open_v``
+   * - R17
+     - ota_loop took its margins at one operating point near mid-scale, while the PMOS booster is
+       slowest with the outputs 0.6 V apart.
+     - costs margin
+     - ota_loop pins and analyses the amplify state at output differences of -0.6, 0 and +0.6 V
+       and prints the worst of each figure beside each difference's own.
+     - rows ``booster_unity_ratio`` and ``booster_phase_margin``, and the sf_cold crossing
+   * - R18
+     - The clock bench loaded every phase with 2 pF, not with the converter's gates.
+     - costs margin
+     - The clock bench includes the converter's phase load, written by ``make extract`` with the
+       function that builds the model's clock deck.
+     - rows ``clock_nonoverlap`` and ``clock_early``
+   * - R19
+     - The corner ramps started from the state settled at tt, so at ss_cold the bias lines and
+       vcmi were still moving through the first conversions.
+     - weakens ramp_corners
+     - The bias cell's nodes and the references are left out of the initial conditions, and the
+       converter benches solve them in the operating point at their own corner with every other
+       node held. The lead-in is eight periods.
+     - ``lead_drift_mv`` of the ramp bench, and the 16-conversion ramps at eight more periods
+       (run D1 in the design failures)
+   * - R20
+     - The sampling-noise deck counted only Cs and Cf, with a noiseless source.
+     - minor
+     - The source's 50 ohm is noisy, the noise is taken on the charge of the whole summing node,
+       and the model never takes the sampling noise below 2kT/C.
+     - the model's noise parameters, ``tests/test_model.py``
+   * - R21
+     - The model bench's residue sampling, compare run and settling comparison had no tests.
+     - blocks three rows' evidence
+     - Known-answer tests on a synthetic compare run whose residues differ at the wrong edge, a
+       hand-computed settling case, and garbled or misaligned residue files that must raise.
+     - ``tests/test_model_bench.py``
+   * - R22
+     - Worst-case picks were not tested in both orders.
+     - could print the better value
+     - Every max and min pick of the post scripts and block readers is tested with unequal values
+       both ways round, and a missing step file fails.
+     - ``tests/test_settle_post.py``, ``tests/test_blocks.py``, ``tests/test_ramp.py``
+   * - R23
+     - The wiring that ota_gain and ota_loop carried as extracted was typed in before the CMFB's
+       nets moved.
+     - false label
+     - ``make extract`` writes the wiring includes from the extracted netlist
+       (``astpipe/wiring.py``), and the benches include them from ``build/extracted``.
+     - ota_gain, ota_loop, ``tests/test_wiring.py``
+   * - R24
+     - The test that holds the model's codes to the transistor sine also passed with the ideal
+       transfer.
+     - leaves the model unchecked
+     - The model must come closer to the transistor codes than the ideal transfer, each at the
+       sampling instant that suits it best.
+     - ``tests/test_model_sine.py`` at tt and ss_cold
+   * - R25
+     - The gain bench printed 1e6 dB when no point lay inside the swing and took the gain's
+       magnitude.
+     - a check that can't run would pass
+     - The post script fails unless both ends of +-0.6 V are reached and every slope inside is
+       positive.
+     - ``astpipe/gain_post.py``, ``tests/test_gain_post.py``
+   * - R31
+     - A fast sine on transistors at ss_cold came out about 2 dB below the model, which left out
+       the input switches' tracking error.
+     - the SNDR figure optimistic at ss_cold
+     - A block deck of the drawn first stage's sampling network measures its tracking delay
+       against input level at the run's corner, and the model holds each sample that much
+       behind the pins. The transistor sine runs at tt and ss_cold.
+     - row ``sine_code_error`` at tt and ss_cold, ``tests/test_model_sine.py``, sndr rows

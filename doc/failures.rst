@@ -552,6 +552,22 @@ Model residues against the transistors (open)
    0.331 against 0.404 mV (ratio 0.82). The row model_residue holds the ratio to 0.5 and is not
    met.
 
+   The fourth attempt took two more causes. The model's feedback factor counted only the
+   wiring on the summing node, so the model now takes the node's whole capacitance beyond Cs
+   and Cf, 443 fF a side at tt with the amplifier's input gates, from the amplifier deck. And the
+   DAC deck was run with the other six stages on the references as well, each held at a residue
+   near zero by an input of +-0.3 V and a decision of +-1. Run E6 (the model bench at tt with
+   compare = 1 on commit 7d4cfdb, the park devices regular-threshold, the first-stage layout
+   before its CMFB rerouting) gave a residue error of 0.443 mV against the ideal model's 0.403 mV,
+   a ratio of 1.10. The loaded deck lowers the later stages' DAC step to 0.59908 V and raises
+   their offset to +0.45 mV, away from the transistors' fit in E6 (steps of 0.5995 to 0.5997 V
+   from a reference of 0.59925 V, offsets of +0.17 mV). Fed the two-stage deck's levels
+   (0.59926 and 0.59918 V, -0.03 and +0.31 mV), the model gives 0.317 mV, a ratio of 0.79, and
+   0.78 with the wiring alone in the feedback factor, so the feedback factor moves the ratio by
+   less than 0.01. The DAC deck keeps two stages, which costs 10 CPU s a run where eight cost 90.
+   The transistors' steps lie above the reference that reaches the stages, so something in the
+   amplify phase adds charge in proportion to the decision, and it was not found.
+
 Effective sampling instant
    The transistor sine bench takes the input at the fall of p1e through vdd/2, but the switches
    freeze it about 0.5 ns earlier. The model's codes for the input at that instant differ from
@@ -605,3 +621,25 @@ Hand-typed wiring
    extraction: 117 fF on the CMFB's control node against 95 fF now, and none on the CMFB's plates
    (23 to 31 fF each) or on the switch wells (29 to 44 fF). ``make extract`` now writes them from
    the extracted netlist, and both benches include them.
+
+Converter benches released from the state settled at tt
+   The ramp and sine benches started every node from the state that the initial bench settled to
+   at tt. At ss_cold the bias cell's operating point puts vbp 184 mV from that state, and the
+   first conversions ran on moving bias lines. The benches now leave the bias cell's nodes and
+   the references out of the initial conditions and drop ``uic``, so ngspice solves the operating
+   point at the run's own corner with every other node held at its initial condition. The first
+   attempt also left the package nodes held, and the transient stopped at 6e-17 s with "timestep
+   too small": both ends of a package inductor held at different voltages start it with a large
+   current. Released from the tt state in a 2-conversion ramp at ss_cold (run D0), vcmi swings
+   from 0.399 V to 0.497 V within 20 ns and recovers with a time constant of about 120 ns, and
+   the CMFB control nodes move by 55 mV. The same run at tt moves vcmi by less than 1 mV. The
+   lead-in is eight periods (it was three), and run D1 compares the 16-conversion ramps with
+   eight more.
+
+Where the converter runs spend their time steps
+   A 2-conversion ramp at tt with its 3-period lead-in (11 periods, reltol = 3e-4, run D0 with
+   ``rusage`` added) took 5188 accepted and 2027 rejected time points and 27850 Newton iterations,
+   about 470 accepted and 185 rejected points a period. 85 % of the accepted points lie in the
+   15 ns after each clock edge (clock edges through the non-overlap chain, the comparators'
+   regeneration and the amplifiers' slewing), at steps near 45 ps, while the settled rest of each
+   phase runs at the 1 ns largest step. No transient option was changed on this account.

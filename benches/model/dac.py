@@ -34,9 +34,6 @@ def dac_sources(vdd, periods):
     levels = {name: [] for name in ("dp1", "dz1", "dn1", "dp2", "dz2", "dn2")}
     first = [0] * DAC_LEAD + DAC_FIRST
     second = [0] * DAC_LEAD + DAC_SECOND
-    # the load stages hold one decision each, odd ones amplifying with stage 1 and even ones with stage 2
-    levels["dodd"] = [(t + 51e-9, t + 98e-9) for t in starts]
-    levels["deven"] = [(t + 1e-9, t + 48e-9) for t in starts]
     for n, (one, two) in enumerate(zip(first, second)):
         # stage 1 amplifies on p2 of its own period, stage 2 on p1 of the next
         levels[{1: "dp1", 0: "dz1", -1: "dn1"}[one]].append((starts[n] + 51e-9, starts[n] + 98e-9))
