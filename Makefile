@@ -98,10 +98,10 @@ model-cases:
 	    $(CASE_MODEL)/$${corner}_compare_0.0/model.json $$corner tests/cases/model_$${corner}_blocks.json || exit 1; \
 	done
 
-# the datasheet's curves from a sign-off run's folders: transistor ramp, extracted settling at
+# the datasheet's curves from a sign-off run's folders: the model bench's transistor ramp, extracted settling at
 # ss_hot, and the model's spectrum and linearity at tt
 SPEC_RUN ?= build/signoff/astpipe/spec
 plots:
-	$(PYTHON) -m astpipe.plot ramp $(SPEC_RUN)/ramp/tt/codes.csv doc/ramp.png "64-conversion ramp at tt, transistors, extracted mdac"
+	$(PYTHON) -m astpipe.plot ramp $(SPEC_RUN)/model/tt_compare_1.0/codes.csv doc/ramp.png "64-conversion ramp at tt, transistors, extracted mdac"
 	$(PYTHON) -m astpipe.plot settle $(SPEC_RUN)/settle/ss_hot doc/settle.png "first-stage settling at ss_hot (extracted mdac)"
 	$(PYTHON) -m astpipe.plot model $(SPEC_RUN)/model/tt/model.json doc/spectrum.png doc/linearity.png "error model at tt, 4.9 MHz, -0.5 dBFS"
