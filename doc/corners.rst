@@ -81,9 +81,16 @@ The figures come from these runs of ``signoff sim signoff/sweeps/crossed.toml`` 
    * - C5
      - a314d4b
      - settle, startup, on the layout whose CMFB wiring keeps off the clock lines
+   * - C6
+     - 4762690
+     - ota_gain, ota_loop, switch_ron, clkgen, with regular-threshold park devices, the
+       amplifier benches loaded by the next stage's real input and comparators and ota_loop
+       analysed at output differences of -0.6, 0 and +0.6 V, and the clock bench loaded by the
+       converter's gates
 
-The table gives C2 and C3 for the amplifier's benches and the blocks, and C5 for settle and
-startup, which simulate the drawn mdac's extracted netlist. Columns are in the order
+The table gives C6 for the amplifier's benches, the switches and the clock generator, C3 for the
+comparator, and C5 for settle and startup, which simulate the drawn mdac's extracted netlist (C5
+ran on the layout before the CMFB's control side was rerouted under its row). Columns are in the order
 ss_cold_plow, ss_hot_plow, ff_hot_lowv_plow, ff_hot_lowv_phigh, sf_cold, sf_hot, fs_cold and
 fs_hot.
 
@@ -104,13 +111,13 @@ fs_hot.
    * - ota_gain.gain_db
      - >= 66
      - 87.1
+     - 83.7
      - 83.1
-     - 71.1
-     - 71.3
+     - 83.8
      - 86.3
-     - 83.3
-     - 88.5
-     - 67.0
+     - 83.5
+     - 89.1
+     - 83.2
    * - ota_gain.tail_ua
      - 225 to 275
      - 238
@@ -123,54 +130,54 @@ fs_hot.
      - 253
    * - ota_loop.pm_deg
      - >= 55
-     - 85.8
-     - 84.4
-     - 83.8
-     - 85.4
-     - 86.4
+     - 86.5
      - 85.0
-     - 86.2
-     - 84.7
+     - 84.2
+     - 85.6
+     - 86.9
+     - 85.4
+     - 86.7
+     - 84.9
    * - ota_loop.cm_pm_deg
      - >= 45
-     - 66.5
-     - 68.0
-     - 68.7
-     - 66.5
-     - 68.2
-     - 68.5
-     - 64.1
-     - 65.4
+     - 71.1
+     - 72.0
+     - 72.3
+     - 70.1
+     - 72.4
+     - 72.1
+     - 68.9
+     - 69.6
    * - ota_loop.booster_pm_deg
      - >= 60
-     - 62.3
-     - 63.3
-     - 64.1
-     - 63.7
-     - 62.2
-     - 63.2
-     - 62.9
-     - 63.9
+     - 62.5
+     - 63.5
+     - 64.2
+     - 63.8
+     - 62.4
+     - 63.4
+     - 63.1
+     - 64.0
    * - ota_loop.booster_unity_ratio
      - >= 2
-     - 2.00
-     - 2.09
-     - 2.27
+     - **1.98**
+     - 2.14
      - 2.35
+     - 2.42
      - **1.90**
      - 2.12
-     - 2.35
-     - 2.31
+     - 2.42
+     - 2.38
    * - ota_loop.cm_error_settled_mv
      - <= 10
-     - 2.8
-     - 0.2
-     - 1.8
-     - 1.1
+     - 2.9
      - 1.3
-     - 0.2
-     - 5.1
-     - 5.6
+     - 0.4
+     - 0.3
+     - 0.4
+     - 3.3
+     - 5.7
+     - 1.9
    * - settle.error_mv
      - <= 0.8
      - 0.028
@@ -213,24 +220,24 @@ fs_hot.
      - 0.46
    * - clkgen.nonoverlap_ns
      - >= 1.5
-     - 3.22
-     - 3.65
-     - 2.90
-     - 2.86
-     - 2.99
-     - 3.34
-     - 2.78
-     - 3.15
+     - 2.92
+     - 3.38
+     - 2.62
+     - 2.62
+     - 2.73
+     - 3.05
+     - 2.49
+     - 2.94
    * - clkgen.early_ns
      - >= 0.5
-     - 1.26
-     - 1.53
-     - 1.26
-     - 1.26
-     - 1.20
-     - 1.41
-     - 1.10
-     - 1.37
+     - 1.45
+     - 1.77
+     - 1.46
+     - 1.46
+     - 1.38
+     - 1.61
+     - 1.28
+     - 1.60
    * - switch_ron.ron_input_max_ohm
      - <= 100
      - 90.0
@@ -240,7 +247,7 @@ fs_hot.
      - 73.9
      - 65.9
      - 58.0
-     - 59.6
+     - 59.5
    * - switch_ron.ron_dz_ohm
      - <= 200
      - 186
@@ -261,6 +268,16 @@ fs_hot.
      - 0.04
      - 0.01
      - 14.6
+   * - switch_ron.well_open_v
+     - 
+     - 1.60
+     - 1.58
+     - 1.62
+     - 1.62
+     - 1.58
+     - 1.57
+     - 1.64
+     - 1.63
    * - startup.cm_error_mv
      - <= 50
      - 7.3
@@ -277,21 +294,30 @@ What failed
 
 The first sweep (C1) found two faults. The amplifier's gain fell to 64.0 dB at fs_hot and to 68.3
 dB with fast devices at 1.71 V and 85 C, flat across the swing. The lvt park device of each
-closed feedback switch leaks from vdd into the output through its well followers, and at fast
-devices and 85 C its conductance is about seven times the amplifier's own output conductance. A
-four times wider input pair and longer booster loads raised the gain to 67.0 dB at fs_hot and
-71.1 dB at ff, 1.71 V and 85 C. The row ``ota_gain_fast_hot`` keeps the ff case in CI, at the
-locked corner ff_cold with the supply at 1.71 V and the temperature at 85 C. fs has no locked
-corner.
+closed switch leaks from vdd into the output through its well followers. A four times wider
+input pair and longer booster loads raised the gain to 67.0 dB at fs_hot in the bench of that
+time, but that bench left the next stage's four closed input gates off the outputs, and with
+them the gain at fs_hot was 56.6 dB. Every park device is now regular-threshold, and the gain
+bench carries the next stage's real input and comparators. C6 gives 83.2 dB at fs_hot and 83.1
+dB with fast devices at 1.71 V and 85 C. The same fs_hot run with the park device put back to
+lvt on an uncommitted copy gave 56.5 dB, so the bench sees the leak. The row
+``ota_gain_fast_hot`` keeps the ff case in CI, at the locked corner ff_cold with the supply at
+1.71 V and the temperature at 85 C. fs has no locked corner.
 
 The same sweep read 22 to 52 % of small-step overshoot at fs and ff at 85 C. The bench took its
 peak inside the non-overlap gap, where the amplifier runs open loop for about 2 ns, and the step
 itself rises without overshoot. The bench now takes the peak after the feedback switches close.
 
-With the extracted wiring of the drawn mdac, the PMOS-side boosters cross unity 1.90 times above
-the differential loop at sf_cold, against the 2 that the row ``booster_unity_ratio`` asks for at
-the locked corners. Their doublet is still above the loop's unity-gain frequency there. This
-crossing is listed in ``signoff/pending``.
+With the outputs 0.6 V apart the PMOS-side boosters are slowest. They cross unity 1.90 times
+above the differential loop at sf_cold and 1.98 times at ss_cold_plow (C6), against the 2 that
+the row ``booster_unity_ratio`` asks for at the locked corners, where the least is 2.07
+(ss_cold). Their doublet is still above the loop's unity-gain frequency there. These crossings
+are listed in ``signoff/pending``.
+
+A regular-threshold park device pulls the switched well up more slowly. 1 ns after an input gate
+opens, its well is at 1.57 to 1.64 V at the crossings (``well_open_v``), and at ss_cold and
+ss_hot it comes within 50 mV of the supply about 1.4 ns after the gate opens (Design failures, section Gain bench blind to the next
+stage's gates).
 
 The open input switch leaks 14.6 nA at fs_hot. The input switches are open only while the bottom
 plates are driven by the reference switches, so the leak does not reach the sampled charge.
@@ -302,5 +328,9 @@ edges coupling into the drawn CMFB's control side made it (Design failures, sect
 common mode off with the extracted mdac). With that wiring spaced from the clock lines, C5 gives
 7.3 to 19.8 mV at the eight crossings, inside the 50 mV of the row startup everywhere, but above
 the 10 mV of the redundancy budget (row startup_cm_budget) at five of them, most at fs_hot
-(19.8 mV) and ff at 1.71 V and 85 C (15.3 mV). The locked corners give 7.7 to 11.6 mV. The miss
-is listed in ``signoff/pending`` under that row.
+(19.8 mV) and ff at 1.71 V and 85 C (15.3 mV). The locked corners gave 7.7 to 11.6 mV. The layout
+now runs the CMFB's control side under its row, away from every clock riser, and the locked
+corners give 7.4 to 11.8 mV (run L3), because the rest of the offset comes from the drawn finger
+widths of the amplifier, not from the clock lines (Design failures, section Start-up common mode
+off with the extracted mdac). The start-up bench was not rerun at the crossings on that layout.
+The miss is listed in ``signoff/pending`` under that row.

@@ -633,8 +633,11 @@ Converter benches released from the state settled at tt
    current. Released from the tt state in a 2-conversion ramp at ss_cold (run D0), vcmi swings
    from 0.399 V to 0.497 V within 20 ns and recovers with a time constant of about 120 ns, and
    the CMFB control nodes move by 55 mV. The same run at tt moves vcmi by less than 1 mV. The
-   lead-in is eight periods (it was three), and run D1 compares the 16-conversion ramps with
-   eight more.
+   lead-in is eight periods (it was three). Run D1 (``signoff sim signoff/astpipe.toml ramp
+   --corner tt,ss_cold,ss_hot,ff_cold --at lead=8,16`` on commit 4762690) gave the same 16 codes at
+   every corner with eight more periods of lead-in, the sampled inputs within 0.01 mV, and
+   lead_drift_mv of 0.24, 0.11, 2.81 and 2.34 at lead 8 against 0.02, 0.06, 0.77 and 0.25 at lead
+   16 (tt, ss_cold, ss_hot, ff_cold).
 
 Where the converter runs spend their time steps
    A 2-conversion ramp at tt with its 3-period lead-in (11 periods, reltol = 3e-4, run D0 with

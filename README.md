@@ -176,16 +176,21 @@ a deck and reads its files, and `parameters.py` runs every deck and gathers the 
 | comparators | the trip point of each of the 19 comparators with the ladder, by a bisection that runs all of them at once |
 | reference | vrefp - vrefn after the ladder's current through the package |
 | dac | the DAC step and offset of a first stage fed from the bench and of a second one fed by it |
+| tracking | the drawn first stage in its sampling phase, every switch on its bottom plates in place, driven through 50 ohm by a differential ramp of 10 V/us up across +-0.7 V and back: the delay of the charge held on its capacitors behind the pins at each input level, the mean of both ramps |
 
 Noise is a `.noise` estimate, since ngspice has no periodic noise analysis, and the tables here and
 in the datasheet say so. The bench then converts 4096 samples of a coherent 4.9 MHz sine at -0.5
 dBFS (2007 cycles) with noise drawn under the run's seed and prints `sndr_db` from the IEEE 1241
-sine fit. At compare = 1 it also runs the 64-conversion transistor ramp at tt through the same
-netlist, saves every stage's residue at the next stage's sampling edge, and prints
-`ramp_error_lsb_rms` (the model's codes against the transistors' for the same sampled inputs),
-`residue_error_mv` (each model stage fed the transistors' own input and decision) and the same for
-the ideal model. Every model run also prints the model's settling error at 40 ns for the simulated
-full-scale steps beside the simulated one.
+sine fit. The first stage holds each sample behind its pins by the tracking deck's delay at the
+sample's level, so a moving input is held at v - (dv/dt) lag(v). At compare = 1 it also runs the
+64-conversion transistor ramp at tt through the same netlist, decodes it and reads its power with
+the ramp bench's own post script, and prints `ramp_max_error_lsb` and `ramp_power_mw` (the rows
+ramp_typical and power), `ramp_error_lsb_rms` (the model's codes against the transistors' for the
+same sampled inputs, row model_agreement), and `residue_error_mv` (each model stage fed the
+transistors' own input and decision, every stage's residue saved at the next stage's sampling
+edge) with the same for the ideal model. One transistor ramp so serves four rows. Every model run
+also prints the model's settling error at 40 ns for the simulated full-scale steps beside the
+simulated one.
 
 Block parameters in S9, at tt without mismatch and in the first mismatch sample of the other
 corners (the same seed draws the same mismatch at every corner):
@@ -360,10 +365,12 @@ and the model's compare run, which benches cannot share) set the wall time near 
 take 187 minutes at reltol = 3e-4.
 
 The ramp and sine benches start from the settled state in `benches/converter_ic.inc`, written by
-`make initial` from a power-up run at tt, with 3 clock periods of lead-in. At tt that state is the
-corner's own. At the other corners the bias lines and vcmi are still moving when the ramp starts,
-most at ss_cold (lead_drift_mv 82.6 in S9, the bias lines settled after about six periods), and
-the codes stay within 1 LSB. The start-up bench keeps power-up covered. The sine, settle and
+`make initial` from a power-up run at tt, less the bias cell's nodes and the references. Those the
+transient's operating point solves at the run's own corner, with every other node held at its
+initial condition, so the bias lines start where the corner puts them. Released from the tt state
+at ss_cold, vcmi and the common-mode loops swing by up to 100 mV and recover over about six periods
+(Design failures, section Converter benches released from the state settled at tt), so both benches
+have eight periods of lead-in. The start-up bench keeps power-up covered. The sine, settle and
 startup benches run at reltol = 1e-4 and the ramp at reltol = 3e-4. Tightened tenfold or more, in
 the runs of `doc/failures.rst` (each on the design of its day), the sine's codes moved by less
 than 0.1 LSB, the settling errors and the start-up common mode by less than 0.1 mV, and the
