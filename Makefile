@@ -102,6 +102,6 @@ model-cases:
 # ss_hot, and the model's spectrum and linearity at tt
 SPEC_RUN ?= build/signoff/astpipe/spec
 plots:
-	$(PYTHON) -m astpipe.plot ramp $(SPEC_RUN)/model/tt_compare_1.0/codes.csv doc/ramp.png "64-conversion ramp at tt, transistors, extracted mdac"
+	$(PYTHON) -m astpipe.plot ramp $(SPEC_RUN)/model/tt_compare_1/codes.csv doc/ramp.png "64-conversion ramp at tt, transistors, extracted mdac"
 	$(PYTHON) -m astpipe.plot settle $(SPEC_RUN)/settle/ss_hot doc/settle.png "first-stage settling at ss_hot (extracted mdac)"
 	$(PYTHON) -m astpipe.plot model $(SPEC_RUN)/model/tt/model.json doc/spectrum.png doc/linearity.png "error model at tt, 4.9 MHz, -0.5 dBFS"

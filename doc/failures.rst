@@ -566,7 +566,11 @@ Model residues against the transistors (open)
    0.78 with the wiring alone in the feedback factor, so the feedback factor moves the ratio by
    less than 0.01. The DAC deck keeps two stages, which costs 10 CPU s a run where eight cost 90.
    The transistors' steps lie above the reference that reaches the stages, so something in the
-   amplify phase adds charge in proportion to the decision, and it was not found.
+   amplify phase adds charge in proportion to the decision, and it was not found. In S11 (the
+   rerouted first stage, the two-stage DAC deck and the summing node's whole capacitance) the
+   compare run gave 0.297 mV against the ideal model's 0.483 mV, a ratio of 0.62. A fit of its
+   residues gives DAC steps of 0.5994 to 0.5996 V and offsets of -0.10 mV (stage 1) and +0.17 mV
+   (stages 2 to 7), against the model's 0.59920 and 0.59907 V and -0.06 and +0.31 mV.
 
 Effective sampling instant
    The transistor sine bench takes the input at the fall of p1e through vdd/2, but the switches
@@ -646,3 +650,34 @@ Where the converter runs spend their time steps
    15 ns after each clock edge (clock edges through the non-overlap chain, the comparators'
    regeneration and the amplifiers' slewing), at steps near 45 ps, while the settled rest of each
    phase runs at the 1 ns largest step. No transient option was changed on this account.
+
+Sampling network's tracking left out of the model
+   The model took the input at the pins, while the charge held on the first stage's capacitors
+   lags the pins by the input switches' resistance times the capacitance they drive, and that
+   resistance peaks at mid-range. At ss_cold the model predicted 61.5 dB without noise where a
+   fast transistor sine gave about 59.7 dB. A block deck now measures the delay at each input
+   level. Its first form drove one side of schematic switches and capacitors, with neither the
+   reference and feedback switches nor the amplifier on the bottom plates and summing node, and its
+   table put the model's codes 0.61 LSB rms from the transistor sine at ss_cold against the ideal
+   transfer's 0.43. The deck now drives the drawn first stage differentially with every switch in
+   place. With its table (run E7) the model comes to 0.43 LSB rms on the same codes, as close as
+   the ideal transfer, and its first residue lies within 0.16 mV rms of the transistors' once a
+   DAC step and an offset are fitted out, against 0.57 mV without the delay. At ss_cold the delay
+   runs from 383 ps at the ends of the range to 458 ps at mid-range, and at tt it is flat (324 to 333 ps).
+   The runs:
+
+   ====  ==========================================================================================
+   run   what and where
+   ====  ==========================================================================================
+   E4    sine bench at ss_cold, commit 42fbfc3 with ``--at lead=8`` (regular-threshold park
+         devices, the first-stage layout before its CMFB was rerouted): max_code_error_lsb 0.865,
+         sndr_db 59.30
+   E5    sine bench at tt, commit 2811f5e (the same design): 0.624 LSB, 60.80 dB
+   E6    model bench at tt with compare = 1, commit 7d4cfdb (the same design)
+   E7    the model runs of ``make model-cases`` at tt and ss_cold without mismatch, on the design
+         of S11: without noise 61.43 and 59.33 dB
+   ====  ==========================================================================================
+
+   In S11 the transistor sine gave 0.611 LSB and 61.31 dB at tt and 0.865 LSB and 59.30 dB at
+   ss_cold. ``tests/test_model_sine.py`` compares the model with the codes and first residues of
+   E4 and E5.

@@ -34,34 +34,33 @@ datasheet is `doc/datasheet.rst`.
 Results
 -------
 
-Figures come from the sign-off run S9: `.ci/run` in a clean clone of commit c7278c3 on
-2026-12-21, 8 cores, with an empty HOME. It passed (exit 0) in 72 minutes: 143 tests, then SIGNOFF
-OPEN on `signoff/astpipe.toml`, whose two failed rows (model_residue and startup_cm_budget) are in
-`signoff/pending`, and SIGNOFF PASS on `signoff/mdac.toml`. Run S10, `.ci/run` in a clean clone of
-commit 636b548 (documents and an unused branch of the model bench changed since S9), passed in 72
-minutes with every figure equal to S9's. Every stage of the converter simulates
-the first-stage MDAC from its extracted netlist (capacitance only). The other blocks are
-schematics without wiring estimates, except where a bench builds the amplifier from its cells and
-includes the extracted wiring that `make extract` writes (ota_gain, ota_loop). The worst value is taken over the four
-locked corners unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with passives
-high, and ff at 1.89 V and -40 C with passives low. SNDR comes from the error model, with the
-parameters of block simulations at each corner and each of five mismatch samples.
+Figures come from the sign-off run S11: `.ci/run` in a clean clone of commit 999e5df on
+2026-12-22, 8 cores, nothing else running, with an empty HOME. It passed (exit 0) in 54 minutes
+with 251 minutes of user time: 218 tests, then SIGNOFF OPEN on `signoff/astpipe.toml`, whose two
+failed rows (model_residue and startup_cm_budget) are in `signoff/pending`, and SIGNOFF PASS on
+`signoff/mdac.toml`. Every stage of the converter simulates the first-stage MDAC from its
+extracted netlist (capacitance only). The other blocks are schematics without wiring estimates,
+except where a bench builds the amplifier from its cells and includes the extracted wiring that
+`make extract` writes (ota_gain, ota_loop). The worst value is taken over the four locked corners
+unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with passives high, and ff at
+1.89 V and -40 C with passives low. SNDR comes from the error model, with the parameters of block
+simulations at each corner and each of five mismatch samples.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| ramp_typical, 64-conversion ramp | at most 2 LSB | 1 LSB (rms 0.43) | tt | met | extracted mdac |
-| model_agreement, model codes against the 64-conversion ramp's | at most 1 LSB rms | 0.45 LSB rms (1 LSB at most) | tt | met | model and extracted mdac |
-| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB (rms 0.25 to 0.75) | all four | met | extracted mdac |
-| sndr at 4.9 MHz, -0.5 dBFS, 5 samples a corner | at least 56 dB | 59.76 dB (59.76 to 60.51) | ss_hot, sample 3 | met | model |
-| sndr_stretch | at least 59 dB | 59.76 dB | ss_hot, sample 3 | met (stretch) | model |
+| ramp_typical, the 64-conversion transistor ramp of the model bench's compare run | at most 2 LSB | 1 LSB (rms 0.43) | tt | met | extracted mdac |
+| model_agreement, model codes against that ramp's | at most 1 LSB rms | 0.41 LSB rms (1 LSB at most; the ideal transfer 0.43) | tt | met | model and extracted mdac |
+| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB (rms 0.35 to 0.75) | all four | met | extracted mdac |
+| sndr at 4.9 MHz, -0.5 dBFS, 5 samples a corner | at least 56 dB | 57.95 dB (57.95 to 60.20) | ss_cold, sample 4 | met | model |
+| sndr_stretch | at least 59 dB | 57.95 dB, and the other four ss_cold samples 58.30 to 58.62 dB | ss_cold | not met (stretch, gates nothing) | model |
 | comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (-27.6 to 32.7) | ss_hot | met | schematic, mismatch |
-| settling, full-scale step, 40 ns | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac |
-| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.242 mV | ss_hot | met | extracted mdac |
-| ota_gain over +-0.3 V a side | at least 66 dB | 83.3 dB | ss_hot | met | schematic with extracted wiring |
-| ota_phase_margin | at least 55 deg | 85.3 deg | ff_cold | met | schematic with extracted wiring |
-| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 63.1 deg | ss_cold | met | schematic with extracted wiring |
-| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.6 mV | ss_hot | met | extracted mdac |
-| power, during the 64-conversion ramp | at most 20 mW | 10.4 mW | tt | met | extracted mdac |
+| settling, full-scale step, 40 ns | at most 0.8 mV | 0.239 mV | ss_hot | met | extracted mdac |
+| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.239 mV | ss_hot | met | extracted mdac |
+| ota_gain over +-0.3 V a side | at least 66 dB | 83.9 dB | ss_hot | met | schematic with extracted wiring, the next stage's input on the outputs |
+| ota_phase_margin | at least 55 deg | 85.6 deg | ff_cold | met | schematic with extracted wiring |
+| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 67.7 deg | ss_cold | met | schematic with extracted wiring |
+| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.8 mV | ss_hot | met | extracted mdac |
+| power, during the 64-conversion transistor ramp of the compare run | at most 20 mW | 10.40 mW | tt | met | extracted mdac |
 | logic_bench, 4096 conversions | 0 failures | 0 | | met | RTL, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | met | RTL, Icarus |
 | flow_violations, routing DRC and antenna | 0 | 0 | | met | sky130hd flow |
@@ -72,28 +71,28 @@ The project adds rows of its own for the parts that the locked rows do not reach
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| model_residue, the model's stage residues against the transistors' over the ideal model's | at most 0.5 | 0.82 (0.331 against 0.404 mV rms) | tt | not met, listed in `signoff/pending` | model and extracted mdac |
-| model_settling, the model's 40 ns error for the simulated full-scale step | at most 0.8 mV | 0.052 mV (simulated 0.060 and 0.070 mV) | tt | met | model |
+| model_residue, the model's stage residues against the transistors' over the ideal model's | at most 0.5 | 0.62 (0.297 against 0.483 mV rms) | tt | not met, listed in `signoff/pending` | model and extracted mdac |
+| model_settling, the model's 40 ns error for the simulated full-scale step | at most 0.8 mV | 0.052 mV (simulated 0.058 and 0.068 mV) | tt | met | model |
 | logic_codes_differ, the logic in the 16-conversion ramp against the post script's decoding | 0 | 0 | all four | met | RTL in the transistor run |
-| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.57 LSB (SNDR 60.7 dB) | tt | met | extracted mdac |
+| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.87 LSB (SNDR 59.3 dB); 0.61 LSB at tt (61.3 dB) | ss_cold | met | extracted mdac |
 | ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | extracted mdac |
 | ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | extracted mdac |
-| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.124 mV | ss_hot | met | extracted mdac |
-| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 6.60 mV | ff_cold | met | schematic with extracted wiring |
-| startup_cm_budget, the start-up common mode held to the same 10 mV | at most 10 mV | 11.6 mV (7.7 to 9.9 at the other corners) | ss_hot | not met, listed in `signoff/pending` | extracted mdac |
+| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.121 mV | ss_hot | met | extracted mdac |
+| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 3.69 mV | ff_cold | met | schematic with extracted wiring |
+| startup_cm_budget, the start-up common mode held to the same 10 mV | at most 10 mV | 11.8 mV (7.4 to 10.0 at the other corners) | ss_hot | not met, listed in `signoff/pending` | extracted mdac |
 | ota_tail_current | 225 to 275 uA | 237.5 uA | ss_cold | met | schematic |
-| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 71.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring |
-| booster_phase_margin | at least 60 deg | 62.2 deg | ss_cold | met | schematic with extracted wiring |
-| booster_unity_ratio, booster unity-gain frequency over the loop's | at least 2 | 2.09 | ss_cold | met | schematic with extracted wiring |
-| clock_nonoverlap | at least 1.5 ns | 2.00 ns | ff_cold | met | schematic |
-| clock_early | at least 0.5 ns | 0.81 ns | ff_cold | met | schematic |
+| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 83.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring |
+| booster_phase_margin, worst of output differences -0.6, 0 and +0.6 V | at least 60 deg | 62.4 deg | ss_cold | met | schematic with extracted wiring |
+| booster_unity_ratio, booster unity-gain frequency over the loop's, worst of the same differences | at least 2 | 2.07 | ss_cold | met | schematic with extracted wiring |
+| clock_nonoverlap, the converter's gates on every phase | at least 1.5 ns | 1.78 ns | ff_cold | met | schematic |
+| clock_early | at least 0.5 ns | 0.95 ns | ff_cold | met | schematic |
 | switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic |
 | switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic |
 | switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic |
 | switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic |
 | switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic |
 
-The four planted faults all fail their rows in S9.
+The four planted faults all fail their rows in S11.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -104,11 +103,12 @@ The four planted faults all fail their rows in S9.
 
 ![Codes of the 64-conversion ramp at tt](doc/ramp.png)
 
-The plot shows the 64-conversion ramp at tt of S9 (max error 1 LSB, rms 0.43 LSB, 10.4 mW). The
-alignment logic, run inside ngspice, gave the same 64 codes as the post script's decoding. The
-ramp runs at reltol = 3e-4. At ngspice's default tolerance the same circuit had missed by up to
-129 LSB (run S3), from integration error in the time step, and the tolerance runs T2 (Design
-failures, section Ramp misses and the ramp tolerance) chose the setting.
+The plot shows the 64-conversion ramp at tt of S11, run by the model bench's compare run (max
+error 1 LSB, rms 0.43 LSB, 10.40 mW). The alignment logic, run inside ngspice, gave the same 64
+codes as the post script's decoding. The ramp runs at reltol = 3e-4. At ngspice's default
+tolerance the same circuit had missed by up to 129 LSB (run S3), from integration error in the
+time step, and the tolerance runs T2 (Design failures, section Ramp misses and the ramp
+tolerance) chose the setting.
 
 Layout
 ------
@@ -136,13 +136,13 @@ benches' node names, as includes for the first stage and for the stage it drives
 (`build/extracted/mdac_wiring.inc`, `mdac_wiring_next.inc`) and as parameters under the extracted
 names (`mdac_wiring.param`). A bench that includes them fails when they are missing.
 
-| Check (S9, `signoff/mdac.toml`) | Result |
+| Check (S11, `signoff/mdac.toml`) | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and Netgen | match, 125 devices and 26 ports |
-| Extraction | capacitance only, 2977 fF of wiring |
-| settling on the extracted netlist, full-scale step at 40 ns | 0.074, 0.046, 0.242 and 0.015 mV at tt, ss_cold, ss_hot and ff_cold |
-| settling, D = 0 step | 0.035, 0.016, 0.124 and 0.006 mV |
+| Extraction | capacitance only, 2886 fF of wiring |
+| settling on the extracted netlist, full-scale step at 40 ns | 0.072, 0.047, 0.239 and 0.014 mV at tt, ss_cold, ss_hot and ff_cold |
+| settling, D = 0 step | 0.034, 0.016, 0.121 and 0.006 mV |
 | layout fault (a unit of Cf wired into Cs) | caught by LVS |
 
 Error model
@@ -192,40 +192,51 @@ edge) with the same for the ideal model. One transistor ramp so serves four rows
 also prints the model's settling error at 40 ns for the simulated full-scale steps beside the
 simulated one.
 
-Block parameters in S9, at tt without mismatch and in the first mismatch sample of the other
+Block parameters in S11, at tt without mismatch and in the first mismatch sample of the other
 corners (the same seed draws the same mismatch at every corner):
 
 | Parameter | tt | ss_cold, sample 1 | ss_hot, sample 1 | ff_cold, sample 1 |
 |---|---|---|---|---|
-| tau, closed loop | 3.96 ns | 3.56 ns | 4.59 ns | 3.26 ns |
-| slew rate, differential | 91.8 V/us | 106.8 V/us | 80.9 V/us | 148.8 V/us |
+| tau, closed loop | 3.95 ns | 3.57 ns | 4.60 ns | 3.29 ns |
+| slew rate, differential | 92.0 V/us | 110.8 V/us | 81.6 V/us | 149.8 V/us |
 | amplify time | 44.4 ns | 43.5 ns | 42.6 ns | 45.9 ns |
-| open-loop gain at 0 V, least over +-0.6 V | 88.4, 87.3 dB | 89.6, 87.6 dB | 84.9, 81.5 dB | 92.2, 91.5 dB |
-| noise at a stage input, sampling and amplifier (.noise estimate) | 4.7e-9, 2.6e-8 V2 | 3.4e-9, 1.7e-8 V2 | 5.4e-9, 2.9e-8 V2 | 3.5e-9, 2.1e-8 V2 |
+| open-loop gain at 0 V, least over +-0.6 V | 90.4, 89.1 dB | 88.9, 86.9 dB | 87.3, 83.2 dB | 91.9, 91.0 dB |
+| noise at a stage input, sampling and amplifier (.noise estimate) | 1.01e-8, 2.57e-8 V2 | 6.4e-9, 1.67e-8 V2 | 1.05e-8, 2.90e-8 V2 | 8.4e-9, 2.09e-8 V2 |
 | reference after the ladder's current | 0.59925 V | 0.59933 V | 0.59936 V | 0.59913 V |
-| DAC step, first and later stages | 0.59925, 0.59917 V | 0.59915, 0.59949 V | 0.59937, 0.59929 V | 0.59927, 0.59911 V |
-| output offset, first and later stages | -0.03, +0.31 mV | -23.4, +16.8 mV | -22.6, +15.7 mV | -24.7, +17.2 mV |
+| DAC step, first and later stages | 0.59920, 0.59907 V | 0.59922, 0.59926 V | 0.59933, 0.59911 V | 0.59916, 0.59893 V |
+| output offset, first and later stages | -0.06, +0.31 mV | -30.4, +0.9 mV | -30.4, +2.6 mV | -32.4, +1.9 mV |
 | comparator offsets, stages and flash | -+2.7 mV, +1.7/0/-1.7 mV | -17.7 to +28.5 mV | -17.6 to +29.1 mV | -18.7 to +26.3 mV |
-| SNDR at 4.9 MHz | 60.25 dB | 60.43 dB | 59.98 dB | 60.37 dB |
+| tracking delay of the sampling network over +-0.6 V | 324 to 333 ps | 383 to 458 ps | 543 to 576 ps | 170 to 173 ps |
+| SNDR at 4.9 MHz | 59.92 dB | 58.46 dB | 59.44 dB | 60.08 dB |
 
-Over the five mismatch samples SNDR lies between 59.99 and 60.13 dB at tt, 60.04 and 60.51 dB at
-ss_cold, 59.76 and 59.98 dB at ss_hot and 60.23 and 60.37 dB at ff_cold. Without noise the model
-gives 60.7 to 61.5 dB (61.48 dB at tt, 60.25 dB with noise), so quantisation sets most of the
-rest. The stage
-offsets under mismatch come from the extracted mdac's transistors, which draw one value for each
-folded group of fingers, so they are overstated; they lie inside the redundancy and shift the
-transfer without costing SNDR. A model run took 74 to 125 CPU s in S9 with eight runs sharing the
-machine, 91 s alone at ff_cold, and the compare run 56 minutes.
+Over the five mismatch samples SNDR lies between 59.73 and 59.97 dB at tt, 57.95 and 58.62 dB at
+ss_cold, 59.22 and 59.44 dB at ss_hot and 59.88 and 60.20 dB at ff_cold. Without noise the model
+gives 58.4 to 61.5 dB (61.43 dB at tt). At ss_cold the sampling network's tracking delay peaks at
+mid-range, where the input switches' resistance does, and its level-dependent part costs about
+2 dB (61.5 dB without it, design review R31). The transistor sine at ss_cold gives 59.3 dB over
+its 32 conversions without device noise (S11), beside the model's 59.3 dB without noise at the same
+corner and no mismatch (run E7, the model runs of `make model-cases` on the design of S11). The stage offsets under mismatch come from the extracted mdac's
+transistors, which draw one value for each folded group of fingers, so they are overstated; they
+lie inside the redundancy and shift the transfer without costing SNDR. A model run took 86 to 127
+CPU s in S11 and the compare run 39 minutes.
 
-At compare = 1 (tt, S9) the model's codes for the 64 sampled inputs of the transistor ramp differ
-from the transistors' by 0.45 LSB rms and 1 LSB at most (row model_agreement); the ideal transfer
+At compare = 1 (tt, S11) the model's codes for the 64 sampled inputs of the transistor ramp differ
+from the transistors' by 0.41 LSB rms and 1 LSB at most (row model_agreement); the ideal transfer
 differs from them by 0.43 LSB rms, so this row alone says little (design review R13). The stage
-residues over the 62 conversions inside full scale come 0.331 mV rms from the transistors',
-against 0.404 mV for the ideal model (ratio 0.82, row model_residue, not met). The model's 40 ns
-settling error for the simulated full-scale steps is 0.052 mV against the simulated 0.060 and
-0.070 mV. `tests/test_model_sine.py` holds the model's codes to the transistor sine bench's at
-4.69 MHz: within 1 LSB each (0.50 LSB rms, 0.53 for the ideal model) once the input is taken at
-the switches' effective sampling instant, 0.5 ns before the fall of p1e crosses vdd/2.
+residues over the 62 conversions inside full scale come 0.297 mV rms from the transistors',
+against 0.483 mV for the ideal model (ratio 0.62, row model_residue, not met). A fit of each
+stage's residues puts the transistors' DAC steps at 0.5994 to 0.5996 V, about 0.4 mV above the
+model's, which takes them from a block deck. The model's 40 ns settling error for the simulated
+full-scale steps is 0.052 mV against the simulated 0.058 and 0.068 mV.
+
+`tests/test_model_sine.py` holds the model to the transistor sine bench at tt and ss_cold (runs E5
+and E4). Each is taken at the sampling instant that suits it best, 0.15 to 0.2 ns before the fall
+of p1e for the model and 0.5 to 0.6 ns before it for the ideal transfer, which has no tracking
+delay. The model's codes lie within 1 LSB of the transistors' and at least as close as the ideal
+transfer's (0.47 against 0.53 LSB rms at tt, 0.43 against 0.43 at ss_cold). Stage 1's residue,
+saved by the sine bench, is the finer check: once a DAC step and an offset are fitted out (the
+compare run's row holds those), the model's first residue lies within 0.14 mV rms of the
+transistors' at tt and 0.16 mV at ss_cold, against 0.57 mV at ss_cold without the tracking delay.
 
 Alignment logic
 ---------------
@@ -257,10 +268,10 @@ conversions whose logic code differs from its own decoding of the same stage bit
 (`codes_differ`). The ramp deck sets `xtrtol = 7`, because ngspice otherwise lowers trtol to 1
 for the whole circuit once XSPICE devices are in it.
 
-In S9 the logic bench checked all 4096 codes with no failure, the reset test found no unknown
-output, and in every 16-conversion ramp and in the 64-conversion ramp the logic's codes equal the
-post script's (codes_differ = 0 at all four corners). The planted fault, stage 5's bits one
-register short, fails logic_bench in S9's fault check.
+In S11 the logic bench checked all 4096 codes with no failure, the reset test found no unknown
+output, and in every 16-conversion ramp and in the compare run's 64-conversion ramp the logic's
+codes equal the post script's (codes_differ = 0 at all four corners). The planted fault, stage 5's
+bits one register short, fails logic_bench in S11's fault check.
 
 Digital flow
 ------------
@@ -279,7 +290,7 @@ and code have 20 ns of the period outside the block. The SDC sets a 5 % derate (
 each Liberty corner, and `astpipe/flow_report.py` prints the routing DRC and antenna violations
 and the worse slack of the two corners.
 
-| Figure (S9) | slow | fast | Worst |
+| Figure (S9; S11 gave the same worst figures) | slow | fast | Worst |
 |---|---|---|---|
 | routing DRC and antenna violations | | | 0 |
 | setup slack | 39.585 ns | 39.920 ns | 39.585 ns |
@@ -290,7 +301,7 @@ flip-flops, 82 gates, 15 clock buffers and inverters, 32 port and repair buffers
 and 387 fill cells, 2577 um2 of cells in a 79.4 x 79.4 um die, and KLayout's DRC deck of the flow
 found no violation in its GDS. The
 worst setup path starts at a flash input, and the worst hold path lies between two registers of
-stage 4's delay line. The flow took 2.9 minutes on 2 cores in S9. LVS of the block has not been
+stage 4's delay line. The flow took 2.9 minutes on 2 cores in S9 and 1.4 minutes in S11. LVS of the block has not been
 run, because the flow's `make lvs` fails as installed.
 
 Views
@@ -339,30 +350,31 @@ source. vbpc is no longer used by the amplifier, and its MDAC port is a labelled
 Testbenches
 -----------
 
-| Bench | Purpose | Prints | Time a run in S9 | Runs in S9 | Sum |
+| Bench | Purpose | Prints | Time a run in S11 | Runs in S11 | Sum |
 |---|---|---|---|---|---|
-| ramp | whole converter from the settled state, slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, the alignment logic in Icarus through d_cosim, stage bits also decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv, codes_differ | 16 conversions: 18 to 20 min; 64 conversions: 55 min | 5 | 131 min |
-| model | block simulations of the final cells, then the error model: SNDR of a 4.9 MHz sine; at compare = 1 also the 64-conversion transistor ramp, codes and residues against the model's | sndr_db, settle_model_*_mv, settle_sim_*_mv, block parameters; ramp_error_lsb_rms, residue_error_mv, residue_error_ideal_mv, residue_error_ratio | 1.3 to 2.1 min (74 to 125 CPU s); 56 min with compare | 22 | 91 min |
-| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS, codes against an IEEE 1241 four-parameter sine fit | max_code_error_lsb, sndr_db | 44 min | 1 | 44 min |
-| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 6 to 12 s a sample | 120 | 16 min |
-| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 7.6 to 8.7 min | 4 | 32 min |
-| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 1.3 to 1.5 min | 4, and 4 in `signoff/mdac.toml` | 7 min |
-| ota_gain | the first stage from its cells with its extracted wiring, loaded by the next stage's input gates, Cs and Cf, switches and comparators, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference out to +-0.64 V; the post script fails unless both ends of +-0.6 V are reached with a positive slope at every point between | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 28 to 37 s | 5, and 4 in the fault check | 5 min |
-| ota_loop | the first two stages from their cells with their extracted wiring, the third stage's input and every stage's comparators; .ac of the differential, common-mode and booster loops in the amplify state pinned at output differences of -0.6, 0 and +0.6 V and in the sampling state, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct, the worst over the differences, and each difference's own | 35 to 53 s | 4 | 3 min |
-| clkgen | clock generator loaded by the converter's gates and phase wiring, the list that `make extract` writes for it and the model's clock deck builds | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 32 to 35 s | 4 | 2 min |
+| ramp | whole converter from the settled state, 16 conversions by default (64 with `make ramp`), slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, the alignment logic in Icarus through d_cosim, stage bits also decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv, codes_differ | 15 to 17 min | 4 | 64 min |
+| model | block simulations of the final cells, then the error model: SNDR of a 4.9 MHz sine; at compare = 1 also the 64-conversion transistor ramp, decoded by the ramp post script, and its residues against the model's | sndr_db, settle_model_*_mv, settle_sim_*_mv, block parameters; ramp_max_error_lsb, ramp_power_mw, ramp_error_lsb_rms, residue_error_mv, residue_error_ideal_mv, residue_error_ratio | 1.4 to 2.1 min (86 to 127 CPU s); 39 min with compare | 22 | 74 min |
+| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS at tt and ss_cold, codes against an IEEE 1241 four-parameter sine fit, and stage 1's residue where stage 2 samples it | max_code_error_lsb, sndr_db | 30 to 32 min | 2 | 62 min |
+| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 4 to 7 s a sample | 120 | 10 min |
+| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 3.7 to 4.1 min | 4 | 15 min |
+| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 0.7 to 0.9 min | 4, and 4 in `signoff/mdac.toml` | 6 min |
+| ota_gain | the first stage from its cells with its extracted wiring, loaded by the next stage's input gates, Cs and Cf, switches and comparators, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference out to +-0.64 V; the post script fails unless both ends of +-0.6 V are reached with a positive slope at every point between | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 35 to 53 s | 5, and 4 in the fault check | 4 min |
+| ota_loop | the first two stages from their cells with their extracted wiring, the third stage's input and every stage's comparators; .ac of the differential, common-mode and booster loops in the amplify state pinned at output differences of -0.6, 0 and +0.6 V and in the sampling state, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct, the worst over the differences, and each difference's own | 80 to 117 s | 4 | 6 min |
+| clkgen | clock generator loaded by the converter's gates and phase wiring, the list that `make extract` writes for it and the model's clock deck builds | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 22 to 24 s | 4 | 1.5 min |
 | switch_ron | each transmission gate at its use's size, swept over the signal range, and an input gate opening from 0.6 V with its drawn well wiring | ron_*_ohm, leak_off_na, well_open_v | 1 s | 4 | 0.1 min |
-| flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 2.9 min on 2 cores | 1 | 3 min |
+| flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 1.4 min on 2 cores | 1 | 1.4 min |
 | logic_bench, logic_reset | the alignment logic in Icarus, 4096 conversions of the model and a reset with unknown inputs | failures, unknown_outputs | 1 s | 1 each | |
 | initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | about 15 min | outside the sign-off | |
 
-The times are wall times of single-threaded ngspice runs, eight at once on 8 cores, taken from each
-run's files, so they are above the CPU time of a run alone: a model run at ff_cold took 91 CPU s
-alone against 111 to 125 s in S9. The runs of S9 add up to about 340 minutes (S9's user time
-was 340 minutes), against the aim of 200 CPU minutes, and the two 64-conversion ramps (ramp_typical
-and the model's compare run, which benches cannot share) set the wall time near 56 minutes. On a
-2-core machine the runs would take about 170 minutes, beyond CI's 120; this is listed in
-`signoff/pending` (budget). The converged tolerance costs most of it: the transistor ramps alone
-take 187 minutes at reltol = 3e-4.
+The times are wall times of single-threaded ngspice runs taken from each run's files in S11, on a
+quiet 8-core machine. S11 took 54 minutes and 251 minutes of user time, against the aim of 45
+minutes and 250 CPU minutes. The model bench's compare run, which simulates the one 64-conversion
+transistor ramp that ramp_typical, power, model_agreement and model_residue share, sets the wall
+time (39 minutes), and the transistor ramps and sines (126 minutes at their converged tolerances)
+and the model runs (74 minutes) take most of the CPU time. On a 2-core machine the runs would take
+about 125 minutes, beyond CI's 120; this is listed in `signoff/pending` (budget). A 2-conversion
+ramp at tt (run D0) spends 85 % of its accepted time points in the 15 ns after each clock edge
+(Design failures, section Where the converter runs spend their time steps).
 
 The ramp and sine benches start from the settled state in `benches/converter_ic.inc`, written by
 `make initial` from a power-up run at tt, less the bias cell's nodes and the references. Those the
@@ -383,10 +395,13 @@ Corners and mismatch
 `make crossed` runs each block's shortest bench once at the crossings of the specification's ranges
 that the locked corners leave out (ss with passives low, ff at 1.71 V and 85 C with passives low
 and high, sf and fs at 1.71 V and -40 or 85 C). `doc/corners.rst` has the crossings, their figures
-and what failed. Two misses stay open there: the PMOS-side boosters cross unity 1.90 times above
-the differential loop at sf_cold, against the 2 of the row booster_unity_ratio, and the start-up
-common mode of the drawn mdac exceeds the 10 mV budget at five crossings, up to 19.8 mV at fs_hot
-(run C5), though it holds the row startup's 50 mV at all of them.
+and what failed. Run C6 reran the amplifier, switch and clock benches with the regular-threshold
+park devices and the loaded benches: the gain is at least 83.1 dB at every crossing (83.2 dB at
+fs_hot), and two misses stay open. With the outputs 0.6 V apart the PMOS-side boosters cross unity
+1.90 times above the differential loop at sf_cold and 1.98 times at ss_cold_plow, against the 2 of
+the row booster_unity_ratio. The start-up common mode of the drawn mdac exceeded the 10 mV budget
+at five crossings, up to 19.8 mV at fs_hot (run C5, on the layout before the CMFB's control side
+was rerouted), though it held the row startup's 50 mV at all of them.
 
 `make mismatch` runs the 16-conversion ramp with mismatch at three fixed seeds at tt and ss_hot, on
 Magic's netlist of the mdac with one instance a finger, so that every finger draws its own
@@ -428,32 +443,35 @@ On a fresh machine two commands do all the set-up:
 `make BENCH CORNER=ss_cold` runs one bench at one corner while designing. `make logic` runs the
 logic's bench and reset test in Icarus, `make flow` the digital flow, `make plots` the datasheet's
 curves from the run folders of a sign-off run, and `make model-cases` copies the transistor sine
-codes and the model's block parameters at tt that `tests/test_model_sine.py` compares. `.ci/run` runs `make
+codes and first residues of a sign-off run at tt and ss_cold and runs the model bench at both
+corners without mismatch for the block parameters that `tests/test_model_sine.py` compares. `.ci/run` runs `make
 check`. The design review is kept in `doc/design_review.rst`, the crossings in `doc/corners.rst`,
 and each design failure met, with its cause and fix, in `doc/failures.rst`.
 
 Not done yet
 ------------
 
-- The model's stage residues come 0.331 mV rms from the transistors' at tt in S9 against 0.404 mV
-  for the ideal model, a ratio of 0.82 against the 0.5 of the row model_residue, after three
-  recorded attempts (Design failures, section Model residues against the transistors). The DAC
-  steps of the transistor converter lie about 0.4 mV above what a block deck of one or two stages
-  gives, for a cause not found.
-- The model leaves out the input switch's tracking distortion, stages saturating beyond full
-  scale and the effective sampling instant. Stages 2 to 8 share the amplifier, settling and noise
-  parameters of stage 1 and the DAC step and offset of one simulated second stage; only their
-  capacitors and comparators draw their own mismatch.
-- The sign-off's runs add up to about 340 minutes on 8 cores (S9), over its aim of 200 CPU
-  minutes, so a 2-core machine would need about 170 minutes, beyond CI's 120. The transistor
-  ramps at their converged tolerance take 187 of them, and a model run at ff_cold takes 111 to
-  125 CPU s with eight runs sharing the machine (91 s alone), above the 2 minutes that a model
-  run may take.
+- The model's stage residues come 0.297 mV rms from the transistors' at tt in S11 against 0.483 mV
+  for the ideal model, a ratio of 0.62 against the 0.5 of the row model_residue, after four
+  recorded attempts (Design failures, section Model residues against the transistors). The
+  transistor converter's DAC steps lie about 0.4 mV above the reference that reaches the stages
+  and above what a block deck gives, for a cause not found.
+- The model leaves out stages saturating beyond full scale. Stages 2 to 8 share the amplifier,
+  settling and noise parameters of stage 1 and the DAC step and offset of one simulated second
+  stage; only their capacitors and comparators draw their own mismatch.
+- SNDR from the model reaches 57.95 to 58.62 dB at ss_cold, under the 59 dB of the stretch row
+  sndr_stretch, since the sampling network's tracking delay now counts (design review R31).
+- The sign-off took 54 minutes and 251 minutes of user time in S11, against its aim of 45 minutes
+  and 250 CPU minutes, and a 2-core machine would need about 125 minutes, beyond CI's 120.
 - The alignment logic has no LVS of its routed layout, because the flow's `make lvs` fails as
   installed.
-- The start-up common mode of the drawn mdac: 11.6 mV at ss_hot and up to 19.8 mV at the
-  crossings, against the 10 mV budget (row startup_cm_budget).
-- The converter's offset under mismatch, up to 6 LSB in M2, is neither trimmed nor held by a row.
-- The booster margin at sf_cold (above).
+- The start-up common mode of the drawn mdac: 11.8 mV at ss_hot in S11, against the 10 mV budget
+  (row startup_cm_budget), after a fourth attempt that took the clock couplings off the CMFB's
+  control side. The rest comes from the amplifier's drawn finger widths against bias replicas
+  sized for single wide devices. The crossings of the start-up bench were not rerun on this
+  layout.
+- The converter's offset under mismatch, up to 6 LSB in M2 (on the design of S5), is neither
+  trimmed nor held by a row, and the mismatch sweep was not rerun since.
+- The booster ratio at sf_cold and ss_cold_plow (1.90 and 1.98, run C6).
 
 `signoff/pending` lists each of these that signoff judges.
