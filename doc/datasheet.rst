@@ -131,7 +131,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures come from the sign-off run S9 (.ci/run in a clean clone of commit c7278c3, 2026-12-21).
+Figures come from the sign-off run S11 (.ci/run in a clean clone of commit 999e5df, 2026-12-22).
 Typical is tt at 1.8 V and 27 C without mismatch, and min and max are taken over the four locked
 corners (tt, ss at 1.71 V and -40 or 85 C with passives high, ff at 1.89 V and -40 C with passives
 low) and, where the conditions say so, the mismatch samples. The source says whether a figure comes
@@ -163,17 +163,17 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - MS/s
      - design
    * - SNDR
-     - 4.9 MHz, -0.5 dBFS, 4096 samples, 4 corners x 5 mismatch samples
-     - 59.76
-     - 60.25
-     - 60.51
+     - 4.9 MHz, -0.5 dBFS, 4096 samples, 4 corners x 5 mismatch samples, the sampling network's tracking included
+     - 57.95
+     - 59.92
+     - 60.20
      - dB
      - model
    * - Effective number of bits
      - as SNDR
-     - 9.63
+     - 9.33
+     - 9.66
      - 9.71
-     - 9.76
      - bit
      - model
    * - Worst code error, 64-conversion ramp
@@ -186,50 +186,50 @@ from the error model, from transistors with the extracted first-stage mdac or fr
    * - Worst code error, 16-conversion ramp
      - 4 corners
      -
-     - 1 (rms 0.25 to 0.75)
+     - 1 (rms 0.35 to 0.75)
      - 1
      - LSB
      - transistors, extracted mdac
    * - Worst code error against a fitted sine
-     - 4.69 MHz, -0.5 dBFS, 32 conversions, tt
+     - 4.69 MHz, -0.5 dBFS, 32 conversions, tt and ss_cold
      -
-     - 0.57
-     -
+     - 0.61
+     - 0.87
      - LSB
      - transistors, extracted mdac
    * - DNL
      - slow ramp, noise left out, tt
-     - -0.023
+     - -0.024
      -
-     - 0.009
+     - 0.026
      - LSB
      - model
    * - INL
      - slow ramp, noise left out, tt
-     - -0.046
+     - -0.043
      -
-     - 0.046
+     - 0.043
      - LSB
      - model
    * - Model against the transistor ramp
      - 64 conversions, tt
      -
-     - 0.45 rms, 1 at most
+     - 0.41 rms, 1 at most
      -
      - LSB
      - model and transistors
    * - Input-referred noise of stage 1
      - sampling network and amplifier, .noise estimate, 4 corners and samples
-     - 141
-     - 174
-     - 188
+     - 151
+     - 189
+     - 201
      - uV rms
      - model's block simulation
    * - Power, every supply and reference pin
-     - 16-conversion ramps at 4 corners; tt from the 64-conversion ramp
-     - 9.28
-     - 10.42
-     - 10.95
+     - 16-conversion ramps at 4 corners; tt from the compare run's 64-conversion ramp
+     - 9.31
+     - 10.40
+     - 10.92
      - mW
      - transistors, extracted mdac
    * - Comparator offset, mean +-3 sigma
@@ -241,51 +241,51 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - schematic, mismatch
    * - First-stage settling error at 40 ns
      - full-scale step from the opposite full scale, 4 corners
-     - 0.015
-     - 0.074
-     - 0.242
+     - 0.014
+     - 0.072
+     - 0.239
      - mV
      - extracted mdac
    * - First-stage settling error at 40 ns
      - D = 0 step, 4 corners
      - 0.006
-     - 0.035
-     - 0.124
+     - 0.034
+     - 0.121
      - mV
      - extracted mdac
    * - OTA DC gain
-     - least over +-0.3 V a side, 4 corners
-     - 83.3
-     - 88.3
-     - 91.4
+     - least over +-0.3 V a side, the next stage's input on the outputs, 4 corners
+     - 83.9
+     - 88.9
+     - 91.6
      - dB
      - schematic with extracted wiring
    * - OTA phase margin
      - amplify phase, 4 corners
-     - 85.3
-     - 85.4
-     - 87.3
+     - 85.6
+     - 85.8
+     - 87.9
      - deg
      - schematic with extracted wiring
    * - Common-mode loop phase margin
      - lower of amplify and sampling phase, 4 corners
-     - 63.1
-     - 67.8
-     - 69.7
+     - 67.7
+     - 71.8
+     - 73.7
      - deg
      - schematic with extracted wiring
    * - Output common mode after start-up
      - 1 us after a 1 us supply ramp, 4 corners
-     - 7.7
-     - 9.8
-     - 11.6
+     - 7.4
+     - 10.0
+     - 11.8
      - mV
      - extracted mdac
    * - Clock non-overlap
-     - 2 pF a phase, 4 corners
-     - 2.00
-     - 2.76
-     - 3.62
+     - the converter's gates on every phase, 4 corners
+     - 1.78
+     - 2.53
+     - 3.38
      - ns
      - schematic
    * - Latency
@@ -352,14 +352,14 @@ Alignment logic
      - registered code, six rising edges after the sampling phase
 
 The logic's self-checking bench passes all 4096 conversions of the model's vectors and its reset
-test leaves no output unknown (S9). Inside the transistor ramp, at every corner, its codes equal
+test leaves no output unknown (S11). Inside the transistor ramp, at every corner, its codes equal
 the post script's decoding of the same stage bits. Through the stock OpenROAD flow on sky130hd at
 10 MHz it routes with no DRC or antenna violation.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (S9)
+   * - Figure (S9, and the same worst figures in S11)
      - slow Liberty
      - fast Liberty
    * - setup slack, 5 % derate
@@ -375,42 +375,45 @@ Typical characteristics
 .. figure:: ramp.png
 
    Codes of the 64-conversion ramp at tt and their error against the ideal transfer, from the
-   transistors with the extracted first-stage mdac (S9).
+   transistors with the extracted first-stage mdac, run by the model bench's compare run (S11).
 
 .. figure:: spectrum.png
 
    Spectrum of 4096 codes of a coherent 4.9 MHz sine at -0.5 dBFS through the error model with
-   the block parameters at tt (S9). Noise is drawn from the .noise estimate.
+   the block parameters at tt (S11). Noise is drawn from the .noise estimate under the run's seed.
 
 .. figure:: linearity.png
 
    DNL and INL of the error model at tt from the code density of a slow ramp, noise left out
-   (S9).
+   (S11).
 
 .. figure:: settle.png
 
    Settling of the extracted first-stage mdac at ss_hot after full-scale steps from the opposite
-   full scale and a D = 0 step, and the error against the final value (S9).
+   full scale and a D = 0 step, and the error against the final value (S11).
 
 .. figure:: mdac_layout.png
 
-   Layout of the first-stage mdac, 236.9 x 208.4 um.
+   Layout of the first-stage mdac, 239.5 x 203.1 um.
 
 Limitations
 -----------
 
-- SNDR is a figure of the error model, not of a transistor run. The model leaves out the input
-  switch's tracking distortion, the saturation of stages beyond full scale and the effective
-  sampling instant, which lies about 0.5 ns before the fall of p1e crosses vdd/2.
+- SNDR is a figure of the error model, not of a transistor run. The model holds each sample
+  behind the pins by the tracking delay of the sampling network, measured at the run's corner,
+  and leaves out the saturation of stages beyond full scale. At ss_cold the delay's level
+  dependence puts SNDR at 57.95 to 58.62 dB, under the 59 dB stretch goal. The transistor sine
+  gives 59.3 dB over 32 conversions there without device noise.
 - Noise in the model and in this datasheet is a ``.noise`` estimate of the sampling network and
   of the amplifier in its amplify-phase feedback, since ngspice has no periodic noise analysis.
-  The transistor benches are noiseless.
+  The sampling part is never taken below 2kT/C. The transistor benches are noiseless.
 - Stages 2 to 8 of the model share the amplifier gain, settling and noise simulated for stage 1
   and the DAC step and offset of one simulated second stage. Only the capacitors and the 19
   comparators draw their mismatch for each stage.
 - Under mismatch the extracted mdac's transistors draw one value for each folded group of
   fingers, which overstates their mismatch.
-- The model's stage residues come 0.34 mV rms from the transistors' at tt, against 0.40 mV for
-  the ideal model, short of the half that the project holds them to.
-- The converter's offset under mismatch (up to 6 LSB in the ramp sweep M2) is not trimmed, and
-  the start-up common mode of the drawn mdac exceeds the 10 mV budget at ss_hot (11.6 mV).
+- The model's stage residues come 0.297 mV rms from the transistors' at tt, against 0.483 mV for
+  the ideal model, short of the half that the project holds them to (S11).
+- The converter's offset under mismatch (up to 6 LSB in the ramp sweep M2, on the design of S5) is
+  not trimmed, and the start-up common mode of the drawn mdac exceeds the 10 mV budget at ss_hot
+  (11.8 mV in S11).

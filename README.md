@@ -332,7 +332,7 @@ Blocks
 | ota | cells/ota.sp | fully differential folded cascode, pfet_01v8_lvt input pair, NMOS folding. Both cascodes are regulated by boosters fed through a level-shift diode from the regulated node, so the folding nodes sit near 0.25 V and the loads about 0.2 V under vdd at every corner | pair 400/0.35 um, tail 250 uA, folding sinks 300 uA, loads 175 uA, about 0.65 mA in all |
 | cmfb | cells/cmfb.sp | switched-capacitor CMFB, sense and refresh capacitors 80 fF a side, dummy switch on the control node | |
 | mdac | cells/mdac.sp | 1.5-bit flip-around MDAC, bottom-plate sampling, output equaliser, drawn | Cs = Cf = 0.5 pF a side in 124.9 fF units (cap_mim_m3_1) |
-| tgate | cells/tgate.sp | low-threshold transmission gate whose n-well is switched with its gate | sized per use, see the file |
+| tgate | cells/tgate.sp | low-threshold transmission gate whose n-well is switched with its gate, parked at vdd through a regular-threshold device while open | sized per use, see the file |
 | comparator | cells/comparator.sp | StrongARM latch with nfet_01v8_lvt signal and threshold pairs, SR latch | pairs 4/0.5 um |
 | dacctl | cells/dacctl.sp | static CMOS decode of (h, l) into dp, dz, dn, gated by the amplify phase | |
 | ladder | cells/ladder.sp | res_high_po string of eight 1 kohm segments, 4 pF MIM on each tap | 75 uA |
