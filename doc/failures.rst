@@ -660,7 +660,7 @@ Sampling network's tracking left out of the model
    reference and feedback switches nor the amplifier on the bottom plates and summing node, and its
    table put the model's codes 0.61 LSB rms from the transistor sine at ss_cold against the ideal
    transfer's 0.43. The deck now drives the drawn first stage differentially with every switch in
-   place. With its table (run E7) the model comes to 0.43 LSB rms on the same codes, as close as
+   place. With its table (run E7) the model comes to 0.43 LSB rms on the codes of E4, as close as
    the ideal transfer, and its first residue lies within 0.16 mV rms of the transistors' once a
    DAC step and an offset are fitted out, against 0.57 mV without the delay. At ss_cold the delay
    runs from 383 ps at the ends of the range to 458 ps at mid-range, and at tt it is flat (324 to 333 ps).
@@ -679,5 +679,8 @@ Sampling network's tracking left out of the model
    ====  ==========================================================================================
 
    In S11 the transistor sine gave 0.611 LSB and 61.31 dB at tt and 0.865 LSB and 59.30 dB at
-   ss_cold. ``tests/test_model_sine.py`` compares the model with the codes and first residues of
-   E4 and E5.
+   ss_cold. ``tests/test_model_sine.py`` compares the model (E7) with the codes and first residues
+   of S11, on the same design. On those codes at ss_cold the model comes 0.43 LSB rms from the
+   transistors' and the ideal transfer 0.40, one code less, so the code comparison at ss_cold is
+   a listed miss, while the first residue comes within 0.20 mV rms with the delay against 0.57
+   mV without it.
