@@ -225,9 +225,11 @@ the bench or row that covers it.
      - The test that holds the model's codes to the transistor sine also passed with the ideal
        transfer.
      - leaves the model unchecked
-     - The model must come closer to the transistor codes than the ideal transfer, each at the
-       sampling instant that suits it best.
-     - ``tests/test_model_sine.py`` at tt and ss_cold
+     - The model must come at least as close to the transistor codes as the ideal transfer, each at
+       the sampling instant that suits it best, and its first residue within 0.25 mV rms of the
+       transistors' once a DAC step and an offset are fitted out.
+     - ``tests/test_model_sine.py`` at tt and ss_cold on the sines of S11, the code comparison at
+       ss_cold a listed miss (0.43 against 0.40 LSB rms)
    * - R25
      - The gain bench printed 1e6 dB when no point lay inside the swing and took the gain's
        magnitude.
