@@ -38,8 +38,12 @@ Figures come from the sign-off run S11: `.ci/run` in a clean clone of commit 999
 2026-12-22, 8 cores, nothing else running, with an empty HOME. It passed (exit 0) in 54 minutes
 with 251 minutes of user time: 218 tests, then SIGNOFF OPEN on `signoff/astpipe.toml`, whose two
 failed rows (model_residue and startup_cm_budget) are in `signoff/pending`, and SIGNOFF PASS on
-`signoff/mdac.toml`. Every stage of the converter simulates the first-stage MDAC from its
-extracted netlist (capacitance only). The other blocks are schematics without wiring estimates,
+`signoff/mdac.toml`. Run S12, `.ci/run` in a clean clone of commit 71ee8f2 (documents, the pending
+list, the plot target and the model's sine test with its cases changed since S11), passed with 217
+tests and one expected failure and with every row's figure equal to S11's, in 65 minutes and 299
+minutes of user time: each run took 10 to 20 % longer than in S11 with nothing else running, so
+the sign-off's time varies by that much from run to run. Every stage of the converter simulates
+the first-stage MDAC from its extracted netlist (capacitance only). The other blocks are schematics without wiring estimates,
 except where a bench builds the amplifier from its cells and includes the extracted wiring that
 `make extract` writes (ota_gain, ota_loop). The worst value is taken over the four locked corners
 unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with passives high, and ff at
@@ -466,8 +470,9 @@ Not done yet
   listed miss of `tests/test_model_sine.py`.
 - SNDR from the model reaches 57.95 to 58.62 dB at ss_cold, under the 59 dB of the stretch row
   sndr_stretch, since the sampling network's tracking delay now counts (design review R31).
-- The sign-off took 54 minutes and 251 minutes of user time in S11, against its aim of 45 minutes
-  and 250 CPU minutes, and a 2-core machine would need about 125 minutes, beyond CI's 120.
+- The sign-off took 54 minutes and 251 minutes of user time in S11 and 65 and 299 in S12, against
+  its aim of 45 minutes and 250 CPU minutes, and a 2-core machine would need 125 to 150 minutes,
+  beyond CI's 120.
 - The alignment logic has no LVS of its routed layout, because the flow's `make lvs` fails as
   installed.
 - The start-up common mode of the drawn mdac: 11.8 mV at ss_hot in S11, against the 10 mV budget
