@@ -4,14 +4,13 @@ import os
 import re
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
 from benches.model.parameters import measure
 
 from . import decode, model, sinefit
-from .ramp_post import conversions, decode_run, ramp_figures, read_run
+from .ramp_post import conversions, decode_run, ramp_figures, read_run, value_at_next_edge
 from .waves import crossings, read_wrdata
 
 SAMPLES = 4096
@@ -113,12 +112,9 @@ def stage_samples(wave, start, count, period):
     falls = {name: crossings(time, wave[name], high / 2, rising=False) for name in ("p1e", "p2e")}
     residues = np.zeros((count, decode.STAGES))
     for k in range(1, decode.STAGES + 1):
-        edges = falls["p2e" if k % 2 else "p1e"]
         # the edge that ends the next stage's sampling phase, k half periods after stage 1's
-        index = np.searchsorted(edges, samples + (k - 0.5) * period / 2)
-        if index.max() >= edges.size:
-            raise ValueError(f"the run ends before stage {k}'s last residue is sampled")
-        residues[:, k - 1] = np.interp(edges[index], time, wave[RESIDUES[k - 1]])
+        residues[:, k - 1] = value_at_next_edge(time, wave[RESIDUES[k - 1]], falls["p2e" if k % 2 else "p1e"],
+                                                samples + (k - 0.5) * period / 2, period / 2, f"stage {k}'s residue")
     return vin, digits, codes, residues
 
 

@@ -35,6 +35,14 @@ def conversions(wave, start, count, period):
     return samples, ends[late], high
 
 
+def value_at_next_edge(time, wave, edges, after, within, what):
+    """wave at the first of edges after each time in after, which must come no later than within."""
+    index = np.searchsorted(edges, after)
+    if index.max() >= edges.size or np.any(edges[index] - after > within):
+        raise ValueError(f"the run holds no edge for {what} within {within * 1e9:.0f} ns of where it is due")
+    return np.interp(edges[index], time, wave)
+
+
 def decode_run(wave, start, count, period):
     """Input at each sampling instant, the stage digits, flash values and output codes."""
     samples, ends, high = conversions(wave, start, count, period)

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from . import sinefit
-from .ramp_post import FLASH_BITS, STAGE_BITS, conversions, decode_run
+from .ramp_post import FLASH_BITS, STAGE_BITS, conversions, decode_run, value_at_next_edge
 from .waves import crossings, read_log_values, read_wrdata
 
 
@@ -25,10 +25,7 @@ def first_residues(wave, start, count, period):
     """Stage 1's residue at the fall of p2e that ends its amplify phase, where stage 2 samples it."""
     samples, _, high = conversions(wave, start, count, period)
     edges = crossings(wave["time"], wave["p2e"], high / 2, rising=False)
-    index = np.searchsorted(edges, samples + period / 4)
-    if index.max() >= edges.size or np.any(edges[index] > samples + period):
-        raise ValueError("no fall of p2e within a period of a sampling edge")
-    return np.interp(edges[index], wave["time"], wave["residue1"])
+    return value_at_next_edge(wave["time"], wave["residue1"], edges, samples + period / 4, period / 2, "stage 1's residue")
 
 
 def main(folder):

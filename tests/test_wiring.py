@@ -12,7 +12,7 @@ def capacitors(path):
             continue
         name, node, ground, farads = line.split()
         assert ground == "0" and farads.endswith("f")
-        assert name not in found
+        assert node not in found, name
         found[node] = float(farads[:-1])
     return found
 
@@ -29,20 +29,15 @@ def test_nets_summed_as_if_to_ground():
     assert "comparator" not in femto and femto["inp"] == 1
 
 
-def test_first_stage_names(tmp_path):
-    first, following = tmp_path / "first.inc", tmp_path / "next.inc"
-    wiring.write(CASE, first, following, tmp_path / "wiring.param")
-    nodes = capacitors(first)
-    assert nodes == {"sump": 42.5, "botsp": 10, "xota.tail": 2.5, "o1p": 24, "cmfb": 5.5,
-                     "xcmfb.topp": 4.5, "xcmfb.botp": 7, "xcmfb.xsop.well": 12, "p1": 3, "inp": 1, "p1e": 1}
-
-
-def test_next_stage_names(tmp_path):
-    first, following = tmp_path / "first.inc", tmp_path / "next.inc"
-    wiring.write(CASE, first, following, tmp_path / "wiring.param")
-    nodes = capacitors(following)
-    assert nodes == {"sump2": 42.5, "botsp2": 10, "xota2.tail": 2.5, "o2p": 24, "cmfb2": 5.5,
-                     "xcmfb2.topp": 4.5, "xcmfb2.botp": 7, "xcmfb2.xsop.well": 12, "p2": 3, "o1p": 1, "p2e": 1}
+@pytest.mark.parametrize("include, nodes", [
+    ("first.inc", {"sump": 42.5, "botsp": 10, "xota.tail": 2.5, "o1p": 24, "cmfb": 5.5,
+                   "xcmfb.topp": 4.5, "xcmfb.botp": 7, "xcmfb.xsop.well": 12, "p1": 3, "inp": 1, "p1e": 1}),
+    ("next.inc", {"sump2": 42.5, "botsp2": 10, "xota2.tail": 2.5, "o2p": 24, "cmfb2": 5.5,
+                  "xcmfb2.topp": 4.5, "xcmfb2.botp": 7, "xcmfb2.xsop.well": 12, "p2": 3, "o1p": 1, "p2e": 1}),
+])
+def test_stage_names(tmp_path, include, nodes):
+    wiring.write(CASE, tmp_path / "first.inc", tmp_path / "next.inc", tmp_path / "wiring.param")
+    assert capacitors(tmp_path / include) == nodes
 
 
 def test_parameters_under_extracted_names(tmp_path):
@@ -76,20 +71,20 @@ def test_unknown_port_fails(tmp_path):
         wiring.write(path, tmp_path / "first.inc", tmp_path / "next.inc", tmp_path / "wiring.param")
 
 
-def test_missing_or_garbled_netlist_fails(tmp_path):
+def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         wiring.net_wiring(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt ota inp inn\nC0 inp inn 1f\n.ends ota\n",
+    ".subckt mdac inp inn vss\nX1 inp inn sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends mdac\n",
+    ".subckt mdac inp inn vss\nC0 inp inn one\n.ends mdac\n",
+    ".subckt mdac inp inn vss\nC0 inp inn\n.ends mdac\n",
+])
+def test_garbled_netlist_fails(tmp_path, text):
     path = tmp_path / "mdac.spice"
-    path.write_text(".subckt ota inp inn\nC0 inp inn 1f\n.ends ota\n")
-    with pytest.raises(ValueError):
-        wiring.net_wiring(path)
-    path.write_text(".subckt mdac inp inn vss\nX1 inp inn sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends mdac\n")
-    with pytest.raises(ValueError):
-        wiring.net_wiring(path)
-    path.write_text(".subckt mdac inp inn vss\nC0 inp inn one\n.ends mdac\n")
-    with pytest.raises(ValueError):
-        wiring.net_wiring(path)
-    path.write_text(".subckt mdac inp inn vss\nC0 inp inn\n.ends mdac\n")
+    path.write_text(text)
     with pytest.raises(ValueError):
         wiring.net_wiring(path)
 

@@ -8,19 +8,18 @@ LEVELS = np.round(np.arange(-0.6, 0.6001, 0.1), 3)
 LEAD = 100e-9
 
 
-def lags(time, pin, held, slope=SLOPE, levels=LEVELS, common=0.0):
+def lags(time, pin, held, slope=SLOPE, levels=LEVELS):
     """Tracking delay at each input level, the mean of the rising and the falling ramp, which also
     cancels any offset between the held charge and the pins."""
     time, pin, held = (np.asarray(wave, dtype=float) for wave in (time, pin, held))
     turn = int(np.argmax(pin))
     if turn in (0, pin.size - 1):
         raise ValueError("tracking: the input does not rise and fall")
+    rising, falling = slice(0, turn + 1), slice(turn, None)
     out = []
-    for level in levels - common:
-        rising = slice(0, turn + 1)
-        falling = slice(turn, None)
+    for level in levels:
         if not (pin[rising].min() < level < pin[rising].max() and pin[falling].min() < level < pin[falling].max()):
-            raise ValueError(f"tracking: the input never crosses {level + common:.3f} V both ways")
+            raise ValueError(f"tracking: the input never crosses {level:.3f} V both ways")
         up = np.interp(level, pin[rising], time[rising])
         down = np.interp(-level, -pin[falling], time[falling])
         lag_up = (np.interp(up, time, pin) - np.interp(up, time, held)) / slope
