@@ -564,7 +564,10 @@ Model residues against the transistors (open)
    from a reference of 0.59925 V, offsets of +0.17 mV). Fed the two-stage deck's levels
    (0.59926 and 0.59918 V, -0.03 and +0.31 mV), the model gives 0.317 mV, a ratio of 0.79, and
    0.78 with the wiring alone in the feedback factor, so the feedback factor moves the ratio by
-   less than 0.01. The DAC deck keeps two stages, which costs 10 CPU s a run where eight cost 90.
+   less than 0.01. At ss_cold the loaded deck also read a first-stage step of 0.59735 V, because
+   its first decision came two periods in, before eight stages started from rough initial
+   conditions had settled (the first residue 4 mV short of the later ones). The DAC deck keeps two
+   stages, which costs 10 CPU s a run where eight cost 90.
    The transistors' steps lie above the reference that reaches the stages, so something in the
    amplify phase adds charge in proportion to the decision, and it was not found. In S11 (the
    rerouted first stage, the two-stage DAC deck and the summing node's whole capacitance) the
