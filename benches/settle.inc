@@ -100,11 +100,9 @@ vinn innsrc 0 pwl(0n 1.2 55n 1.2 60n 1.2 155n 1.2 160n 0.6 255n 0.6 260n 1.2 706
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
-* device
+* bias, the stages in the sized deck
 .include ../cells/bias.sp
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-xs1 inp inn o1p o1n vrefp vrefn vcm vcmi dp1 dp1b dz1 dz1b dn1 dn1b p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 stage_tested
-xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi dp2 dp2b dz2 dz2b dn2 dn2b p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 stage_next
 
 * loads, estimated
 * two comparator inputs on each stage's input, and a quarter stage's Cs and Cf on the second's output
@@ -117,7 +115,7 @@ xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m=2
 
 * a head start for the bias lines and the common-mode loops
 .ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
-.ic v(xs1.xmdac.cmfb)=0.8 v(xs2.xmdac.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+.ic v(xs1.cmfb)=0.8 v(xs2.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
 
 * probes
@@ -158,4 +156,3 @@ echo "final_pos_v = $&posend"
 echo "final_neg_v = $&negend"
 echo "final_mid_v = $&midend"
 .endc
-.end
