@@ -1,0 +1,8 @@
+dc gain of a quarter amplifier across the output swing, in its own bias
+
+.param size=0.25 next=0.25
+.include ../cells/ota_quarter.sp
+.include ota_gain.inc
+xota sumn sump o1p o1n cmfb vbp vbpc vbnc vbn vdda 0 ota_quarter
+
+.end

@@ -1,0 +1,11 @@
+open-loop margins of a quarter amplifier, differential, common mode and boosters
+
+.param size=0.25 next=0.25 third=0.25
+.include ../cells/ota_quarter.sp
+.include ota_loop.inc
+
+* amplifiers of the stage under test, between its loop breaks, and of the next stage
+xota gaten gatep o1p o1n cmfb vbp vbpc vbnc vbn vdd 0 ota_quarter
+xota2 sumn2 sump2 o2p o2n cmfb2 vbp vbpc vbnc vbn vdd 0 ota_quarter
+
+.end
