@@ -80,7 +80,7 @@ extract: layout $(VENV)/done
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac.spice build/extracted/mdac_folded.spice
 	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc build/extracted/mdac_folded.spice $(addprefix cells/,comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
-		build/extracted/mdac_wiring_next.inc build/extracted/mdac_wiring.param
+		build/extracted/mdac_wiring.param
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png

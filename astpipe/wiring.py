@@ -10,17 +10,11 @@ from .fingers import logical_lines
 GROUND = "vss"
 NAME = re.compile(r"[a-z][a-z0-9]*(_[a-z0-9]+)*")
 
-# the mdac's ports under the benches' node names, for the stage under test and the one it drives
-PORTS = {
-    "first": {"inp": "inp", "inn": "inn", "outp": "o1p", "outn": "o1n",
-              "dp": "dp1", "dpb": "dp1b", "dz": "dz1", "dzb": "dz1b", "dn": "dn1", "dnb": "dn1b",
-              "ps": "p1", "psb": "p1b", "pse": "p1e", "pseb": "p1eb", "pa": "p2", "pab": "p2b"},
-    "next": {"inp": "o1p", "inn": "o1n", "outp": "o2p", "outn": "o2n",
-             "dp": "dp2", "dpb": "dp2b", "dz": "dz2", "dzb": "dz2b", "dn": "dn2", "dnb": "dn2b",
-             "ps": "p2", "psb": "p2b", "pse": "p2e", "pseb": "p2eb", "pa": "p1", "pab": "p1b"},
-}
+# the mdac's ports under the benches' node names for the first stage
+PORTS = {"inp": "inp", "inn": "inn", "outp": "o1p", "outn": "o1n",
+         "dp": "dp1", "dpb": "dp1b", "dz": "dz1", "dzb": "dz1b", "dn": "dn1", "dnb": "dn1b",
+         "ps": "p1", "psb": "p1b", "pse": "p1e", "pseb": "p1eb", "pa": "p2", "pab": "p2b"}
 SHARED = ("vrefp", "vrefn", "vcm", "vcmi", "vbp", "vbpc", "vbnc", "vbn", "vdd")
-SUFFIX = {"first": "", "next": "2"}
 
 
 def net_wiring(path, cell="mdac"):
@@ -99,32 +93,31 @@ def check_schematic(nets, ports, cells, cell="mdac"):
             raise ValueError(f"net {net}: {current} has no node {parts[-1]}")
 
 
-def bench_node(net, stage, ports):
-    """The node name that the benches give an extracted net of the given stage."""
+def bench_node(net, ports):
+    """The node name that the benches give a net of the extracted first stage."""
     if net in ports:
         if net in SHARED:
             return net
-        if net not in PORTS[stage]:
+        if net not in PORTS:
             raise ValueError(f"port {net} has no node in the benches")
-        return PORTS[stage][net]
+        return PORTS[net]
     if not NAME.fullmatch(net):
         raise ValueError(f"net {net} has no name that a bench can reach")
     parts = net.split("_")
     if parts[0].startswith("x"):
-        return ".".join([parts[0] + SUFFIX[stage], *parts[1:]])
+        return ".".join(parts)
     if len(parts) > 1:
         raise ValueError(f"net {net} is neither an mdac net nor inside an instance")
-    return net + SUFFIX[stage]
+    return net
 
 
-def include_lines(ports, totals, stage):
-    prefix = "cw1" if stage == "first" else "cw2"
+def include_lines(ports, totals):
     lines = []
     for net in sorted(totals):
         if net == GROUND:
             continue
-        node = bench_node(net, stage, ports)
-        lines.append(f"{prefix}_{node.replace('.', '_')} {node} 0 {totals[net] * 1e15:.2f}f")
+        node = bench_node(net, ports)
+        lines.append(f"cw1_{node.replace('.', '_')} {node} 0 {totals[net] * 1e15:.2f}f")
     return lines
 
 
@@ -132,27 +125,25 @@ def parameter_lines(totals):
     return [f".param wiring_{net} = {totals[net] * 1e15:.2f}f" for net in sorted(totals) if net != GROUND]
 
 
-def write(netlist, first, following, parameters, cells=None):
+def write(netlist, first, parameters, cells=None):
     # a failed run must leave no include behind from an earlier layout
-    for path in (first, following, parameters):
+    for path in (first, parameters):
         if os.path.exists(path):
             os.remove(path)
     ports, totals = net_wiring(netlist)
     check_schematic(totals, ports, cells if cells is not None else schematic_cells())
-    missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS["first"]]
+    missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS]
     if missing:
         raise ValueError(f"{netlist}: ports {', '.join(missing)} have no node in the benches")
-    for stage, path in (("first", first), ("next", following)):
-        lines = include_lines(ports, totals, stage)
-        with open(path, "w") as handle:
-            handle.write(f"* wiring of the extracted mdac as the {stage} stage, each net's capacitance summed as if to ground\n")
-            handle.write("\n".join(lines) + "\n")
+    with open(first, "w") as handle:
+        handle.write("* wiring of the extracted mdac as the first stage, each net's capacitance summed as if to ground\n")
+        handle.write("\n".join(include_lines(ports, totals)) + "\n")
     with open(parameters, "w") as handle:
         handle.write("* wiring of each net of the extracted mdac, summed as if to ground, under its extracted name\n")
         handle.write("\n".join(parameter_lines(totals)) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: python -m astpipe.wiring NETLIST FIRST_INCLUDE NEXT_INCLUDE PARAMETERS")
+    if len(sys.argv) != 4:
+        sys.exit("usage: python -m astpipe.wiring NETLIST INCLUDE PARAMETERS")
     write(*sys.argv[1:])

@@ -29,20 +29,16 @@ def test_nets_summed_as_if_to_ground():
     assert "comparator" not in femto and femto["inp"] == 1
 
 
-@pytest.mark.parametrize("include, nodes", [
-    ("first.inc", {"sump": 42.5, "botsp": 10, "xota.tail": 2.5, "o1p": 24, "cmfb": 5.5,
-                   "xcmfb.topp": 4.5, "xcmfb.botp": 7, "xcmfb.xsop.well": 12, "p1": 3, "inp": 1, "p1e": 1}),
-    ("next.inc", {"sump2": 42.5, "botsp2": 10, "xota2.tail": 2.5, "o2p": 24, "cmfb2": 5.5,
-                  "xcmfb2.topp": 4.5, "xcmfb2.botp": 7, "xcmfb2.xsop.well": 12, "p2": 3, "o1p": 1, "p2e": 1}),
-])
-def test_stage_names(tmp_path, include, nodes):
-    wiring.write(CASE, tmp_path / "first.inc", tmp_path / "next.inc", tmp_path / "wiring.param")
-    assert capacitors(tmp_path / include) == nodes
+def test_stage_names(tmp_path):
+    wiring.write(CASE, tmp_path / "first.inc", tmp_path / "wiring.param")
+    assert capacitors(tmp_path / "first.inc") == {
+        "sump": 42.5, "botsp": 10, "xota.tail": 2.5, "o1p": 24, "cmfb": 5.5, "xcmfb.topp": 4.5,
+        "xcmfb.botp": 7, "xcmfb.xsop.well": 12, "p1": 3, "inp": 1, "p1e": 1}
 
 
 def test_parameters_under_extracted_names(tmp_path):
     path = tmp_path / "wiring.param"
-    wiring.write(CASE, tmp_path / "first.inc", tmp_path / "next.inc", path)
+    wiring.write(CASE, tmp_path / "first.inc", path)
     lines = path.read_text().splitlines()[1:]
     found = {}
     for line in lines:
@@ -54,21 +50,21 @@ def test_parameters_under_extracted_names(tmp_path):
 
 
 def test_shared_ports_keep_their_names():
-    assert wiring.bench_node("vcmi", "next", ["vcmi"]) == "vcmi"
-    assert wiring.bench_node("vdd", "first", ["vdd"]) == "vdd"
+    assert wiring.bench_node("vcmi", ["vcmi"]) == "vcmi"
+    assert wiring.bench_node("vdd", ["vdd"]) == "vdd"
 
 
 @pytest.mark.parametrize("net", ["a_120_n40#", "w_n31_n98#", "bot_extra"])
 def test_unlabelled_net_fails(net):
     with pytest.raises(ValueError):
-        wiring.bench_node(net, "first", ["inp"])
+        wiring.bench_node(net, ["inp"])
 
 
 def test_unknown_port_fails(tmp_path):
     path = tmp_path / "mdac.spice"
     path.write_text(".subckt mdac inp trim vss\nC0 inp trim 1f\n.ends mdac\n")
     with pytest.raises(ValueError):
-        wiring.write(path, tmp_path / "first.inc", tmp_path / "next.inc", tmp_path / "wiring.param")
+        wiring.write(path, tmp_path / "first.inc", tmp_path / "wiring.param")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -114,5 +110,5 @@ def test_net_missing_from_the_schematic_fails(tmp_path):
     first = tmp_path / "first.inc"
     first.write_text("* from an earlier layout\n")
     with pytest.raises(ValueError):
-        wiring.write(path, first, tmp_path / "next.inc", tmp_path / "wiring.param")
+        wiring.write(path, first, tmp_path / "wiring.param")
     assert not first.exists()
