@@ -1,6 +1,8 @@
 astpipe settled state, whole converter from power-up with a steady input
 
 .include ../cells/stage.sp
+.include ../cells/stage_half.sp
+.include ../cells/stage_quarter.sp
 .include ../cells/flash.sp
 .include ../cells/astpipe.sp
 

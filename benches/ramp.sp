@@ -1,6 +1,8 @@
 astpipe ramp, whole converter from its settled state through a slow full-scale ramp
 
 .include ../cells/stage.sp
+.include ../cells/stage_half.sp
+.include ../cells/stage_quarter.sp
 .include ../cells/flash.sp
 .include ../cells/astpipe.sp
 .include converter_ic.inc

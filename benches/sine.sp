@@ -1,6 +1,8 @@
 astpipe sine, whole converter from its settled state through a coherent 4.69 MHz sine
 
 .include ../cells/stage.sp
+.include ../cells/stage_half.sp
+.include ../cells/stage_quarter.sp
 .include ../cells/flash.sp
 .include ../cells/astpipe.sp
 .include converter_ic.inc
