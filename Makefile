@@ -8,7 +8,7 @@ CORNER ?= tt
 RAMP_RUN := build/signoff/astpipe.sim.ramp/spec/ramp/tt_conversions_64.0
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold,sf_hot,fs_cold,fs_hot
-BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_loop settle startup
+BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_gain_half ota_gain_quarter ota_loop ota_loop_half ota_loop_quarter settle settle_half settle_quarter startup
 JOBS ?= $(shell nproc)
 LOGIC := build/logic
 COSIM := $(LOGIC)/align_cosim.vvp
@@ -78,7 +78,8 @@ layout:
 extract: layout $(VENV)/done
 	$(WITH_VENV) signoff extract signoff/mdac.toml mdac -D extracted= --to build/extracted/magic
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac.spice build/extracted/mdac_folded.spice
-	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc build/extracted/mdac_folded.spice $(addprefix cells/,comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
+	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc build/extracted/mdac_folded.spice \
+		$(addprefix cells/,mdac_half.sp mdac_quarter.sp ota_half.sp ota_quarter.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
 		build/extracted/mdac_wiring.param
 

@@ -25,6 +25,6 @@ xfollown a on well vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12
 * that is off leaks microamperes from vdd into the switched well at fast devices and 85 C, and
 * through the well follower into the driven node, which took an amplifier output that drives
 * closed gates down to 56.6 dB of gain at fs_hot
-xpark vdd on well vdd sky130_fd_pr__pfet_01v8 w={max(0.42, wp/20)} l=0.35 ad={max(0.42, wp/20)*0.29} as={max(0.42, wp/20)*0.29} pd={2*(max(0.42, wp/20)+0.29)} ps={2*(max(0.42, wp/20)+0.29)} $ regular vt, it pulls the well up within 1 ns of opening
+xpark vdd on well vdd sky130_fd_pr__pfet_01v8 w={max(0.42,wp/20)} l=0.35 ad={max(0.42,wp/20)*0.29} as={max(0.42,wp/20)*0.29} pd={2*(max(0.42,wp/20)+0.29)} ps={2*(max(0.42,wp/20)+0.29)} $ regular vt, it pulls the well up within 1 ns of opening
 
 .ends tgate

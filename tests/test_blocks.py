@@ -183,7 +183,7 @@ def test_comparator_wiring_follows_the_levels():
 
 
 def test_comparator_wiring_bad_level_fails(tmp_path):
-    for name in ("astpipe.sp", "flash.sp"):
+    for name in ("astpipe.sp", "flash.sp", "stage_half.sp", "stage_quarter.sp"):
         (tmp_path / name).write_text(open(f"{common.ROOT}/cells/{name}").read())
     stage = open(f"{common.ROOT}/cells/stage.sp").read()
     (tmp_path / "stage.sp").write_text(stage.replace("xcl inp inn vtm1 vtp1", "xcl inp inn vtm1 vcm"))
@@ -291,30 +291,50 @@ Cw1 pse vss 10f
 Cw2 ps pa 3f
 .ends mdac
 """
+CLOCK_SCALED = """.subckt switch a b on vss
+X1 a on b vss sky130_fd_pr__nfet_01v8 w={width*1.1} l=0.2 m=2
+.ends switch
+.subckt mdac_half inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
+xtop inp botsp pse vss switch width=2
+.ends mdac_half
+.subckt mdac_quarter inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
+xtop inp botsp pse vss switch width=1
+.ends mdac_quarter
+"""
 CLOCK_CELLS = [f"{common.CELLS}/{name}.sp" for name in ("comparator", "dacctl", "clkgen", "bias", "ladder")]
 
 
 def test_phase_load_counts_every_stage(tmp_path):
     mdac = tmp_path / "mdac.spice"
     mdac.write_text(CLOCK_MDAC)
-    lines = clkgen.phase_load([mdac, *CLOCK_CELLS]).splitlines()
+    scaled = tmp_path / "scaled.sp"
+    scaled.write_text(CLOCK_SCALED)
+    lines = clkgen.phase_load([mdac, scaled, *CLOCK_CELLS]).splitlines()
     loads = [" ".join(line.split()[1:]) for line in lines if line.startswith("xload")]
     wires = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("cwire")}
+    assert "channel p1e channel 0 sky130_fd_pr__nfet_01v8 w=3.3 l=0.2 m=2" in loads
+    assert "channel p2e channel 0 sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 m=2" in loads
     for phase in ("p1e", "p2e"):
-        assert f"channel {phase} channel 0 sky130_fd_pr__nfet_01v8 w=3.3 l=0.2 m=8" in loads
-        assert f"channel {phase}b channel vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 m=4" in loads
-        assert wires[("0", phase)] == pytest.approx(40e-15)
-    assert wires[("p1", "p2")] == pytest.approx(24e-15)
+        assert f"channel {phase} channel 0 sky130_fd_pr__nfet_01v8 w=1.1 l=0.2 m=6" in loads
+    assert "channel p1eb channel vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 m=1" in loads
+    assert wires[("0", "p1e")] == pytest.approx(10e-15)
+    assert wires[("p1", "p2")] == pytest.approx(3e-15)
 
 
 def test_phase_load_without_gates_on_an_early_phase_fails(tmp_path):
     mdac = tmp_path / "mdac.spice"
     mdac.write_text(CLOCK_MDAC.replace("X1 inp pse", "X1 inp psb"))
+    scaled = tmp_path / "scaled.sp"
+    scaled.write_text(CLOCK_SCALED)
     with pytest.raises(ValueError):
-        clkgen.phase_load([mdac, *CLOCK_CELLS])
+        clkgen.phase_load([mdac, scaled, *CLOCK_CELLS])
     mdac.write_text(CLOCK_MDAC.replace("w=3.3 l=0.2 m=2", "l=0.2 m=2"))
     with pytest.raises(ValueError):
-        clkgen.phase_load([mdac, *CLOCK_CELLS])
+        clkgen.phase_load([mdac, scaled, *CLOCK_CELLS])
+    mdac.write_text(CLOCK_MDAC)
+    scaled.write_text(CLOCK_SCALED.replace("w={width*1.1}", "w={breadth*1.1}"))
+    with pytest.raises(ValueError):
+        clkgen.phase_load([mdac, scaled, *CLOCK_CELLS])
 
 
 def test_tracking_lag_of_a_delayed_copy():

@@ -4,13 +4,25 @@ import sys
 
 from astpipe.waves import crossings
 
-from .common import CELLS, fill, read_wave, run_deck, subcircuits
+from .common import CELLS, fill, read_wave, run_deck, subcircuits, value
 
 PHASES = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
 MOS = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 
 
-def flatten(definitions, name, outside, prefix=""):
+def evaluate(text, scope):
+    """An instance parameter, a SPICE number or a braced expression of the parameters that the
+    enclosing instance passed down."""
+    text = str(text)
+    if text.startswith("{") and text.endswith("}"):
+        try:
+            return float(eval(text[1:-1], {"__builtins__": {}, "max": max, "min": min}, dict(scope)))
+        except (NameError, SyntaxError, TypeError) as error:
+            raise ValueError(f"parameter {text}: {error}") from None
+    return value(text)
+
+
+def flatten(definitions, name, outside, prefix="", scope=()):
     """Leaf transistors (model, nodes, parameters) and capacitors (nodes, value) of one
     subcircuit, with its nets named as the instance that reaches them sees them."""
     ports, instances, capacitors = definitions[name]
@@ -18,9 +30,10 @@ def flatten(definitions, name, outside, prefix=""):
     devices, wiring = [], [([net(node) for node in nodes], farads) for _, nodes, farads in capacitors]
     for instance, nodes, model, params in instances:
         mapped = [net(node) for node in nodes]
+        params = {key: evaluate(text, scope) for key, text in params.items()}
         if model in definitions:
             inner_devices, inner_wiring = flatten(definitions, model, dict(zip(definitions[model][0], mapped)),
-                                                  f"{prefix}{instance}.")
+                                                  f"{prefix}{instance}.", params)
             devices += inner_devices
             wiring += inner_wiring
         elif MOS.fullmatch(model):
@@ -34,8 +47,8 @@ def phase_load(netlists, cells=CELLS):
     """Deck lines that load each clock phase with the converter's own gates and phase wiring, from
     the netlists of the leaf cells."""
     definitions = {}
-    for path in (*netlists, os.path.join(cells, "stage.sp"), os.path.join(cells, "flash.sp"),
-                 os.path.join(cells, "astpipe.sp")):
+    levels = ("stage.sp", "stage_half.sp", "stage_quarter.sp", "flash.sp", "astpipe.sp")
+    for path in (*netlists, *(os.path.join(cells, level) for level in levels)):
         definitions.update(subcircuits(path))
     for name in ("clkgen", "bias", "ladder"):
         definitions[name] = (definitions[name][0], [], [])

@@ -8,17 +8,20 @@ from .common import CELLS, fill, run_deck, subcircuits
 TAPS = {"vtp2": 0.15, "vtp1": 0.075, "vtmid": 0.0, "vtm1": -0.075, "vtm2": -0.15}
 COMPARATOR_ORDER = [f"{bit}{stage}" for stage in range(1, 9) for bit in "hl"] + ["f2", "f1", "f0"]
 OPEN_DECISION_WIDTH = 1e-3
+LEVELS = ("stage", "stage_half", "stage_quarter", "flash")
 
 
 def comparator_wiring(netlist, cells=CELLS):
     """Each comparator of the converter as wired by its level: label, reference taps, clock
     and ideal threshold, in the order h1 l1 ... h8 l8 f2 f1 f0."""
     ports = subcircuits(netlist)["comparator"][0]
-    levels = {**subcircuits(os.path.join(cells, "stage.sp")), **subcircuits(os.path.join(cells, "flash.sp"))}
+    levels = {}
+    for name in LEVELS:
+        levels.update(subcircuits(os.path.join(cells, f"{name}.sp")))
     top = subcircuits(os.path.join(cells, "astpipe.sp"))["astpipe"][1]
     wiring = {}
     for top_name, top_nodes, level, _ in top:
-        if level not in ("stage", "flash"):
+        if level not in LEVELS:
             continue
         level_ports, level_instances, _ = levels[level]
         outside = dict(zip(level_ports, top_nodes))
