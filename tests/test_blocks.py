@@ -325,10 +325,11 @@ def test_phase_load_without_gates_on_an_early_phase_fails(tmp_path):
     mdac = tmp_path / "mdac.spice"
     mdac.write_text(CLOCK_MDAC.replace("X1 inp pse", "X1 inp psb"))
     scaled = tmp_path / "scaled.sp"
-    scaled.write_text(CLOCK_SCALED)
+    scaled.write_text(CLOCK_SCALED.replace("botsp pse", "botsp psb"))
     with pytest.raises(ValueError):
         clkgen.phase_load([mdac, scaled, *CLOCK_CELLS])
     mdac.write_text(CLOCK_MDAC.replace("w=3.3 l=0.2 m=2", "l=0.2 m=2"))
+    scaled.write_text(CLOCK_SCALED)
     with pytest.raises(ValueError):
         clkgen.phase_load([mdac, scaled, *CLOCK_CELLS])
     mdac.write_text(CLOCK_MDAC)
