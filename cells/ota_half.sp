@@ -1,53 +1,56 @@
 .subckt ota_half inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
 
-* the first stage's amplifier at half its current, for a stage of Cs = Cf = 0.25 pF a side.
-* every branch keeps the full amplifier's current density (width scaled at the same length),
-* so the folding nodes, the booster gates and the output common mode sit where they do there.
-* where a width would fall under the kit's 0.42 um, the length grows instead
-
 * tail and input pair
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 125 uA, five load replicas
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ sized with stage 1's pair for a feedback factor near 0.4
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ sized with stage 1's pair for a feedback factor near 0.4
+* tail and pair are set for the loop to cross unity at no more than half of the slower
+* booster's frequency in this stage's load, not scaled from the first stage
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 50 uA
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * folding sinks, half fixed and half on the cmfb
-* 25 uA above the tail keeps each cascode on while the pair slews, so the boosters never
-* pull a cascode gate to a rail and need tens of ns to recover
-xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 75 uA, saturated above 0.15 V
-xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 75 uA under common-mode control
-xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 75 uA, saturated above 0.15 V
-xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 75 uA under common-mode control
+* each side carries its load and half the tail at the full amplifier's density, so the
+* amplifier balances with its cmfb gate at vbn
+xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * regulated nmos cascodes
-* each booster is a common-source nfet fed through an lvt diode from its folding node, so
-* the node settles at the difference of two nfet gate-source voltages (about 0.25 V),
-* which tracks the corner and leaves the cascode 0.3 V under a 0.6 V output
-xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.1 V of saturation at 87.5 uA
-xcnn outn gaten foldn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.1 V of saturation at 87.5 uA
-xdp shiftp shiftp foldp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-threshold level shift
-xdn shiftn shiftn foldn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-threshold level shift
-xdsp shiftp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 2 uA through the level shift
-xdsn shiftn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 2 uA through the level shift
-xbnp gatep shiftp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dense, so its gate sits one regular threshold up
-xbnn gaten shiftn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dense, so its gate sits one regular threshold up
-xblp gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 uA, long for booster gain
-xbln gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 uA, long for booster gain
+xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcnn outn gaten foldn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdp shiftp shiftp foldp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn shiftn shiftn foldn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* current sources below the first stage's size are series stacks of its own devices, because
+* narrow pfets carry up to half as much again per width and narrow nfets less
+xdsp1 dsp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdsp2 shiftp vbp dsp1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdsn1 dsn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdsn2 shiftn vbp dsn1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* booster lengths set for the first stage's folding-node level at ss_cold and ss_hot
+xbnp gatep shiftp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbnn gaten shiftn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xblp1 blp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xblp2 gatep vbp blp1 vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbln1 bln1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbln2 gaten vbp bln1 vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * regulated pmos cascode loads
 * vbpc is not used here, because the boosters set the pmos cascode gates
-* the same scheme upside down: a dense pfet booster against a wide pfet diode holds each
-* load drain about 0.2 V under vdd, which leaves the cascode 0.3 V above a 1.2 V output
-xlp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 87.5 uA
-xln loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 87.5 uA
-xcpp outp gpp loadp vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.12 V of saturation at 87.5 uA
-xcpn outn gpn loadn vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 0.12 V of saturation at 87.5 uA
-xdpp shpp shpp loadp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sparse level shift, short for a fast shift node
-xdpn shpn shpn loadn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sparse level shift, short for a fast shift node
-xdkp shpp vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA through the level shift
-xdkn shpn vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA through the level shift
-xbpp gpp shpp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense against the shift
-xbpn gpn shpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense against the shift
-xbkp gpp vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA
-xbkn gpn vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 uA
+xlp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6
+xln loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.6 ps=112.6
+xcpp outp gpp loadp vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6
+xcpn outn gpn loadn vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.6 ps=112.6
+xdpp shpp shpp loadp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdpn shpn shpn loadn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdkp1 dkp1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdkp2 shpp vbnc dkp1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdkn1 dkn1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdkn2 shpn vbnc dkn1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpp gpp shpp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpn gpn shpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbkp1 bkp1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbkp2 gpp vbnc bkp1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbkn1 bkn1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbkn2 gpn vbnc bkn1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ota_half

@@ -1,53 +1,65 @@
 .subckt ota_quarter inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
 
-* the first stage's amplifier at a quarter of its current, for a stage of Cs = Cf = 0.125 pF a side.
-* every branch keeps the full amplifier's current density (width scaled at the same length),
-* so the folding nodes, the booster gates and the output common mode sit where they do there.
-* where a width would fall under the kit's 0.42 um, the length grows instead
-
 * tail and input pair
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 62.5 uA, two and a half load replicas
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ sized with stage 1's pair for a feedback factor near 0.4
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ sized with stage 1's pair for a feedback factor near 0.4
+* tail and pair are set for the loop to cross unity at no more than half of the slower
+* booster's frequency in this stage's load, not scaled from the first stage
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25.6 l=1 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ 40 uA
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding sinks, half fixed and half on the cmfb
-* 12.5 uA above the tail keeps each cascode on while the pair slews, so the boosters never
-* pull a cascode gate to a rail and need tens of ns to recover
-xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 37.5 uA, saturated above 0.15 V
-xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 37.5 uA under common-mode control
-xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 37.5 uA, saturated above 0.15 V
-xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 37.5 uA under common-mode control
+* each side carries its load and half the tail at the full amplifier's density, so the
+* amplifier balances with its cmfb gate at vbn
+xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * regulated nmos cascodes
-* each booster is a common-source nfet fed through an lvt diode from its folding node, so
-* the node settles at the difference of two nfet gate-source voltages (about 0.25 V),
-* which tracks the corner and leaves the cascode 0.3 V under a 0.6 V output
-xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.1 V of saturation at 43.75 uA
-xcnn outn gaten foldn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.1 V of saturation at 43.75 uA
-xdp shiftp shiftp foldp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-threshold level shift
-xdn shiftn shiftn foldn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-threshold level shift
-xdsp shiftp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.625 l=1 ad=0.1812 as=0.1812 pd=1.83 ps=1.83 $ 1 uA through the level shift
-xdsn shiftn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.625 l=1 ad=0.1812 as=0.1812 pd=1.83 ps=1.83 $ 1 uA through the level shift
-xbnp gatep shiftp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twice the length at the kit's least width, the full density
-xbnn gaten shiftn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twice the length at the kit's least width, the full density
-xblp gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2 uA, long for booster gain
-xbln gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2 uA, long for booster gain
+* the booster and level-shift branches are the half stage's, at twice this stage's current. with
+* a quarter of the first stage's, the nmos booster kept under 60 degrees of margin and crossed
+* unity little more than twice above a loop already slowed to 39 MHz at ss_cold
+xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcnn outn gaten foldn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdp shiftp shiftp foldp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn shiftn shiftn foldn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* current sources below the first stage's size are series stacks of its own devices, because
+* narrow pfets carry up to half as much again per width and narrow nfets less
+xdsp1 dsp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdsp2 shiftp vbp dsp1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdsn1 dsn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdsn2 shiftn vbp dsn1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* booster lengths set for the first stage's folding-node level at ss_cold and ss_hot
+xbnp gatep shiftp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbnn gaten shiftn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xblp1 blp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xblp2 gatep vbp blp1 vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbln1 bln1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbln2 gaten vbp bln1 vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* compensation
+xccp gatep vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xccn gaten vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * regulated pmos cascode loads
 * vbpc is not used here, because the boosters set the pmos cascode gates
-* the same scheme upside down: a dense pfet booster against a wide pfet diode holds each
-* load drain about 0.2 V under vdd, which leaves the cascode 0.3 V above a 1.2 V output
-xlp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 43.75 uA
-xln loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 43.75 uA
-xcpp outp gpp loadp vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 0.12 V of saturation at 43.75 uA
-xcpn outn gpn loadn vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 0.12 V of saturation at 43.75 uA
-xdpp shpp shpp loadp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sparse level shift, short for a fast shift node
-xdpn shpn shpn loadn vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sparse level shift, short for a fast shift node
-xdkp shpp vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA through the level shift
-xdkn shpn vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2 uA through the level shift
-xbpp gpp shpp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dense against the shift
-xbpn gpn shpn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dense against the shift
-xbkp gpp vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA
-xbkn gpn vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA
+xlp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xln loadn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xcpp outp gpp loadp vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xcpn outn gpn loadn vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xdpp shpp shpp loadp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdpn shpn shpn loadn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdkp1 dkp1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdkp2 shpp vbnc dkp1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdkn1 dkn1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdkn2 shpn vbnc dkn1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpp gpp shpp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpn gpn shpn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.55 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbkp1 bkp1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbkp2 gpp vbnc bkp1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbkn1 bkn1 vbnc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbkn2 gpn vbnc bkn1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* compensation
+xcpcp gpp vdd sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xcpcn gpn vdd sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 .ends ota_quarter
