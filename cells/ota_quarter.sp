@@ -3,17 +3,17 @@
 * tail and input pair
 * tail and pair are set for the loop to cross unity at no more than half of the slower
 * booster's frequency in this stage's load, not scaled from the first stage
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25.6 l=1 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ 40 uA
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=35.2 l=1 ad=10.21 as=10.21 pd=70.98 ps=70.98 $ 55 uA
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * folding sinks, half fixed and half on the cmfb
 * each side carries its load and half the tail at the full amplifier's density, so the
 * amplifier balances with its cmfb gate at vbn
-xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
-xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
+xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
+xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58
 
 * regulated nmos cascodes
 * the booster and level-shift branches are the half stage's, at twice this stage's current. with
