@@ -3,17 +3,17 @@
 * tail and input pair
 * tail and pair are set for the loop to cross unity at no more than half of the slower
 * booster's frequency in this stage's load, not scaled from the first stage
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=1 ad=12.99 as=12.99 pd=90.18 ps=90.18 $ 70 uA
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=11.14 as=11.14 pd=77.38 ps=77.38 $ 60 uA
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
 * folding sinks, half fixed and half on the cmfb
 * each side carries its load and half the tail at the full amplifier's density, so the
 * amplifier balances with its cmfb gate at vbn
-xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=16.33 l=1 ad=4.736 as=4.736 pd=33.24 ps=33.24
-xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=16.33 l=1 ad=4.736 as=4.736 pd=33.24 ps=33.24
-xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=16.33 l=1 ad=4.736 as=4.736 pd=33.24 ps=33.24
-xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=16.33 l=1 ad=4.736 as=4.736 pd=33.24 ps=33.24
+xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92
+xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92
+xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92
+xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92
 
 * regulated nmos cascodes
 xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
