@@ -10,7 +10,7 @@ import numpy as np
 from benches.model.parameters import measure
 
 from . import decode, model, sinefit
-from .ramp_post import conversions, decode_run, ramp_figures, read_run, value_at_next_edge
+from .ramp_post import POWER_GROUPS, conversions, decode_run, ramp_figures, read_run, value_at_next_edge
 from .waves import crossings, read_wrdata
 
 SAMPLES = 4096
@@ -149,6 +149,7 @@ def compare_ramp(folder, root, pipeline):
         "ramp_max_error_lsb": transistors["max_error_lsb"],
         "ramp_rms_error_lsb": transistors["rms_error_lsb"],
         "ramp_power_mw": transistors["power_mw"],
+        **{name: transistors[name] for name in POWER_GROUPS},
         "ramp_codes_differ": transistors["codes_differ"],
         "ramp_lead_drift_mv": transistors["lead_drift_mv"],
         "ramp_error_lsb_rms": float(np.sqrt(np.mean((predicted - codes) ** 2.0))),

@@ -12,6 +12,22 @@ def errors(codes, ideal):
     return float(np.max(np.abs(error))), float(np.sqrt(np.mean(error ** 2)))
 
 
+def transfer_fit(vin, codes, vref=0.6, least=3):
+    """Offset in LSB at zero input and gain error in percent of a straight line fitted to the codes
+    against the sampled input, over the conversions clipped at neither end, against the ideal line
+    through the middle of every code of the 10-bit transfer over +-vref."""
+    vin, codes = np.asarray(vin, dtype=float), np.asarray(codes)
+    if vin.shape != codes.shape:
+        raise ValueError("inputs and codes differ in number")
+    inner = (codes > 0) & (codes < decode.FULL_SCALE_CODES - 1)
+    if inner.sum() < least or np.ptp(vin[inner]) <= 0:
+        raise ValueError(f"{inner.sum()} conversions inside the code range, too few for a straight-line fit")
+    slope, intercept = np.polyfit(vin[inner], codes[inner].astype(float), 1)
+    ideal_slope = decode.FULL_SCALE_CODES / (2 * vref)
+    ideal_intercept = decode.FULL_SCALE_CODES / 2 - 0.5
+    return float(intercept - ideal_intercept), float(100 * (slope / ideal_slope - 1))
+
+
 def coverage(digits, flash):
     """Distinct flash codes seen, and the stage decisions (of 3 a stage) that never occurred."""
     digits, flash = np.asarray(digits), np.asarray(flash)

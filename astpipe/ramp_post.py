@@ -11,6 +11,8 @@ STAGE_BITS = [f"h{k}" for k in STAGES] + [f"l{k}" for k in STAGES]
 FLASH_BITS = ["f2", "f1", "f0"]
 CODE_BITS = [f"code{bit}" for bit in range(decode.BITS)]
 SLOW_NODES = ["vcmi", "vbp", "vbn", "cmfb1", "cmfb2", "cmfb8"]
+POWER_GROUPS = ["power_clock_mw", "power_bias_mw", "power_stage1_mw", "power_stage2_mw", "power_stages3to8_mw",
+                "power_flash_mw", "power_references_mw"]
 
 
 def logic(time, wave, when, high):
@@ -76,16 +78,31 @@ def logic_codes(wave, start, count, period):
     return codes
 
 
-def average_power(path, start, stop):
-    """Average of the deck's supply_mw over start to stop, by the trapezoid rule on its own time points."""
-    data = read_wrdata(path, ("supply_mw",))
-    time, power = data["time"], data["supply_mw"]
+def average_power(path, start, stop, names=("supply_mw",)):
+    """Average of each of the deck's power columns over start to stop, by the trapezoid rule on its own
+    time points; a single name gives a number, several a dict."""
+    data = read_wrdata(path, names)
+    time = data["time"]
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ValueError(f"{path}: the run does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
     inside = (time > start) & (time < stop)
     t = np.concatenate([[start], time[inside], [stop]])
-    p = np.concatenate([[np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]])
-    return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(t)) / (stop - start))
+    averages = {}
+    for name in names:
+        power = data[name]
+        p = np.concatenate([[np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]])
+        averages[name] = float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(t)) / (stop - start))
+    return averages[names[0]] if len(names) == 1 else averages
+
+
+def power_figures(path, start, stop, tolerance=1e-3):
+    """The total power and that of each block group over start to stop; the groups must add up to the
+    total, or a supply path bypasses the meters."""
+    averages = average_power(path, start, stop, ("supply_mw", *POWER_GROUPS))
+    total, groups = averages["supply_mw"], {name: averages[name] for name in POWER_GROUPS}
+    if abs(sum(groups.values()) - total) > tolerance * abs(total):
+        raise ValueError(f"{path}: the block groups add up to {sum(groups.values()):.4f} mW, the total is {total:.4f} mW")
+    return {"power_mw": total, **groups}
 
 
 def read_run(folder, log):
@@ -106,14 +123,16 @@ def ramp_figures(folder, window, wave):
     flash_seen, missing = ramp.coverage(digits, flash)
     slow = read_wrdata(os.path.join(folder, "lead.txt"), SLOW_NODES)
     drift = ramp.drift(slow["time"], [slow[name] for name in SLOW_NODES], start, period)
-    power = average_power(os.path.join(folder, "power.txt"), start, start + (count + 6) * period)
+    power = power_figures(os.path.join(folder, "power.txt"), start, start + (count + 6) * period)
+    offset, gain_error = ramp.transfer_fit(vin, codes, window["ramp_vref"])
     with open(os.path.join(folder, "codes.csv"), "w") as handle:
         handle.write("conversion,vin_v,code,ideal,logic\n")
         for number, (v, code, want, logic_code) in enumerate(zip(vin, codes, ideal, aligned)):
             handle.write(f"{number},{v:.6f},{code},{want},{logic_code}\n")
     return {"max_error_lsb": worst, "rms_error_lsb": rms, "flash_codes_seen": flash_seen,
             "decisions_missing": missing, "lead_drift_mv": drift * 1e3,
-            "codes_differ": int(np.sum(aligned != codes)), "power_mw": power}
+            "codes_differ": int(np.sum(aligned != codes)), "offset_lsb": offset, "gain_error_pct": gain_error,
+            **power}
 
 
 def main(folder):

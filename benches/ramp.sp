@@ -106,6 +106,7 @@ acode [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 .control
 save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+save v.xadc.vmclk#branch v.xadc.vmbias#branch v.xadc.vms1#branch v.xadc.vms2#branch v.xadc.vms38#branch v.xadc.vmfl#branch
 save xadc.vcmi xadc.vbp xadc.vbn xadc.xs1.xmdac.cmfb xadc.xs2.xmdac.cmfb xadc.xs8.xmdac.cmfb
 save xadc.p2e xadc.o1p xadc.o1n xadc.o2p xadc.o2n xadc.o3p xadc.o3n xadc.o4p xadc.o4n
 save xadc.o5p xadc.o5n xadc.o6p xadc.o6n xadc.o7p xadc.o7n xadc.o8p xadc.o8n
@@ -143,7 +144,17 @@ wrdata lead.txt vcmi vbp vbn cmfb1 cmfb2 cmfb8
 
 * power of every supply and reference pin, and the bias current drawn from vdd
 let supply_mw = 1000*(-v(vdd)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn) - v(vcms)*i(vvcm) + v(vdd)*10u)
-wrdata power.txt supply_mw
+
+* the same power by block group, from the converter's supply meters. the bias current counts with
+* the bias cell, and the ladder with the reference pins
+let power_clock_mw = 1000*v(vdd)*i(v.xadc.vmclk)
+let power_bias_mw = 1000*v(vdd)*(i(v.xadc.vmbias) + 10u)
+let power_stage1_mw = 1000*v(vdd)*i(v.xadc.vms1)
+let power_stage2_mw = 1000*v(vdd)*i(v.xadc.vms2)
+let power_stages3to8_mw = 1000*v(vdd)*i(v.xadc.vms38)
+let power_flash_mw = 1000*v(vdd)*i(v.xadc.vmfl)
+let power_references_mw = -1000*(v(vrefps)*i(vvrefp) + v(vrefns)*i(vvrefn) + v(vcms)*i(vvcm))
+wrdata power.txt supply_mw power_clock_mw power_bias_mw power_stage1_mw power_stage2_mw power_stages3to8_mw power_flash_mw power_references_mw
 
 echo "ramp_start = $&tstart"
 echo "ramp_conversions = $&conversions"

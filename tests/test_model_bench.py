@@ -97,10 +97,12 @@ def test_a_run_that_ends_before_the_last_residue_fails():
 def write_run(folder, wave):
     names = ["vdd", "p1", "p1e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS, *ramp_post.CODE_BITS]
     wave = dict(wave, supply_mw=np.full_like(wave["time"], 5.0))
+    for number, name in enumerate(ramp_post.POWER_GROUPS):
+        wave[name] = np.full_like(wave["time"], number / 4.2)
     for name in ramp_post.SLOW_NODES:
         wave[name] = np.full_like(wave["time"], 0.4)
     for file, columns in (("ramp.txt", names), ("residues.txt", ["p2e", *model_bench.RESIDUES]),
-                          ("lead.txt", ramp_post.SLOW_NODES), ("power.txt", ["supply_mw"])):
+                          ("lead.txt", ramp_post.SLOW_NODES), ("power.txt", ["supply_mw", *ramp_post.POWER_GROUPS])):
         np.savetxt(folder / file, np.column_stack([wave["time"]] + [wave[name] for name in columns]),
                    header=" ".join(["time", *columns]), comments="", fmt="%.12e")
 
@@ -124,6 +126,7 @@ def test_compare_run_known_answer(tmp_path, fake_ngspice):
     figures = model_bench.compare_ramp(str(tmp_path), ROOT, pipeline)
     assert figures["ramp_error_lsb_rms"] == 0 and figures["ramp_error_lsb_max"] == 0
     assert figures["ramp_codes_differ"] == 0 and figures["ramp_power_mw"] == pytest.approx(5.0)
+    assert [figures[name] for name in ramp_post.POWER_GROUPS] == pytest.approx(np.arange(7) / 4.2)
     assert figures["ramp_max_error_lsb"] == np.max(np.abs(result.codes - decode.ideal_code(sampled, VREF)))
     assert figures["residue_error_mv"] < 1e-6
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from astpipe import ramp
+from astpipe import decode, ramp
 
 
 @pytest.mark.parametrize("codes", [[10, 23, 28], [15, 20, 33]])
@@ -57,3 +57,28 @@ def test_drift_needs_the_period_before_the_start():
         ramp.drift(time, [time], 50e-9, 100e-9)
     with pytest.raises(ValueError):
         ramp.drift(time, [], 500e-9, 100e-9)
+
+
+def test_transfer_fit_known_offset_and_gain():
+    # a 16-conversion ramp 4 LSB past both ends through a converter 2.5 LSB high and 0.8 % steep
+    lsb = 1.2 / 1024
+    vin = np.linspace(-0.6 - 4 * lsb, 0.6 + 4 * lsb, 16)
+    codes = decode.ideal_code(vin * 1.008 + 2.5 * lsb)
+    offset, gain_error = ramp.transfer_fit(vin, codes)
+    assert offset == pytest.approx(2.5, abs=0.3)
+    assert gain_error == pytest.approx(0.8, abs=0.1)
+
+
+def test_transfer_fit_leaves_out_the_clipped_codes():
+    vin = np.linspace(-0.7, 0.7, 41)
+    codes = decode.ideal_code(vin - 0.003)
+    assert np.sum(codes == 0) > 2 and np.sum(codes == 1023) > 2
+    offset, gain_error = ramp.transfer_fit(vin, codes)
+    assert offset == pytest.approx(-0.003 / (1.2 / 1024), abs=0.2)
+    assert abs(gain_error) < 0.1
+
+
+@pytest.mark.parametrize("codes", [[0, 0, 1023, 1023], [0, 500, 1023, 1023]])
+def test_transfer_fit_without_enough_inner_codes_fails(codes):
+    with pytest.raises(ValueError):
+        ramp.transfer_fit([-0.7, -0.1, 0.5, 0.7], codes)

@@ -7,6 +7,7 @@ from test_decode import pipeline
 PERIOD = 100e-9
 START = 1e-6
 VDD = 1.8
+GROUP_SHARES = [0.05, 0.02, 0.4, 0.2, 0.25, 0.03, 0.05]
 
 
 def run(count=32, flash_delay=4, code_delay=6, step=0.1e-9):
@@ -41,7 +42,8 @@ def run(count=32, flash_delay=4, code_delay=6, step=0.1e-9):
 
 
 def write_run(folder, wave, count, drop=()):
-    """The files of a ramp run: run.log, ramp.txt, lead.txt and power.txt (4 mW before the window, 6 mW in it)."""
+    """The files of a ramp run: run.log, ramp.txt, lead.txt and power.txt (4 mW before the window, 6 mW in it,
+    shared among the block groups as GROUP_SHARES)."""
     names = ["vdd", "p1", "p1e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS, *ramp_post.CODE_BITS]
     names = [name for name in names if name not in drop]
     np.savetxt(folder / "ramp.txt", np.column_stack([wave["time"]] + [wave[name] for name in names]),
@@ -50,8 +52,10 @@ def write_run(folder, wave, count, drop=()):
     np.savetxt(folder / "lead.txt", np.column_stack([wave["time"]] + [slow] * len(ramp_post.SLOW_NODES)),
                header=" ".join(["time", *ramp_post.SLOW_NODES]), comments="", fmt="%.6e")
     time = np.linspace(0, START + (count + 6) * PERIOD, 400)
-    np.savetxt(folder / "power.txt", np.column_stack([time, np.where(time < START, 4.0, 6.0)]),
-               header="time supply_mw", comments="", fmt="%.9e")
+    total = np.where(time < START, 4.0, 6.0)
+    groups = [total * share for share in GROUP_SHARES]
+    np.savetxt(folder / "power.txt", np.column_stack([time, total, *groups]),
+               header=" ".join(["time", "supply_mw", *ramp_post.POWER_GROUPS]), comments="", fmt="%.9e")
     (folder / "run.log").write_text(f"ramp_start = {START}\nramp_conversions = {count}\nramp_period = {PERIOD}\nramp_vref = 0.6\n")
 
 
@@ -129,8 +133,11 @@ def test_main_prints_no_code_differing(tmp_path, capsys):
     ramp_post.main(str(tmp_path))
     printed = capsys.readouterr().out.splitlines()
     assert "codes_differ = 0" in printed
-    power = [float(line.split("=")[1]) for line in printed if line.startswith("power_mw =")]
-    assert power == [pytest.approx(6.0, rel=0.01)]
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed}
+    assert figures["power_mw"] == pytest.approx(6.0, rel=0.01)
+    for name, share in zip(ramp_post.POWER_GROUPS, GROUP_SHARES):
+        assert figures[name] == pytest.approx(6.0 * share, rel=0.01)
+    assert abs(figures["offset_lsb"]) < 0.5 and abs(figures["gain_error_pct"]) < 0.5
     rows = [line.split(",") for line in (tmp_path / "codes.csv").read_text().splitlines()]
     assert rows[0][-1] == "logic" and len(rows) == count + 1
     assert all(row[2] == row[-1] for row in rows[1:])
@@ -181,4 +188,29 @@ def test_main_fails_without_the_power_file(tmp_path):
     write_run(tmp_path, wave, count)
     (tmp_path / "power.txt").unlink()
     with pytest.raises(OSError):
+        ramp_post.main(str(tmp_path))
+
+
+def test_block_groups_that_miss_the_total_fail(tmp_path):
+    time = np.array([0.0, 10.0])
+    columns = [np.full(2, 4.0)] + [np.full(2, 0.5)] * len(ramp_post.POWER_GROUPS)
+    np.savetxt(tmp_path / "power.txt", np.column_stack([time, *columns]),
+               header=" ".join(["time", "supply_mw", *ramp_post.POWER_GROUPS]), comments="")
+    # seven groups of 0.5 mW leave 0.5 mW of the 4 mW outside the meters
+    with pytest.raises(ValueError):
+        ramp_post.power_figures(tmp_path / "power.txt", 1.0, 2.0)
+    columns[-1] = np.full(2, 1.0)
+    np.savetxt(tmp_path / "power.txt", np.column_stack([time, *columns]),
+               header=" ".join(["time", "supply_mw", *ramp_post.POWER_GROUPS]), comments="")
+    figures = ramp_post.power_figures(tmp_path / "power.txt", 1.0, 2.0)
+    assert figures["power_mw"] == pytest.approx(4.0) and figures["power_references_mw"] == pytest.approx(1.0)
+
+
+def test_main_fails_without_a_block_group(tmp_path):
+    wave, count = run(count=8, step=0.5e-9)
+    write_run(tmp_path, wave, count)
+    data = np.loadtxt(tmp_path / "power.txt", skiprows=1)
+    np.savetxt(tmp_path / "power.txt", data[:, :-1], header=" ".join(["time", "supply_mw", *ramp_post.POWER_GROUPS[:-1]]),
+               comments="")
+    with pytest.raises(ValueError):
         ramp_post.main(str(tmp_path))
