@@ -22,34 +22,39 @@ COMPARE_CONVERSIONS = 64
 
 
 def pipeline_from_blocks(params):
-    """The model's stages from the block parameters of one corner and mismatch sample."""
-    settling, noise, gain = params["settling"], params["noise"], params["gain"]
+    """The model's stages from the block parameters of one corner and mismatch sample, each stage with
+    the amplifier, settling, noise and DAC parameters of its own size."""
     offsets = np.asarray(params["comparators"], dtype=float)
-    if len(params["stages"]) != decode.STAGES or offsets.shape != (2 * decode.STAGES + 3,):
-        raise ValueError("the block parameters need 8 stages and 19 comparator offsets")
-    vout, a0 = np.asarray(gain["vout"], dtype=float), np.asarray(gain["a0"], dtype=float)
-    if vout.size < 3 or vout.shape != a0.shape or np.any(np.diff(vout) <= 0) or np.any(a0 <= 0):
-        raise ValueError("the gain curve needs rising output levels and positive gains")
-    # the summing node's whole capacitance beyond Cs and Cf, the amplifier's input gates with the wiring,
-    # sets the feedback factor, measured on the first stage, whose mdac every stage shares
-    parasitic = noise["top_plate"]
-    if not 0 < parasitic < 5e-12:
-        raise ValueError(f"the summing node's parasitic capacitance {parasitic} F is out of range")
-    stages = [model.Stage(cs=caps["cs"], cf=caps["cf"], cp=parasitic, gain_vout=vout, gain_a0=a0,
-                          tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"],
-                          noise_v2=model.stage_noise(noise["sampling"], noise["amplifier"], caps["cs"], caps["cf"],
-                                                     params["temperature"]),
-                          offset_high=offsets[2 * k], offset_low=offsets[2 * k + 1])
-              for k, caps in enumerate(params["stages"])]
-    # the first stage samples the bench's input, the others an amplifier's output, and each kind
-    # has its own simulated dac step and offset
-    for k, stage in enumerate(stages):
-        measured = params["dac"]["first" if k == 0 else "later"]
-        # the deck reads its residues at the same edge as the converter, so the step it gives has
-        # been through the loop gain and the settling that the model applies again
+    cells = params["stage_cells"]
+    if len(params["stages"]) != decode.STAGES or len(cells) != decode.STAGES or offsets.shape != (2 * decode.STAGES + 3,):
+        raise ValueError("the block parameters need 8 stages, a size for each and 19 comparator offsets")
+    missing = sorted(set(cells) - set(params["sizes"]))
+    if missing:
+        raise ValueError(f"no block parameters for {', '.join(missing)}")
+    stages = []
+    for k, (caps, cell) in enumerate(zip(params["stages"], cells)):
+        size = params["sizes"][cell]
+        settling, noise, gain = size["settling"], size["noise"], size["gain"]
+        vout, a0 = np.asarray(gain["vout"], dtype=float), np.asarray(gain["a0"], dtype=float)
+        if vout.size < 3 or vout.shape != a0.shape or np.any(np.diff(vout) <= 0) or np.any(a0 <= 0):
+            raise ValueError(f"{cell}: the gain curve needs rising output levels and positive gains")
+        # the summing node's whole capacitance beyond Cs and Cf, the amplifier's input gates with the
+        # wiring, sets the feedback factor, measured on the first stage of each size
+        parasitic = noise["top_plate"]
+        if not 0 < parasitic < 5e-12:
+            raise ValueError(f"{cell}: the summing node's parasitic capacitance {parasitic} F is out of range")
+        stage = model.Stage(cs=caps["cs"], cf=caps["cf"], cp=parasitic, gain_vout=vout, gain_a0=a0,
+                            tau=settling["tau"], slew=settling["slew"], amplify=settling["amplify"],
+                            noise_v2=model.stage_noise(noise["sampling"], noise["amplifier"], caps["cs"], caps["cf"],
+                                                       params["temperature"]),
+                            offset_high=offsets[2 * k], offset_low=offsets[2 * k + 1])
+        # the deck reads its residues at the same edge as the converter, so the step it gives has been
+        # through the loop gain and the settling that the model applies again
+        measured = size["dac"]
         loop = float(stage.settle(stage.closed_loop(np.array([measured["level"]])))[0]) / measured["level"]
         stage.reference = measured["level"] / (stage.ratio * loop)
         stage.offset = measured["offset"]
+        stages.append(stage)
     tracking = params["tracking"]
     level, lag = np.asarray(tracking["level"], dtype=float), np.asarray(tracking["lag"], dtype=float)
     if level.size < 3 or level.shape != lag.shape or np.any(np.diff(level) <= 0) or np.any(lag <= 0):
@@ -172,7 +177,9 @@ def main(folder, root):
     quiet = dataclasses.replace(pipeline, stages=[dataclasses.replace(stage, noise_v2=0.0) for stage in pipeline.stages])
     sndr_quiet, _ = sine_sndr(quiet, None)
     first = pipeline.stages[0]
-    settled = settle_comparison(pipeline, params["settling"])
+    cells = params["stage_cells"]
+    settling = params["sizes"][cells[0]]["settling"]
+    settled = settle_comparison(pipeline, settling)
     figures = {
         "sndr_db": sndr,
         "sndr_noiseless_db": sndr_quiet,
@@ -180,15 +187,27 @@ def main(folder, root):
         "stage_gain_error_pct": 100 * (1 - (first.residue(np.array([0.15]), np.array([0]))[0] - first.offset) / 0.3),
         "noise_input_uv": 1e6 * np.sqrt(first.noise_v2),
         "reference_v": params["reference"],
-        "dac_first_v": params["dac"]["first"]["level"],
-        "dac_later_v": params["dac"]["later"]["level"],
-        "offset_first_mv": 1e3 * params["dac"]["first"]["offset"],
-        "offset_later_mv": 1e3 * params["dac"]["later"]["offset"],
+        "dac_first_v": params["sizes"][cells[0]]["dac"]["level"],
+        "dac_later_v": params["sizes"][cells[1]]["dac"]["level"],
+        "offset_first_mv": 1e3 * params["sizes"][cells[0]]["dac"]["offset"],
+        "offset_later_mv": 1e3 * params["sizes"][cells[1]]["dac"]["offset"],
         "settle_model_pos_mv": 1e3 * settled["pos"],
         "settle_model_neg_mv": 1e3 * settled["neg"],
-        "settle_sim_pos_mv": 1e3 * abs(params["settling"]["step_error_40ns"]["pos"]),
-        "settle_sim_neg_mv": 1e3 * abs(params["settling"]["step_error_40ns"]["neg"]),
+        "settle_sim_pos_mv": 1e3 * abs(settling["step_error_40ns"]["pos"]),
+        "settle_sim_neg_mv": 1e3 * abs(settling["step_error_40ns"]["neg"]),
     }
+    # each size's own figures by the stage that first uses it
+    for cell in params["sizes"]:
+        number = cells.index(cell) + 1
+        stage = pipeline.stages[number - 1]
+        size = params["sizes"][cell]
+        figures.update({f"stage{number}_noise_uv": 1e6 * np.sqrt(stage.noise_v2),
+                        f"stage{number}_tau_ns": 1e9 * stage.tau,
+                        f"stage{number}_slew_v_per_us": 1e-6 * stage.slew,
+                        f"stage{number}_gain_min_db": 20 * np.log10(min(size["gain"]["a0"])),
+                        f"stage{number}_dac_v": size["dac"]["level"],
+                        f"stage{number}_offset_mv": 1e3 * size["dac"]["offset"],
+                        f"stage{number}_settle_sim_mv": 1e3 * max(abs(error) for error in size["settling"]["step_error_40ns"].values())})
     if os.environ.get("SIGNOFF_COMPARE", "0") not in ("0", "0.0", ""):
         figures.update(compare_ramp(folder, root, quiet))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

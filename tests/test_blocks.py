@@ -139,9 +139,31 @@ def test_capacitor_reading_known_answer():
     assert extra["p"]["cp"] == pytest.approx(60e-15)
     assert extra["n"]["cs"] == pytest.approx(4e-15)
     assert extra["n"]["cp"] == pytest.approx(50e-15)
-    deck = capacitors.capacitor_deck(units, stages=2)
+    deck = capacitors.capacitor_deck([units, units])
     assert deck["units"].count(capacitors.MIM) == 12
     assert "xcfp2u1 cfp2 0 sky130_fd_pr__cap_mim_m3_1 l=7.74 w=7.74 m=2" in deck["units"]
+
+
+def test_each_stage_draws_the_units_of_its_own_cell(tmp_path, monkeypatch):
+    # a second cell with one unit a group and no wiring, as the schematic half and quarter cells are
+    text = open(f"{CASES}/blocks_mdac.spice").read()
+    small = "\n".join([".subckt mdac_small inp inn outp outn", *(f"x{group} sum{group[-1]} bot{group[1]}{group[-1]} "
+                        f"{capacitors.MIM} w=7.74 l=7.74" for group in ("csp", "cfp", "csn", "cfn")), ".ends mdac_small"])
+    (tmp_path / "cells.spice").write_text(text + "\n" + small + "\n")
+    units, extra = capacitors.mdac_capacitors(tmp_path / "cells.spice", "mdac_small")
+    assert [len(units[group]) for group in ("csp", "cfp", "csn", "cfn")] == [1, 1, 1, 1]
+    assert extra["p"] == {"cs": 0.0, "cf": 0.0, "cp": 0.0}
+    cells = ["mdac", "mdac_small", "mdac_small"]
+    decks = []
+    monkeypatch.setattr(capacitors, "run_deck", lambda folder, name, text: decks.append(text) or ("", 0.0))
+    names = [f"{group}{stage}" for stage in (1, 2, 3) for group in ("csp", "cfp", "csn", "cfn")]
+    (tmp_path / "capacitors.log").write_text("".join(f"{name} = 0.5e-12\n" for name in names))
+    stages, _ = capacitors.stage_capacitors(tmp_path, "h.spice", tmp_path / "cells.spice", cells)
+    assert decks[0].count(capacitors.MIM) == 6 + 4 + 4
+    assert [stage["cell"] for stage in stages] == cells
+    assert stages[0]["cs_pn"][0] == pytest.approx(0.5e-12 + 8e-15) and stages[1]["cs_pn"][0] == pytest.approx(0.5e-12)
+    with pytest.raises(ValueError):
+        capacitors.mdac_capacitors(tmp_path / "cells.spice", "mdac_large")
 
 
 @pytest.mark.parametrize("bad", ["csp1", "cfn2"])
@@ -152,10 +174,10 @@ def test_a_capacitance_that_is_not_positive_fails(tmp_path, monkeypatch, bad):
     (tmp_path / "capacitors.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     monkeypatch.setattr(capacitors, "run_deck", lambda folder, name, text: ("", 0.0))
     with pytest.raises(ValueError):
-        capacitors.stage_capacitors(tmp_path, "h.spice", f"{CASES}/blocks_mdac.spice", stages=2)
+        capacitors.stage_capacitors(tmp_path, "h.spice", f"{CASES}/blocks_mdac.spice", ["mdac", "mdac"])
     values[bad] = 0.5e-12
     (tmp_path / "capacitors.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-    stages, _ = capacitors.stage_capacitors(tmp_path, "h.spice", f"{CASES}/blocks_mdac.spice", stages=2)
+    stages, _ = capacitors.stage_capacitors(tmp_path, "h.spice", f"{CASES}/blocks_mdac.spice", ["mdac", "mdac"])
     assert stages[1]["cs_pn"][0] == pytest.approx(0.5e-12 + 8e-15)
 
 
@@ -239,26 +261,42 @@ def test_failed_simulation_raises(tmp_path):
         common.run_deck(tmp_path, "bad", good.replace("print v(a)", "print v(nowhere)"))
 
 
-def dac_wave(level_first, offset_first, level_second, offset_second, gain=2.0):
-    """Square phases of the dac deck and residues that hold each conversion's value from its own edge."""
+DAC_CELLS = ["mdac", "mdac_half", "mdac_quarter"]
+
+
+def dac_wave(levels, offsets, gain=2.0):
+    """Square phases of the dac deck and residues of a chain of stages, each stage holding each
+    conversion's value from its own edge, half a period after the stage before."""
     time = np.arange(0, 900e-9, 0.1e-9)
     p1e = np.where((time % 100e-9 > 0.5e-9) & (time % 100e-9 < 47.5e-9), 1.8, 0.0)
     p2e = np.where((time % 100e-9 > 50.5e-9) & (time % 100e-9 < 97.5e-9), 1.8, 0.0)
-    res1, res2 = np.zeros_like(time), np.zeros_like(time)
-    for n, (one, two) in enumerate(zip(dac.DAC_FIRST, dac.DAC_SECOND)):
-        edge = (dac.DAC_LEAD + n) * 100e-9 + 97.5e-9
-        first = -one * level_first + offset_first
-        res1[(time > edge - 40e-9) & (time < edge + 2e-9)] = first
-        res2[(time > edge + 10e-9) & (time < edge + 52e-9)] = gain * first - two * level_second + offset_second
-    return {"time": time, "p1e": p1e, "p2e": p2e, "res1": res1, "res2": res2}
+    wave = {"time": time, "p1e": p1e, "p2e": p2e}
+    previous = np.zeros(len(dac.DAC_FIRST))
+    for stage, (level, offset) in enumerate(zip(levels, offsets), 1):
+        residue = np.zeros_like(time)
+        values = (gain * previous if stage > 1 else 0) - np.array(dac.DECISIONS[stage - 1]) * level + offset
+        for n, value in enumerate(values):
+            edge = (dac.DAC_LEAD + n) * 100e-9 + 97.5e-9 + (stage - 1) * 50e-9
+            residue[(time > edge - 40e-9) & (time < edge + 2e-9)] = value
+        wave[f"res{stage}"] = residue
+        previous = values
+    return wave
 
 
 def test_dac_fit_known_answer():
-    fit = dac.dac_fit(dac_wave(0.5993, -0.2e-3, 0.5996, 0.17e-3))
-    assert fit["first"]["level"] == pytest.approx(0.5993, abs=1e-7)
-    assert fit["first"]["offset"] == pytest.approx(-0.2e-3, abs=1e-7)
-    assert fit["later"]["level"] == pytest.approx(0.5996, abs=1e-7)
-    assert fit["later"]["offset"] == pytest.approx(0.17e-3, abs=1e-7)
+    levels, offsets = [0.5993, 0.5996, 0.5989], [-0.2e-3, 0.17e-3, 0.4e-3]
+    fit = dac.dac_fit(dac_wave(levels, offsets), DAC_CELLS)
+    for cell, level, offset in zip(DAC_CELLS, levels, offsets):
+        assert fit[cell]["level"] == pytest.approx(level, abs=1e-7)
+        assert fit[cell]["offset"] == pytest.approx(offset, abs=1e-7)
+
+
+def test_dac_decisions_keep_every_residue_inside_full_scale():
+    residue = np.zeros(len(dac.DAC_FIRST))
+    for decisions in dac.DECISIONS:
+        residue = 2 * residue - 0.6 * np.array(decisions)
+        assert np.all(np.abs(residue) <= 0.6 + 1e-9)
+        assert len(set(decisions)) >= 2
 
 
 @pytest.mark.parametrize("shorter", [1, 2])
@@ -275,13 +313,14 @@ def test_settling_takes_the_shorter_amplify_phase(shorter):
 
 
 def test_dac_fit_swapped_sign_and_missing_edges_fail():
-    with pytest.raises(ValueError):
-        dac.dac_fit(dac_wave(-0.6, 0, 0.6, 0))
+    for levels in ([-0.6, 0.6, 0.6], [0.6, 0.6, -0.6]):
+        with pytest.raises(ValueError):
+            dac.dac_fit(dac_wave(levels, [0, 0, 0]), DAC_CELLS)
     for phase in ("p1e", "p2e"):
-        wave = dac_wave(0.6, 0, 0.6, 0)
+        wave = dac_wave([0.6] * 3, [0] * 3)
         wave[phase] = np.zeros_like(wave[phase])
         with pytest.raises(ValueError):
-            dac.dac_fit(wave)
+            dac.dac_fit(wave, DAC_CELLS)
 
 
 CLOCK_MDAC = """.subckt mdac inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
@@ -362,3 +401,35 @@ def test_tracking_input_short_of_a_level_fails():
         tracking.lags(time, pin, pin, slope=1.0 / 150e-9)
     with pytest.raises(ValueError):
         tracking.lags(time, time, time)
+
+
+def test_stage_cells_follow_the_levels():
+    cells = common.stage_cells()
+    assert len(cells) == 8 and cells[0] == "mdac"
+    sizes = common.stage_sizes()
+    assert list(sizes) == list(dict.fromkeys(cells))
+    for cell, size in sizes.items():
+        first = cells.index(cell)
+        assert size["load"] == (cells + [cells[-1]])[first + 1]
+
+
+def test_stage_cells_without_eight_stages_fail(tmp_path):
+    for name in ("stage.sp", "stage_half.sp", "stage_quarter.sp", "flash.sp"):
+        (tmp_path / name).write_text(open(f"{common.ROOT}/cells/{name}").read())
+    top = open(f"{common.ROOT}/cells/astpipe.sp").read()
+    (tmp_path / "astpipe.sp").write_text(top.replace("xs8 ", "* xs8 "))
+    with pytest.raises(ValueError):
+        common.stage_cells(tmp_path)
+    (tmp_path / "astpipe.sp").write_text(top.replace("vss stage_half", "vss stage_third"))
+    with pytest.raises(ValueError):
+        common.stage_cells(tmp_path)
+
+
+def test_settle_deck_steps_every_size_into_its_own_load():
+    sizes = {"mdac": {"load": "mdac", "next": "mdac"}}
+    sections = settle.pair_sections(f"{CASES}/blocks_mdac.spice", dict(sizes, other=sizes["mdac"]))
+    lines = sections["pairs"].splitlines()
+    assert sum(line.startswith("xa") for line in lines) == 2 and sum(line.startswith("xb") for line in lines) == 2
+    # the load's own load is every drawn unit of the stage after it, six in the test cell
+    assert sum(capacitors.MIM in line for line in lines) == 12
+    assert "wrdata settle_2_nodes.txt outp outn sump sumn control vcmi" in sections["writes"]

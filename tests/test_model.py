@@ -149,25 +149,56 @@ def test_ideal_sine_through_the_bench_gives_the_quantisation_limit():
     assert sndr == pytest.approx(61.46, abs=0.15)
 
 
-def test_block_parameters_reach_every_stage():
+def scaled_blocks():
+    """The stored tt block parameters spread over three sizes, each with its own settling, gain, noise
+    and dac, stage 1 full, stage 2 half and stages 3 to 8 a quarter."""
+    import copy
     import json
     import os
 
-    from astpipe import model_bench
-
     with open(os.path.join(os.path.dirname(__file__), "cases", "model_tt_blocks.json")) as handle:
         blocks = json.load(handle)["blocks"]
+    base = blocks["sizes"]["mdac"]
+    sizes = {}
+    for number, cell in enumerate(("mdac", "mdac_half", "mdac_quarter"), 1):
+        size = copy.deepcopy(base)
+        size["settling"]["tau"] *= number
+        size["gain"]["a0"] = [a / number for a in size["gain"]["a0"]]
+        size["noise"]["amplifier"] *= 2 ** number
+        size["noise"]["top_plate"] /= number
+        size["dac"] = {"level": 0.6 - 1e-4 * number, "offset": 1e-4 * number}
+        sizes[cell] = size
+    cells = ["mdac", "mdac_half"] + ["mdac_quarter"] * 6
+    return dict(blocks, sizes=sizes, stage_cells=cells)
+
+
+def test_block_parameters_reach_every_stage():
+    from astpipe import model_bench
+
+    blocks = scaled_blocks()
     pipeline = model_bench.pipeline_from_blocks(blocks)
     assert len(pipeline.stages) == 8
-    first, later = pipeline.stages[0], pipeline.stages[1]
-    assert first.offset == blocks["dac"]["first"]["offset"] and later.offset == blocks["dac"]["later"]["offset"]
-    step = first.residue(np.array([0.0]), np.array([1]))[0] - first.offset
-    assert step == pytest.approx(-blocks["dac"]["first"]["level"], rel=1e-6)
-    # each stage takes the larger of the sampling estimate and 2kT/C of its own capacitors
-    for stage, caps in zip(pipeline.stages, blocks["stages"]):
+    for stage, caps, cell in zip(pipeline.stages, blocks["stages"], blocks["stage_cells"]):
+        size = blocks["sizes"][cell]
+        assert stage.tau == size["settling"]["tau"] and stage.cp == size["noise"]["top_plate"]
+        assert stage.offset == size["dac"]["offset"]
+        assert np.array_equal(stage.gain_a0, size["gain"]["a0"])
+        # each stage takes the larger of its size's sampling estimate and 2kT/C of its own capacitors
         floor = 2 * model.BOLTZMANN * (blocks["temperature"] + 273.15) / (caps["cs"] + caps["cf"])
-        assert stage.noise_v2 == pytest.approx(max(floor, blocks["noise"]["sampling"]) + blocks["noise"]["amplifier"])
-    broken = dict(blocks, comparators=blocks["comparators"][:18])
+        assert stage.noise_v2 == pytest.approx(max(floor, size["noise"]["sampling"]) + size["noise"]["amplifier"])
+        step = stage.residue(np.array([0.0]), np.array([1]))[0] - stage.offset
+        assert step == pytest.approx(-size["dac"]["level"], rel=1e-4)
+    assert len({stage.tau for stage in pipeline.stages}) == 3
+
+
+@pytest.mark.parametrize("edit", ["comparators", "stage_cells", "sizes"])
+def test_block_parameters_that_miss_a_stage_or_size_fail(edit):
+    from astpipe import model_bench
+
+    blocks = scaled_blocks()
+    broken = {"comparators": dict(blocks, comparators=blocks["comparators"][:18]),
+              "stage_cells": dict(blocks, stage_cells=blocks["stage_cells"][:7]),
+              "sizes": dict(blocks, sizes={cell: blocks["sizes"][cell] for cell in ("mdac", "mdac_half")})}[edit]
     with pytest.raises(ValueError):
         model_bench.pipeline_from_blocks(broken)
 

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .common import fill, run_deck
+from .settle import next_load
 
 GAIN_SPAN = 0.8
 GAIN_STEP = 0.1
@@ -84,26 +85,27 @@ def top_plate_parasitic(section, cs, cf):
     return node - cs - cf
 
 
-def amplifier(folder, header, netlist, states, cs, cf, reltol=1e-7):
-    """Gain curve, amplify-phase noise and sampling noise of the first stage around operating points
-    pinned to the settled transient."""
+def amplifier(folder, header, netlist, cell, size, states, cs, cf, reltol=1e-7):
+    """Gain curve, amplify-phase noise and sampling noise of one stage size driving its own next stage,
+    around operating points pinned to its settled transient."""
     with open(netlist) as handle:
         if "g5v0d10v5" in handle.read():
             raise ValueError("a 5 V device in the cells gives .noise negative thermal noise")
     amplify, sampling = states["amplify"], states["sampling"]
     vod = amplify["outp"] - amplify["outn"]
-    values = {"header": header, "netlist": netlist, "cs": f"{cs:.6e}", "cf": f"{cf:.6e}",
+    values = {"header": header, "netlist": netlist, "cell": cell, "load": size["load"],
+              "next": "\n".join(next_load(netlist, size["next"], "o2p", "o2n")), "cs": f"{cs:.6e}", "cf": f"{cf:.6e}",
               "incm": f"{(amplify['sump'] + amplify['sumn']) / 2:.9f}",
               "inshift": f"{(amplify['sump'] - amplify['sumn'] - vod) / 2:.9f}",
               "shift": f"{(amplify['outp'] + amplify['outn']) / 2 - amplify['control']:.9f}",
               "sampling_shift": f"{(sampling['outp'] + sampling['outn']) / 2 - sampling['control']:.9f}",
               "centre": f"{-vod:.9f}", "sweep": sweep_lines(vod), "reltol": reltol}
-    log, cpu = run_deck(folder, "amplifier", fill("amplifier.sp", values))
+    log, cpu = run_deck(folder, f"amplifier_{cell}", fill("amplifier.sp", values))
     vout, a0 = gain_curve(log)
     sections = noise_sections(log)
     for section in ("amplify", "vcmi", "plate", "sampling"):
         if section not in sections:
-            raise ValueError(f"amplifier: no {section} section printed")
+            raise ValueError(f"amplifier {cell}: no {section} section printed")
     poly = {section: sections[section].get(f"onoise_total_{POLY}") for section in ("amplify", "vcmi")}
     if any(share is None or not np.isfinite(share) for share in poly.values()) or poly["vcmi"] <= 0:
         raise ValueError(f"the bias's poly resistor makes no noise: {poly}")

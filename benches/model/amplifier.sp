@@ -1,4 +1,4 @@
-dc gain over the output swing and noise of the first stage, pinned to its settled transient
+dc gain over the output swing and noise of the {{cell}} stage, pinned to its settled transient
 
 .include {{header}}
 .include {{netlist}}
@@ -59,16 +59,15 @@ rinn innsrc inn 50
 
 * device
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-xs1 inp inn o1p o1n vrefp vrefn vcm vcmi dp1 dp1b dz1 dz1b dn1 dn1b p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 mdac
-xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi dp2 dp2b dz2 dz2b dn2 dn2b q2 q2b q2e q2eb q1 q1b vbp vbpc vbnc vbn vdd 0 mdac
+xs1 inp inn o1p o1n vrefp vrefn vcm vcmi dp1 dp1b dz1 dz1b dn1 dn1b p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 {{cell}}
+xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi dp2 dp2b dz2 dz2b dn2 dn2b q2 q2b q2e q2eb q1 q1b vbp vbpc vbnc vbn vdd 0 {{load}}
 
-* loads, estimated
+* loads, the comparators estimated, and the drawn capacitors of the stage after the next
 ccmp1p inp 0 20f
 ccmp1n inn 0 20f
 ccmp2p o1p 0 20f
 ccmp2n o1n 0 20f
-xnextp o2p vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+{{next}}
 
 * dc fixtures, pinned to the settled transient
 * the summing nodes sit at their transient common mode and follow the output difference less

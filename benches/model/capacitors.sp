@@ -1,4 +1,4 @@
-drawn sampling and feedback capacitors of the eight stages, one copy of every unit for each stage
+drawn sampling and feedback capacitors of the eight stages, one copy of every unit of its own mdac for each stage
 
 .include {{header}}
 .include {{netlist}}

@@ -14,7 +14,7 @@ xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 
 * load, every gate of the converter on a phase net as a device of its own model and size
 * (copies of one size merged with m), each with its channel held at vcm, and the phase wiring
-* of the extracted mdac in every stage
+* of the extracted first-stage mdac
 {{load}}
 .ic v(p1)=0 v(p2)=0 v(p1e)=0 v(p2e)=0
 

@@ -95,3 +95,36 @@ def subcircuits(path):
         elif current and keyword[0] == "c" and len(words) >= 4:
             found[current][2].append((words[0], words[1:3], value(words[3])))
     return found
+
+
+def stage_cells(cells=CELLS):
+    """The mdac cell of each of the eight stages, as cells/astpipe.sp places the stage levels and each
+    level places its mdac."""
+    top = subcircuits(os.path.join(cells, "astpipe.sp"))["astpipe"][1]
+    levels = {}
+    found = []
+    for name, _, level, _ in top:
+        if not re.fullmatch(r"xs\d+", name):
+            continue
+        if level not in levels:
+            path = os.path.join(cells, f"{level}.sp")
+            if not os.path.isfile(path):
+                raise ValueError(f"{name}: no cell file for its level {level}")
+            levels[level] = [model for _, _, model, _ in subcircuits(path)[level][1] if model.startswith("mdac")]
+        if len(levels[level]) != 1:
+            raise ValueError(f"{level}: {len(levels[level])} mdac instances, not one")
+        found.append((int(name[2:]), levels[level][0]))
+    if sorted(number for number, _ in found) != list(range(1, 9)):
+        raise ValueError(f"astpipe places stages {sorted(number for number, _ in found)}, not 1 to 8")
+    return [cell for _, cell in sorted(found)]
+
+
+def stage_sizes(cells=CELLS):
+    """Each distinct stage cell in pipeline order, with the cell of the stage that its first use drives
+    and of the stage after that; the last stage drives a copy of itself."""
+    order = stage_cells(cells)
+    following = order + [order[-1]] * 2
+    sizes = {}
+    for index, cell in enumerate(order):
+        sizes.setdefault(cell, (following[index + 1], following[index + 2]))
+    return {cell: {"load": load, "next": after} for cell, (load, after) in sizes.items()}

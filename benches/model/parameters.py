@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from . import amplifier, capacitors, clkgen, comparators, dac, reference, settle, tracking
-from .common import environment
+from .common import environment, stage_cells, stage_sizes
 
 
 def settling_parameters(steps, phases):
@@ -24,25 +24,31 @@ def settling_parameters(steps, phases):
 def measure(folder, tighten=1):
     """Block parameters of the error model at the run's corner and seed, in SI units.
 
-    The decks go into folder. tighten divides every deck's reltol, for the tolerance check. The
-    noise figures are .noise estimates around operating points pinned to the settled transient,
-    since ngspice has no periodic noise analysis.
+    Every stage takes the settling, gain, noise and DAC parameters of its own mdac cell, measured on
+    the first stage of that size driving its own next stage. The decks go into folder. tighten
+    divides every deck's reltol, for the tolerance check. The noise figures are .noise estimates
+    around operating points pinned to the settled transient, since ngspice has no periodic noise
+    analysis.
     """
     header, netlist, vdd, temperature = environment()
+    cells, sizes = stage_cells(), stage_sizes()
     cpu = {}
-    stages, cpu["capacitors"] = capacitors.stage_capacitors(folder, header, netlist)
-    steps, states, cpu["settle"] = settle.settle(folder, header, netlist, reltol=1e-4 / tighten)
-    first = stages[0]
-    gain, noise, poly, cpu["amplifier"] = amplifier.amplifier(folder, header, netlist, states, first["cs"], first["cf"],
-                                                              reltol=1e-7 / tighten)
+    stages, cpu["capacitors"] = capacitors.stage_capacitors(folder, header, netlist, cells)
+    steps, states, cpu["settle"] = settle.settle(folder, header, netlist, sizes, reltol=1e-4 / tighten)
     phases, cpu["clkgen"] = clkgen.clock_amplify(folder, header, netlist, vdd, reltol=1e-4 / tighten)
+    levels, cpu["dac"] = dac.dac_levels(folder, header, netlist, vdd, sizes, reltol=1e-4 / tighten)
+    blocks, poly = {}, {}
+    for cell, size in sizes.items():
+        first = stages[cells.index(cell)]
+        gain, noise, poly[cell], cpu[f"amplifier_{cell}"] = amplifier.amplifier(
+            folder, header, netlist, cell, size, states[cell], first["cs"], first["cf"], reltol=1e-7 / tighten)
+        blocks[cell] = {"gain": {"vout": [float(v) for v in gain["vout"]], "a0": [float(a) for a in gain["a0"]]},
+                        "settling": settling_parameters(steps[cell], phases), "noise": noise, "dac": levels[cell]}
     offsets, cpu["comparators"] = comparators.comparator_offsets(folder, header, netlist, reltol=1e-3 / tighten)
     delivered, cpu["reference"] = reference.reference(folder, header, netlist, reltol=1e-4 / tighten)
-    levels, cpu["dac"] = dac.dac_levels(folder, header, netlist, vdd, reltol=1e-4 / tighten)
     track, cpu["tracking"] = tracking.tracking(folder, header, netlist, reltol=1e-6 / tighten)
-    return {"stages": stages, "gain": {"vout": [float(v) for v in gain["vout"]], "a0": [float(a) for a in gain["a0"]]},
-            "settling": settling_parameters(steps, phases), "reference": delivered, "dac": levels, "noise": noise,
-            "noise_poly": poly, "comparators": offsets, "tracking": track, "temperature": temperature, "cpu_decks": cpu,
+    return {"stages": stages, "stage_cells": cells, "sizes": blocks, "reference": delivered, "noise_poly": poly,
+            "comparators": offsets, "tracking": track, "temperature": temperature, "cpu_decks": cpu,
             "cpu_s": float(sum(cpu.values()))}
 
 

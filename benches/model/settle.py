@@ -2,6 +2,7 @@ import numpy as np
 
 from astpipe.settling import amplify_window
 
+from .capacitors import MIM, mdac_capacitors
 from .common import fill, read_wave, run_deck
 
 SETTLE_STEPS = {"pos": 250e-9, "neg": 451.5e-9}
@@ -63,17 +64,58 @@ def breakpoints(times):
     return " ".join(f"{t * 1e9:.2f}n 0" for t in times)
 
 
-def settle(folder, header, netlist, reltol=1e-4):
-    """Full-scale steps of the first stage: tau, slew, 40 ns errors and finals, and the node
-    voltages of its settled amplify and sampling states."""
+def next_load(netlist, cell, node_p, node_n):
+    """Lines that put every drawn Cs and Cf unit of cell on the two outputs, to vcmi, as the stage
+    after them loads them in the amplify phase."""
+    units = mdac_capacitors(netlist, cell)[0]
+    lines = []
+    for group, found in units.items():
+        node = node_p if group.endswith("p") else node_n
+        for index, params in enumerate(found):
+            text = " ".join(f"{key}={params[key]}" for key in params)
+            lines.append(f"x{node}{group}{index} {node} vcmi {MIM} {text}")
+    return lines
+
+
+def pair_sections(netlist, sizes):
+    """Deck lines, probes and writes for each stage size driving its own next stage."""
+    pairs, probes, writes = [], [], []
+    for index, (cell, size) in enumerate(sizes.items(), 1):
+        out, load = f"a{index}", f"b{index}"
+        pairs += [f"* {cell} driving {size['load']}, which drives the capacitors of {size['next']}",
+                  f"xa{index} inp inn {out}p {out}n vrefp vrefn vcm vcmi dp1 dp1b dz1 dz1b dn1 dn1b p1 p1b p1e p1eb p2 p2b "
+                  f"vbp vbpc vbnc vbn vdd 0 {cell}",
+                  f"xb{index} {out}p {out}n {load}p {load}n vrefp vrefn vcm vcmi dp2 dp2b dz2 dz2b dn2 dn2b p2 p2b p2e p2eb "
+                  f"p1 p1b vbp vbpc vbnc vbn vdd 0 {size['load']}",
+                  f"ccmpi{index}p inp 0 20f", f"ccmpi{index}n inn 0 20f",
+                  f"ccmpo{index}p {out}p 0 20f", f"ccmpo{index}n {out}n 0 20f",
+                  *next_load(netlist, size["next"], f"{load}p", f"{load}n"),
+                  f".ic v(xa{index}.cmfb)=0.8 v(xb{index}.cmfb)=0.8 v({out}p)=0.9 v({out}n)=0.9 v({load}p)=0.9 "
+                  f"v({load}n)=0.9", ""]
+        probes += [f"v({out}p) v({out}n) v(xa{index}.sump) v(xa{index}.sumn) v(xa{index}.cmfb)"]
+        writes += [f"let outd = v({out}p) - v({out}n)",
+                   "let pa = v(p2) * (time gt 249n) * (time lt 401n)", f"wrdata settle_{index}_pos.txt pa outd",
+                   "let pa = v(p2) * (time gt 450n) * (time lt 603n)", f"wrdata settle_{index}_neg.txt pa outd",
+                   f"let outp = v({out}p)", f"let outn = v({out}n)", f"let sump = v(xa{index}.sump)",
+                   f"let sumn = v(xa{index}.sumn)", f"let control = v(xa{index}.cmfb)", "let vcmi = v(vcmi)",
+                   f"wrdata settle_{index}_nodes.txt outp outn sump sumn control vcmi"]
+    return {"pairs": "\n".join(pairs), "probes": " ".join(probes), "writes": "\n".join(writes)}
+
+
+def settle(folder, header, netlist, sizes, reltol=1e-4):
+    """Full-scale steps of each stage size into its own next stage: tau, slew, 40 ns errors and finals,
+    and the node voltages of its settled amplify and sampling states, by cell."""
     grid = np.concatenate([np.arange(t + 39e-9, t + 41.55e-9, 0.1e-9) for t in SETTLE_STEPS.values()])
-    text = fill("settle.sp", {"header": header, "netlist": netlist, "grid": breakpoints(grid), "reltol": reltol})
+    text = fill("settle.sp", {"header": header, "netlist": netlist, "grid": breakpoints(grid), "reltol": reltol,
+                              **pair_sections(netlist, sizes)})
     log, cpu = run_deck(folder, "settle", text)
-    steps = {}
-    for case in SETTLE_STEPS:
-        wave = read_wave(folder, f"settle_{case}.txt", ("pa", "outd"))
-        steps[case] = step_response(wave["time"], wave["pa"], wave["outd"])
-    nodes = read_wave(folder, "settle_nodes.txt", ("outp", "outn", "sump", "sumn", "control", "vcmi"))
-    states = {state: {name: float(np.interp(at, nodes["time"], nodes[name])) for name in nodes if name != "time"}
-              for state, at in (("amplify", AMPLIFY_PIN), ("sampling", SAMPLE_PIN))}
+    steps, states = {}, {}
+    for index, cell in enumerate(sizes, 1):
+        steps[cell] = {}
+        for case in SETTLE_STEPS:
+            wave = read_wave(folder, f"settle_{index}_{case}.txt", ("pa", "outd"))
+            steps[cell][case] = step_response(wave["time"], wave["pa"], wave["outd"])
+        nodes = read_wave(folder, f"settle_{index}_nodes.txt", ("outp", "outn", "sump", "sumn", "control", "vcmi"))
+        states[cell] = {state: {name: float(np.interp(at, nodes["time"], nodes[name])) for name in nodes if name != "time"}
+                        for state, at in (("amplify", AMPLIFY_PIN), ("sampling", SAMPLE_PIN))}
     return steps, states, cpu

@@ -1,4 +1,4 @@
-full-scale steps of the first mdac into a second one preset to the opposite full scale
+full-scale steps of each stage size into the stage that it drives, preset to the opposite full scale
 
 .include {{header}}
 .include {{netlist}}
@@ -101,27 +101,16 @@ rinn innsrc inn 50
 vgrid grid 0 pwl(0 0 {{grid}})
 rgrid grid 0 1k
 
-* device
+* stage sizes, each driving its own next stage, on one bias cell as in the converter
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-xs1 inp inn o1p o1n vrefp vrefn vcm vcmi dp1 dp1b dz1 dz1b dn1 dn1b p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 mdac
-xs2 o1p o1n o2p o2n vrefp vrefn vcm vcmi dp2 dp2b dz2 dz2b dn2 dn2b p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 mdac
-
-* loads, estimated
-* two comparator inputs on each stage's input, and a third stage's capacitors on the second's output
-ccmp1p inp 0 20f
-ccmp1n inn 0 20f
-ccmp2p o1p 0 20f
-ccmp2n o1n 0 20f
-xnextp o2p vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xnextn o2n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+{{pairs}}
 
 * a head start for the bias lines and the common-mode loops
 .ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
-.ic v(xs1.cmfb)=0.8 v(xs2.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
 
 * probes
-.save v(p2) v(o1p) v(o1n) v(xs1.sump) v(xs1.sumn) v(xs1.cmfb) v(vcmi)
+.save v(p2) v(vcmi) {{probes}}
 
 .options klu reltol={{reltol}}
 
@@ -130,19 +119,6 @@ set num_threads=1
 tran 0.1n 603n 0 1n uic
 set wr_singlescale
 set wr_vecnames
-let outd = v(o1p) - v(o1n)
-let pa = v(p2) * (time gt 249n) * (time lt 401n)
-wrdata settle_pos.txt pa outd
-let pa = v(p2) * (time gt 450n) * (time lt 603n)
-wrdata settle_neg.txt pa outd
-
-* node voltages for the pinned operating points of the amplifier deck
-let outp = v(o1p)
-let outn = v(o1n)
-let sump = v(xs1.sump)
-let sumn = v(xs1.sumn)
-let control = v(xs1.cmfb)
-let vcmi = v(vcmi)
-wrdata settle_nodes.txt outp outn sump sumn control vcmi
+{{writes}}
 .endc
 .end
