@@ -73,7 +73,7 @@ def next_load(netlist, cell, node_p, node_n):
         node = node_p if group.endswith("p") else node_n
         for index, params in enumerate(found):
             text = " ".join(f"{key}={params[key]}" for key in params)
-            lines.append(f"x{node}{group}{index} {node} vcmi {MIM} {text}")
+            lines.append(f"xnext{node}{group}{index} {node} vcmi {MIM} {text}")
     return lines
 
 
