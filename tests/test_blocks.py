@@ -47,6 +47,23 @@ def test_step_start_is_the_output_farthest_from_its_final_value(kick):
     assert settle.step_response(time, phase, output)["start"] == pytest.approx(min(-0.2, -0.2 + kick), abs=1e-4)
 
 
+def test_step_that_overshoots_is_fitted_from_the_far_side():
+    # the output slews past its final value by 2 % of the step and then decays back with tau
+    time = np.linspace(0, 170e-9, 40001)
+    phase = np.where((time >= 10e-9) & (time < 160e-9), 1.8, 0.0)
+    after = np.maximum(time - 10e-9, 0)
+    cross = 0.8 / SLEW
+    error = np.where(after < cross, 0.8 - SLEW * after, -0.016 * np.exp(-(after - cross) / TAU))
+    error = np.where((after >= cross) & (after < cross + 0.5e-9), -0.016 * (after - cross) / 0.5e-9, error)
+    error = np.where(after >= cross + 0.5e-9, -0.016 * np.exp(-(after - cross - 0.5e-9) / TAU), error)
+    fit = settle.step_response(time, phase, 0.6 - error)
+    assert fit["tau"] == pytest.approx(TAU, rel=0.01)
+    # an output that rings through its final value again and again is no exponential
+    ringing = np.where(after >= cross, -0.03 * np.exp(-(after - cross) / (5 * TAU)) * np.cos((after - cross) / 2e-9), error)
+    with pytest.raises(ValueError):
+        settle.step_response(time, phase, 0.6 - ringing)
+
+
 def test_step_bad_input_fails():
     time, phase, output, _ = step(0.6, -0.2)
     with pytest.raises(ValueError):

@@ -16,7 +16,7 @@ def step_response(time, phase, output, delay=40e-9, window=5e-9, guard=1e-9):
     The phase's first rise starts the step, and delay counts from it. The start is the output
     farthest from the final value within 3 ns of the rise. The final value is the mean over
     window, ending guard before the phase falls. The time constant is fitted to the logarithm of the error while it
-    falls from 5 % to 0.2 % of the step, and the slew rate is the steepest slope of the output
+    falls from 5 % to 0.2 % of the step, from the far side after an overshoot, and the slew rate is the steepest slope of the output
     toward its final value, each slope taken over 1 ns.
     """
     time, phase, output = (np.asarray(v, dtype=float) for v in (time, phase, output))
@@ -48,9 +48,18 @@ def step_response(time, phase, output, delay=40e-9, window=5e-9, guard=1e-9):
     first = np.flatnonzero(np.abs(error) <= 0.05 * abs(step))
     if first.size == 0:
         raise ValueError("the output never comes within 5 % of its final value")
-    tail = np.arange(first[0], grid.size)
+    # an output that overshoots inside the 5 % band settles from the far side, so the tail is the last
+    # stretch above 0.2 % after the output enters the band, taken from its largest error
+    above = np.abs(error[first[0]:]) >= 0.002 * abs(step)
+    edges = np.flatnonzero(np.diff(above.astype(int)) == 1) + 1
+    if edges.size > 1:
+        raise ValueError("the output rings: its error leaves the 0.2 % band more than once inside the 5 % band")
+    begin = first[0] + (edges[-1] if edges.size else 0)
+    tail = np.arange(begin, grid.size)
     tail = tail[np.abs(error[tail]) >= 0.002 * abs(step)]
-    tail = tail[tail == first[0] + np.arange(tail.size)]
+    tail = tail[tail == begin + np.arange(tail.size)]
+    if tail.size:
+        tail = tail[np.argmax(np.abs(error[tail])):]
     if tail.size < 20 or np.any(np.sign(error[tail]) != np.sign(error[tail[0]])):
         raise ValueError("no clean exponential tail between 5 % and 0.2 % of the step")
     rate = np.polyfit(grid[tail], np.log(np.abs(error[tail])), 1)[0]
