@@ -9,26 +9,15 @@ POLY = "r.xbias.xrm.rbody"
 
 
 def sweep_lines(start, span=GAIN_SPAN, step=GAIN_STEP):
-    """Control lines that solve one operating point for each output difference on the grid, by two
-    dc sweeps stepped out in both directions from the pinned difference start.
-
-    A dc sweep starts each point from the one before, which takes about half the time of separate
-    operating points and gives the same gains to 1e-4.
-    """
+    """Control lines that solve one operating point for each output difference on the grid,
+    stepped out in both directions from the pinned difference start."""
     targets = np.round(np.arange(-span, span + step / 2, step), 6)
     nearest = int(np.argmin(np.abs(targets - start)))
-    sweeps = [targets[nearest:], targets[nearest - 1::-1] if nearest > 0 else targets[:0]]
-    lines = []
-    for sweep in sweeps:
-        if sweep.size == 0:
-            continue
-        first, last = sweep[0] - start, sweep[-1] - start
-        lines += [f"dc vdiff {first:.6f} {last:.6f} {step if last >= first else -step:.6f}",
-                  "let sweep_vod = v(o1p) - v(o1n)", "let sweep_vid = v(xs1.sumn) - v(xs1.sump)",
-                  "let count = length(sweep_vod)", "let index = 0", "repeat $&count",
-                  "  let vod = sweep_vod[index]", "  let vid = sweep_vid[index]", "  echo \"point\"", "  print vod vid",
-                  "  let index = index + 1", "end"]
-    return "\n".join(lines)
+    order = list(targets[nearest::-1]) + list(targets[nearest + 1:])
+    drives = " ".join(f"{target - start:.6f}" for target in order)
+    return "\n".join([f"foreach drive {drives}", "  alter vdiff dc = $drive", "  op",
+                      "  let vod = v(o1p) - v(o1n)", "  let vid = v(xs1.sumn) - v(xs1.sump)",
+                      "  echo \"point $drive\"", "  print vod vid", "end"])
 
 
 def gain_curve(log, span=0.7):
