@@ -35,9 +35,6 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 * released from that state at ss_cold, vcmi and the common-mode loops swing by up to 100 mV and
 * recover over about six periods, so the lead-in is eight
 vvdd vdd 0 {vdd}
-* inside the converter vdd reaches only the supply meters, so KLU has no matrix element for the
-* initial condition on vdd and the run stops (out of memory) unless a device sits on the pin
-cvdd vdd 0 1p
 vvrefp vrefps 0 1.2
 lrefp vrefps vrefpl 2n
 rrefp vrefpl vrefp 5
