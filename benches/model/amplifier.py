@@ -8,16 +8,25 @@ GAIN_STEP = 0.1
 POLY = "r.xbias.xrm.rbody"
 
 
-def sweep_lines(start, span=GAIN_SPAN, step=GAIN_STEP):
-    """Control lines that solve one operating point for each output difference on the grid,
-    stepped out in both directions from the pinned difference start."""
+def sweep_lines(start, span=GAIN_SPAN, step=GAIN_STEP, substeps=5):
+    """Control lines for two dc sweeps of the output difference, out in both directions from the
+    pinned difference start to the ends of the grid, each point solved from the one before in
+    steps of a fifth of the grid, and the points on the grid printed once."""
     targets = np.round(np.arange(-span, span + step / 2, step), 6)
     nearest = int(np.argmin(np.abs(targets - start)))
-    order = list(targets[nearest::-1]) + list(targets[nearest + 1:])
-    drives = " ".join(f"{target - start:.6f}" for target in order)
-    return "\n".join([f"foreach drive {drives}", "  alter vdiff dc = $drive", "  op",
-                      "  let vod = v(o1p) - v(o1n)", "  let vid = v(xs1.sumn) - v(xs1.sump)",
-                      "  echo \"point $drive\"", "  print vod vid", "end"])
+    fine = step / substeps
+    lines = []
+    for last, direction, skip in ((targets[-1], 1, 0), (targets[0], -1, 1)):
+        first = targets[nearest] - start
+        count = int(round(abs(last - targets[nearest]) / fine))
+        if count // substeps < skip:
+            continue
+        lines += [f"dc vdiff {first:.6f} {first + direction * count * fine:.6f} {direction * fine:.6f}",
+                  "let sweep_vod = v(o1p) - v(o1n)", "let sweep_vid = v(xs1.sumn) - v(xs1.sump)",
+                  f"let index = {skip * substeps}", f"repeat {count // substeps + 1 - skip}",
+                  "  let vod = sweep_vod[index]", "  let vid = sweep_vid[index]",
+                  "  echo \"point\"", "  print vod vid", f"  let index = index + {substeps}", "end"]
+    return "\n".join(lines)
 
 
 def gain_curve(log, span=0.7):

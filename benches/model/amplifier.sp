@@ -85,7 +85,15 @@ vshcp o1p fixcp dc {{shift}}
 vshcn o1n fixcn dc {{shift}}
 rfixcp fixcp xs1.cmfb 2e8 noisy=0
 rfixcn fixcn xs1.cmfb 2e8 noisy=0
-rfix2c xs2.cmfb vbn 1e8 noisy=0
+
+* the next stage samples with its amplifier's outputs joined to nothing but its own cmfb, whose
+* control node floats at dc, so its output common mode is held to the same shift as the first
+* stage's. a control node tied to vbn left that common mode to the amplifier's current balance,
+* and the operating points at ss_cold failed or landed on a second solution
+vsh2p o2p fix2cp dc {{shift}}
+vsh2n o2n fix2cn dc {{shift}}
+rfix2cp fix2cp xs2.cmfb 2e8 noisy=0
+rfix2cn fix2cn xs2.cmfb 2e8 noisy=0
 
 * charge that the top plates freeze over Cs + Cf, differential, for the sampling noise: the charge
 * on the first stage's Cs and Cf, and that on the rest of the summing node (wiring, the amplifier's
@@ -104,7 +112,7 @@ isum xs1.sumn xs1.sump dc 0 ac 0
 set num_threads=1
 * gain, one operating point for each step of the output difference, stepped out from the pinned state
 {{sweep}}
-let supply = v(vdd)
+let supply = v(vdd)[0]
 set supply = "$&supply"
 
 * amplifier noise at mid-scale, integrated over the closed-loop band
