@@ -97,6 +97,18 @@ def test_gain_curve_known_answer():
     assert a0[0] < 0.8 * a0[centre]
 
 
+def test_sweep_lines_cover_the_grid_once():
+    lines = amplifier.sweep_lines(0.6).splitlines()
+    sweeps = [line.split() for line in lines if line.startswith("dc ")]
+    assert sweeps == [["dc", "vdiff", "0.000000", "0.200000", "0.020000"],
+                      ["dc", "vdiff", "0.000000", "-1.400000", "-0.020000"]]
+    assert lines.index("let index = 5") > lines.index("dc vdiff 0.000000 -1.400000 -0.020000")
+    repeats = [int(line.split()[1]) for line in lines if line.startswith("repeat")]
+    assert repeats == [3, 14]
+    ends = [line.split() for line in amplifier.sweep_lines(-0.8).splitlines() if line.startswith(("dc ", "repeat"))]
+    assert ends == [["dc", "vdiff", "0.000000", "1.600000", "0.020000"], ["repeat", "17"]]
+
+
 def test_gain_curve_bad_input_fails():
     with pytest.raises(ValueError):
         amplifier.gain_curve(sweep_log(lambda v: -2e4))
