@@ -687,3 +687,76 @@ Sampling network's tracking left out of the model
    transistors' and the ideal transfer 0.40, one code less, so the code comparison at ss_cold is
    a listed miss, while the first residue comes within 0.20 mV rms with the delay against 0.57
    mV without it.
+
+Scaled amplifiers by width
+   The first cut of the half and quarter amplifiers took stage 1's devices at half and a quarter
+   of their width. At ss_hot the quarter's PMOS loads were in triode (13 mV short of saturation,
+   31 mV at ss_cold) and its folding node sat at 0.19 to 0.24 V, because narrow devices do not
+   keep the density of wide ones (a 0.625 um PFET carried up to 56 % more current per width, 0.5
+   to 1 um NFETs about 13 % less). The narrow current sources are now series stacks of stage 1's
+   own devices and the booster lengths are set for stage 1's levels: folding node 0.225 V at
+   ss_cold and 0.273 V at ss_hot against stage 1's 0.217 and 0.255 V.
+
+Scaled loops faster than their boosters
+   With estimated loads the first cut's half amplifier crossed unity at 110 MHz against its PMOS
+   booster's 108 MHz at ss_cold (ratio 0.99) and the quarter at 67 against 89 MHz (1.32), with the
+   quarter's NMOS booster under 60 degrees. The tails and pairs were cut, and the quarter took the
+   half's booster branches with MIM compensation on its booster outputs. Cut too far (tails of 40
+   and 50 uA), the loops crossed near 23 MHz and the quarter settled to 4.66 mV at ss_hot against
+   3.2 mV. At 70 uA the half's boosters crossed only 1.93 times above the loop at ss_cold_plow.
+   The half runs at 60 uA with a 34 um pair and the quarter at 55 uA with 26 um (run A1).
+
+Stage 1 in its lighter load
+   The S9 amplifier driving a half stage 2 crossed unity at 58.8 MHz against its booster's 83 MHz
+   at ss_cold (ratio 1.37). At half the current with a 120 um pair the boosters slowed to 60 MHz
+   (ratio 1.75), because 33 to 35 fF of routing on the booster nodes did not scale with the
+   cascodes. Each booster loop is now drawn in one row (16 to 21 fF). Keeping the boosters at full
+   size gave a ratio of 3.2 with the NMOS booster at 54.7 degrees. A 120 um pair lost the
+   operating point of ota_gain at -0.2 V at tt, and 128 um converges everywhere. In the real
+   ota_loop bench the ratio came to 1.985 at ss_cold, so the PMOS-side booster runs at 1.2 times
+   its share of current (1.5 times took its margin to 58 degrees). Run A2 gives the figures.
+
+Amplifier noise of the re-sized stage 1
+   The plan expected the smaller pair to cut stage 1's amplifier noise by a third. The .noise
+   estimate of the model's amplifier deck at tt, in a half stage 2's load, fell only from 3.95e-8
+   to 3.65e-8 V2 at the stage input, because the simulated gate capacitance of the old 400 um
+   pair was 0.34 pF, not 0.8 pF, and the folding sinks, with 1.8 times the pair's gm, make most of
+   the noise.
+
+A subcircuit defined twice with an inner parameter
+   The sized settle benches include both scaled mdacs, each of which includes tgate.sp and
+   cmfb.sp. ngspice ignores a repeated .subckt, but a .param inside the ignored copy of tgate
+   broke the park device's width in every tgate (wpark = $) and each run stopped. The park width is
+   now an expression on the device itself. Choosing the cell under test by a parameter with
+   ngspice's .if was tried first: with the kit's models, any .if left their parameters undefined,
+   so each amplifier size has a deck of its own that includes a shared body.
+
+Operating points of the amplifier deck with scaled loads
+   The model's amplifier deck loads the stage under test with the next stage's whole cell, held in
+   its sampling state, with that stage's CMFB control node tied to vbn through 100 Mohm. Its output
+   common mode then hung on its amplifier's current balance, and at ss_cold and ff_cold the
+   operating points of the gain sweep failed or landed on a second solution (-0.433 V where
+   -0.1 V was driven). The next stage's control node now follows its output common mode less the
+   first stage's shift, and the gain points come from two dc sweeps in 20 mV steps out from the
+   pinned state. The model then runs at every corner and mismatch sample (runs E8 and E9).
+
+Initial condition on the supply pin
+   The supply meters inside the converter leave its vdd pin joined to voltage sources only, and
+   an initial condition on vdd made KLU stop the ramp ("out of memory"). The settled state leaves
+   vdd out, since the bench's source sets it.
+
+   The runs of the scaled design named above, each ``signoff sim`` without mismatch unless said:
+
+   ====  ==========================================================================================
+   run   what and where
+   ====  ==========================================================================================
+   A1    ota_gain, ota_loop and settle of the half and quarter amplifiers at the four locked
+         corners, and their ota_loop at sf_cold and ss_cold_plow, commit 4d994c9
+   A2    ota_gain, ota_loop, settle and startup of stage 1 at the four locked corners, its ota_loop
+         at sf_cold and ss_cold_plow, and ``signoff run signoff/mdac.toml`` (SIGNOFF PASS),
+         commit 026e68a
+   E8    model bench at the four locked corners, commit ef570ff: sndr 59.03 dB at tt, 58.04 at
+         ss_cold, 58.52 at ss_hot, 59.25 at ff_cold
+   E9    model bench at the four locked corners with five mismatch samples each, commit ef570ff:
+         sndr 57.86 to 59.52 dB
+   ====  ==========================================================================================
