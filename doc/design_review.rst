@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 concrete cases through it at the locked corners. A second reading of the plan and the
 specification added the cases S1 to S4, a review of the converter as built added R10 to
 R15, and a review of the drawn converter, with an audit of its measurement code, added R16 to
-R25 and R31. The table keeps every finding that held, with the fix that the design carries and
-the bench or row that covers it.
+R25 and R31, and the plan of the scaled stages added R26 to R30 and R32. The table keeps every
+finding that held, with the fix that the design carries and the bench or row that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,44 @@ the bench or row that covers it.
      - The post script fails unless both ends of +-0.6 V are reached and every slope inside is
        positive.
      - ``astpipe/gain_post.py``, ``tests/test_gain_post.py``
+   * - R26
+     - Scaling the amplifier's widths leaves the narrow booster and level-shift devices at other
+       current densities than stage 1's, so the folding node and the PMOS loads move, sinks and
+       loads go into triode and the settled output common mode shifts.
+     - fails rows of each scaled stage
+     - Every branch of the half and quarter amplifiers keeps stage 1's density: wide branches by
+       width, narrow current sources as series stacks of stage 1's devices, booster lengths set for
+       stage 1's levels, and the quarter's boosters with compensation of their own.
+     - rows ``cm_error_settled``, ``booster_phase_margin`` and ``booster_unity_ratio`` with their
+       ``_half`` and ``_quarter`` rows at the four corners
+   * - R27
+     - Lighter loads speed up the main loops and not the boosters: stage 1 driving a half stage 2
+       put its booster ratio at 1.37 at ss_cold.
+     - fails booster_unity_ratio
+     - Stage 1 runs at half its current with its booster loops drawn one to a row and is redrawn;
+       the scaled amplifiers' tails and pairs are set for the ratio in their own loads.
+     - ``booster_unity_ratio`` and its ``_half`` and ``_quarter`` rows; ``make crossed``
+   * - R28
+     - Stage 1's amplifier noise was to fall with a pair sized for a feedback factor near 0.4.
+     - costs the stretch row
+     - The pair is 128/0.35 um (feedback factor 0.42 at tt). The .noise estimate falls by 8 %
+       only, since the folding sinks make most of the noise, and the stretch row stays unmet at
+       ss_cold and ss_hot.
+     - rows ``sndr`` and ``sndr_stretch`` from the model with each size's own noise;
+       ``signoff/pending``
+   * - R29
+     - One 64-conversion ramp could not serve the locked rows and the model while they read two
+       benches.
+     - costs the CI aim
+     - The locked file takes ramp_typical and power from the model bench's compare run.
+     - the sign-off's time, recorded in the README
+   * - R30
+     - A power row set tight for the scaled stages would fail once a front sample-and-hold joins
+       the ramp.
+     - fails a row at the next step
+     - One row of at most 6 mW for the whole converter, with the power of each block group
+       printed from the same run.
+     - row ``power_budget`` and the group figures of the compare run
    * - R31
      - A fast sine on transistors at ss_cold came out about 2 dB below the model, which left out
        the input switches' tracking error.
@@ -245,3 +283,10 @@ the bench or row that covers it.
        against input level at the run's corner, and the model holds each sample that much
        behind the pins. The transistor sine runs at tt and ss_cold.
      - row ``sine_code_error`` at tt and ss_cold, ``tests/test_model_sine.py``, sndr rows
+   * - R32
+     - The datasheet gave neither offset nor gain error, while the references reach the stages
+       about 0.125 % short of 0.6 V.
+     - minor
+     - The 16-conversion ramps print offset and gain error from a straight-line fit of the inner
+       codes against the sampled input at every corner, and the datasheet lists both.
+     - ramp bench (``offset_lsb``, ``gain_error_pct``), ``tests/test_ramp.py``
