@@ -2,21 +2,24 @@ astpipe
 =======
 
 astpipe is a 10-bit, 10 MS/s pipelined ADC on SKY130 for the column readout of an image sensor.
-Eight identical 1.5-bit switched-capacitor stages, with thresholds at +-Vref/4 and a residue gain
-of two, are followed by a 2-bit flash. Overlap correction adds the stage codes, so any comparator
+Eight 1.5-bit switched-capacitor stages, with thresholds at +-Vref/4 and a residue gain of two,
+are followed by a 2-bit flash. The stages are scaled down the pipe: stage 1 has Cs = Cf = 0.5 pF a
+side, stage 2 half of that and stages 3 to 8 a quarter, each size with its own MDAC and amplifier. Overlap correction adds the stage codes, so any comparator
 error up to Vref/4 is corrected digitally and nothing is trimmed. Full scale is 1.2 V peak-to-peak
 differential (Vref = 0.6 V) around a 0.9 V common mode, from one 1.71 to 1.89 V supply, over -40 to
 85 C. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice.
-The first-stage MDAC is drawn by a klayout.db script, and every stage of the converter simulates
-its extracted netlist.
+The first-stage MDAC is drawn by a klayout.db script, and the converter simulates stage 1 from
+its extracted netlist and the smaller stages from their schematics.
 
 ```
- inp,inn --[stage 1]--[stage 2]-- ... --[stage 8]--[flash 2b]
-              |h1,l1     |h2,l2            |h8,l8     |f2..f0
+ inp,inn --[stage 1]--[stage 2]--[stage 3]-- ... --[stage 8]--[flash 2b]
+ Cs = Cf     0.5 pF     0.25 pF    0.125 pF          0.125 pF
+              |h1,l1     |h2,l2     |h3,l3            |h8,l8     |f2..f0
  clk ----[clkgen]---- p1 p1e p2 p2e and complements to every stage
  ibias --[bias]------ vbp vbpc vbnc vbn vcmi
  vrefp,vrefn --[ladder]-- thresholds at vcm +-75 mV and +-150 mV
  stage = mdac (switches, Cs/Cf, ota, cmfb) + 2 comparators + dacctl
+         mdac_half and ota_half in stage 2, mdac_quarter and ota_quarter in stages 3 to 8
  19 stage bits --[align: delay, overlap-add]-- code[9:0]
 ```
 
@@ -30,6 +33,20 @@ switches open, and the comparators latch after that. The output code of a conver
 which runs from 0 to 1023 with no clipping. The stage bits of one conversion appear over four clock
 cycles, and the alignment logic (`rtl/align.sv`) delays them to one edge and adds them. The
 datasheet is `doc/datasheet.rst`.
+
+| Stage | Cs = Cf a side | MIM units of 124.9 fF | MDAC and amplifier | Amplifier tail, supply current at tt | Drives |
+|---|---|---|---|---|---|
+| 1 | 0.5 pF | 4 | `mdac`, `ota` (drawn) | 125 uA, 327 uA | stage 2's Cs and Cf and two comparators |
+| 2 | 0.25 pF | 2 | `mdac_half`, `ota_half` | 60 uA, 255 uA | stage 3's Cs and Cf and two comparators |
+| 3 to 8 | 0.125 pF | 1 | `mdac_quarter`, `ota_quarter` | 55 uA, 167 uA | the next stage's Cs and Cf and two comparators; stage 8 a dummy of that load and the flash |
+
+An error at stage k's output reaches the input divided by 2^(k-1), so stage 2 may settle to
+1.6 mV and a quarter stage to 3.2 mV where stage 1 must reach 0.8 mV, and the same holds for the
+gain (66, 60 and 54 dB over +-0.3 V a side). Every branch of the scaled amplifiers keeps stage 1's
+current density, so their internal levels are stage 1's, and each amplifier's loop crosses unity
+at no more than half of its slower booster's frequency in its own load. The supply currents are
+ota_gain's figures of runs A2 and A1 (Design failures, section Scaled loops faster than their
+boosters).
 
 Results
 -------
