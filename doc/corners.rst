@@ -334,3 +334,59 @@ corners give 7.4 to 11.8 mV (run L3), because the rest of the offset comes from 
 widths of the amplifier, not from the clock lines (Design failures, section Start-up common mode
 off with the extracted mdac). The start-up bench was not rerun at the crossings on that layout.
 The miss is listed in ``signoff/pending`` under that row.
+
+Scaled stages (C7) and mismatch (M3)
+------------------------------------
+
+Run C7 is ``make crossed`` on the scaled design (commit a29aaf0's cells, the same as S13): every
+block bench, now with the half and quarter amplifiers' ota_gain, ota_loop and settle, at all eight
+crossings. Every row holds at every crossing except startup_cm_budget, which reads 7.14 to
+11.96 mV (worst ss_hot_plow, five crossings over 10 mV) and stays listed in ``signoff/pending``.
+The booster ratio that missed in C6 now holds: 2.11 at ss_cold_plow is stage 1's least. The
+least of each amplifier row over the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Stage 1
+     - Half
+     - Quarter
+   * - gain over +-0.3 V a side
+     - 66 / 60 / 54 dB
+     - 80.3 (ota_gain_fast_hot's case at fs_cold)
+     - 78.1 (fs_hot)
+     - 79.7 (fs_hot)
+   * - booster ratio
+     - 2
+     - 2.11 (ss_cold_plow)
+     - 2.22 (ss_cold_plow)
+     - 2.32 (sf_cold)
+   * - booster margin
+     - 60 deg
+     - 62.2 (fs_cold)
+     - 66.5 (ss_hot_plow)
+     - 62.8 (ss_hot_plow)
+   * - common-mode margin
+     - 45 deg
+     - see the table above for C6
+     - 68.5 (fs_cold)
+     - 70.9 (fs_cold)
+   * - settled output common mode
+     - 10 mV
+     - 6.03 (sf_hot)
+     - 5.56 (fs_cold)
+     - 2.42 (fs_cold)
+   * - settling at 40 ns
+     - 0.8 / 1.6 / 3.2 mV
+     - 0.168 (D = 0), see ``signoff/sweeps/crossed.toml`` runs
+     - 0.93 (ff_hot_lowv_phigh)
+     - 0.92 (fs_cold)
+
+Run M3 is ``make mismatch`` on the same cells: the 16-conversion ramp under mismatch, three samples
+at tt and at ss_hot. The worst code errors are 12, 6 and 2 LSB at tt and 12, 7 and 2 LSB at
+ss_hot, so four samples miss the row ramp_mismatch (2 LSB). Each miss is a constant offset: the
+straight-line fit of the inner codes puts the offset at -11.5 to -1.1 LSB with the gain error
+within 0.13 %. The single-unit capacitors of stages 3 to 8 do not show as a gain or shape error at
+this size of sample. The miss is listed in ``signoff/pending`` (ramp_mismatch).

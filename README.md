@@ -51,69 +51,71 @@ boosters).
 Results
 -------
 
-Figures come from the sign-off run S11: `.ci/run` in a clean clone of commit 999e5df on
-2026-12-22, 8 cores, nothing else running, with an empty HOME. It passed (exit 0) in 54 minutes
-with 251 minutes of user time: 218 tests, then SIGNOFF OPEN on `signoff/astpipe.toml`, whose two
-failed rows (model_residue and startup_cm_budget) are in `signoff/pending`, and SIGNOFF PASS on
-`signoff/mdac.toml`. Run S12, `.ci/run` in a clean clone of commit 71ee8f2 (documents, the pending
-list, the plot target and the model's sine test with its cases changed since S11), passed with 217
-tests and one expected failure and with every row's figure equal to S11's, in 65 minutes and 299
-minutes of user time: each run took 10 to 20 % longer than in S11 with nothing else running, so
-the sign-off's time varies by that much from run to run. Every stage of the converter simulates
-the first-stage MDAC from its extracted netlist (capacitance only). The other blocks are schematics without wiring estimates,
-except where a bench builds the amplifier from its cells and includes the extracted wiring that
-`make extract` writes (ota_gain, ota_loop). The worst value is taken over the four locked corners
-unless the row names one. They are tt, ss at 1.71 V and -40 or 85 C with passives high, and ff at
-1.89 V and -40 C with passives low. SNDR comes from the error model, with the parameters of block
-simulations at each corner and each of five mismatch samples.
+Figures come from the sign-off run S13: `.ci/run` in a clean clone of commit a29aaf0 on
+2026-12-22, 8 cores, nothing else running, with an empty HOME. It passed (exit 0) in 60 minutes
+with 333 minutes of user time: 246 tests and one expected failure, then SIGNOFF OPEN on
+`signoff/astpipe.toml`, whose two failed rows (model_residue and startup_cm_budget) are in
+`signoff/pending`, and SIGNOFF PASS on `signoff/mdac.toml`. Stage 1 is simulated from its
+extracted netlist (capacitance only); stages 2 to 8 and the other blocks are schematics without
+wiring estimates, except where a bench builds stage 1's amplifier from its cells and includes the
+extracted wiring that `make extract` writes (ota_gain, ota_loop). The worst value is taken over
+the four locked corners unless the row names one: tt, ss at 1.71 V and -40 or 85 C with passives
+high, and ff at 1.89 V and -40 C with passives low. SNDR comes from the error model, with each
+stage size's own parameters from block simulations at each corner and each of five mismatch
+samples.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| ramp_typical, the 64-conversion transistor ramp of the model bench's compare run | at most 2 LSB | 1 LSB (rms 0.43) | tt | met | extracted mdac |
-| model_agreement, model codes against that ramp's | at most 1 LSB rms | 0.41 LSB rms (1 LSB at most; the ideal transfer 0.43) | tt | met | model and extracted mdac |
-| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB (rms 0.35 to 0.75) | all four | met | extracted mdac |
-| sndr at 4.9 MHz, -0.5 dBFS, 5 samples a corner | at least 56 dB | 57.95 dB (57.95 to 60.20) | ss_cold, sample 4 | met | model |
-| sndr_stretch | at least 59 dB | 57.95 dB, and the other four ss_cold samples 58.30 to 58.62 dB | ss_cold | not met (stretch, gates nothing) | model |
+| ramp_typical, the 64-conversion transistor ramp of the model bench's compare run | at most 2 LSB | 1 LSB | tt | met | extracted stage 1 |
+| model_agreement, model codes against that ramp's | at most 1 LSB rms | 0.48 LSB rms | tt | met | model and transistors |
+| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB | all four | met | extracted stage 1 |
+| sndr at 4.9 MHz, -0.5 dBFS, 5 samples a corner | at least 56 dB | 57.86 dB (57.86 to 59.52) | ss_cold, sample 3 | met | model |
+| sndr_stretch | at least 59 dB | 57.86 dB, 14 of 20 values under 59 dB | ss_cold, ss_hot, tt | not met (stretch, gates nothing) | model |
 | comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (-27.6 to 32.7) | ss_hot | met | schematic, mismatch |
-| settling, full-scale step, 40 ns | at most 0.8 mV | 0.239 mV | ss_hot | met | extracted mdac |
-| settling in `signoff/mdac.toml` | at most 0.8 mV | 0.239 mV | ss_hot | met | extracted mdac |
-| ota_gain over +-0.3 V a side | at least 66 dB | 83.9 dB | ss_hot | met | schematic with extracted wiring, the next stage's input on the outputs |
-| ota_phase_margin | at least 55 deg | 85.6 deg | ff_cold | met | schematic with extracted wiring |
-| cm_phase_margin, lower of amplify and sampling phase | at least 45 deg | 67.7 deg | ss_cold | met | schematic with extracted wiring |
-| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.8 mV | ss_hot | met | extracted mdac |
-| power, during the 64-conversion transistor ramp of the compare run | at most 20 mW | 10.40 mW | tt | met | extracted mdac |
-| logic_bench, 4096 conversions | 0 failures | 0 | | met | RTL, Icarus |
-| logic_reset | 0 unknown outputs | 0 | | met | RTL, Icarus |
-| flow_violations, routing DRC and antenna | 0 | 0 | | met | sky130hd flow |
-| flow_setup_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 39.59 ns | slow | met | sky130hd flow |
-| flow_hold_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.241 ns | fast | met | sky130hd flow |
+| settling, full-scale step, 40 ns | at most 0.8 mV | 0.313 mV | ss_hot | met | extracted stage 1 |
+| ota_gain over +-0.3 V a side | at least 66 dB | 81.5 dB | ss_hot | met | schematic with extracted wiring |
+| ota_phase_margin | at least 55 deg | 85.7 deg | ff_cold | met | schematic with extracted wiring |
+| cm_phase_margin | at least 45 deg | 70.0 deg | ss_cold | met | schematic with extracted wiring |
+| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.4 mV | ss_hot | met | extracted stage 1 |
+| power, during the 64-conversion transistor ramp of the compare run | at most 20 mW | 3.39 mW | tt | met | transistors |
+| logic_bench, logic_reset | 0 | 0 | | met | RTL, Icarus |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 39.59 ns, 0.241 ns | slow, fast | met | sky130hd flow |
 
 The project adds rows of its own for the parts that the locked rows do not reach.
 
-| Row | Limit | Worst | Corner | Status | From |
-|---|---|---|---|---|---|
-| model_residue, the model's stage residues against the transistors' over the ideal model's | at most 0.5 | 0.62 (0.297 against 0.483 mV rms) | tt | not met, listed in `signoff/pending` | model and extracted mdac |
-| model_settling, the model's 40 ns error for the simulated full-scale step | at most 0.8 mV | 0.052 mV (simulated 0.058 and 0.068 mV) | tt | met | model |
-| logic_codes_differ, the logic in the 16-conversion ramp against the post script's decoding | 0 | 0 | all four | met | RTL in the transistor run |
-| sine_code_error, 32 conversions at 4.6875 MHz, -0.5 dBFS, reltol = 1e-4 | at most 1 LSB | 0.87 LSB (SNDR 59.3 dB); 0.61 LSB at tt (61.3 dB) | ss_cold | met | extracted mdac |
-| ramp_decisions, stage decisions never seen in 16 conversions | 0 | 0 | all four | met | extracted mdac |
-| ramp_flash_codes, flash codes seen in 16 conversions | at least 4 | 4 | all four | met | extracted mdac |
-| settling_mid, D = 0 step through the dz switch | at most 0.8 mV | 0.121 mV | ss_hot | met | extracted mdac |
-| cm_error_settled, amplify-phase output common mode after 12 cycles, within the 10 mV that the redundancy budget allows | at most 10 mV | 3.69 mV | ff_cold | met | schematic with extracted wiring |
-| startup_cm_budget, the start-up common mode held to the same 10 mV | at most 10 mV | 11.8 mV (7.4 to 10.0 at the other corners) | ss_hot | not met, listed in `signoff/pending` | extracted mdac |
-| ota_tail_current | 225 to 275 uA | 237.5 uA | ss_cold | met | schematic |
-| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 83.1 dB | ff_cold at 1.71 V, 85 C | met | schematic with extracted wiring |
-| booster_phase_margin, worst of output differences -0.6, 0 and +0.6 V | at least 60 deg | 62.4 deg | ss_cold | met | schematic with extracted wiring |
-| booster_unity_ratio, booster unity-gain frequency over the loop's, worst of the same differences | at least 2 | 2.07 | ss_cold | met | schematic with extracted wiring |
-| clock_nonoverlap, the converter's gates on every phase | at least 1.5 ns | 1.78 ns | ff_cold | met | schematic |
-| clock_early | at least 0.5 ns | 0.95 ns | ff_cold | met | schematic |
-| switch_input_ron | at most 100 ohm | 90.0 ohm | ss_cold | met | schematic |
-| switch_input_spread over 0.6 to 1.2 V | at most 60 ohm | 47.1 ohm | ss_cold | met | schematic |
-| switch_dz_ron | at most 200 ohm | 186 ohm | ss_cold | met | schematic |
-| switch_feedback_ron | at most 300 ohm | 265 ohm | ss_cold | met | schematic |
-| switch_equaliser_ron | at most 2000 ohm | 1713 ohm | ss_cold | met | schematic |
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| power_budget, the same run | at most 6 mW | 3.39 mW | tt | met |
+| model_residue, the model's stage residues against the transistors' over the ideal model's | at most 0.5 | 0.565 (0.250 against 0.442 mV rms) | tt | not met, listed |
+| model_settling | at most 0.8 mV | 0.058 mV | tt | met |
+| sine_code_error, 32 conversions at 4.6875 MHz | at most 1 LSB | 0.73 LSB (0.52 at tt) | ss_cold | met |
+| ramp_decisions, ramp_flash_codes, logic_codes_differ | 0, at least 4, 0 | 0, 4, 0 | all four | met |
+| settling_mid | at most 0.8 mV | 0.167 mV | ss_hot | met |
+| startup_cm_budget | at most 10 mV | 11.4 mV (10.2 at tt) | ss_hot | not met, listed |
+| ota_tail_current | 112.5 to 137.5 uA | 119.0 uA | ss_cold | met |
+| ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 80.5 dB | ff_cold | met |
+| clock_nonoverlap, clock_early | at least 1.5 ns, 0.5 ns | 1.93 ns, 0.86 ns | ff_cold | met |
+| switch rows (input, spread, dz, feedback, equaliser) | 100, 60, 200, 300, 2000 ohm | 90.0, 47.1, 186, 265, 1713 ohm | ss_cold | met |
 
-The four planted faults all fail their rows in S11.
+| Amplifier row (S13) | Limit, stage 1 / half / quarter | Stage 1 | Half (stage 2) | Quarter (stages 3 to 8) |
+|---|---|---|---|---|
+| gain over +-0.3 V a side | 66 / 60 / 54 dB | 81.5 dB | 79.5 dB | 82.2 dB |
+| phase margin | 55 deg | 85.7 | 87.9 | 87.9 |
+| common-mode margin | 45 deg | 70.0 | 68.3 | 71.3 |
+| booster margin | 60 deg | 61.6 | 65.9 | 61.9 |
+| booster ratio | 2 | 2.33 | 2.58 | 2.50 |
+| settled output common mode | 10 mV | 4.10 | 6.74 | 4.32 |
+| settling at 40 ns, each into its own next stage | 0.8 / 1.6 / 3.2 mV | 0.313 | 0.752 | 0.618 |
+
+Each figure is the worst of the four locked corners. Power by block group in the same
+64-conversion ramp at tt: stage 1 0.623 mW, stage 2 0.466 mW, stages 3 to 8 1.843 mW, clock
+generator 0.168 mW, bias 0.241 mW, references and ladder 0.042 mW, flash 0.006 mW, 3.39 mW in
+all (10.40 mW for eight equal stages in S11). With the worst SNDR of 57.86 dB the Schreier figure
+of merit, SNDR + 10 log10(fs/2 / P), is 149.5 dB (150.7 dB at tt). The 16-conversion ramps give an
+offset of -0.56 to -0.08 LSB and a gain error of 0.00 to +0.07 % from a straight-line fit of the
+inner codes over the four corners.
+
+The four planted faults all fail their rows in S13.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -124,8 +126,9 @@ The four planted faults all fail their rows in S11.
 
 ![Codes of the 64-conversion ramp at tt](doc/ramp.png)
 
-The plot shows the 64-conversion ramp at tt of S11, run by the model bench's compare run (max
-error 1 LSB, rms 0.43 LSB, 10.40 mW). The alignment logic, run inside ngspice, gave the same 64
+The plot shows the 64-conversion ramp at tt of S11, on the design of eight equal stages, run by
+the model bench's compare run (max error 1 LSB, rms 0.43 LSB, 10.40 mW); it was not redrawn from
+S13, whose same ramp gave 1 LSB at 3.39 mW. The alignment logic, run inside ngspice, gave the same 64
 codes as the post script's decoding. The ramp runs at reltol = 3e-4. At ngspice's default
 tolerance the same circuit had missed by up to 129 LSB (run S3), from integration error in the
 time step, and the tolerance runs T2 (Design failures, section Ramp misses and the ramp
@@ -146,24 +149,25 @@ routing track of their own with a free track beside it, and no clock riser runs 
 one of theirs where the pin leaves room. The CMFB's control node and refresh plates run in a
 channel under the CMFB row, reached from straps under their devices, so no clock riser crosses or
 runs beside them (Design failures, section Start-up common mode off with the extracted mdac). The
-cell is 239.5 x 203.1 um (48651 um2).
+cell is 237.9 x 202.7 um (48220 um2). Stage 1's amplifier draws each booster loop (level shift,
+booster, its load and the cascode it drives) in one row, which keeps 16 to 21 fF of wiring on the
+booster nodes (Design failures, section Stage 1 in its lighter load).
 
 Magic's netlist has one instance a finger. `make extract` runs `signoff extract` and folds the
 identical fingers of each device into one instance with m (`astpipe/fingers.py`), which gives the
 same figures in about a third of the simulation time. Both configurations simulate that folded
 netlist, and signoff holds it to the schematic and to Magic's capacitance. From the folded netlist
 `astpipe/wiring.py` then sums each net's capacitors as if to ground and writes them under the
-benches' node names, as includes for the first stage and for the stage it drives
-(`build/extracted/mdac_wiring.inc`, `mdac_wiring_next.inc`) and as parameters under the extracted
+benches' node names, as an include for the first stage (`build/extracted/mdac_wiring.inc`) and as parameters under the extracted
 names (`mdac_wiring.param`). A bench that includes them fails when they are missing.
 
-| Check (S11, `signoff/mdac.toml`) | Result |
+| Check (S13, `signoff/mdac.toml`; wiring total and settling of run A2) | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and Netgen | match, 125 devices and 26 ports |
-| Extraction | capacitance only, 2886 fF of wiring |
-| settling on the extracted netlist, full-scale step at 40 ns | 0.072, 0.047, 0.239 and 0.014 mV at tt, ss_cold, ss_hot and ff_cold |
-| settling, D = 0 step | 0.034, 0.016, 0.121 and 0.006 mV |
+| Extraction | capacitance only, 2441 fF of wiring |
+| settling on the extracted netlist, full-scale step at 40 ns | 0.092, 0.077, 0.313 and 0.017 mV at tt, ss_cold, ss_hot and ff_cold |
+| settling, D = 0 step | 0.042, 0.033, 0.167 and 0.006 mV |
 | layout fault (a unit of Cf wired into Cs) | caught by LVS |
 
 Error model
@@ -373,29 +377,31 @@ source. vbpc is no longer used by the amplifier, and its MDAC port is a labelled
 Testbenches
 -----------
 
-| Bench | Purpose | Prints | Time a run in S11 | Runs in S11 | Sum |
+| Bench | Purpose | Prints | Time a run in S13 | Runs in S13 | Sum |
 |---|---|---|---|---|---|
-| ramp | whole converter from the settled state, 16 conversions by default (64 with `make ramp`), slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, the alignment logic in Icarus through d_cosim, stage bits also decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv, codes_differ | 15 to 17 min | 4 | 64 min |
-| model | block simulations of the final cells, then the error model: SNDR of a 4.9 MHz sine; at compare = 1 also the 64-conversion transistor ramp, decoded by the ramp post script, and its residues against the model's | sndr_db, settle_model_*_mv, settle_sim_*_mv, block parameters; ramp_max_error_lsb, ramp_power_mw, ramp_error_lsb_rms, residue_error_mv, residue_error_ideal_mv, residue_error_ratio | 1.4 to 2.1 min (86 to 127 CPU s); 39 min with compare | 22 | 74 min |
-| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS at tt and ss_cold, codes against an IEEE 1241 four-parameter sine fit, and stage 1's residue where stage 2 samples it | max_code_error_lsb, sndr_db | 30 to 32 min | 2 | 62 min |
-| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 4 to 7 s a sample | 120 | 10 min |
-| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 3.7 to 4.1 min | 4 | 15 min |
-| settle | stage 1 loaded by stage 2 preset to the opposite full scale, 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 0.7 to 0.9 min | 4, and 4 in `signoff/mdac.toml` | 6 min |
-| ota_gain | the first stage from its cells with its extracted wiring, loaded by the next stage's input gates, Cs and Cf, switches and comparators, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference out to +-0.64 V; the post script fails unless both ends of +-0.6 V are reached with a positive slope at every point between | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 35 to 53 s | 5, and 4 in the fault check | 4 min |
-| ota_loop | the first two stages from their cells with their extracted wiring, the third stage's input and every stage's comparators; .ac of the differential, common-mode and booster loops in the amplify state pinned at output differences of -0.6, 0 and +0.6 V and in the sampling state, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct, the worst over the differences, and each difference's own | 80 to 117 s | 4 | 6 min |
-| clkgen | clock generator loaded by the converter's gates and phase wiring, the list that `make extract` writes for it and the model's clock deck builds | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 22 to 24 s | 4 | 1.5 min |
+| ramp | whole converter from the settled state, 16 conversions by default (64 with `make ramp`), slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, the alignment logic in Icarus through d_cosim, stage bits also decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv, codes_differ | 13 to 14 min | 4 | 54 min |
+| model | block simulations of the final cells, then the error model: SNDR of a 4.9 MHz sine; at compare = 1 also the 64-conversion transistor ramp, decoded by the ramp post script, and its residues against the model's | sndr_db, settle_model_*_mv, settle_sim_*_mv, block parameters; ramp_max_error_lsb, ramp_power_mw, ramp_error_lsb_rms, residue_error_mv, residue_error_ideal_mv, residue_error_ratio | 4.1 to 4.9 min; 37 min with compare | 22 | 143 min |
+| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS at tt and ss_cold, codes against an IEEE 1241 four-parameter sine fit, and stage 1's residue where stage 2 samples it | max_code_error_lsb, sndr_db | 24 to 25 min | 2 | 50 min |
+| comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 5 to 8 s a sample | 120 | 11 min |
+| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 4.4 to 4.8 min | 4 | 19 min |
+| settle, settle_half, settle_quarter | stage 1, the half stage and a quarter stage, each loaded by its own next stage preset to the opposite full scale (the decks share `benches/settle.inc`), 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 0.4 to 0.8 min | 12, and 4 in `signoff/mdac.toml` | 7 min |
+| ota_gain, ota_gain_half, ota_gain_quarter | each amplifier size in its stage, stage 1 with its extracted wiring (the decks share `benches/ota_gain.inc`), loaded by the next stage's input gates, Cs and Cf, switches and comparators, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference out to +-0.64 V; the post script fails unless both ends of +-0.6 V are reached with a positive slope at every point between | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 40 to 73 s | 13, and 4 in the fault check | 11 min |
+| ota_loop, ota_loop_half, ota_loop_quarter | each amplifier size in its stage and its next stage, stage 1 with its extracted wiring (the decks share `benches/ota_loop.inc`), the third stage's input and every stage's comparators; .ac of the differential, common-mode and booster loops in the amplify state pinned at output differences of -0.6, 0 and +0.6 V and in the sampling state, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct, the worst over the differences, and each difference's own | 91 to 149 s | 12 | 24 min |
+| clkgen | clock generator loaded by the converter's gates and phase wiring, the list that `make extract` writes for it and the model's clock deck builds | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 28 to 33 s | 4 | 2 min |
 | switch_ron | each transmission gate at its use's size, swept over the signal range, and an input gate opening from 0.6 V with its drawn well wiring | ron_*_ohm, leak_off_na, well_open_v | 1 s | 4 | 0.1 min |
 | flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 1.4 min on 2 cores | 1 | 1.4 min |
 | logic_bench, logic_reset | the alignment logic in Icarus, 4096 conversions of the model and a reset with unknown inputs | failures, unknown_outputs | 1 s | 1 each | |
 | initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | about 15 min | outside the sign-off | |
 
-The times are wall times of single-threaded ngspice runs taken from each run's files in S11, on a
-quiet 8-core machine. S11 took 54 minutes and 251 minutes of user time, against the aim of 45
-minutes and 250 CPU minutes. The model bench's compare run, which simulates the one 64-conversion
+The times are wall times of single-threaded runs taken from each run's files in S13, on a quiet
+8-core machine. S13 took 60 minutes and 333 minutes of user time, against the aim of 45 minutes
+and 250 CPU minutes (S11, on eight equal stages, 54 and 251). The model runs grew from 1.4 to 2.1
+minutes to about 4 minutes, since each stage size now has its own settle, amplifier and DAC
+decks. The model bench's compare run, which simulates the one 64-conversion
 transistor ramp that ramp_typical, power, model_agreement and model_residue share, sets the wall
-time (39 minutes), and the transistor ramps and sines (126 minutes at their converged tolerances)
-and the model runs (74 minutes) take most of the CPU time. On a 2-core machine the runs would take
-about 125 minutes, beyond CI's 120; this is listed in `signoff/pending` (budget). A 2-conversion
+time (37 minutes), and the model runs (143 minutes) and the transistor ramps and sines (104
+minutes) take most of the CPU time. On a 2-core machine the runs would take about 170 minutes,
+beyond CI's 120; this is listed in `signoff/pending` (budget). A 2-conversion
 ramp at tt (run D0) spends 85 % of its accepted time points in the 15 ns after each clock edge
 (Design failures, section Where the converter runs spend their time steps).
 
@@ -474,31 +480,34 @@ and each design failure met, with its cause and fix, in `doc/failures.rst`.
 Not done yet
 ------------
 
-- The model's stage residues come 0.297 mV rms from the transistors' at tt in S11 against 0.483 mV
-  for the ideal model, a ratio of 0.62 against the 0.5 of the row model_residue, after four
+- The model's stage residues come 0.250 mV rms from the transistors' at tt in S13 against 0.442 mV
+  for the ideal model, a ratio of 0.565 against the 0.5 of the row model_residue, after four
   recorded attempts (Design failures, section Model residues against the transistors). The
   transistor converter's DAC steps lie about 0.4 mV above the reference that reaches the stages
   and above what a block deck gives, for a cause not found.
-- The model leaves out stages saturating beyond full scale. Stages 2 to 8 share the amplifier,
-  settling and noise parameters of stage 1 and the DAC step and offset of one simulated second
-  stage; only their capacitors and comparators draw their own mismatch.
-- The model's codes for the transistor sine of S11 at ss_cold lie one code farther from the
-  transistors' than the ideal transfer's (0.43 against 0.40 LSB rms over 32 conversions), a
-  listed miss of `tests/test_model_sine.py`.
-- SNDR from the model reaches 57.95 to 58.62 dB at ss_cold, under the 59 dB of the stretch row
-  sndr_stretch, since the sampling network's tracking delay now counts (design review R31).
-- The sign-off took 54 minutes and 251 minutes of user time in S11 and 65 and 299 in S12, against
-  its aim of 45 minutes and 250 CPU minutes, and a 2-core machine would need 125 to 150 minutes,
-  beyond CI's 120.
+- The model leaves out stages saturating beyond full scale. Each stage size has its own block
+  parameters, but the six quarter stages share one simulated quarter stage's amplifier, settling,
+  noise, DAC step and offset; only their capacitors and comparators draw their own mismatch.
+- The half and quarter stages have no layout, so their benches and the converter carry no wiring
+  on them.
+- `tests/test_model_sine.py` still holds the model to the transistor sines of S11, on the design
+  of eight equal stages with that design's block parameters; no sine of the scaled design is
+  stored yet. The model's codes for the sine at ss_cold lie one code farther from the
+  transistors' than the ideal transfer's (0.43 against 0.40 LSB rms), a listed miss.
+- SNDR from the model reaches 57.86 to 58.07 dB at ss_cold and 58.02 to 58.69 dB at ss_hot in
+  S13, under the 59 dB of the stretch row sndr_stretch: the re-sized stage 1 cut its amplifier
+  noise by 8 % where the plan expected a third (design review R28).
+- The sign-off took 60 minutes and 333 minutes of user time in S13, against its aim of 45 minutes
+  and 250 CPU minutes, and a 2-core machine would need about 170 minutes, beyond CI's 120.
 - The alignment logic has no LVS of its routed layout, because the flow's `make lvs` fails as
   installed.
-- The start-up common mode of the drawn mdac: 11.8 mV at ss_hot in S11, against the 10 mV budget
+- The start-up common mode of the drawn mdac: 11.4 mV at ss_hot and 10.2 mV at tt in S13, and up to
+  12.0 mV at the crossings (run C7), against the 10 mV budget
   (row startup_cm_budget), after a fourth attempt that took the clock couplings off the CMFB's
   control side. The rest comes from the amplifier's drawn finger widths against bias replicas
-  sized for single wide devices. The crossings of the start-up bench were not rerun on this
-  layout.
-- The converter's offset under mismatch, up to 6 LSB in M2 (on the design of S5), is neither
-  trimmed nor held by a row, and the mismatch sweep was not rerun since.
-- The booster ratio at sf_cold and ss_cold_plow (1.90 and 1.98, run C6).
+  sized for single wide devices.
+- The converter's offset under mismatch, up to 11.5 LSB in the sweep M3 (12 LSB worst code
+  error, four of six samples over the row ramp_mismatch's 2 LSB), is neither trimmed nor held by a
+  row of the sign-off.
 
 `signoff/pending` lists each of these that signoff judges.
