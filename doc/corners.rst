@@ -380,7 +380,7 @@ least of each amplifier row over the crossings:
      - 2.42 (fs_cold)
    * - settling at 40 ns
      - 0.8 / 1.6 / 3.2 mV
-     - 0.168 (D = 0), see ``signoff/sweeps/crossed.toml`` runs
+     - 0.293 (ff_hot_lowv_phigh)
      - 0.93 (ff_hot_lowv_phigh)
      - 0.92 (fs_cold)
 

@@ -7,27 +7,28 @@ Description
 -----------
 
 astpipe converts a differential input of 1.2 V peak to peak around 0.9 V into a 10-bit code at
-10 MS/s, for the column readout of an image sensor. Eight identical 1.5-bit switched-capacitor
-stages, each resolving one decision of three against thresholds at +-Vref/4 and passing on twice
+10 MS/s, for the column readout of an image sensor. Eight 1.5-bit switched-capacitor stages, each resolving one decision of three against thresholds at +-Vref/4 and passing on twice
 its residue, are followed by a 2-bit flash. The stage decisions overlap by half a range, so any
 comparator error up to Vref/4 (150 mV) is corrected by the digital overlap-add and nothing is
 trimmed. The alignment logic delays the 19 stage bits to one edge and adds them into a registered
 code.
 
-Every stage is a flip-around MDAC with Cs = Cf = 0.5 pF of MIM per side, bottom-plate
+Every stage is a flip-around MDAC, with Cs = Cf = 0.5 pF of MIM per side in stage 1, 0.25 pF in
+stage 2 and 0.125 pF in stages 3 to 8, each size with its own amplifier, bottom-plate
 sampling and low-threshold transmission gates whose n-wells switch with their gates. The
 amplifier is a fully differential folded cascode with gain-boosted cascodes and switched-capacitor
 common-mode feedback. The comparators are StrongARM latches with SR outputs, the thresholds come
 from a res_high_po ladder, the bias from a cascode mirror fed by a bench current, and a
-non-overlapping clock generator makes the early and late phases. The first-stage MDAC is drawn,
-and every stage simulates its extracted netlist.
+non-overlapping clock generator makes the early and late phases. The first-stage MDAC is drawn and
+simulated from its extracted netlist; the smaller stages are schematics.
 
 Block diagram
 -------------
 
 ::
 
-    inp,inn --[stage 1]--[stage 2]-- ... --[stage 8]--[flash 2b]
+    inp,inn --[stage 1]--[stage 2]--[stage 3]-- ... --[stage 8]--[flash 2b]
+    Cs = Cf     0.5 pF     0.25 pF    0.125 pF          0.125 pF
                  |h1,l1     |h2,l2            |h8,l8     |f2 f1 f0
                  +----------+------ ... ------+----------+
                                      |
@@ -131,7 +132,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures come from the sign-off run S11 (.ci/run in a clean clone of commit 999e5df, 2026-12-22).
+Figures come from the sign-off run S13 (.ci/run in a clean clone of commit a29aaf0, 2026-12-22).
 Typical is tt at 1.8 V and 27 C without mismatch, and min and max are taken over the four locked
 corners (tt, ss at 1.71 V and -40 or 85 C with passives high, ff at 1.89 V and -40 C with passives
 low) and, where the conditions say so, the mismatch samples. The source says whether a figure comes
@@ -164,37 +165,37 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - design
    * - SNDR
      - 4.9 MHz, -0.5 dBFS, 4096 samples, 4 corners x 5 mismatch samples, the sampling network's tracking included
-     - 57.95
-     - 59.92
-     - 60.20
+     - 57.86
+     - 59.03
+     - 59.52
      - dB
      - model
    * - Effective number of bits
      - as SNDR
-     - 9.33
-     - 9.66
-     - 9.71
+     - 9.32
+     - 9.51
+     - 9.59
      - bit
      - model
    * - Worst code error, 64-conversion ramp
      - tt
      -
-     - 1 (rms 0.43)
+     - 1
      -
      - LSB
      - transistors, extracted mdac
    * - Worst code error, 16-conversion ramp
      - 4 corners
      -
-     - 1 (rms 0.35 to 0.75)
+     - 1 (rms 0.43)
      - 1
      - LSB
      - transistors, extracted mdac
    * - Worst code error against a fitted sine
      - 4.69 MHz, -0.5 dBFS, 32 conversions, tt and ss_cold
      -
-     - 0.61
-     - 0.87
+     - 0.52
+     - 0.73
      - LSB
      - transistors, extracted mdac
    * - DNL
@@ -214,7 +215,7 @@ from the error model, from transistors with the extracted first-stage mdac or fr
    * - Model against the transistor ramp
      - 64 conversions, tt
      -
-     - 0.41 rms, 1 at most
+     - 0.48 rms, 1 at most
      -
      - LSB
      - model and transistors
@@ -227,10 +228,39 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - model's block simulation
    * - Power, every supply and reference pin
      - 16-conversion ramps at 4 corners; tt from the compare run's 64-conversion ramp
-     - 9.31
-     - 10.40
-     - 10.92
+     - 3.04
+     - 3.39
+     - 3.55
      - mW
+     - transistors, extracted mdac
+   * - Power by block group
+     - 64-conversion ramp, tt: stage 1, stage 2, stages 3 to 8, clkgen, bias, references and
+       ladder, flash
+     -
+     - 0.623, 0.466, 1.843, 0.168, 0.241, 0.042, 0.006
+     -
+     - mW
+     - transistors, extracted mdac
+   * - Schreier figure of merit, SNDR + 10 log10(fs/2 / P)
+     - worst SNDR, tt SNDR, with the tt power
+     - 149.5
+     - 150.7
+     -
+     - dB
+     - model and transistors
+   * - Offset
+     - straight-line fit of the inner codes, 16-conversion ramps, 4 corners
+     - -0.56
+     - -0.24
+     - -0.08
+     - LSB
+     - transistors, extracted mdac
+   * - Gain error
+     - as offset, against 1024 codes over +-0.6 V
+     - 0.00
+     - +0.03
+     - +0.07
+     - %
      - transistors, extracted mdac
    * - Comparator offset, mean +-3 sigma
      - 30 samples a corner, untrimmed
@@ -241,23 +271,30 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - schematic, mismatch
    * - First-stage settling error at 40 ns
      - full-scale step from the opposite full scale, 4 corners
-     - 0.014
-     - 0.072
-     - 0.239
+     - 0.017
+     - 0.092
+     - 0.313
      - mV
      - extracted mdac
+   * - Stage 2 and quarter-stage settling error at 40 ns
+     - full-scale step, each into its own next stage, 4 corners, limits 1.6 and 3.2 mV
+     - 0.028, 0.070
+     - 0.219, 0.096
+     - 0.752, 0.618
+     - mV
+     - schematic
    * - First-stage settling error at 40 ns
      - D = 0 step, 4 corners
      - 0.006
-     - 0.034
-     - 0.121
+     - 0.042
+     - 0.167
      - mV
      - extracted mdac
    * - OTA DC gain
      - least over +-0.3 V a side, the next stage's input on the outputs, 4 corners
-     - 83.9
+     - 81.5
+     - 86.1
      - 88.9
-     - 91.6
      - dB
      - schematic with extracted wiring
    * - OTA phase margin
@@ -276,9 +313,9 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - schematic with extracted wiring
    * - Output common mode after start-up
      - 1 us after a 1 us supply ramp, 4 corners
-     - 7.4
-     - 10.0
-     - 11.8
+     - 7.9
+     - 10.2
+     - 11.4
      - mV
      - extracted mdac
    * - Clock non-overlap
@@ -394,7 +431,7 @@ Typical characteristics
 
 .. figure:: mdac_layout.png
 
-   Layout of the first-stage mdac, 239.5 x 203.1 um.
+   Layout of the first-stage mdac, 237.9 x 202.7 um.
 
 Limitations
 -----------
@@ -402,18 +439,19 @@ Limitations
 - SNDR is a figure of the error model, not of a transistor run. The model holds each sample
   behind the pins by the tracking delay of the sampling network, measured at the run's corner,
   and leaves out the saturation of stages beyond full scale. At ss_cold the delay's level
-  dependence puts SNDR at 57.95 to 58.62 dB, under the 59 dB stretch goal. The transistor sine
+  dependence and the amplifier noise put SNDR at 57.86 to 58.07 dB, under the 59 dB stretch
+  goal, and ss_hot gives 58.02 to 58.69 dB. The transistor sine
   gives 59.3 dB over 32 conversions there without device noise.
 - Noise in the model and in this datasheet is a ``.noise`` estimate of the sampling network and
   of the amplifier in its amplify-phase feedback, since ngspice has no periodic noise analysis.
   The sampling part is never taken below 2kT/C. The transistor benches are noiseless.
-- Stages 2 to 8 of the model share the amplifier gain, settling and noise simulated for stage 1
-  and the DAC step and offset of one simulated second stage. Only the capacitors and the 19
-  comparators draw their mismatch for each stage.
+- Each stage size of the model has its own block parameters, and the six quarter stages share one
+  simulated quarter stage's. Only the capacitors and the 19 comparators draw their mismatch for
+  each stage. The half and quarter stages have no layout and carry no wiring.
 - Under mismatch the extracted mdac's transistors draw one value for each folded group of
   fingers, which overstates their mismatch.
-- The model's stage residues come 0.297 mV rms from the transistors' at tt, against 0.483 mV for
-  the ideal model, short of the half that the project holds them to (S11).
-- The converter's offset under mismatch (up to 6 LSB in the ramp sweep M2, on the design of S5) is
-  not trimmed, and the start-up common mode of the drawn mdac exceeds the 10 mV budget at ss_hot
-  (11.8 mV in S11).
+- The model's stage residues come 0.250 mV rms from the transistors' at tt, against 0.442 mV for
+  the ideal model, short of the half that the project holds them to (S13).
+- The converter's offset under mismatch (up to 11.5 LSB in the ramp sweep M3) is not trimmed,
+  and the start-up common mode of the drawn mdac exceeds the 10 mV budget at ss_hot and tt (11.4
+  and 10.2 mV in S13).
