@@ -338,7 +338,7 @@ The miss is listed in ``signoff/pending`` under that row.
 Scaled stages (C7) and mismatch (M3)
 ------------------------------------
 
-Run C7 is ``make crossed`` on the scaled design (commit a29aaf0's cells, the same as S13): every
+Run C7 is ``make crossed`` on the scaled design (commit 9d78763, whose cells S13 signed off): every
 block bench, now with the half and quarter amplifiers' ota_gain, ota_loop and settle, at all eight
 crossings. Every row holds at every crossing except startup_cm_budget, which reads 7.14 to
 11.96 mV (worst ss_hot_plow, five crossings over 10 mV) and stays listed in ``signoff/pending``.
@@ -355,7 +355,7 @@ least of each amplifier row over the crossings:
      - Quarter
    * - gain over +-0.3 V a side
      - 66 / 60 / 54 dB
-     - 80.3 (ota_gain_fast_hot's case at fs_cold)
+     - 80.3 (fs_hot)
      - 78.1 (fs_hot)
      - 79.7 (fs_hot)
    * - booster ratio
@@ -370,7 +370,7 @@ least of each amplifier row over the crossings:
      - 62.8 (ss_hot_plow)
    * - common-mode margin
      - 45 deg
-     - see the table above for C6
+     - 71.1 (fs_cold)
      - 68.5 (fs_cold)
      - 70.9 (fs_cold)
    * - settled output common mode
