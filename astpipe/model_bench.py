@@ -132,10 +132,10 @@ def compare_ramp(folder, root, pipeline):
         raise RuntimeError(f"the transistor ramp failed (ngspice exit {result.returncode}), see ramp.log")
     window, wave = read_run(folder, "ramp.log")
     transistors = ramp_figures(folder, window, wave)
-    extra = read_wrdata(os.path.join(folder, "residues.txt"), ("p2e", *RESIDUES))
+    extra = read_wrdata(os.path.join(folder, "residues.txt"), ("held", *RESIDUES))
     if extra["time"].shape != wave["time"].shape or np.any(extra["time"] != wave["time"]):
         raise ValueError("residues.txt and ramp.txt hold different time points")
-    wave.update({name: extra[name] for name in ("p2e", *RESIDUES)})
+    wave.update({name: extra[name] for name in ("held", *RESIDUES)})
     count = int(round(window["ramp_conversions"]))
     vin, digits, codes, residues = stage_samples(wave, window["ramp_start"], count, window["ramp_period"])
     lsb = 2 * window["ramp_vref"] / decode.FULL_SCALE_CODES

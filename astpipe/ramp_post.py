@@ -11,7 +11,7 @@ STAGE_BITS = [f"h{k}" for k in STAGES] + [f"l{k}" for k in STAGES]
 FLASH_BITS = ["f2", "f1", "f0"]
 CODE_BITS = [f"code{bit}" for bit in range(decode.BITS)]
 SLOW_NODES = ["vcmi", "vbp", "vbn", "cmfb1", "cmfb2", "cmfb8"]
-POWER_GROUPS = ["power_clock_mw", "power_bias_mw", "power_stage1_mw", "power_stage2_mw", "power_stages3to8_mw",
+POWER_GROUPS = ["power_clock_mw", "power_bias_mw", "power_sha_mw", "power_stage1_mw", "power_stage2_mw", "power_stages3to8_mw",
                 "power_flash_mw", "power_references_mw"]
 
 
@@ -24,7 +24,8 @@ def logic(time, wave, when, high):
 
 
 def conversions(wave, start, count, period):
-    """Sampling instants (the fall of p1e) and the fall of p1 that follows each, in the ramp window."""
+    """Stage 1's sampling instants (the fall of p1e) and the fall of p1 that follows each, in the ramp
+    window."""
     time, high = wave["time"], np.median(wave["vdd"])
     samples = crossings(time, wave["p1e"], high / 2, rising=False)
     samples = samples[(samples >= start) & (samples < start + count * period)]
@@ -35,6 +36,17 @@ def conversions(wave, start, count, period):
     if late.max() >= ends.size:
         raise ValueError("the run ends before the last sampling phase")
     return samples, ends[late], high
+
+
+def input_instants(wave, held, period):
+    """The conversion's sampling instants: the fall of p2e, where the sample-and-hold stops tracking, last
+    before each of stage 1's sampling instants."""
+    time, high = wave["time"], np.median(wave["vdd"])
+    falls = crossings(time, wave["p2e"], high / 2, rising=False)
+    index = np.searchsorted(falls, held) - 1
+    if index.min() < 0 or np.any(held - falls[index] > period):
+        raise ValueError("a conversion has no sampling edge of the sample-and-hold within a period before stage 1's")
+    return falls[index]
 
 
 def value_at_next_edge(time, wave, edges, after, within, what):
@@ -49,7 +61,7 @@ def decode_run(wave, start, count, period):
     """Input at each sampling instant, the stage digits, flash values and output codes."""
     samples, ends, high = conversions(wave, start, count, period)
     time = wave["time"]
-    vin = np.interp(samples, time, wave["inp"] - wave["inn"])
+    vin = np.interp(input_instants(wave, samples, period), time, wave["inp"] - wave["inn"])
     # stage k decides at the fall of its sampling phase, (k - 1) half periods after stage 1, and holds
     # its bits through the amplify phase: read them a quarter period in
     high_bits, low_bits = (np.column_stack([logic(time, wave[f"{kind}{k}"], ends + (k - 1) * period / 2 + period / 4, high)
@@ -108,7 +120,7 @@ def power_figures(path, start, stop, tolerance=1e-3):
 def read_run(folder, log):
     """The ramp window from the deck's log and the waves that the decoding needs."""
     window = read_log_values(os.path.join(folder, log), ("ramp_start", "ramp_conversions", "ramp_period", "ramp_vref"))
-    wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "inp", "inn", *STAGE_BITS, *FLASH_BITS, *CODE_BITS))
+    wave = read_wrdata(os.path.join(folder, "ramp.txt"), ("vdd", "p1", "p1e", "p2e", "inp", "inn", *STAGE_BITS, *FLASH_BITS, *CODE_BITS))
     return window, wave
 
 

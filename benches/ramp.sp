@@ -104,11 +104,11 @@ acode [dcode9 dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 .csparam vref={vref}
 
 .control
-save vdd inp inn xadc.p1 xadc.p1e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
+save vdd inp inn xadc.p1 xadc.p1e xadc.p2e h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0
 save vrefps vrefns vcms i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-save v.xadc.vmclk#branch v.xadc.vmbias#branch v.xadc.vms1#branch v.xadc.vms2#branch v.xadc.vms38#branch v.xadc.vmfl#branch
+save v.xadc.vmclk#branch v.xadc.vmbias#branch v.xadc.vmsha#branch v.xadc.vms1#branch v.xadc.vms2#branch v.xadc.vms38#branch v.xadc.vmfl#branch
 save xadc.vcmi xadc.vbp xadc.vbn xadc.xs1.xmdac.cmfb xadc.xs2.xmdac.cmfb xadc.xs8.xmdac.cmfb
-save xadc.p2e xadc.o1p xadc.o1n xadc.o2p xadc.o2n xadc.o3p xadc.o3n xadc.o4p xadc.o4n
+save xadc.shap xadc.shan xadc.o1p xadc.o1n xadc.o2p xadc.o2n xadc.o3p xadc.o3n xadc.o4p xadc.o4n
 save xadc.o5p xadc.o5n xadc.o6p xadc.o6n xadc.o7p xadc.o7n xadc.o8p xadc.o8n
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 * with any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit, which changes the
@@ -117,12 +117,13 @@ set xtrtol=7
 tran 1n $&tstop
 let p1 = v(xadc.p1)
 let p1e = v(xadc.p1e)
+let p2e = v(xadc.p2e)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt vdd p1 p1e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+wrdata ramp.txt vdd p1 p1e p2e inp inn h1 h2 h3 h4 h5 h6 h7 h8 l1 l2 l3 l4 l5 l6 l7 l8 f2 f1 f0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 
-* stage residues, for the error model's comparison
-let p2e = v(xadc.p2e)
+* the held input and the stage residues, for the error model's comparison
+let held = v(xadc.shap) - v(xadc.shan)
 let res1 = v(xadc.o1p) - v(xadc.o1n)
 let res2 = v(xadc.o2p) - v(xadc.o2n)
 let res3 = v(xadc.o3p) - v(xadc.o3n)
@@ -131,7 +132,7 @@ let res5 = v(xadc.o5p) - v(xadc.o5n)
 let res6 = v(xadc.o6p) - v(xadc.o6n)
 let res7 = v(xadc.o7p) - v(xadc.o7n)
 let res8 = v(xadc.o8p) - v(xadc.o8n)
-wrdata residues.txt p2e res1 res2 res3 res4 res5 res6 res7 res8
+wrdata residues.txt held res1 res2 res3 res4 res5 res6 res7 res8
 
 * the slowest nodes, to show how far the lead-in has settled them
 let vcmi = v(xadc.vcmi)
@@ -149,12 +150,13 @@ let supply_mw = 1000*(-v(vdd)*i(vvdd) - v(vrefps)*i(vvrefp) - v(vrefns)*i(vvrefn
 * the bias cell, and the ladder with the reference pins
 let power_clock_mw = 1000*v(vdd)*i(v.xadc.vmclk)
 let power_bias_mw = 1000*v(vdd)*(i(v.xadc.vmbias) + 10u)
+let power_sha_mw = 1000*v(vdd)*i(v.xadc.vmsha)
 let power_stage1_mw = 1000*v(vdd)*i(v.xadc.vms1)
 let power_stage2_mw = 1000*v(vdd)*i(v.xadc.vms2)
 let power_stages3to8_mw = 1000*v(vdd)*i(v.xadc.vms38)
 let power_flash_mw = 1000*v(vdd)*i(v.xadc.vmfl)
 let power_references_mw = -1000*(v(vrefps)*i(vvrefp) + v(vrefns)*i(vvrefn) + v(vcms)*i(vvcm))
-wrdata power.txt supply_mw power_clock_mw power_bias_mw power_stage1_mw power_stage2_mw power_stages3to8_mw power_flash_mw power_references_mw
+wrdata power.txt supply_mw power_clock_mw power_bias_mw power_sha_mw power_stage1_mw power_stage2_mw power_stages3to8_mw power_flash_mw power_references_mw
 
 echo "ramp_start = $&tstart"
 echo "ramp_conversions = $&conversions"

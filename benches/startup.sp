@@ -1,4 +1,4 @@
-astpipe startup, stage 1 with bias and clock generator from a supply ramp
+astpipe startup, sample-and-hold and stage 1 with bias and clock generator from a supply ramp
 
 .include ../cells/stage.sp
 .include ../cells/stage_half.sp
@@ -35,7 +35,8 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
 xlad vrefp vrefn vtm2 vtm1 vtmid vtp1 vtp2 0 ladder
 
-xs1 inp inn o1p o1n h1 l1 vrefp vrefn vcm vcmi vtp1 vtm1 p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 stage
+xsha inp inn shap shan vcm vcmi p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 sha
+xs1 shap shan o1p o1n h1 l1 vrefp vrefn vcm vcmi vtp1 vtm1 p1 p1b p1e p1eb p2 p2b vbp vbpc vbnc vbn vdd 0 stage
 xs2 o1p o1n o2p o2n h2 l2 vrefp vrefn vcm vcmi vtp1 vtm1 p2 p2b p2e p2eb p1 p1b vbp vbpc vbnc vbn vdd 0 stage_half
 
 * the default tolerance left the output common mode 1.7 mV off. a 1 ns step in place of 0.2 ns
