@@ -368,6 +368,9 @@ xtop inp botsp pse vss switch width=2
 .subckt mdac_quarter inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
 xtop inp botsp pse vss switch width=1
 .ends mdac_quarter
+.subckt sha inp inn outp outn vcm vcmi ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
+xtop inp botp pse vss switch width=4
+.ends sha
 """
 CLOCK_CELLS = [f"{common.CELLS}/{name}.sp" for name in ("comparator", "dacctl", "clkgen", "bias", "ladder")]
 
@@ -382,6 +385,7 @@ def test_phase_load_counts_every_stage(tmp_path):
     wires = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("cwire")}
     assert "channel p1e channel 0 sky130_fd_pr__nfet_01v8 w=3.3 l=0.2 m=2" in loads
     assert "channel p2e channel 0 sky130_fd_pr__nfet_01v8 w=2.2 l=0.2 m=2" in loads
+    assert "channel p2e channel 0 sky130_fd_pr__nfet_01v8 w=4.4 l=0.2 m=2" in loads
     for phase in ("p1e", "p2e"):
         assert f"channel {phase} channel 0 sky130_fd_pr__nfet_01v8 w=1.1 l=0.2 m=6" in loads
     assert "channel p1eb channel vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.2 m=1" in loads

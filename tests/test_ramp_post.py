@@ -7,7 +7,7 @@ from test_decode import pipeline
 PERIOD = 100e-9
 START = 1e-6
 VDD = 1.8
-GROUP_SHARES = [0.05, 0.02, 0.4, 0.2, 0.25, 0.03, 0.05]
+GROUP_SHARES = [0.05, 0.02, 0.15, 0.25, 0.2, 0.25, 0.03, 0.05]
 
 
 def run(count=32, flash_delay=4, code_delay=6, step=0.1e-9):
@@ -16,12 +16,14 @@ def run(count=32, flash_delay=4, code_delay=6, step=0.1e-9):
     phase = (time - START) % PERIOD
     wave = {"time": time, "vdd": np.full_like(time, VDD),
             "p1": np.where((phase > 0.75e-9) & (phase < 48.5e-9), VDD, 0.0),
-            "p1e": np.where((phase > 0.75e-9) & (phase < 48e-9), VDD, 0.0)}
+            "p1e": np.where((phase > 0.75e-9) & (phase < 48e-9), VDD, 0.0),
+            "p2e": np.where((phase > 50.75e-9) & (phase < 98e-9), VDD, 0.0)}
     slope = 1.18 / (count * PERIOD)
     vin = -0.59 + slope * (time - START)
     wave["inp"], wave["inn"] = 0.9 + vin / 2, 0.9 - vin / 2
+    # the sample-and-hold samples at the fall of p2e, half a period before stage 1 samples its output
     samples = START + np.arange(count) * PERIOD + 48e-9
-    high, low, f2, f1, f0 = pipeline(-0.59 + slope * (samples - START))
+    high, low, f2, f1, f0 = pipeline(-0.59 + slope * (samples - 50e-9 - START))
     decided = samples + 0.5e-9
 
     def held(values, delay):
@@ -44,7 +46,7 @@ def run(count=32, flash_delay=4, code_delay=6, step=0.1e-9):
 def write_run(folder, wave, count, drop=()):
     """The files of a ramp run: run.log, ramp.txt, lead.txt and power.txt (4 mW before the window, 6 mW in it,
     shared among the block groups as GROUP_SHARES)."""
-    names = ["vdd", "p1", "p1e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS, *ramp_post.CODE_BITS]
+    names = ["vdd", "p1", "p1e", "p2e", "inp", "inn", *ramp_post.STAGE_BITS, *ramp_post.FLASH_BITS, *ramp_post.CODE_BITS]
     names = [name for name in names if name not in drop]
     np.savetxt(folder / "ramp.txt", np.column_stack([wave["time"]] + [wave[name] for name in names]),
                header=" ".join(["time", *names]), comments="", fmt="%.6e")
@@ -63,7 +65,7 @@ def test_ideal_pipeline_decodes_without_error():
     wave, count = run()
     vin, digits, flash, codes = ramp_post.decode_run(wave, START, count, PERIOD)
     assert np.array_equal(codes, decode.ideal_code(vin))
-    assert vin[0] == pytest.approx(-0.59 + 1.18 * 48e-9 / (count * PERIOD), abs=1e-4)
+    assert vin[0] == pytest.approx(-0.59 - 1.18 * 2e-9 / (count * PERIOD), abs=1e-4)
 
 
 def test_flash_read_a_cycle_early_is_seen():
@@ -94,7 +96,7 @@ def test_logic_codes_equal_the_decoded_codes():
     _, _, _, codes = ramp_post.decode_run(wave, START, count, PERIOD)
     logic = ramp_post.logic_codes(wave, START, count, PERIOD)
     assert np.array_equal(logic, codes)
-    assert logic[0] == decode.ideal_code(-0.59 + 1.18 * 48e-9 / (count * PERIOD))
+    assert logic[0] == decode.ideal_code(-0.59 - 1.18 * 2e-9 / (count * PERIOD))
     assert np.all(np.diff(logic) > 0)
 
 
@@ -193,17 +195,17 @@ def test_main_fails_without_the_power_file(tmp_path):
 
 def test_block_groups_that_miss_the_total_fail(tmp_path):
     time = np.array([0.0, 10.0])
-    columns = [np.full(2, 4.0)] + [np.full(2, 0.5)] * len(ramp_post.POWER_GROUPS)
+    columns = [np.full(2, 4.0)] + [np.full(2, 0.4)] * len(ramp_post.POWER_GROUPS)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, *columns]),
                header=" ".join(["time", "supply_mw", *ramp_post.POWER_GROUPS]), comments="")
-    # seven groups of 0.5 mW leave 0.5 mW of the 4 mW outside the meters
+    # eight groups of 0.4 mW leave 0.8 mW of the 4 mW outside the meters
     with pytest.raises(ValueError):
         ramp_post.power_figures(tmp_path / "power.txt", 1.0, 2.0)
-    columns[-1] = np.full(2, 1.0)
+    columns[-1] = np.full(2, 1.2)
     np.savetxt(tmp_path / "power.txt", np.column_stack([time, *columns]),
                header=" ".join(["time", "supply_mw", *ramp_post.POWER_GROUPS]), comments="")
     figures = ramp_post.power_figures(tmp_path / "power.txt", 1.0, 2.0)
-    assert figures["power_mw"] == pytest.approx(4.0) and figures["power_references_mw"] == pytest.approx(1.0)
+    assert figures["power_mw"] == pytest.approx(4.0) and figures["power_references_mw"] == pytest.approx(1.2)
 
 
 def test_main_fails_without_a_block_group(tmp_path):
