@@ -4,7 +4,7 @@ module align_tb;
 
     localparam int CONVERSIONS = 4096;
     localparam int STAGES = 8;
-    // cycles from stage 1's sampling to the code; the sample-and-hold samples half a cycle earlier
+    // rising edges from stage 1's sampling to the code, 5.5 periods; the sample-and-hold samples half a period earlier
     localparam int LATENCY = 6;
     localparam int RESET_CYCLES = 3;
     localparam int FIRST = RESET_CYCLES + 2;

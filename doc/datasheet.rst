@@ -328,7 +328,7 @@ from the error model, from transistors with the extracted first-stage mdac or fr
    * - Latency
      - sampling instant to the code register
      -
-     - 5.5
+     - 6
      -
      - periods
      - design
@@ -337,7 +337,9 @@ Timing and latency
 ------------------
 
 Odd stages sample on p1 and amplify on p2, even stages the other way round, and p1 follows the
-high half of clk. Stage 1 samples the input at the fall of p1e, shortly after clk falls. Stage k
+high half of clk. The sample-and-hold tracks the input during p2 and samples it at the fall of
+p2e, shortly after clk rises, and holds it during p1, while stage 1 samples the held value. Stage 1
+samples at the fall of p1e, shortly after clk falls. Stage k
 decides at the fall of its own sampling phase, (k - 1) half periods later, and holds its bits for
 a full period. The flash latches at the fall of p1 at the end of stage 8's amplify phase, four
 periods after stage 1 sampled.
@@ -346,8 +348,9 @@ The alignment logic takes every bit on the rising edge of clk, when no comparato
 moving: the odd stages and the flash change a few ns after clk falls and the even stages a few ns
 after it rises. Stage k's bits of one conversion are taken k/2 edges (rounded down) after stage
 1's and wait in a delay line of 4 - k/2 registers, the flash's with stage 8's. The code of the
-conversion sampled at the fall of clk between rising edges m and m + 1 is on ``code`` after
-rising edge m + 6, 5.5 periods (550 ns) after its sampling instant.
+conversion that stage 1 samples at the fall of clk between rising edges m and m + 1 is on ``code``
+after rising edge m + 6, 5.5 periods after stage 1's sampling instant and 6 periods (600 ns) after
+the sample-and-hold sampled the input.
 
     code = sum over stages k = 1..8 of (h_k + l_k) 2^(9 - k) + (f2 + f1 + f0)
 

@@ -12,21 +12,26 @@ The first-stage MDAC is drawn by a klayout.db script, and the converter simulate
 its extracted netlist and the smaller stages from their schematics.
 
 ```
- inp,inn --[stage 1]--[stage 2]--[stage 3]-- ... --[stage 8]--[flash 2b]
- Cs = Cf     0.5 pF     0.25 pF    0.125 pF          0.125 pF
-              |h1,l1     |h2,l2     |h3,l3            |h8,l8     |f2..f0
- clk ----[clkgen]---- p1 p1e p2 p2e and complements to every stage
+ inp,inn --[sha]--[stage 1]--[stage 2]--[stage 3]-- ... --[stage 8]--[flash 2b]
+ Cs a side  1 pF    0.5 pF     0.25 pF    0.125 pF          0.125 pF
+                     |h1,l1     |h2,l2     |h3,l3            |h8,l8     |f2..f0
+ clk ----[clkgen]---- p1 p1e p2 p2e and complements to the sha and every stage
  ibias --[bias]------ vbp vbpc vbnc vbn vcmi
  vrefp,vrefn --[ladder]-- thresholds at vcm +-75 mV and +-150 mV
+ sha   = flip-around track-and-hold (switches, 1 pF a side, ota_sha, cmfb)
  stage = mdac (switches, Cs/Cf, ota, cmfb) + 2 comparators + dacctl
          mdac_half and ota_half in stage 2, mdac_quarter and ota_quarter in stages 3 to 8
  19 stage bits --[align: delay, overlap-add]-- code[9:0]
 ```
 
 Odd stages sample on p1 and amplify on p2, even stages the other way round, and the flash latches
-at the fall of p1, at the end of stage 8's amplify phase. The first stage samples the input
-directly, with bottom-plate sampling: the early phase opens the top plates before the input
-switches open, and the comparators latch after that. The output code of a conversion is
+at the fall of p1, at the end of stage 8's amplify phase. A flip-around sample-and-hold in front
+tracks the input during p2 and samples it at the fall of p2e, with bottom-plate sampling (the early
+phase opens the top plates before the input switches open). It holds the sample during p1 with its
+capacitors across its amplifier, while stage 1 samples the held value and its comparators latch on
+it at the fall of p1, so stage 1's MDAC and comparators can no longer see different inputs. A
+conversion is sampled half a period before stage 1 samples it, and its code leaves the alignment
+register 6.5 cycles after that. The output code of a conversion is
 
     code = sum over stages i = 1..8 of (h_i + l_i) * 2^(9 - i)  +  (f2 + f1 + f0)
 
