@@ -42,8 +42,11 @@ alter vinshift dc = $&inshift
 alter vshc dc = $&shc
 alter vshcn dc = $&shc
 
-* tight tolerances, so that the input steps of a few uV are resolved to a fraction of a percent
-option reltol=1e-7 abstol=1e-15 vntol=1e-12
+* tight tolerances, so that the input steps of a few uV are resolved to a fraction of a percent.
+* 1e12 ohm from every node to ground gives the cmfb's refresh plates a path while gmin stepping
+* searches for a far point, where one at tt otherwise failed on a singular matrix; it is 1e5 times
+* the amplifier's output resistance
+option reltol=1e-7 abstol=1e-15 vntol=1e-12 rshunt=1e12
 
 * each point is its own operating point, stepped out from the centre in both directions,
 * because a .dc sweep here lands on a second solution with the outputs near 0.4 V that the

@@ -1,9 +1,8 @@
 .subckt ota_sha inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
 
-* the first-stage amplifier with every device doubled (m=2), so every branch keeps its current
-* density and its levels. twice the gm against twice the hold load halves the noise that reaches
-* the converter's input at unity gain, and keeps the loop at the first stage's speed, under half
-* of the boosters' unity-gain frequency
+* the first-stage amplifier with every device doubled (m=2), so that every branch keeps its
+* current density and its levels. against the hold load in the sample-and-hold, twice the gm
+* lowers the noise at the held output and drives that load at about the first stage's speed
 
 * tail and input pair
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 250 uA

@@ -49,16 +49,21 @@ xfbn2 outn botn pa pab vdd vss tgate wn=15 wp=45
 xcmfb1 outp outn cmfb vcm vbn ps psb pa pab vdd vss cmfb
 xcmfb2 outp outn cmfb vcm vbn ps psb pa pab vdd vss cmfb
 
-* hold load, six units between the outputs (1.5 pF a side to the differential signal)
-* it doubles the load that the doubled amplifier drives, so the loop keeps the first stage's
-* speed and the amplifier's noise at the held output is about halved. between the outputs it
-* takes a quarter of the area of the same load to ground, and the common-mode loop does not see it
+* hold load, ten units between the outputs (2.5 pF a side to the differential signal at tt)
+* the amplifier's noise reaches the converter's input undivided, and this load sets its bandwidth:
+* with the doubled amplifier the loop crosses unity at 46 MHz at ss_cold, 2.85 times under the
+* slower booster. between the outputs it takes a quarter of the area of the same load to ground,
+* and the common-mode loop does not see it
 xhold1 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 xhold2 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 xhold3 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 xhold4 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 xhold5 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 xhold6 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xhold7 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xhold8 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xhold9 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xhold10 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 
 * output equaliser
 xeq outp outn ps psb vdd vss tgate wn=4 wp=6
