@@ -3,8 +3,8 @@ settling of the sample-and-hold's held output into stage 1, after full-scale ste
 .include sha_stage.inc
 
 * phases
-* the sample-and-hold tracks during p2 and holds during p1. three regular cycles at negative
-* full scale, then three holds of 400 ns: positive full scale from 300 ns, negative from 752 ns,
+* the sample-and-hold tracks during p2 and holds during p1. regular cycles at negative full scale
+* up to 250 ns, then three holds of 400 ns: positive full scale from 300 ns, negative from 752 ns,
 * and 0.14 V from 1204 ns, each after stage 1 has amplified the previous held value
 vp1 p1src 0 pwl(0n 0 0.5n {vdd} 48n {vdd} 48.5n 0 100n 0 100.5n {vdd} 148n {vdd} 148.5n 0
 + 200n 0 200.5n {vdd} 248n {vdd} 248.5n 0 300n 0 300.5n {vdd} 700n {vdd} 700.5n 0
