@@ -79,7 +79,7 @@ extract: layout $(VENV)/done
 	$(WITH_VENV) signoff extract signoff/mdac.toml mdac -D extracted= --to build/extracted/magic
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac.spice build/extracted/mdac_folded.spice
 	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc build/extracted/mdac_folded.spice \
-		$(addprefix cells/,sha.sp ota.sp mdac_half.sp mdac_quarter.sp ota_half.sp ota_quarter.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
+		$(addprefix cells/,sha.sp ota_sha.sp mdac_half.sp mdac_quarter.sp ota_half.sp ota_quarter.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
 		build/extracted/mdac_wiring.param
 
