@@ -760,3 +760,30 @@ Initial condition on the supply pin
    E9    model bench at the four locked corners with five mismatch samples each, commit ef570ff:
          sndr 57.86 to 59.52 dB
    ====  ==========================================================================================
+
+Sample-and-hold noise with the first stage's amplifier
+   The first cut of the sample-and-hold used stage 1's amplifier as it is. Its booster ratio was
+   already 2.42 at ss_cold in this load, but its noise reached the input undivided: 5.4e-8 V2 at
+   tt and 6.7e-8 V2 at ss_hot (.noise estimates with the switches held in one phase), more than
+   stage 1's own 4.5e-8 V2. The folding sinks made 37 % of it, the NMOS boosters 18 % and the input
+   pair 5 %. The amplifier is now stage 1's with every device doubled, at the same current
+   density, against ten MIM units between the outputs that narrow the noise bandwidth: 3.3e-8 V2
+   at tt and 4.0e-8 V2 at ss_hot (run H1). Six units gave 3.9e-8 and 4.6e-8 V2.
+
+Sample-and-hold output common mode at ff_cold
+   With one CMFB on the doubled sinks, the control node carried twice the gate capacitance
+   against the same sense capacitors, and the switches' charge moved the settled output common
+   mode 7.5 mV at ff_cold. Two CMFB cells in parallel bring it to 5.8 mV.
+
+Gain sweep of the sample-and-hold amplifier at tt
+   One far point of the gain sweep failed its operating point on a singular matrix at a CMFB
+   refresh plate during gmin stepping. The sweep's deck sets ``rshunt=1e12``, which moved the gain
+   at ss_hot from 81.942 to 81.919 dB.
+
+A planted fault that made the circuit better
+   Feedback switches sized like the equaliser (4/6 um for two 15/45 um gates) settled the held
+   output to 0.009 mV at tt and 0.035 mV at ss_hot, better than the design's 0.066 and 0.123 mV,
+   because the smaller switch loads the output less and the 1.7 kohm still settles within the
+   hold phase. A tenfold hold unit gave 0.12 and 0.59 mV, under the row. The planted fault is the
+   amplifier's tail left at one device where every other device is doubled, which halves the slew
+   rate: 11.3, 9.76, 23.4 and 3.96 mV at tt, ss_cold, ss_hot and ff_cold.
