@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -14,6 +14,45 @@ def stage_noise(sampling, amplifier, cs, cf, temperature):
     estimates, with the sampling part never below 2kT/C of Cs + Cf a side at temperature (C)."""
     floor = 2 * BOLTZMANN * (temperature + KELVIN) / (cs + cf)
     return max(sampling, floor) + amplifier
+
+
+def settle(final, start, tau, slew, amplify):
+    """Output at the end of a phase of length amplify after a step from start to final: slewing at
+    slew, then the exponential of time constant tau."""
+    step = final - start
+    size = np.abs(step)
+    linear = size <= slew * tau
+    slewing = np.where(linear, 0.0, (size - slew * tau) / slew)
+    begin = np.where(linear, size, slew * tau)
+    remaining = np.clip(amplify - slewing, 0, None)
+    error = np.where(slewing >= amplify, size - slew * amplify, begin * np.exp(-remaining / tau))
+    return final - np.sign(step) * error
+
+
+@dataclass
+class SampleHold:
+    """The front sample-and-hold at unity gain: its held output against input, offset, settling over
+    the hold phase and noise, all referred to the converter's input."""
+
+    gain_level: np.ndarray | None = None
+    gain: np.ndarray | None = None
+    offset: float = 0.0
+    tau: float | None = None
+    slew: float | None = None
+    amplify: float | None = None
+    noise_v2: float = 0.0
+
+    def static(self, v):
+        """Settled held output, the input times the gain at its level, plus the offset."""
+        gain = 1.0 if self.gain is None else np.interp(v, self.gain_level, self.gain)
+        return v * gain + self.offset
+
+    def hold(self, v, noise=0.0):
+        """Held output at the end of the hold phase, which starts from the joined outputs at zero."""
+        final = self.static(np.asarray(v, dtype=float) + noise)
+        if self.tau is None:
+            return final
+        return settle(final, 0.0, self.tau, self.slew, self.amplify)
 
 
 @dataclass
@@ -66,14 +105,7 @@ class Stage:
         """Output at the end of the amplify phase after a step from start: slewing, then the exponential."""
         if self.tau is None:
             return final
-        step = final - start
-        size = np.abs(step)
-        linear = size <= self.slew * self.tau
-        slewing = np.where(linear, 0.0, (size - self.slew * self.tau) / self.slew)
-        begin = np.where(linear, size, self.slew * self.tau)
-        remaining = np.clip(self.amplify - slewing, 0, None)
-        error = np.where(slewing >= self.amplify, size - self.slew * self.amplify, begin * np.exp(-remaining / self.tau))
-        return final - np.sign(step) * error
+        return settle(final, start, self.tau, self.slew, self.amplify)
 
     def residue(self, v, digit, vref=VREF, noise=0.0):
         """(1 + Cs/Cf) vin - D (Cs/Cf) Vref through the finite gain and the settling of the amplify phase.
@@ -97,13 +129,15 @@ class Conversion:
 
 @dataclass
 class Pipeline:
-    """Eight stages and the 2-bit flash with thresholds at -Vref/2, 0 and +Vref/2, decoded by overlap-add."""
+    """An optional front sample-and-hold, eight stages and the 2-bit flash with thresholds at -Vref/2, 0
+    and +Vref/2, decoded by overlap-add."""
 
     stages: list = field(default_factory=lambda: [Stage() for _ in range(decode.STAGES)])
     flash_offsets: np.ndarray = field(default_factory=lambda: np.zeros(3))
     vref: float = VREF
     tracking_level: np.ndarray | None = None
     tracking_lag: np.ndarray | None = None
+    front: SampleHold | None = None
 
     @classmethod
     def ideal(cls, comparator_offsets=None, vref=VREF):
@@ -125,12 +159,26 @@ class Pipeline:
             return vin
         return vin - np.asarray(slope, dtype=float) * np.interp(vin, self.tracking_level, self.tracking_lag)
 
-    def convert(self, vin, rng=None, slope=None):
-        """Stage bits, residues and codes of differential inputs at the sampling instants, moving at slope
-        (V/s) when given; noise is drawn only with an rng."""
+    def held(self, vin, slope=None, rng=None):
+        """What the first stage samples: the input as the sampling network holds it, through the
+        sample-and-hold when there is one; its noise is drawn only with an rng."""
         v = np.array(vin, dtype=float).ravel()
         if slope is not None:
             v = self.sampled(v, np.ravel(slope))
+        if self.front is None:
+            return v
+        noise = 0.0 if rng is None or self.front.noise_v2 == 0 else rng.normal(0, np.sqrt(self.front.noise_v2), v.size)
+        return self.front.hold(v, noise)
+
+    def noiseless(self):
+        """The same pipeline with every noise source removed."""
+        front = None if self.front is None else replace(self.front, noise_v2=0.0)
+        return replace(self, stages=[replace(stage, noise_v2=0.0) for stage in self.stages], front=front)
+
+    def convert(self, vin, rng=None, slope=None):
+        """Stage bits, residues and codes of differential inputs at the sampling instants, moving at slope
+        (V/s) when given; noise is drawn only with an rng."""
+        v = self.held(vin, slope, rng)
         count = v.size
         high, low, residues = (np.zeros((count, decode.STAGES), dtype=kind) for kind in (int, int, float))
         for k, stage in enumerate(self.stages):

@@ -1,4 +1,3 @@
-import dataclasses
 import json
 import os
 import re
@@ -59,7 +58,23 @@ def pipeline_from_blocks(params):
     level, lag = np.asarray(tracking["level"], dtype=float), np.asarray(tracking["lag"], dtype=float)
     if level.size < 3 or level.shape != lag.shape or np.any(np.diff(level) <= 0) or np.any(lag <= 0):
         raise ValueError("the tracking table needs rising input levels and positive lags")
-    return model.Pipeline(stages=stages, flash_offsets=offsets[-3:], tracking_level=level, tracking_lag=lag)
+    front = front_from_blocks(params["sha"], params["temperature"]) if "sha" in params else None
+    return model.Pipeline(stages=stages, flash_offsets=offsets[-3:], tracking_level=level, tracking_lag=lag, front=front)
+
+
+def front_from_blocks(sha, temperature):
+    """The front sample-and-hold from its block parameters, its noise reaching the input undivided."""
+    level, gain = np.asarray(sha["gain"]["level"], dtype=float), np.asarray(sha["gain"]["gain"], dtype=float)
+    if level.size < 4 or level.shape != gain.shape or np.any(np.diff(level) <= 0) or np.any(np.abs(gain - 1) > 0.1):
+        raise ValueError("the sample-and-hold's gain curve needs rising input levels and gains near one")
+    noise, settling = sha["noise"], sha["settling"]
+    capacitance = noise["capacitance"]
+    if not 0.5e-12 < capacitance < 2e-12:
+        raise ValueError(f"the sample-and-hold's capacitance {capacitance} F a side is out of range")
+    # 2kT/C of the hold capacitance a side is the least that sampling can leave
+    total = model.stage_noise(noise["sampling"], noise["amplifier"], capacitance / 2, capacitance / 2, temperature)
+    return model.SampleHold(gain_level=level, gain=gain, offset=sha["offset"], tau=settling["tau"],
+                            slew=settling["slew"], amplify=settling["amplify"], noise_v2=total)
 
 
 def sine_codes(pipeline, rng):
@@ -78,15 +93,34 @@ def sine_sndr(pipeline, rng):
     return sinefit.sndr_db(time, codes, frequency), frequency
 
 
-def settle_comparison(pipeline, settling):
-    """The model's settling error 40 ns into the amplify phase for the simulated full-scale steps."""
-    stage = pipeline.stages[0]
-    window = model.Stage(tau=stage.tau, slew=stage.slew, amplify=40e-9)
+def settle_comparison(pipeline, settling, block=None):
+    """The model's settling error 40 ns into the amplify phase for the simulated full-scale steps, of
+    the first stage or of the given block."""
+    stage = pipeline.stages[0] if block is None else block
     out = {}
     for sign in ("pos", "neg"):
-        final = np.array([settling["step_final"][sign]])
-        out[sign] = abs(float(final[0] - window.settle(final, settling["step_start"][sign])[0]))
+        final = settling["step_final"][sign]
+        out[sign] = abs(float(final - model.settle(final, settling["step_start"][sign], stage.tau, stage.slew, 40e-9)))
     return out
+
+
+def sha_figures(front, sha):
+    """The sample-and-hold's own figures: its noise at the input, settling, finite gain and offset."""
+    noise, settling = sha["noise"], sha["settling"]
+    error = np.abs(front.gain - 1)
+    settled = settle_comparison(None, settling, front)
+    return {"sha_noise_uv": 1e6 * np.sqrt(front.noise_v2),
+            "sha_sampling_noise_uv": 1e6 * np.sqrt(noise["sampling"]),
+            "sha_amplifier_noise_uv": 1e6 * np.sqrt(noise["amplifier"]),
+            "sha_capacitance_pf": 1e12 * noise["capacitance"],
+            "sha_tau_ns": 1e9 * front.tau,
+            "sha_slew_v_per_us": 1e-6 * front.slew,
+            "sha_hold_ns": 1e9 * front.amplify,
+            "sha_gain_error_pct": 100 * float(error.max()),
+            "sha_loop_gain_min_db": -20 * np.log10(max(float(error.max()), 1e-9)),
+            "sha_offset_mv": 1e3 * front.offset,
+            "sha_settle_sim_mv": 1e3 * max(abs(value) for value in settling["step_error_40ns"].values()),
+            "sha_settle_model_mv": 1e3 * max(settled.values())}
 
 
 def ramp_deck(folder, root, count=COMPARE_CONVERSIONS):
@@ -110,17 +144,20 @@ def ramp_deck(folder, root, count=COMPARE_CONVERSIONS):
 
 
 def stage_samples(wave, start, count, period):
-    """Each stage's differential residue at the fall of the next stage's early sampling phase."""
+    """The input at the sample-and-hold's sampling instants, the stage digits and codes, the held input
+    at the first stage's sampling edge (the fall of p1e), and each stage's differential residue at the
+    fall of the next stage's early sampling phase."""
     time = wave["time"]
     vin, digits, _, codes = decode_run(wave, start, count, period)
     samples, _, high = conversions(wave, start, count, period)
+    held = np.interp(samples, time, wave["held"])
     falls = {name: crossings(time, wave[name], high / 2, rising=False) for name in ("p1e", "p2e")}
     residues = np.zeros((count, decode.STAGES))
     for k in range(1, decode.STAGES + 1):
         # the edge that ends the next stage's sampling phase, k half periods after stage 1's
         residues[:, k - 1] = value_at_next_edge(time, wave[RESIDUES[k - 1]], falls["p2e" if k % 2 else "p1e"],
                                                 samples + (k - 0.5) * period / 2, period / 2, f"stage {k}'s residue")
-    return vin, digits, codes, residues
+    return vin, digits, codes, held, residues
 
 
 def compare_ramp(folder, root, pipeline):
@@ -137,19 +174,22 @@ def compare_ramp(folder, root, pipeline):
         raise ValueError("residues.txt and ramp.txt hold different time points")
     wave.update({name: extra[name] for name in ("held", *RESIDUES)})
     count = int(round(window["ramp_conversions"]))
-    vin, digits, codes, residues = stage_samples(wave, window["ramp_start"], count, window["ramp_period"])
+    vin, digits, codes, held, residues = stage_samples(wave, window["ramp_start"], count, window["ramp_period"])
     lsb = 2 * window["ramp_vref"] / decode.FULL_SCALE_CODES
     slope = np.gradient(vin) / window["ramp_period"]
     predicted = pipeline.convert(vin, slope=slope).codes
-    inputs = np.column_stack([vin, residues[:, :-1]])
+    # the first stage is fed the transistors' held input, as each later stage is fed the residue
+    # before it, so the residues compare the stages alone and the held input the front end
+    inputs = np.column_stack([held, residues[:, :-1]])
     # beyond full scale the later stages saturate, which the model leaves out, so the residues are
     # compared over the conversions whose every stage input lies inside +-Vref
-    inside = np.all(np.abs(inputs) < window["ramp_vref"], axis=1)
+    inside = np.all(np.abs(np.column_stack([vin, inputs])) < window["ramp_vref"], axis=1)
     if inside.sum() < count // 2:
         raise ValueError(f"only {inside.sum()} of {count} conversions keep every stage inside full scale")
-    held = np.column_stack([pipeline.sampled(vin, slope), residues[:, :-1]])
-    error = (pipeline.stage_residues(held, digits - 1) - residues)[inside]
+    error = (pipeline.stage_residues(inputs, digits - 1) - residues)[inside]
     ideal_error = (model.Pipeline.ideal(vref=pipeline.vref).stage_residues(inputs, digits - 1) - residues)[inside]
+    held_error = (pipeline.held(vin, slope) - held)[inside]
+    held_ideal_error = (vin - held)[inside]
     return {
         "ramp_max_error_lsb": transistors["max_error_lsb"],
         "ramp_rms_error_lsb": transistors["rms_error_lsb"],
@@ -164,6 +204,8 @@ def compare_ramp(folder, root, pipeline):
         "residue_error_ideal_mv": float(np.sqrt(np.mean(ideal_error ** 2)) * 1e3),
         "residue_error_ratio": float(np.sqrt(np.mean(error ** 2) / np.mean(ideal_error ** 2))),
         "residue_conversions": int(inside.sum()),
+        "held_error_mv": float(np.sqrt(np.mean(held_error ** 2)) * 1e3),
+        "held_error_ideal_mv": float(np.sqrt(np.mean(held_ideal_error ** 2)) * 1e3),
         "ramp_lsb_mv": lsb * 1e3,
     }
 
@@ -174,7 +216,7 @@ def main(folder, root):
     params = measure(folder)
     pipeline = pipeline_from_blocks(params)
     sndr, frequency = sine_sndr(pipeline, rng)
-    quiet = dataclasses.replace(pipeline, stages=[dataclasses.replace(stage, noise_v2=0.0) for stage in pipeline.stages])
+    quiet = pipeline.noiseless()
     sndr_quiet, _ = sine_sndr(quiet, None)
     first = pipeline.stages[0]
     cells = params["stage_cells"]
@@ -208,6 +250,7 @@ def main(folder, root):
                         f"stage{number}_dac_v": size["dac"]["level"],
                         f"stage{number}_offset_mv": 1e3 * size["dac"]["offset"],
                         f"stage{number}_settle_sim_mv": 1e3 * max(abs(error) for error in size["settling"]["step_error_40ns"].values())})
+    figures.update(sha_figures(pipeline.front, params["sha"]))
     if os.environ.get("SIGNOFF_COMPARE", "0") not in ("0", "0.0", ""):
         figures.update(compare_ramp(folder, root, quiet))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

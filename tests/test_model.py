@@ -231,3 +231,65 @@ def test_sampling_noise_keeps_2kt_over_c_as_its_floor():
     assert model.stage_noise(1.2e-8, 2.6e-8, 0.5e-12, 0.5e-12, 27.0) == pytest.approx(1.2e-8 + 2.6e-8)
     assert model.stage_noise(0.0, 0.0, 0.5e-12, 0.5e-12, 85.0) == pytest.approx(floor * 358.15 / 300.15)
     assert model.stage_noise(0.0, 0.0, 0.25e-12, 0.25e-12, 27.0) == pytest.approx(2 * floor)
+
+
+def test_an_ideal_front_stage_leaves_the_ideal_transfer():
+    pipeline = model.Pipeline.ideal()
+    pipeline.front = model.SampleHold()
+    v = inputs_off_edges(50000)
+    assert np.array_equal(pipeline.convert(v).codes, decode.ideal_code(v))
+
+
+def test_front_gain_is_taken_at_the_input_level_and_the_offset_adds():
+    front = model.SampleHold(gain_level=np.array([-0.6, 0.0, 0.6]), gain=np.array([0.99, 0.999, 0.99]), offset=1e-3)
+    # at +-0.3 V the gain is 0.9945, at 0.6 V and beyond 0.99
+    held = front.hold(np.array([0.3, -0.3, 0.6, 0.7]))
+    assert held == pytest.approx([0.3 * 0.9945 + 1e-3, -0.3 * 0.9945 + 1e-3, 0.6 * 0.99 + 1e-3, 0.7 * 0.99 + 1e-3])
+
+
+def test_front_settles_from_the_joined_outputs_at_zero():
+    front = model.SampleHold(tau=2e-9, slew=100e6, amplify=20e-9, offset=0.01)
+    # 0.41 V of step slews for (0.41 - 0.2) / 0.1 = 2.1 ns, then decays from 0.2 V for 17.9 ns
+    assert front.hold(np.array([0.4]))[0] == pytest.approx(0.41 - 0.2 * np.exp(-17.9 / 2))
+    assert front.hold(np.array([-0.42]))[0] == pytest.approx(-0.41 + 0.2 * np.exp(-17.9 / 2))
+
+
+def test_the_front_takes_the_tracked_input():
+    pipeline = model.Pipeline.ideal()
+    pipeline.tracking_level, pipeline.tracking_lag = np.array([-0.6, 0.6]), np.full(2, 300e-12)
+    pipeline.front = model.SampleHold(gain_level=np.array([-0.6, 0.6]), gain=np.array([0.98, 0.98]), offset=-2e-3)
+    held = pipeline.held(np.array([0.2]), np.array([1e7]))
+    assert held[0] == pytest.approx(0.98 * (0.2 - 1e7 * 300e-12) - 2e-3)
+    first = pipeline.convert(np.array([0.2]), slope=np.array([1e7])).residues[0, 0]
+    assert first == pytest.approx(2 * held[0] - 0.6)
+
+
+def test_front_noise_reaches_the_first_stage_undivided():
+    pipeline = model.Pipeline.ideal()
+    pipeline.front = model.SampleHold(noise_v2=(1e-3) ** 2)
+    v = np.full(20000, 0.1003)
+    held = pipeline.held(v, rng=np.random.default_rng(2))
+    assert np.std(held - v) == pytest.approx(1e-3, rel=0.05)
+    noisy = pipeline.convert(v, np.random.default_rng(2))
+    # stage 1 doubles it, and no stage adds its own
+    assert np.std(noisy.residues[:, 0]) == pytest.approx(2e-3, rel=0.05)
+    assert np.array_equal(pipeline.convert(v).residues, model.Pipeline.ideal().convert(v).residues)
+
+
+def test_noiseless_removes_the_front_noise_too():
+    pipeline = model.Pipeline.ideal()
+    pipeline.front = model.SampleHold(noise_v2=1e-6, offset=1e-3)
+    for stage in pipeline.stages:
+        stage.noise_v2 = 1e-6
+    quiet = pipeline.noiseless()
+    assert quiet.front.noise_v2 == 0 and quiet.front.offset == 1e-3
+    assert all(stage.noise_v2 == 0 for stage in quiet.stages)
+    assert pipeline.front.noise_v2 == 1e-6
+
+
+def test_a_front_offset_of_one_lsb_moves_the_codes_by_one():
+    v = inputs_off_edges(20000)
+    v = v[np.abs(v) < 0.9 * model.VREF]
+    pipeline = model.Pipeline.ideal()
+    pipeline.front = model.SampleHold(offset=LSB)
+    assert np.array_equal(pipeline.convert(v).codes, decode.ideal_code(v) + 1)

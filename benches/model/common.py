@@ -128,3 +128,18 @@ def stage_sizes(cells=CELLS):
     for index, cell in enumerate(order):
         sizes.setdefault(cell, (following[index + 1], following[index + 2]))
     return {cell: {"load": load, "next": after} for cell, (load, after) in sizes.items()}
+
+
+def front_cell(cells=CELLS):
+    """The cell that drives the first stage's inputs in cells/astpipe.sp, or None when the first stage
+    samples the converter's input pins itself."""
+    top = subcircuits(os.path.join(cells, "astpipe.sp"))["astpipe"][1]
+    first = [nodes[:2] for name, nodes, _, _ in top if name == "xs1"]
+    if len(first) != 1:
+        raise ValueError("astpipe places no single first stage xs1")
+    if first[0] == ["inp", "inn"]:
+        return None
+    drivers = [(name, model) for name, nodes, model, _ in top if name != "xs1" and nodes[2:4] == first[0]]
+    if len(drivers) != 1:
+        raise ValueError(f"{len(drivers)} instances drive the first stage's inputs {' '.join(first[0])}, not one")
+    return drivers[0][1]

@@ -3,8 +3,8 @@ import os
 
 import numpy as np
 
-from . import amplifier, capacitors, clkgen, comparators, dac, reference, settle, tracking
-from .common import environment, stage_cells, stage_sizes
+from . import amplifier, capacitors, clkgen, comparators, dac, reference, settle, sha, tracking
+from .common import environment, front_cell, stage_cells, stage_sizes
 
 
 def settling_parameters(steps, phases):
@@ -25,13 +25,16 @@ def measure(folder, tighten=1):
     """Block parameters of the error model at the run's corner and seed, in SI units.
 
     Every stage takes the settling, gain, noise and DAC parameters of its own mdac cell, measured on
-    the first stage of that size driving its own next stage. The decks go into folder. tighten
+    the first stage of that size driving its own next stage, and the sample-and-hold its gain curve,
+    offset, settling and noise, driving the first stage. The decks go into folder. tighten
     divides every deck's reltol, for the tolerance check. The noise figures are .noise estimates
     around operating points pinned to the settled transient, since ngspice has no periodic noise
     analysis.
     """
     header, netlist, vdd, temperature = environment()
     cells, sizes = stage_cells(), stage_sizes()
+    if front_cell() != "sha":
+        raise ValueError(f"the first stage is driven by {front_cell()}, and the model's decks need the sample-and-hold sha")
     cpu = {}
     stages, cpu["capacitors"] = capacitors.stage_capacitors(folder, header, netlist, cells)
     steps, states, cpu["settle"] = settle.settle(folder, header, netlist, sizes, reltol=1e-4 / tighten)
@@ -47,9 +50,14 @@ def measure(folder, tighten=1):
     offsets, cpu["comparators"] = comparators.comparator_offsets(folder, header, netlist, reltol=1e-3 / tighten)
     delivered, cpu["reference"] = reference.reference(folder, header, netlist, reltol=1e-4 / tighten)
     track, cpu["tracking"] = tracking.tracking(folder, header, netlist, reltol=1e-6 / tighten)
-    return {"stages": stages, "stage_cells": cells, "sizes": blocks, "reference": delivered, "noise_poly": poly,
-            "comparators": offsets, "tracking": track, "temperature": temperature, "cpu_decks": cpu,
-            "cpu_s": float(sum(cpu.values()))}
+    held, sha_cpu = sha.sha(folder, header, netlist, vdd, cells[0], sizes[cells[0]]["load"], reltol=1e-5 / tighten)
+    cpu.update(sha_cpu)
+    # the sample-and-hold holds during p1, and the first stage stops sampling it at the fall of p1e
+    steps = held.pop("steps")
+    held["settling"] = dict(settling_parameters(steps, phases), amplify=phases[1])
+    return {"stages": stages, "stage_cells": cells, "sizes": blocks, "sha": held, "reference": delivered,
+            "noise_poly": poly, "comparators": offsets, "tracking": track, "temperature": temperature,
+            "cpu_decks": cpu, "cpu_s": float(sum(cpu.values()))}
 
 
 def scalars(tree, prefix=""):

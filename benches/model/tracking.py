@@ -29,8 +29,8 @@ def lags(time, pin, held, slope=SLOPE, levels=LEVELS):
 
 
 def tracking(folder, header, netlist, reltol=1e-5):
-    """Delay of the differential charge held on the first stage's capacitors behind its input pins, by
-    input level, with every switch on the bottom plates in place."""
+    """Delay of the differential charge on the hold capacitors of the sample-and-hold behind its input
+    pins, by input level, with every switch on the bottom plates in place."""
     rise = LEAD
     top = rise + (HIGH - LOW) / SLOPE
     fall = top + (HIGH - LOW) / SLOPE

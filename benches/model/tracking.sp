@@ -1,4 +1,4 @@
-tracking of a fast differential input by the first stage's sampling network
+tracking of a fast differential input by the sampling network of the sample-and-hold
 
 .include {{header}}
 .include {{netlist}}
@@ -9,21 +9,13 @@ ibias 0 ibias 10u
 rbias ibias 0 1meg
 cbias ibias 0 1p
 
-* references through the package, with the converter's own decoupling
-vrefpsrc vrefpsrc 0 1.2
-rrefp vrefpsrc vrefpl 5
-lrefp vrefpl vrefp 2n
-vrefnsrc vrefnsrc 0 0.6
-rrefn vrefnsrc vrefnl 5
-lrefn vrefnl vrefn 2n
+* common mode through the package, with the converter's own decoupling
 vcmsrc vcmsrc 0 0.9
 rcm vcmsrc vcml 5
 lcm vcml vcm 2n
-xdrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-xdrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 
-* held in the sampling phase, every reference switch open
+* held in the track phase, the feedback switches open
 vps ps 0 {vdd}
 vpsb psb 0 0
 vpa pa 0 0
@@ -35,18 +27,19 @@ vinn innsrc 0 pwl(0 {0.9-{{low}}/2} {{rise}} {0.9-{{low}}/2} {{top}} {0.9-{{high
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
-* device, the drawn first stage with every switch that loads its bottom plates
+* device, the sample-and-hold with every switch that loads its bottom plates, its outputs on the
+* first stage's capacitors
 xbias ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-xs1 inp inn o1p o1n vrefp vrefn vcm vcmi 0 vdd 0 vdd 0 vdd ps psb ps psb pa pab vbp vbpc vbnc vbn vdd 0 mdac
-xnextp o1p vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xnextn o1n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xsha inp inn shap shan vcm vcmi ps psb ps psb pa pab vbp vbpc vbnc vbn vdd 0 sha
+xloadp shap vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xloadn shan vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * a head start for the bias lines and the common-mode loop
 .ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
-.ic v(xs1.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9 v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
+.ic v(xsha.cmfb)=0.8 v(shap)=0.9 v(shan)=0.9 v(vcm)=0.9 v(vdd)={vdd}
 
 * probes
-.save v(inp) v(inn) v(xs1.botsp) v(xs1.botfp) v(xs1.sump) v(xs1.botsn) v(xs1.botfn) v(xs1.sumn)
+.save v(inp) v(inn) v(xsha.botp) v(xsha.sump) v(xsha.botn) v(xsha.sumn)
 
 .options klu reltol={{reltol}}
 
@@ -54,7 +47,7 @@ xnextn o1n vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 tran 10p {{fall}} 0 10p uic
 let pin = v(inp) - v(inn)
-let held = (v(xs1.botsp) + v(xs1.botfp)) / 2 - v(xs1.sump) - (v(xs1.botsn) + v(xs1.botfn)) / 2 + v(xs1.sumn)
+let held = v(xsha.botp) - v(xsha.sump) - v(xsha.botn) + v(xsha.sumn)
 set wr_singlescale
 set wr_vecnames
 wrdata tracking.txt pin held
