@@ -93,14 +93,13 @@ def sine_sndr(pipeline, rng):
     return sinefit.sndr_db(time, codes, frequency), frequency
 
 
-def settle_comparison(pipeline, settling, block=None):
-    """The model's settling error 40 ns into the amplify phase for the simulated full-scale steps, of
-    the first stage or of the given block."""
-    stage = pipeline.stages[0] if block is None else block
+def settle_comparison(block, settling, delay=40e-9):
+    """The model's settling error delay into the phase for the simulated full-scale steps, of a stage or
+    the sample-and-hold."""
     out = {}
     for sign in ("pos", "neg"):
         final = settling["step_final"][sign]
-        out[sign] = abs(float(final - model.settle(final, settling["step_start"][sign], stage.tau, stage.slew, 40e-9)))
+        out[sign] = abs(float(final - model.settle(final, settling["step_start"][sign], block.tau, block.slew, delay)))
     return out
 
 
@@ -108,7 +107,8 @@ def sha_figures(front, sha):
     """The sample-and-hold's own figures: its noise at the input, settling, finite gain and offset."""
     noise, settling = sha["noise"], sha["settling"]
     error = np.abs(front.gain - 1)
-    settled = settle_comparison(None, settling, front)
+    settled = settle_comparison(front, settling)
+    read = settle_comparison(front, settling, front.amplify)
     return {"sha_noise_uv": 1e6 * np.sqrt(front.noise_v2),
             "sha_sampling_noise_uv": 1e6 * np.sqrt(noise["sampling"]),
             "sha_amplifier_noise_uv": 1e6 * np.sqrt(noise["amplifier"]),
@@ -120,7 +120,9 @@ def sha_figures(front, sha):
             "sha_loop_gain_min_db": -20 * np.log10(max(float(error.max()), 1e-9)),
             "sha_offset_mv": 1e3 * front.offset,
             "sha_settle_sim_mv": 1e3 * max(abs(value) for value in settling["step_error_40ns"].values()),
-            "sha_settle_model_mv": 1e3 * max(settled.values())}
+            "sha_settle_model_mv": 1e3 * max(settled.values()),
+            "sha_settle_read_sim_mv": 1e3 * max(abs(value) for value in settling["step_error_read"].values()),
+            "sha_settle_read_model_mv": 1e3 * max(read.values())}
 
 
 def ramp_deck(folder, root, count=COMPARE_CONVERSIONS):
@@ -221,7 +223,7 @@ def main(folder, root):
     first = pipeline.stages[0]
     cells = params["stage_cells"]
     settling = params["sizes"][cells[0]]["settling"]
-    settled = settle_comparison(pipeline, settling)
+    settled = settle_comparison(pipeline.stages[0], settling)
     figures = {
         "sndr_db": sndr,
         "sndr_noiseless_db": sndr_quiet,

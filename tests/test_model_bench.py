@@ -223,7 +223,7 @@ def test_settling_comparison_hand_computed():
     settling = {"step_final": {"pos": 0.6, "neg": -0.5}, "step_start": {"pos": -0.3, "neg": 0.2}}
     # steps of 0.9 and 0.7 V slew down to 0.4 V (slew times tau) in 5 and 3 ns, then decay for the
     # rest of the 40 ns
-    result = model_bench.settle_comparison(pipeline, settling)
+    result = model_bench.settle_comparison(pipeline.stages[0], settling)
     assert result["pos"] == pytest.approx(0.4 * np.exp(-35 / 4), rel=1e-9)
     assert result["neg"] == pytest.approx(0.4 * np.exp(-37 / 4), rel=1e-9)
 
@@ -233,7 +233,7 @@ def test_settling_comparison_counts_the_step_from_its_start():
     pipeline.stages[0].tau, pipeline.stages[0].slew, pipeline.stages[0].amplify = 4e-9, 100e6, 44e-9
     # a start on the same side as the final value leaves a step of 0.3 V with no slewing
     settling = {"step_final": {"pos": 0.6, "neg": -0.6}, "step_start": {"pos": 0.3, "neg": -0.3}}
-    result = model_bench.settle_comparison(pipeline, settling)
+    result = model_bench.settle_comparison(pipeline.stages[0], settling)
     assert result["pos"] == pytest.approx(0.3 * np.exp(-10), rel=1e-9)
     assert result["neg"] == pytest.approx(0.3 * np.exp(-10), rel=1e-9)
 
@@ -246,7 +246,8 @@ def sha_blocks():
         blocks = json.load(handle)["blocks"]
     sha = {"gain": {"level": [-0.6, -0.3, 0.3, 0.6], "gain": [0.999, 0.9995, 0.9995, 0.999]}, "offset": 1e-4,
            "settling": {"tau": 3e-9, "slew": 60e6, "amplify": 47e-9, "step_error_40ns": {"pos": 2e-4, "neg": -1e-4},
-                        "step_final": {"pos": 0.6, "neg": -0.6}, "step_start": {"pos": -0.2, "neg": 0.2}},
+                        "step_final": {"pos": 0.6, "neg": -0.6}, "step_start": {"pos": -0.2, "neg": 0.2},
+                        "step_error_read": {"pos": 1e-4, "neg": -0.5e-4}},
            "noise": {"sampling": 5e-9, "amplifier": 4e-8, "capacitance": 1e-12, "top_plate": 1.2e-13}}
     return dict(blocks, sha=sha)
 
@@ -265,6 +266,9 @@ def test_sha_block_parameters_make_the_front_stage():
     assert figures["sha_settle_sim_mv"] == pytest.approx(0.2) and figures["sha_offset_mv"] == pytest.approx(0.1)
     # 0.8 V from -0.2 V slews down to 0.18 V in 10.33 ns, then decays for the rest of 40 ns
     assert figures["sha_settle_model_mv"] == pytest.approx(1e3 * 0.18 * np.exp(-(40e-9 - 0.62 / 60e6) / 3e-9))
+    # and at the fall of p1e, 47 ns into the hold
+    assert figures["sha_settle_read_sim_mv"] == pytest.approx(0.1)
+    assert figures["sha_settle_read_model_mv"] == pytest.approx(1e3 * 0.18 * np.exp(-(47e-9 - 0.62 / 60e6) / 3e-9))
 
 
 def test_stored_blocks_without_a_sha_model_the_converter_without_one():
@@ -366,7 +370,8 @@ def test_sha_steps_known_answer(tmp_path, monkeypatch):
     monkeypatch.setattr(sha, "run_deck", lambda folder, name, text: ("", 1.5))
     monkeypatch.setattr(sha, "next_load", lambda netlist, cell, node_p, node_n: [])
     cycles = synthetic_sha_run(tmp_path)
-    steps, offset, curve, states, cpu = sha.sha_steps(str(tmp_path), "header.spice", "cells.spice", 1.8, "mdac", "mdac_half")
+    steps, offset, curve, states, cpu = sha.sha_steps(str(tmp_path), "header.spice", "cells.spice", 1.8, "mdac", "mdac_half",
+                                                      45e-9)
     assert cpu == 1.5 and offset == pytest.approx(1e-4, abs=1e-9)
     assert curve["level"] == [-0.6, -0.4, -0.2, 0.2, 0.4, 0.6]
     expected = [0.9999 - 0.0009 * (level / 0.6) ** 2 for level in curve["level"]]
@@ -376,6 +381,7 @@ def test_sha_steps_known_answer(tmp_path, monkeypatch):
         assert step["tau"] == pytest.approx(3e-9, rel=0.02) and step["slew"] == pytest.approx(60e6, rel=0.02)
         assert step["start"] == pytest.approx(-sign * 0.2, abs=1e-3) and step["final"] == pytest.approx(sign * 0.5994 + 1e-4, abs=1e-6)
         assert abs(step["error"]) == pytest.approx(0.18 * np.exp(-(40e-9 - 0.62 / 60e6) / 3e-9), rel=0.05)
+        assert abs(step["read_error"]) == pytest.approx(0.18 * np.exp(-(45e-9 - 0.62 / 60e6) / 3e-9), rel=0.05)
     assert states["hold"]["sump"] == pytest.approx(0.6) and states["track"]["loadcontrol"] == pytest.approx(1.1)
 
 

@@ -50,12 +50,14 @@ def measure(folder, tighten=1):
     offsets, cpu["comparators"] = comparators.comparator_offsets(folder, header, netlist, reltol=1e-3 / tighten)
     delivered, cpu["reference"] = reference.reference(folder, header, netlist, reltol=1e-4 / tighten)
     track, cpu["tracking"] = tracking.tracking(folder, header, netlist, reltol=1e-6 / tighten)
-    held, sha_cpu = sha.sha(folder, header, netlist, vdd, cells[0], sizes[cells[0]]["load"], reltol=1e-5 / tighten)
-    cpu.update(sha_cpu)
     # the sample-and-hold holds during p1, and the first stage stops sampling it at the fall of p1e
-    steps = held.pop("steps")
-    held["settling"] = dict(settling_parameters(steps, phases), amplify=phases[1])
-    return {"stages": stages, "stage_cells": cells, "sizes": blocks, "sha": held, "reference": delivered,
+    front, sha_cpu = sha.sha(folder, header, netlist, vdd, cells[0], sizes[cells[0]]["load"], phases[1],
+                             reltol=1e-5 / tighten)
+    cpu.update(sha_cpu)
+    steps = front.pop("steps")
+    front["settling"] = dict(settling_parameters(steps, phases), amplify=phases[1],
+                             step_error_read={case: step["read_error"] for case, step in steps.items()})
+    return {"stages": stages, "stage_cells": cells, "sizes": blocks, "sha": front, "reference": delivered,
             "noise_poly": poly, "comparators": offsets, "tracking": track, "temperature": temperature,
             "cpu_decks": cpu, "cpu_s": float(sum(cpu.values()))}
 

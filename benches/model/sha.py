@@ -97,9 +97,10 @@ def transfer(levels, finals):
     return offset, levels[others], gain
 
 
-def sha_steps(folder, header, netlist, vdd, first, second, reltol=1e-5):
-    """Gain curve, offset and full-scale steps of the sample-and-hold driving the first stage, and the
-    node voltages of its settled hold and track states at zero input."""
+def sha_steps(folder, header, netlist, vdd, first, second, read, reltol=1e-5):
+    """Gain curve, offset and full-scale steps of the sample-and-hold driving the first stage, each step
+    with its error where the first stage stops sampling, read after the hold phase rises, and the node
+    voltages of its settled hold and track states at zero input."""
     cycles = schedule()
     last = cycles[-1]
     values = {"header": header, "netlist": netlist, "reltol": reltol, "first": first,
@@ -108,8 +109,11 @@ def sha_steps(folder, header, netlist, vdd, first, second, reltol=1e-5):
     _, cpu = run_deck(folder, "sha", fill("sha.sp", values))
     wave = read_wave(folder, "sha.txt", ("hold", "held", *NODES))
     time = wave["time"]
-    steps = {case: step_response(time, hold_window(time, wave["hold"], cycles[index]), wave["held"])
-             for case, index in STEPS.items()}
+    steps = {}
+    for case, index in STEPS.items():
+        phase = hold_window(time, wave["hold"], cycles[index])
+        steps[case] = dict(step_response(time, phase, wave["held"]),
+                           read_error=step_response(time, phase, wave["held"], delay=read)["error"])
     held = [cycle for cycle in cycles if cycle["held"] is not None and cycle["hold"] > TRACK]
     finals = [hold_final(time, hold_window(time, wave["hold"], cycle), wave["held"]) for cycle in held]
     offset, levels, gain = transfer([cycle["held"] for cycle in held], finals)
@@ -149,10 +153,10 @@ def sha_noise(folder, header, netlist, first, second, states, reltol=1e-7):
             "capacitance": node * ratio, "top_plate": node * (1 - ratio)}, cpu
 
 
-def sha(folder, header, netlist, vdd, first, second, reltol=1e-5):
+def sha(folder, header, netlist, vdd, first, second, read, reltol=1e-5):
     """Block parameters of the sample-and-hold: gain curve, offset, settling from both full-scale steps,
     and noise, with the CPU seconds of its two decks."""
-    steps, offset, curve, states, cpu_steps = sha_steps(folder, header, netlist, vdd, first, second, reltol)
+    steps, offset, curve, states, cpu_steps = sha_steps(folder, header, netlist, vdd, first, second, read, reltol)
     noise, cpu_noise = sha_noise(folder, header, netlist, first, second, states, reltol=1e-7)
     return {"gain": curve, "offset": offset, "steps": steps, "noise": noise, "states": states}, \
         {"sha": cpu_steps, "sha_noise": cpu_noise}
