@@ -369,6 +369,7 @@ def test_sha_steps_known_answer(tmp_path, monkeypatch):
 
     monkeypatch.setattr(sha, "run_deck", lambda folder, name, text: ("", 1.5))
     monkeypatch.setattr(sha, "next_load", lambda netlist, cell, node_p, node_n: [])
+    monkeypatch.setattr(sha, "sha_nodes", lambda netlist: {name: f"xsha.{name}" for name in ("sump", "sumn", "botp", "botn", "cmfb")})
     cycles = synthetic_sha_run(tmp_path)
     steps, offset, curve, states, cpu = sha.sha_steps(str(tmp_path), "header.spice", "cells.spice", 1.8, "mdac", "mdac_half",
                                                       45e-9)
@@ -414,6 +415,7 @@ def test_sha_noise_known_answer(tmp_path, monkeypatch):
 
     monkeypatch.setattr(sha, "run_deck", lambda folder, name, text: (NOISE_LOG, 2.5))
     monkeypatch.setattr(sha, "next_load", lambda netlist, cell, node_p, node_n: [])
+    monkeypatch.setattr(sha, "sha_nodes", lambda netlist: {name: f"xsha.{name}" for name in ("sump", "sumn", "botp", "botn", "cmfb")})
     states = {state: {name: 0.5 for name in sha.NODES} for state in ("hold", "track")}
     noise, cpu = sha.sha_noise(str(tmp_path), "header.spice", "cells.spice", "mdac", "mdac_half", states)
     assert cpu == 2.5
@@ -428,6 +430,47 @@ def test_sha_noise_with_a_missing_or_wrong_section_fails(tmp_path, monkeypatch, 
 
     monkeypatch.setattr(sha, "run_deck", lambda folder, name, text: (log, 2.5))
     monkeypatch.setattr(sha, "next_load", lambda netlist, cell, node_p, node_n: [])
+    monkeypatch.setattr(sha, "sha_nodes", lambda netlist: {name: f"xsha.{name}" for name in ("sump", "sumn", "botp", "botn", "cmfb")})
     states = {state: {name: 0.5 for name in sha.NODES} for state in ("hold", "track")}
     with pytest.raises(ValueError):
         sha.sha_noise(str(tmp_path), "header.spice", "cells.spice", "mdac", "mdac_half", states)
+
+
+NESTED_SHA = """.subckt sha_network inp inn sump sumn outp outn cmfb vcm vcmi ps psb pse pseb pa pab vbn vdd vss
+xcp1 sump botp sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcp2 botp sump sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xcn1 sumn botn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xhold1 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xinp1 inp botp ps psb vdd vss tgate wn=15 wp=70
+.ends sha_network
+.subckt sha inp inn outp outn vcm vcmi ps psb pse pseb pa pab vbp vbpc vbnc vbn vdd vss
+xnetwork inp inn sump sumn outp outn cmfb vcm vcmi ps psb pse pseb pa pab vbn vdd vss sha_network
+xota sumn sump outp outn cmfb vbp vbpc vbnc vbn vdd vss ota_sha
+.ends sha
+"""
+
+
+def test_sha_nodes_follow_the_cell_through_its_hierarchy(tmp_path):
+    from benches.model import common, sha
+
+    flat = sha.sha_nodes(f"{common.CELLS}/sha.sp")
+    assert flat == {"sump": "xsha.sump", "sumn": "xsha.sumn", "cmfb": "xsha.cmfb", "botp": "xsha.botp", "botn": "xsha.botn"}
+    path = tmp_path / "cells.spice"
+    path.write_text(NESTED_SHA)
+    nested = sha.sha_nodes(str(path))
+    assert nested == {"sump": "xsha.sump", "sumn": "xsha.sumn", "cmfb": "xsha.cmfb",
+                      "botp": "xsha.xnetwork.botp", "botn": "xsha.xnetwork.botn"}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("xcp2 botp sump", "xcp2 botq sump"),
+    lambda text: text.replace("xota sumn", "xamp sumn").replace("ota_sha", "amplifier"),
+    lambda text: text.replace(".subckt sha inp", ".subckt hold inp").replace(".ends sha\n", ".ends hold\n"),
+])
+def test_sha_nodes_that_are_not_single_fail(tmp_path, edit):
+    from benches.model import sha
+
+    path = tmp_path / "cells.spice"
+    path.write_text(edit(NESTED_SHA))
+    with pytest.raises(ValueError):
+        sha.sha_nodes(str(path))

@@ -3,7 +3,8 @@ import numpy as np
 from astpipe.settling import amplify_window
 
 from .amplifier import integrated_noise, noise_sections
-from .common import fill, read_wave, run_deck
+from .capacitors import MIM
+from .common import fill, read_wave, run_deck, subcircuits
 from .dac import pulses
 from .settle import next_load, step_response
 
@@ -16,6 +17,39 @@ STEPS = {"pos": 2, "neg": 3}
 TRACK = 50e-9
 EDGE = 0.5e-9
 NODES = ("outp", "outn", "sump", "sumn", "control", "loadp", "loadn", "loadcontrol")
+
+
+def leaves(definitions, cell, nets, prefix):
+    """Model and nets of every leaf instance inside cell, each net named as a deck sees it."""
+    ports, instances, _ = definitions[cell]
+    for name, nodes, model, _ in instances:
+        mapped = [nets.get(node, f"{prefix}{node}") for node in nodes]
+        if model in definitions:
+            yield from leaves(definitions, model, dict(zip(definitions[model][0], mapped)), f"{prefix}{name}.")
+        else:
+            yield model, mapped
+
+
+def sha_nodes(netlist, instance="xsha", cell="sha"):
+    """Summing nodes, bottom plates and control node of the sample-and-hold placed as instance, from its
+    cell in the netlist: the summing nodes are its amplifier's inputs, the p side on the inverting one,
+    and each bottom plate is the far plate of every hold capacitor on its summing node."""
+    definitions = subcircuits(netlist)
+    if cell not in definitions:
+        raise ValueError(f"{netlist}: no {cell} subcircuit")
+    prefix = f"{instance}."
+    amplifiers = [nodes for name, nodes, model, _ in definitions[cell][1] if model.startswith("ota")]
+    if len(amplifiers) != 1:
+        raise ValueError(f"{cell}: {len(amplifiers)} amplifiers, not one")
+    sumn, sump, _, _, control = (f"{prefix}{node}" for node in amplifiers[0][:5])
+    found = {"sump": sump, "sumn": sumn, "cmfb": control}
+    plates = [nets for model, nets in leaves(definitions, cell, {}, prefix) if model == MIM]
+    for side, top in (("botp", sump), ("botn", sumn)):
+        far = {nets[1] if nets[0] == top else nets[0] for nets in plates if top in nets[:2]}
+        if len(far) != 1:
+            raise ValueError(f"{cell}: the capacitors on {top} reach {len(far)} nodes, not one bottom plate")
+        found[side] = far.pop()
+    return found
 
 
 def schedule(tracked=TRACKED, holds=HOLDS):
@@ -103,7 +137,7 @@ def sha_steps(folder, header, netlist, vdd, first, second, read, reltol=1e-5):
     voltages of its settled hold and track states at zero input."""
     cycles = schedule()
     last = cycles[-1]
-    values = {"header": header, "netlist": netlist, "reltol": reltol, "first": first,
+    values = {"header": header, "netlist": netlist, "reltol": reltol, "first": first, **sha_nodes(netlist),
               "next": "\n".join(next_load(netlist, second, "o1p", "o1n")), "sources": sources(cycles, vdd),
               "stop": f"{(last['start'] + last['hold']) * 1e9:.2f}n", **inputs(cycles)}
     _, cpu = run_deck(folder, "sha", fill("sha.sp", values))
@@ -132,7 +166,7 @@ def sha_noise(folder, header, netlist, first, second, states, reltol=1e-7):
     holds it, each a .noise or .ac estimate around operating points pinned to the settled transient."""
     hold, track = states["hold"], states["track"]
     vod = hold["outp"] - hold["outn"]
-    values = {"header": header, "netlist": netlist, "reltol": reltol, "first": first,
+    values = {"header": header, "netlist": netlist, "reltol": reltol, "first": first, **sha_nodes(netlist),
               "next": "\n".join(next_load(netlist, second, "o1p", "o1n")),
               "incm": f"{(hold['sump'] + hold['sumn']) / 2:.9f}",
               "inshift": f"{(hold['sump'] - hold['sumn'] - vod) / 2:.9f}",

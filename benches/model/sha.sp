@@ -49,10 +49,10 @@ ccmp2n o1n 0 20f
 * a head start for the bias lines and the common-mode loops
 .ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
 .ic v(vrefp)=1.2 v(vrefn)=0.6 v(vcm)=0.9 v(vdd)={vdd}
-.ic v(xsha.cmfb)=0.8 v(shap)=0.9 v(shan)=0.9 v(xs1.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9
+.ic v({{cmfb}})=0.8 v(shap)=0.9 v(shan)=0.9 v(xs1.cmfb)=0.8 v(o1p)=0.9 v(o1n)=0.9
 
 * probes
-.save v(p1) v(shap) v(shan) v(xsha.sump) v(xsha.sumn) v(xsha.cmfb) v(o1p) v(o1n) v(xs1.cmfb) v(vcmi)
+.save v(p1) v(shap) v(shan) v({{sump}}) v({{sumn}}) v({{cmfb}}) v(o1p) v(o1n) v(xs1.cmfb) v(vcmi)
 
 .options klu reltol={{reltol}}
 
@@ -65,9 +65,9 @@ let hold = v(p1)
 let held = v(shap) - v(shan)
 let outp = v(shap)
 let outn = v(shan)
-let sump = v(xsha.sump)
-let sumn = v(xsha.sumn)
-let control = v(xsha.cmfb)
+let sump = v({{sump}})
+let sumn = v({{sumn}})
+let control = v({{cmfb}})
 let loadp = v(o1p)
 let loadn = v(o1n)
 let loadcontrol = v(xs1.cmfb)

@@ -72,12 +72,12 @@ vincm incm 0 dc {{incm}}
 vinshift inshift 0 dc {{inshift}}
 eshp fixp 0 vol='v(incm) + v(inshift) + (v(shap) - v(shan) - v(diff)) / 2'
 eshn fixn 0 vol='v(incm) - v(inshift) - (v(shap) - v(shan) - v(diff)) / 2'
-rfixp fixp xsha.sump 1e8 noisy=0
-rfixn fixn xsha.sumn 1e8 noisy=0
+rfixp fixp {{sump}} 1e8 noisy=0
+rfixn fixn {{sumn}} 1e8 noisy=0
 vshcp shap fixcp dc {{shift}}
 vshcn shan fixcn dc {{shift}}
-rfixcp fixcp xsha.cmfb 2e8 noisy=0
-rfixcn fixcn xsha.cmfb 2e8 noisy=0
+rfixcp fixcp {{cmfb}} 2e8 noisy=0
+rfixcn fixcn {{cmfb}} 2e8 noisy=0
 vsh1p o1p fix1cp dc {{load_shift}}
 vsh1n o1n fix1cn dc {{load_shift}}
 rfix1cp fix1cp xs1.cmfb 2e8 noisy=0
@@ -86,9 +86,9 @@ rfix1cn fix1cn xs1.cmfb 2e8 noisy=0
 * charge that the top plates freeze over the hold capacitance, differential: the charge on the
 * capacitors, and that on the rest of the summing node, whose gain the control section sets from
 * the node's measured capacitance
-esample sampled plate vol='v(xsha.botp) - v(xsha.sump) - v(xsha.botn) + v(xsha.sumn)'
-eplate plate 0 xsha.sump xsha.sumn 0
-isum xsha.sumn xsha.sump dc 0 ac 0
+esample sampled plate vol='v({{botp}}) - v({{sump}}) - v({{botn}}) + v({{sumn}})'
+eplate plate 0 {{sump}} {{sumn}} 0
+isum {{sumn}} {{sump}} dc 0 ac 0
 
 * ngspice has no periodic noise analysis, so both noise figures are .noise estimates with the
 * switches held in one phase. KLU breaks .noise, so this deck runs on the sparse solver
@@ -121,12 +121,12 @@ alter @vinpsrc[acmag] = 0
 alter @isum[acmag] = 1
 echo "section plate"
 ac lin 1 10meg 10meg
-let node = 2 * imag(1 / (v(xsha.sump) - v(xsha.sumn))) / (2 * pi * real(frequency))
+let node = 2 * imag(1 / (v({{sump}}) - v({{sumn}}))) / (2 * pi * real(frequency))
 print node
 alter @isum[acmag] = 0
 alter @vinpsrc[acmag] = 1
 ac lin 1 10meg 10meg
-let ratio = real((v(xsha.sump) - v(xsha.sumn)) / (v(xsha.botp) - v(xsha.botn)))
+let ratio = real((v({{sump}}) - v({{sumn}})) / (v({{botp}}) - v({{botn}})))
 let plate = 1 - 1 / ratio
 alter eplate gain = $&plate
 print ratio

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .common import fill, read_wave, run_deck
+from .sha import sha_nodes
 
 LOW, HIGH = -0.7, 0.7
 SLOPE = 10e6
@@ -34,7 +35,7 @@ def tracking(folder, header, netlist, reltol=1e-5):
     rise = LEAD
     top = rise + (HIGH - LOW) / SLOPE
     fall = top + (HIGH - LOW) / SLOPE
-    values = {"header": header, "netlist": netlist, "low": LOW, "high": HIGH,
+    values = {"header": header, "netlist": netlist, **sha_nodes(netlist), "low": LOW, "high": HIGH,
               "rise": f"{rise:.6e}", "top": f"{top:.6e}", "fall": f"{fall:.6e}", "reltol": reltol}
     _, cpu = run_deck(folder, "tracking", fill("tracking.sp", values))
     wave = read_wave(folder, "tracking.txt", ("pin", "held"))

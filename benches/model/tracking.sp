@@ -36,10 +36,10 @@ xloadn shan vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * a head start for the bias lines and the common-mode loop
 .ic v(vcmi)=0.4 v(vbn)=0.77 v(vbnc)=0.78 v(vbp)=0.6 v(vbpc)=0.25
-.ic v(xsha.cmfb)=0.8 v(shap)=0.9 v(shan)=0.9 v(vcm)=0.9 v(vdd)={vdd}
+.ic v({{cmfb}})=0.8 v(shap)=0.9 v(shan)=0.9 v(vcm)=0.9 v(vdd)={vdd}
 
 * probes
-.save v(inp) v(inn) v(xsha.botp) v(xsha.sump) v(xsha.botn) v(xsha.sumn)
+.save v(inp) v(inn) v({{botp}}) v({{sump}}) v({{botn}}) v({{sumn}})
 
 .options klu reltol={{reltol}}
 
@@ -47,7 +47,7 @@ xloadn shan vcmi sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 set num_threads=1
 tran 10p {{fall}} 0 10p uic
 let pin = v(inp) - v(inn)
-let held = v(xsha.botp) - v(xsha.sump) - v(xsha.botn) + v(xsha.sumn)
+let held = v({{botp}}) - v({{sump}}) - v({{botn}}) + v({{sumn}})
 set wr_singlescale
 set wr_vecnames
 wrdata tracking.txt pin held
