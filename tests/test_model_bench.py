@@ -453,8 +453,9 @@ xota sumn sump outp outn cmfb vbp vbpc vbnc vbn vdd vss ota_sha
 def test_sha_nodes_follow_the_cell_through_its_hierarchy(tmp_path):
     from benches.model import common, sha
 
-    flat = sha.sha_nodes(f"{common.CELLS}/sha.sp")
-    assert flat == {"sump": "xsha.sump", "sumn": "xsha.sumn", "cmfb": "xsha.cmfb", "botp": "xsha.botp", "botn": "xsha.botn"}
+    cell = sha.sha_nodes(f"{common.CELLS}/sha.sp")
+    assert cell == {"sump": "xsha.sump", "sumn": "xsha.sumn", "cmfb": "xsha.cmfb",
+                    "botp": "xsha.xnetwork.botp", "botn": "xsha.xnetwork.botn"}
     path = tmp_path / "cells.spice"
     path.write_text(NESTED_SHA)
     nested = sha.sha_nodes(str(path))
