@@ -139,6 +139,10 @@ def ramp_deck(folder, root, count=COMPARE_CONVERSIONS):
         lines.append(line.replace("$ROOT", root))
     if sum(line == f".param conversions={count}" for line in lines) != 1:
         raise ValueError("the ramp bench has no single conversions parameter")
+    # ngspice runs on without a co-simulation model that it cannot load, and leaves the logic's codes empty
+    for model_file in re.findall(r'sim_args=\["([^"]+)"\]', "\n".join(lines)):
+        if not os.path.isfile(model_file):
+            raise FileNotFoundError(f"the ramp's logic model {model_file} is not built (make build/logic/align_cosim.vvp)")
     path = os.path.join(folder, "ramp.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

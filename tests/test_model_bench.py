@@ -475,3 +475,21 @@ def test_sha_nodes_that_are_not_single_fail(tmp_path, edit):
     path.write_text(edit(NESTED_SHA))
     with pytest.raises(ValueError):
         sha.sha_nodes(str(path))
+
+
+def test_ramp_deck_needs_the_built_logic_model(tmp_path, monkeypatch):
+    import shutil
+
+    root = tmp_path / "root"
+    (root / "benches").mkdir(parents=True)
+    shutil.copy(f"{ROOT}/benches/ramp.sp", root / "benches" / "ramp.sp")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(FileNotFoundError):
+        model_bench.ramp_deck(str(run), str(root))
+    (root / "build" / "logic").mkdir(parents=True)
+    (root / "build" / "logic" / "align_cosim.vvp").write_text("")
+    deck = open(model_bench.ramp_deck(str(run), str(root))).read()
+    assert ".param conversions=64" in deck and f'{root}/build/logic/align_cosim.vvp' in deck
