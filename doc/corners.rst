@@ -390,3 +390,38 @@ ss_hot, so four samples miss the row ramp_mismatch (2 LSB). Each miss is a const
 straight-line fit of the inner codes puts the offset at -11.5 to -1.1 LSB with the gain error
 within 0.13 %. The single-unit capacitors of stages 3 to 8 do not show as a gain or shape error at
 this size of sample. The miss is listed in ``signoff/pending`` (ramp_mismatch).
+
+Sample-and-hold (C8)
+--------------------
+
+Run C8 is ``signoff sim signoff/sweeps/crossed.toml ota_loop_sha settle_sha`` at all eight
+crossings (commit dce7554). ``make crossed`` runs ota_loop_sha, the sample-and-hold's shortest
+bench. Every row of the sample-and-hold holds at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst over the crossings
+   * - phase margin
+     - 55 deg
+     - 84.3 (ff_hot_lowv_plow)
+   * - common-mode margin
+     - 45 deg
+     - 64.3 (fs_cold)
+   * - booster margin
+     - 60 deg
+     - 64.4 (fs_cold)
+   * - booster ratio
+     - 2
+     - 2.47 (ss_cold_plow)
+   * - settled output common mode
+     - 10 mV
+     - 3.24 (ss_hot_plow)
+   * - held output at 40 ns into p1
+     - 0.8 mV
+     - 0.503 (fs_hot)
+
+The held output settles worst where the devices are fast and hot (0.42 mV at ff_hot_lowv_phigh,
+0.50 mV at fs_hot, under 0.14 mV at every other crossing).
