@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 concrete cases through it at the locked corners. A second reading of the plan and the
 specification added the cases S1 to S4, a review of the converter as built added R10 to
 R15, and a review of the drawn converter, with an audit of its measurement code, added R16 to
-R25 and R31, and the plan of the scaled stages added R26 to R30 and R32. The table keeps every
+R25 and R31, and the plan of the scaled stages and the sample-and-hold added R26 to R30 and
+R32. The table keeps every
 finding that held, with the fix that the design carries and the bench or row that covers it.
 
 .. list-table::
@@ -93,9 +94,11 @@ finding that held, with the fix that the design carries and the bench or row tha
      - The settling row asks for the extracted MDAC, but the configuration of kind models only
        simulates the schematic, so layout capacitance could take it past 0.8 mV unseen.
      - release risk
-     - The drawn mdac has its own configuration of kind analog with the settle bench at all four
-       corners on its extracted netlist, and every stage of the converter simulates that netlist.
-     - ``signoff/mdac.toml``, row ``settling`` on the extracted netlist
+     - The drawn mdac and mdac_quarter each have a configuration of kind analog with their settle
+       bench at all four corners on the extracted netlist, and stage 1 and stages 3 to 8 of the
+       converter simulate those netlists.
+     - ``signoff/mdac.toml`` and ``signoff/mdac_quarter.toml``, row ``settling`` on each extracted
+       netlist
    * - S4
      - Stage 8 drives only the flash, so its OTA sees about a third of the load that ota_loop
        measures and can ring with little margin.
@@ -104,7 +107,7 @@ finding that held, with the fix that the design carries and the bench or row tha
      - astpipe level; ota_loop measures the load that every stage now has
    * - R10
      - The planted circuit fault edited the amplifier's wiring estimates, which leave the cell once
-       it is drawn, and with mdac's layout key every stage simulates the extracted netlist, so no
+       it is drawn, and with mdac's layout key stage 1 simulates the extracted netlist, so no
        schematic edit inside mdac moves a figure.
      - blocks CI
      - Circuit faults are planted in cells that stay schematic or in the layout script. The
@@ -249,17 +252,25 @@ finding that held, with the fix that the design carries and the bench or row tha
        ``_half`` and ``_quarter`` rows at the four corners
    * - R27
      - Lighter loads speed up the main loops and not the boosters: stage 1 driving a half stage 2
-       put its booster ratio at 1.37 at ss_cold.
+       put its booster ratio at 1.37 at ss_cold, and a stage-1 amplifier as a flip-around
+       sample-and-hold was expected near 1.13.
      - fails booster_unity_ratio
      - Stage 1 runs at half its current with its booster loops drawn one to a row and is redrawn;
-       the scaled amplifiers' tails and pairs are set for the ratio in their own loads.
-     - ``booster_unity_ratio`` and its ``_half`` and ``_quarter`` rows; ``make crossed``
+       the scaled amplifiers' tails and pairs are set for the ratio in their own loads, measured
+       with the drawn quarter stage's input wiring on them. The sample-and-hold's amplifier is
+       stage 1's with every device doubled, against its hold load and stage 1: its loop crosses
+       unity at 35 to 51 MHz and its slower booster at 110 to 150 MHz (ratio 2.85 at ss_cold,
+       run H1, and at least 2.47 over the crossings, run C8).
+     - ``booster_unity_ratio`` and its ``_half``, ``_quarter`` and ``_sha`` rows; ``make crossed``
    * - R28
-     - Stage 1's amplifier noise was to fall with a pair sized for a feedback factor near 0.4.
+     - Stage 1's amplifier noise was to fall with a pair sized for a feedback factor near 0.4, and
+       the sample-and-hold's amplifier noise reaches the input undivided.
      - costs the stretch row
      - The pair is 128/0.35 um (feedback factor 0.42 at tt). The .noise estimate falls by 8 %
-       only, since the folding sinks make most of the noise, and the stretch row stays unmet at
-       ss_cold and ss_hot.
+       only, since the folding sinks make most of the noise. The sample-and-hold's amplifier is
+       doubled at the same density against ten MIM units between its outputs, which brings its
+       noise from 5.4e-8 to 3.3e-8 V2 at tt (.noise estimates, run H1), below stage 1's 4.5e-8 V2,
+       but the stretch row stays unmet at every corner.
      - rows ``sndr`` and ``sndr_stretch`` from the model with each size's own noise;
        ``signoff/pending``
    * - R29
@@ -273,7 +284,7 @@ finding that held, with the fix that the design carries and the bench or row tha
        the ramp.
      - fails a row at the next step
      - One row of at most 6 mW for the whole converter, with the power of each block group
-       printed from the same run.
+       printed from the same run. The sample-and-hold has its own supply meter and group.
      - row ``power_budget`` and the group figures of the compare run
    * - R31
      - A fast sine on transistors at ss_cold came out about 2 dB below the model, which left out
