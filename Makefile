@@ -68,23 +68,30 @@ $(COSIM): rtl/align.sv benches/align_cosim.sv
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -s align_cosim -o $@ $^
 
-# the drawn first-stage mdac, with klayout's python module
+# the drawn mdac cells, the first stage's and the quarter one of stages 3 to 8, with klayout's python module
 layout:
 	$(LAYOUT_PYTHON) layout/mdac.py build/layout/mdac.gds
+	$(LAYOUT_PYTHON) layout/mdac.py build/layout/mdac_quarter.gds
 
 # magic's netlist has one instance a finger; folding identical fingers into one instance with m
 # gives the same figures in about a third of the simulation time. the wiring includes of
-# ota_gain, ota_loop and switch_ron are written from the folded netlist
+# ota_gain, ota_loop and switch_ron are written from the folded netlists
 extract: layout $(VENV)/done
 	$(WITH_VENV) signoff extract signoff/mdac.toml mdac -D extracted= --to build/extracted/magic
+	$(WITH_VENV) signoff extract signoff/mdac_quarter.toml mdac_quarter -D extracted= --to build/extracted/magic
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac.spice build/extracted/mdac_folded.spice
-	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc build/extracted/mdac_folded.spice \
-		$(addprefix cells/,mdac_half.sp mdac_quarter.sp ota_half.sp ota_quarter.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
+	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac_quarter.spice build/extracted/mdac_quarter_folded.spice
+	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc \
+		build/extracted/mdac_folded.spice build/extracted/mdac_quarter_folded.spice \
+		$(addprefix cells/,mdac_half.sp ota_half.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
 		build/extracted/mdac_wiring.param
+	$(PYTHON) -m astpipe.wiring build/extracted/mdac_quarter_folded.spice build/extracted/mdac_quarter_wiring.inc \
+		build/extracted/mdac_quarter_wiring.param mdac_quarter
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac_quarter.gds doc/mdac_quarter_layout.png
 
 # the transistor sine codes at tt and ss_cold that tests/test_model_sine.py compares, copied from
 # the sine runs of a sign-off run, and the model's block parameters at both, without mismatch

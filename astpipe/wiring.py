@@ -10,7 +10,7 @@ from .fingers import logical_lines
 GROUND = "vss"
 NAME = re.compile(r"[a-z][a-z0-9]*(_[a-z0-9]+)*")
 
-# the mdac's ports under the benches' node names for the first stage
+# an mdac's ports under the benches' node names for the stage under test
 PORTS = {"inp": "inp", "inn": "inn", "outp": "o1p", "outn": "o1n",
          "dp": "dp1", "dpb": "dp1b", "dz": "dz1", "dzb": "dz1b", "dn": "dn1", "dnb": "dn1b",
          "ps": "p1", "psb": "p1b", "pse": "p1e", "pseb": "p1eb", "pa": "p2", "pab": "p2b"}
@@ -94,7 +94,7 @@ def check_schematic(nets, ports, cells, cell="mdac"):
 
 
 def bench_node(net, ports):
-    """The node name that the benches give a net of the extracted first stage."""
+    """The node name that the benches give a net of the extracted stage under test."""
     if net in ports:
         if net in SHARED:
             return net
@@ -125,25 +125,25 @@ def parameter_lines(totals):
     return [f".param wiring_{net} = {totals[net] * 1e15:.2f}f" for net in sorted(totals) if net != GROUND]
 
 
-def write(netlist, first, parameters, cells=None):
+def write(netlist, first, parameters, cell="mdac", cells=None):
     # a failed run must leave no include behind from an earlier layout
     for path in (first, parameters):
         if os.path.exists(path):
             os.remove(path)
-    ports, totals = net_wiring(netlist)
-    check_schematic(totals, ports, cells if cells is not None else schematic_cells())
+    ports, totals = net_wiring(netlist, cell)
+    check_schematic(totals, ports, cells if cells is not None else schematic_cells(), cell)
     missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS]
     if missing:
         raise ValueError(f"{netlist}: ports {', '.join(missing)} have no node in the benches")
     with open(first, "w") as handle:
-        handle.write("* wiring of the extracted mdac as the first stage, each net's capacitance summed as if to ground\n")
+        handle.write(f"* wiring of the extracted {cell} as the stage under test, each net's capacitance summed as if to ground\n")
         handle.write("\n".join(include_lines(ports, totals)) + "\n")
     with open(parameters, "w") as handle:
-        handle.write("* wiring of each net of the extracted mdac, summed as if to ground, under its extracted name\n")
+        handle.write(f"* wiring of each net of the extracted {cell}, summed as if to ground, under its extracted name\n")
         handle.write("\n".join(parameter_lines(totals)) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python -m astpipe.wiring NETLIST INCLUDE PARAMETERS")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: python -m astpipe.wiring NETLIST INCLUDE PARAMETERS [CELL]")
     write(*sys.argv[1:])

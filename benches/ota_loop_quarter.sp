@@ -8,4 +8,7 @@ open-loop margins of a quarter amplifier, differential, common mode and boosters
 xota gaten gatep o1p o1n cmfb vbp vbpc vbnc vbn vdd 0 ota_quarter
 xota2 sumn2 sump2 o2p o2n cmfb2 vbp vbpc vbnc vbn vdd 0 ota_quarter
 
+* wiring of the quarter stage from the extracted netlist, written by make extract
+.include ../build/extracted/mdac_quarter_wiring.inc
+
 .end

@@ -23,6 +23,9 @@ ARRAY = ["ABCD", "CDAB", "BADC", "DCBA"]
 ARRAY_NETS = {"A": "botsp", "B": "botfp", "C": "botsn", "D": "botfn"}
 ARRAY_TOP = {"A": "sump", "B": "sump", "C": "sumn", "D": "sumn"}
 
+# the quarter stage's one unit a capacitor, each side's Cs and Cf on a diagonal
+ARRAY_QUARTER = ["AC", "DB"]
+
 # ota devices: name, model, w, l, drain, gate, source, body, row, position
 # position < 0 is left of the centre line, > 0 its mirror image on the right
 # each booster loop sits in one row with its cascode, pmos and nmos mixed, so that its shift and
@@ -58,6 +61,59 @@ OTA = [
     ("xdpn", "pfet_01v8", 10, 0.5, "shpn", "shpn", "loadn", "vdd", 1, 5),
     ("xln", "pfet_01v8", 56, 1, "loadn", "vbp", "vdd", "vdd", 1, 6),
 ]
+
+# the quarter amplifier: stacked current sources as two devices each, the booster compensation
+# capacitors in their booster's row beside the cascode they drive
+OTA_QUARTER = [
+    ("xsfp", "nfet_01v8", 9.5, 1, "foldp", "vbn", "vss", "vss", 0, -10),
+    ("xscp", "nfet_01v8", 9.5, 1, "foldp", "cmfb", "vss", "vss", 0, -9),
+    ("xdp", "nfet_01v8_lvt", 2, 0.5, "shiftp", "shiftp", "foldp", "vss", 0, -8),
+    ("xdsp1", "pfet_01v8", 2.5, 1, "dsp1", "vbp", "vdd", "vdd", 0, -7),
+    ("xdsp2", "pfet_01v8", 2.5, 1, "shiftp", "vbp", "dsp1", "vdd", 0, -6),
+    ("xbnp", "nfet_01v8", 0.5, 1.25, "gatep", "shiftp", "vss", "vss", 0, -5),
+    ("xblp1", "pfet_01v8", 10, 2, "blp1", "vbp", "vdd", "vdd", 0, -4),
+    ("xblp2", "pfet_01v8", 10, 2, "gatep", "vbp", "blp1", "vdd", 0, -3),
+    ("xccp", "cap_mim_m3_1", 2.2, 2.2, "gatep", "vss", "", "", 0, -2),
+    ("xcnp", "nfet_01v8", 10, 0.5, "outp", "gatep", "foldp", "vss", 0, -1),
+    ("xin", "pair", 26, 0.35, "foldn foldp", "sumn sump", "tail", "tail", 0, 0),
+    ("xcnn", "nfet_01v8", 10, 0.5, "outn", "gaten", "foldn", "vss", 0, 1),
+    ("xccn", "cap_mim_m3_1", 2.2, 2.2, "gaten", "vss", "", "", 0, 2),
+    ("xbln2", "pfet_01v8", 10, 2, "gaten", "vbp", "bln1", "vdd", 0, 3),
+    ("xbln1", "pfet_01v8", 10, 2, "bln1", "vbp", "vdd", "vdd", 0, 4),
+    ("xbnn", "nfet_01v8", 0.5, 1.25, "gaten", "shiftn", "vss", "vss", 0, 5),
+    ("xdsn2", "pfet_01v8", 2.5, 1, "shiftn", "vbp", "dsn1", "vdd", 0, 6),
+    ("xdsn1", "pfet_01v8", 2.5, 1, "dsn1", "vbp", "vdd", "vdd", 0, 7),
+    ("xdn", "nfet_01v8_lvt", 2, 0.5, "shiftn", "shiftn", "foldn", "vss", 0, 8),
+    ("xscn", "nfet_01v8", 9.5, 1, "foldn", "cmfb", "vss", "vss", 0, 9),
+    ("xsfn", "nfet_01v8", 9.5, 1, "foldn", "vbn", "vss", "vss", 0, 10),
+    ("xlp", "pfet_01v8", 28, 1, "loadp", "vbp", "vdd", "vdd", 1, -9),
+    ("xdpp", "pfet_01v8", 10, 0.5, "shpp", "shpp", "loadp", "vdd", 1, -8),
+    ("xdkp1", "nfet_01v8", 2, 1, "dkp1", "vbnc", "vss", "vss", 1, -7),
+    ("xdkp2", "nfet_01v8", 2, 1, "shpp", "vbnc", "dkp1", "vss", 1, -6),
+    ("xbpp", "pfet_01v8", 1, 0.55, "gpp", "shpp", "vdd", "vdd", 1, -5),
+    ("xbkp1", "nfet_01v8", 4, 1, "bkp1", "vbnc", "vss", "vss", 1, -4),
+    ("xbkp2", "nfet_01v8", 4, 1, "gpp", "vbnc", "bkp1", "vss", 1, -3),
+    ("xcpcp", "cap_mim_m3_1", 2.8, 2.8, "gpp", "vdd", "", "", 1, -2),
+    ("xcpp", "pfet_01v8", 28, 0.5, "outp", "gpp", "loadp", "vdd", 1, -1),
+    ("xtail", "pfet_01v8", 35.2, 1, "tail", "vbp", "vdd", "vdd", 1, 0),
+    ("xcpn", "pfet_01v8", 28, 0.5, "outn", "gpn", "loadn", "vdd", 1, 1),
+    ("xcpcn", "cap_mim_m3_1", 2.8, 2.8, "gpn", "vdd", "", "", 1, 2),
+    ("xbkn2", "nfet_01v8", 4, 1, "gpn", "vbnc", "bkn1", "vss", 1, 3),
+    ("xbkn1", "nfet_01v8", 4, 1, "bkn1", "vbnc", "vss", "vss", 1, 4),
+    ("xbpn", "pfet_01v8", 1, 0.55, "gpn", "shpn", "vdd", "vdd", 1, 5),
+    ("xdkn2", "nfet_01v8", 2, 1, "shpn", "vbnc", "dkn1", "vss", 1, 6),
+    ("xdkn1", "nfet_01v8", 2, 1, "dkn1", "vbnc", "vss", "vss", 1, 7),
+    ("xdpn", "pfet_01v8", 10, 0.5, "shpn", "shpn", "loadn", "vdd", 1, 8),
+    ("xln", "pfet_01v8", 28, 1, "loadn", "vbp", "vdd", "vdd", 1, 9),
+]
+
+# switch sizes of each cell under their schematic names, less the side letter: nmos width for
+# a plain switch, nmos and pmos widths for a transmission gate
+SWITCHES = {"xtop": (4,), "xrp": (40,), "xrn": (5,), "xrz": (40, 40),
+            "xins": (15, 70), "xinf": (15, 70), "xfb": (15, 45)}
+SWITCHES_QUARTER = {"xtop": (1,), "xrp": (10,), "xrn": (1.25,), "xrz": (10, 10),
+                    "xins": (3.75, 17.5), "xinf": (3.75, 17.5), "xfb": (3.75, 11.25)}
+
 FINGER = 12.0
 
 QUIET = {"sump", "sumn", "outp", "outn", "botsp", "botsn", "botfp", "botfn",
@@ -67,6 +123,14 @@ CONTROL = {"cmfb", "topp", "topn", "botp", "botn"}
 
 # summing-node collectors beside the array, dropping into the channel below it
 COLLECT = {"sump": -30.4, "sumn": 30.4}
+COLLECT_QUARTER = {"sump": -20.8, "sumn": 20.8}
+
+CELLS = {
+    "mdac": {"ota": OTA, "array": ARRAY, "switches": SWITCHES, "collect": COLLECT},
+    "mdac_quarter": {"ota": OTA_QUARTER, "array": ARRAY_QUARTER, "switches": SWITCHES_QUARTER,
+                     "collect": COLLECT_QUARTER, "corridor": (28, 38), "quiet": ("inp", "inn"),
+                     "outputs_inside": True},
+}
 
 PORTS = ("inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab "
          "vbp vbpc vbnc vbn vdd vss").split()
@@ -109,10 +173,10 @@ class Tile:
 
 
 class Builder:
-    def __init__(self):
+    def __init__(self, name="mdac"):
         self.layout = kdb.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("mdac")
+        self.top = self.layout.create_cell(name)
         self.draw = Drawing(self.layout, self.top)
         self.cells = {}
 
@@ -326,8 +390,9 @@ class Row:
     """Tiles side by side, the right-hand ones mirrored, with a channel of metal2 trunks above and,
     for the nets in below, one under the tiles."""
 
-    def __init__(self, left, centre, right, above=(), below=()):
+    def __init__(self, left, centre, right, above=(), below=(), clear=0.0, quiet=QUIET):
         self.placed = []
+        self.quiet = set(quiet)
         self.below = set(below)
         widths = [t.bbox[2] - t.bbox[0] for t in centre]
         total = sum(widths) + 1.5 * max(0, len(centre) - 1)
@@ -335,7 +400,7 @@ class Row:
         for tile in centre:
             self.placed.append((tile, x - tile.bbox[0], False))
             x += tile.bbox[2] - tile.bbox[0] + 1.5
-        edge = -total / 2 - 1.5 if centre else -0.75
+        edge = min(-total / 2 - 1.5 if centre else -0.75, -clear)
         for tile, twin in zip(reversed(left), reversed(right)):
             ox = edge - tile.bbox[2]
             self.placed.append((tile, ox, False))
@@ -371,10 +436,9 @@ class Row:
                 slots[(index, k)] = slot
                 self.risers.append((net, slot * PITCH, y - tile.bbox[1]))
 
-    @staticmethod
-    def beside(net, slot, owner):
+    def beside(self, net, slot, owner):
         """Whether a riser of net at slot would run beside one of the other kind, quiet or clock."""
-        other = CLOCKS if net in QUIET else QUIET if net in CLOCKS else set()
+        other = CLOCKS if net in self.quiet else self.quiet if net in CLOCKS else set()
         return any(owner.get(slot + d) in other for d in (-1, 1))
 
     def nets(self):
@@ -401,12 +465,12 @@ class Row:
         ends = []
         self.track = {}
         for lo, hi, net in spans:
-            if net in QUIET and net not in self.below:
+            if net in self.quiet and net not in self.below:
                 self.track[net] = len(ends)
                 ends += [math.inf, math.inf]
         lower = []
         for lo, hi, net in spans:
-            if net in QUIET and net not in self.below:
+            if net in self.quiet and net not in self.below:
                 continue
             chosen = lower if net in self.below else ends
             for t, last in enumerate(chosen):
@@ -451,22 +515,24 @@ class Row:
         return top
 
 
-def draw_array(b, x_centre, y0, spines, ends):
-    """Common-centroid Cs and Cf of both sides in a 4 x 4 core with a ring of dummies."""
+def draw_array(b, array, collect, x_centre, y0, spines, ends):
+    """Common-centroid Cs and Cf of both sides in a square core with a ring of dummies."""
     d = b.draw
     pitch_x = UNIT + 2.0
     pitch_y = UNIT + 3.0
-    x0 = x_centre - 2.5 * pitch_x - UNIT / 2
+    side = len(array) + 2
+    x0 = x_centre - (side - 1) / 2 * pitch_x - UNIT / 2
+    assert all(abs(x - x_centre) > side / 2 * pitch_x for x in spines.values()), "a spine runs under the array"
     order = ["botsp", "botfp", "botsn", "botfn", "vss"]
     lines = {}
     gaps = {}
-    for r in range(6):
-        for c in range(6):
+    for r in range(side):
+        for c in range(side):
             x = x0 + c * pitch_x
             y = y0 + r * pitch_y
             cx = x + UNIT / 2
-            core = 1 <= r <= 4 and 1 <= c <= 4
-            kind = ARRAY[r - 1][c - 1] if core else None
+            core = 0 < r < side - 1 and 0 < c < side - 1
+            kind = array[r - 1][c - 1] if core else None
             d.box("capm", x, y, x + UNIT, y + UNIT)
             d.box("m3", x - 0.14, y - 0.14, x + UNIT + 0.64, y + UNIT + 0.14)
             net = ARRAY_NETS[kind] if core else "vss"
@@ -504,22 +570,25 @@ def draw_array(b, x_centre, y0, spines, ends):
 
     # summing-node lines between the rows on metal4, gathered beside the array
     for (gy, net), xs in gaps.items():
-        sx = COLLECT[net]
+        sx = collect[net]
         lo, hi = min(xs + [sx]), max(xs + [sx])
         d.box("m4", lo - 0.25, gy - 0.25, hi + 0.25, gy + 0.25)
-    for net, sx in COLLECT.items():
+    for net, sx in collect.items():
         ys = [gy for gy, n in gaps if n == net]
         d.box("m4", sx - 0.25, y0 - 1.7, sx + 0.25, max(ys) + 0.25)
         d.square("via3", sx, y0 - 1.45, 0.2)
         d.box("m3", sx - 0.2, y0 - 1.7, sx + 0.2, y0 - 1.2)
-    return y0 + 6 * pitch_y
+    return y0 + side * pitch_y
 
 
-def plan(b):
+def plan(b, cell):
+    ota_table, switches = cell["ota"], cell["switches"]
     rows = {}
-    for _, model, w, l, drain, gate, source, body, row, position in OTA:
+    for _, model, w, l, drain, gate, source, body, row, position in ota_table:
         if model == "pair":
             tile = b.pair(w, l, drain.split(), gate.split(), source, body)
+        elif model.startswith("cap"):
+            tile = b.mim(w, drain, gate)
         else:
             tile = b.transistor(model, w, l, drain, gate, source, body)
         rows.setdefault(row, []).append((position, tile))
@@ -530,8 +599,9 @@ def plan(b):
                     [t for p, t in reversed(entries) if p > 0]])
 
     # the top-plate switches sit beside the input pair, below the array
-    ota[0][0].append(b.transistor("nfet_01v8", 4, 0.15, "sump", "pse", "vcmi", "vss"))
-    ota[0][2].append(b.transistor("nfet_01v8", 4, 0.15, "sumn", "pse", "vcmi", "vss"))
+    top = switches["xtop"][0]
+    ota[0][0].append(b.transistor("nfet_01v8", top, 0.15, "sump", "pse", "vcmi", "vss"))
+    ota[0][2].append(b.transistor("nfet_01v8", top, 0.15, "sumn", "pse", "vcmi", "vss"))
 
     # cmfb, the equaliser and the control-node dummy in the middle
     result = []
@@ -542,6 +612,9 @@ def plan(b):
         tiles += b.tgate("vcm", "top" + s, "pa", "pab", 4, 6, "wrc" + s)
         tiles += [b.transistor("nfet_01v8_lvt", 2, 0.15, "bot" + s, "ps", "cmfb", "vss", low=True),
                   b.transistor("nfet_01v8_lvt", 2, 0.15, "vbn", "pa", "bot" + s, "vss")]
+        if cell.get("outputs_inside"):
+            # sense capacitor and output switch next to the equaliser, the rest outside them
+            tiles = tiles[-2:][::-1] + [tiles[1]] + tiles[7:12] + [tiles[0]] + tiles[2:7]
         sides.append(tiles)
     centre = b.tgate("outp", "outn", "ps", "psb", 4, 6, "weq")
     centre.append(b.transistor("nfet_01v8_lvt", 2, 0.15, "cmfb", "psb", "cmfb", "vss", low=True))
@@ -550,18 +623,18 @@ def plan(b):
     # reference switches
     sides = []
     for s, up, down in (("p", "dpb", "dn"), ("n", "dnb", "dp")):
-        tiles = [b.transistor("pfet_01v8_lvt", 40, 0.35, "bots" + s, up, "vrefp", "vdd"),
-                 b.transistor("nfet_01v8", 5, 0.15, "bots" + s, down, "vrefn", "vss")]
-        tiles += b.tgate("vcm", "bots" + s, "dz", "dzb", 40, 40, "wrz" + s)
+        tiles = [b.transistor("pfet_01v8_lvt", switches["xrp"][0], 0.35, "bots" + s, up, "vrefp", "vdd"),
+                 b.transistor("nfet_01v8", switches["xrn"][0], 0.15, "bots" + s, down, "vrefn", "vss")]
+        tiles += b.tgate("vcm", "bots" + s, "dz", "dzb", *switches["xrz"], "wrz" + s)
         sides.append(tiles)
     result.append((sides[0], [], sides[1]))
 
     # input and feedback switches
     sides = []
     for s in "pn":
-        tiles = b.tgate("in" + s, "bots" + s, "ps", "psb", 15, 70, "wins" + s)
-        tiles += b.tgate("in" + s, "botf" + s, "ps", "psb", 15, 70, "winf" + s)
-        tiles += b.tgate("out" + s, "botf" + s, "pa", "pab", 15, 45, "wfb" + s)
+        tiles = b.tgate("in" + s, "bots" + s, "ps", "psb", *switches["xins"], "wins" + s)
+        tiles += b.tgate("in" + s, "botf" + s, "ps", "psb", *switches["xinf"], "winf" + s)
+        tiles += b.tgate("out" + s, "botf" + s, "pa", "pab", *switches["xfb"], "wfb" + s)
         sides.append(tiles)
     result.append((sides[0], [], sides[1]))
 
@@ -571,18 +644,23 @@ def plan(b):
     return result
 
 
-def build():
-    b = Builder()
-    entries = plan(b)
+def build(name="mdac"):
+    cell = CELLS[name]
+    b = Builder(name)
+    entries = plan(b, cell)
     # the cmfb row's control node and refresh plates run under it, reached from straps under the
     # devices. clock risers that crossed or ran beside them in the channel above coupled 1.1 fF
     # from pa and 1.5 fF from ps onto the control node, each against less from its complement
-    rows = [Row(*entries[0], below=CONTROL)]
-    rows += [Row(*entry) for entry in entries[1:-1]]
-    rows.append(Row(*entries[-1], above=list(COLLECT.items())))
+    corridor = cell.get("corridor")
+    clear = corridor[1] * PITCH + 1.2 if corridor else 0.0
+    quiet = QUIET | set(cell.get("quiet", ()))
+    rows = [Row(*entries[0], below=CONTROL, clear=clear, quiet=quiet)]
+    rows += [Row(*entry, clear=clear, quiet=quiet) for entry in entries[1:-1]]
+    rows.append(Row(*entries[-1], above=list(cell["collect"].items()), clear=clear, quiet=quiet))
 
     # spines for every net that leaves its row, just outside the rows that it passes, on
-    # the side where most of its pins are
+    # the side where most of its pins are. where the cell keeps a corridor free between its
+    # centre and side tiles, the quiet nets run up it instead, right beside the array
     array_nets = ["botsp", "botfp", "vss", "botsn", "botfn"]
     reach = {}
     for k, row in enumerate(rows):
@@ -591,7 +669,7 @@ def build():
     for net in array_nets:
         reach[net].append(len(rows))
     shared = sorted(net for net, ks in reach.items() if len(ks) > 1)
-    shared.sort(key=lambda net: (net not in array_nets, net not in QUIET))
+    shared.sort(key=lambda net: (net not in array_nets, net not in quiet))
     spines = {}
     taken = []
     for net in shared:
@@ -599,15 +677,22 @@ def build():
         passed = rows[low + (net not in rows[low].below):high + 1]
         xs = [x for row in rows for n, x, _ in row.risers if n == net]
         right = sum(xs) / len(xs) > 0.5 or net in ("botsn", "botfn")
-        if right:
+        inside = corridor and net in quiet
+        if inside:
+            slot = corridor[0] if right else -corridor[0]
+        elif right:
             slot = math.ceil((max(row.x1 for row in passed) + 1.6) / PITCH)
         else:
             slot = math.floor((min(row.x0 for row in passed) - 1.6) / PITCH)
         below = {round(x / PITCH) for _, x, _ in rows[low].risers}
         below |= {round(x / PITCH) for _, x in rows[low].above}
-        while any(abs(t - slot) < 2 and not (high < a or low > b) for t, a, b in taken) or \
+        if inside:
+            below |= {round(x / PITCH) for _, x in rows[-1].above}
+        while any(abs(t - slot) < 2 + bool(inside) and not (high < a or low > b) for t, a, b in taken) or \
                 {slot - 1, slot, slot + 1} & below:
             slot += 1 if right else -1
+        assert not inside or abs(slot) <= corridor[1], "no room in the corridor for " + net
+        assert inside or all(row.x0 > slot * PITCH + 0.6 or row.x1 < slot * PITCH - 0.6 for row in passed)
         taken.append((slot, low, high))
         spines[net] = snap(slot * PITCH)
     for row in rows:
@@ -618,7 +703,7 @@ def build():
     for row in rows:
         y = row.draw(b, y, trunks)
     ends = {}
-    draw_array(b, 0.0, y + 2.0, spines, ends)
+    draw_array(b, cell["array"], cell["collect"], 0.0, y + 2.0, {net: spines[net] for net in array_nets}, ends)
 
     for net, x in spines.items():
         ys = [t[0] for t in trunks.get(net, [])] + ends.get(net, [])
@@ -643,13 +728,17 @@ def build():
     return b
 
 
+# the cell drawn is named by the file, build/layout/mdac_quarter.gds for the quarter stage
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mdac.gds"
+    name = os.path.splitext(os.path.basename(out))[0]
+    if name not in CELLS:
+        sys.exit("no cell %s, only %s" % (name, ", ".join(CELLS)))
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    b = build()
+    b = build(name)
     b.layout.write(out)
     box = b.top.dbbox()
-    print("mdac %.1f x %.1f um, %d cells" % (box.width(), box.height(), b.layout.cells()))
+    print("%s %.1f x %.1f um, %d cells" % (name, box.width(), box.height(), b.layout.cells()))
 
 
 if __name__ == "__main__":

@@ -112,3 +112,15 @@ def test_net_missing_from_the_schematic_fails(tmp_path):
     with pytest.raises(ValueError):
         wiring.write(path, first, tmp_path / "wiring.param")
     assert not first.exists()
+
+
+def test_named_cell_checked_against_its_own_schematic(tmp_path):
+    path = tmp_path / "mdac_quarter.spice"
+    text = open(CASE).read().replace(".subckt mdac ", ".subckt mdac_quarter ").replace(".ends mdac", ".ends mdac_quarter")
+    path.write_text(text.replace("Cw9 inp pse 1f", "Cw9 inp pse 1f\nCw10 xota_dsp1 vss 2f"))
+    first = tmp_path / "quarter.inc"
+    wiring.write(path, first, tmp_path / "wiring.param", cell="mdac_quarter")
+    assert first.read_text().startswith("* wiring of the extracted mdac_quarter")
+    assert capacitors(first)["xota.dsp1"] == 2
+    with pytest.raises(ValueError):
+        wiring.write(path, first, tmp_path / "wiring.param")
