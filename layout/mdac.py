@@ -114,6 +114,10 @@ SWITCHES = {"xtop": (4,), "xrp": (40,), "xrn": (5,), "xrz": (40, 40),
 SWITCHES_QUARTER = {"xtop": (1,), "xrp": (10,), "xrn": (1.25,), "xrz": (10, 10),
                     "xins": (3.75, 17.5), "xinf": (3.75, 17.5), "xfb": (3.75, 11.25)}
 
+# fingers stay in the kit's widest model bin (7 um and up) wherever the schematic device is in it,
+# so that the drawn amplifier simulates as its schematic does. the quarter amplifier drawn in 2.4 to
+# 4 um fingers settled faster, but drew 15 % less supply current than the schematic that its gain and
+# loop benches simulate. the quarter input pair, four 6.5 um fingers a side, is the one exception
 FINGER = 12.0
 
 QUIET = {"sump", "sumn", "outp", "outn", "botsp", "botsn", "botfp", "botfn",
@@ -125,11 +129,15 @@ CONTROL = {"cmfb", "topp", "topn", "botp", "botn"}
 COLLECT = {"sump": -30.4, "sumn": 30.4}
 COLLECT_QUARTER = {"sump": -20.8, "sumn": 20.8}
 
+# each drawn cell's tables. the quarter stage's wiring is large against its 125 fF units, so its
+# quiet spines run up a corridor beside the array, its inputs count as quiet, its cmfb row has the
+# output switch and sense capacitor next to the equaliser, and its source and drain strips are
+# 0.35 um, the least that keeps local interconnect apart at l = 0.15
 CELLS = {
     "mdac": {"ota": OTA, "array": ARRAY, "switches": SWITCHES, "collect": COLLECT},
     "mdac_quarter": {"ota": OTA_QUARTER, "array": ARRAY_QUARTER, "switches": SWITCHES_QUARTER,
                      "collect": COLLECT_QUARTER, "corridor": (28, 38), "quiet": ("inp", "inn"),
-                     "outputs_inside": True},
+                     "outputs_inside": True, "sd": 0.35},
 }
 
 PORTS = ("inp inn outp outn vrefp vrefn vcm vcmi dp dpb dz dzb dn dnb ps psb pse pseb pa pab "
@@ -173,7 +181,8 @@ class Tile:
 
 
 class Builder:
-    def __init__(self, name="mdac"):
+    def __init__(self, name="mdac", sd=SD):
+        self.sd = sd
         self.layout = kdb.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -193,7 +202,8 @@ class Builder:
         pmos = model.startswith("pfet") or model == "pair"
         lvt = model.endswith("lvt") or model == "pair"
         nf = len(gates)
-        width = (nf + 1) * SD + nf * l
+        sd = self.sd
+        width = (nf + 1) * sd + nf * l
 
         # diffusion and implant
         d.box("diff", 0, 0, width, wf)
@@ -215,7 +225,7 @@ class Builder:
         start = snap((wf - span) / 2)
         li_low, li_high = start - 0.08, start + span + 0.08
         for i, net in enumerate(regions):
-            xc = SD / 2 + i * (SD + l)
+            xc = sd / 2 + i * (sd + l)
             for k in range(count):
                 d.square("licon", xc, start + 0.085 + 0.34 * k, 0.17)
             d.box("li", xc - 0.165, li_low, xc + 0.165, li_high)
@@ -246,9 +256,9 @@ class Builder:
             y0 = bar_top if side == "top" else bar_bottom
             y1 = y0 + 0.37
             yc = y0 + 0.185
-            xs = [SD + i * (SD + l) + l / 2 for i in fingers]
+            xs = [sd + i * (sd + l) + l / 2 for i in fingers]
             for i in fingers:
-                x = SD + i * (SD + l)
+                x = sd + i * (sd + l)
                 if side == "top":
                     d.box("poly", x, -0.15, x + l, y1)
                 else:
@@ -646,7 +656,7 @@ def plan(b, cell):
 
 def build(name="mdac"):
     cell = CELLS[name]
-    b = Builder(name)
+    b = Builder(name, cell.get("sd", SD))
     entries = plan(b, cell)
     # the cmfb row's control node and refresh plates run under it, reached from straps under the
     # devices. clock risers that crossed or ran beside them in the channel above coupled 1.1 fF
