@@ -83,7 +83,7 @@ extract: layout $(VENV)/done
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac_quarter.spice build/extracted/mdac_quarter_folded.spice
 	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc \
 		build/extracted/mdac_folded.spice build/extracted/mdac_quarter_folded.spice \
-		$(addprefix cells/,mdac_half.sp ota_half.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
+		$(addprefix cells/,sha.sp ota.sp mdac_half.sp ota_half.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
 		build/extracted/mdac_wiring.param
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_quarter_folded.spice build/extracted/mdac_quarter_wiring.inc \
