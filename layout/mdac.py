@@ -617,15 +617,16 @@ def plan(b, cell):
     result = []
     sides = []
     for s in "pn":
-        tiles = [b.mim(6.17, "out" + s, "cmfb"), b.mim(6.17, "top" + s, "bot" + s, low=True)]
-        tiles += b.tgate("out" + s, "top" + s, "ps", "psb", 4, 6, "wso" + s)
-        tiles += b.tgate("vcm", "top" + s, "pa", "pab", 4, 6, "wrc" + s)
-        tiles += [b.transistor("nfet_01v8_lvt", 2, 0.15, "bot" + s, "ps", "cmfb", "vss", low=True),
-                  b.transistor("nfet_01v8_lvt", 2, 0.15, "vbn", "pa", "bot" + s, "vss")]
+        sense, refresh = b.mim(6.17, "out" + s, "cmfb"), b.mim(6.17, "top" + s, "bot" + s, low=True)
+        output = b.tgate("out" + s, "top" + s, "ps", "psb", 4, 6, "wso" + s)
+        restore = b.tgate("vcm", "top" + s, "pa", "pab", 4, 6, "wrc" + s)
+        control = [b.transistor("nfet_01v8_lvt", 2, 0.15, "bot" + s, "ps", "cmfb", "vss", low=True),
+                   b.transistor("nfet_01v8_lvt", 2, 0.15, "vbn", "pa", "bot" + s, "vss")]
         if cell.get("outputs_inside"):
             # sense capacitor and output switch next to the equaliser, the rest outside them
-            tiles = tiles[-2:][::-1] + [tiles[1]] + tiles[7:12] + [tiles[0]] + tiles[2:7]
-        sides.append(tiles)
+            sides.append(control[::-1] + [refresh] + restore + [sense] + output)
+        else:
+            sides.append([sense, refresh] + output + restore + control)
     centre = b.tgate("outp", "outn", "ps", "psb", 4, 6, "weq")
     centre.append(b.transistor("nfet_01v8_lvt", 2, 0.15, "cmfb", "psb", "cmfb", "vss", low=True))
     result.append((sides[0], centre, sides[1]))
