@@ -75,7 +75,8 @@ layout:
 
 # magic's netlist has one instance a finger; folding identical fingers into one instance with m
 # gives the same figures in about a third of the simulation time. the wiring includes of
-# ota_gain, ota_loop and switch_ron are written from the folded netlists
+# ota_gain, ota_loop and switch_ron are written from the folded netlists, and the quarter stage's
+# input side also as the next stage that the half and quarter amplifiers drive
 extract: layout $(VENV)/done
 	$(WITH_VENV) signoff extract signoff/mdac.toml mdac -D extracted= --to build/extracted/magic
 	$(WITH_VENV) signoff extract signoff/mdac_quarter.toml mdac_quarter -D extracted= --to build/extracted/magic
@@ -87,7 +88,7 @@ extract: layout $(VENV)/done
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
 		build/extracted/mdac_wiring.param
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_quarter_folded.spice build/extracted/mdac_quarter_wiring.inc \
-		build/extracted/mdac_quarter_wiring.param mdac_quarter
+		build/extracted/mdac_quarter_wiring.param mdac_quarter build/extracted/mdac_quarter_next_wiring.inc
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/mdac.gds doc/mdac_layout.png

@@ -16,6 +16,15 @@ PORTS = {"inp": "inp", "inn": "inn", "outp": "o1p", "outn": "o1n",
          "ps": "p1", "psb": "p1b", "pse": "p1e", "pseb": "p1eb", "pa": "p2", "pab": "p2b"}
 SHARED = ("vrefp", "vrefn", "vcm", "vcmi", "vbp", "vbpc", "vbnc", "vbn", "vdd")
 
+# the input side of a stage that samples the stage under test, under the benches' names for the
+# next stage: its input nets, bottom plates, summing nodes and the wells of its input gates, which
+# follow the driven side while the gates are closed
+NEXT = {"inp": "o1p", "inn": "o1n",
+        "botsp": "botsp2", "botfp": "botfp2", "botsn": "botsn2", "botfn": "botfn2",
+        "sump": "sump2", "sumn": "sumn2",
+        "xinsp_well": "xinsp2.well", "xinfp_well": "xinfp2.well",
+        "xinsn_well": "xinsn2.well", "xinfn_well": "xinfn2.well"}
+
 
 def net_wiring(path, cell="mdac"):
     """Ports of the cell and the wiring capacitance on each of its nets, every capacitor counted
@@ -121,29 +130,44 @@ def include_lines(ports, totals):
     return lines
 
 
+def next_lines(totals):
+    missing = [net for net in NEXT if net not in totals]
+    if missing:
+        raise ValueError(f"nets {', '.join(missing)} have no wiring for the next stage")
+    return [f"cw2_{NEXT[net].replace('.', '_')} {NEXT[net]} 0 {totals[net] * 1e15:.2f}f" for net in sorted(NEXT)]
+
+
 def parameter_lines(totals):
     return [f".param wiring_{net} = {totals[net] * 1e15:.2f}f" for net in sorted(totals) if net != GROUND]
 
 
-def write(netlist, first, parameters, cell="mdac", cells=None):
+def write(netlist, first, parameters, cell="mdac", cells=None, following=None):
     # a failed run must leave no include behind from an earlier layout
-    for path in (first, parameters):
-        if os.path.exists(path):
+    for path in (first, parameters, following):
+        if path is not None and os.path.exists(path):
             os.remove(path)
     ports, totals = net_wiring(netlist, cell)
     check_schematic(totals, ports, cells if cells is not None else schematic_cells(), cell)
     missing = [port for port in ports if port != GROUND and port not in SHARED and port not in PORTS]
     if missing:
         raise ValueError(f"{netlist}: ports {', '.join(missing)} have no node in the benches")
+    second = next_lines(totals) if following is not None else None
     with open(first, "w") as handle:
         handle.write(f"* wiring of the extracted {cell} as the stage under test, each net's capacitance summed as if to ground\n")
         handle.write("\n".join(include_lines(ports, totals)) + "\n")
     with open(parameters, "w") as handle:
         handle.write(f"* wiring of each net of the extracted {cell}, summed as if to ground, under its extracted name\n")
         handle.write("\n".join(parameter_lines(totals)) + "\n")
+    if following is not None:
+        with open(following, "w") as handle:
+            handle.write(f"* wiring of the extracted {cell} as the next stage, its input side while it samples\n")
+            handle.write("\n".join(second) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (4, 5):
-        sys.exit("usage: python -m astpipe.wiring NETLIST INCLUDE PARAMETERS [CELL]")
-    write(*sys.argv[1:])
+    if len(sys.argv) not in (4, 5, 6):
+        sys.exit("usage: python -m astpipe.wiring NETLIST INCLUDE PARAMETERS [CELL [NEXT_INCLUDE]]")
+    netlist, first, parameters = sys.argv[1:4]
+    cell = sys.argv[4] if len(sys.argv) > 4 else "mdac"
+    following = sys.argv[5] if len(sys.argv) > 5 else None
+    write(netlist, first, parameters, cell, following=following)

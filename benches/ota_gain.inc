@@ -99,8 +99,8 @@ xeq o1p o1n p1 p1b vdd 0 tgate wn=4 wp=6
 
 * next stage's input at size next, sampling while the first amplifies: its input gates,
 * Cs and Cf with the switches on their bottom plates, top-plate switches and comparators.
-* its amplifier is left out, since only Cs and Cf join it to the outputs, and so is its wiring,
-* which a dc sweep does not see. vcm stands in for its outputs, where they sit while it samples
+* its amplifier is left out, since only Cs and Cf join it to the outputs, and vcm stands in for
+* its outputs, where they sit while it samples
 xcsp2 sump2 botsp2 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m={4*next}
 xcfp2 sump2 botfp2 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m={4*next}
 xcsn2 sumn2 botsn2 sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 m={4*next}

@@ -5,4 +5,7 @@ dc gain of stage 2's half amplifier across the output swing, in its own bias
 .include ota_gain.inc
 xota sumn sump o1p o1n cmfb vbp vbpc vbnc vbn vdda 0 ota_half
 
+* input side of the quarter stage it drives, from the extracted netlist, written by make extract
+.include ../build/extracted/mdac_quarter_next_wiring.inc
+
 .end

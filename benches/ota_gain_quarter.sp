@@ -8,4 +8,7 @@ xota sumn sump o1p o1n cmfb vbp vbpc vbnc vbn vdda 0 ota_quarter
 * wiring of the quarter stage from the extracted netlist, written by make extract
 .include ../build/extracted/mdac_quarter_wiring.inc
 
+* input side of the quarter stage it drives, from the extracted netlist, written by make extract
+.include ../build/extracted/mdac_quarter_next_wiring.inc
+
 .end

@@ -11,4 +11,7 @@ xota2 sumn2 sump2 o2p o2n cmfb2 vbp vbpc vbnc vbn vdd 0 ota_quarter
 * wiring of the quarter stage from the extracted netlist, written by make extract
 .include ../build/extracted/mdac_quarter_wiring.inc
 
+* input side of the quarter stage it drives, from the extracted netlist, written by make extract
+.include ../build/extracted/mdac_quarter_next_wiring.inc
+
 .end

@@ -124,3 +124,31 @@ def test_named_cell_checked_against_its_own_schematic(tmp_path):
     assert capacitors(first)["xota.dsp1"] == 2
     with pytest.raises(ValueError):
         wiring.write(path, first, tmp_path / "wiring.param")
+
+
+def test_next_stage_input_side(tmp_path):
+    path = tmp_path / "mdac.spice"
+    lines = [".subckt mdac inp inn outp outn vss"]
+    for number, net in enumerate(wiring.NEXT):
+        lines.append(f"Cw{number} {net} vss {number + 1}f")
+    lines += ["Cw90 outp vss 30f", "Cw91 xota_tail vss 5f", ".ends mdac"]
+    path.write_text("\n".join(lines) + "\n")
+    cells = {"mdac": {"nodes": {"inp", "inn", "outp", "outn", "botsp", "botfp", "botsn", "botfn", "sump", "sumn"},
+                      "instances": {"xota": "ota", "xinsp": "tgate", "xinfp": "tgate", "xinsn": "tgate", "xinfn": "tgate"}},
+             "ota": {"nodes": {"tail"}, "instances": {}},
+             "tgate": {"nodes": {"well"}, "instances": {}}}
+    following = tmp_path / "next.inc"
+    wiring.write(path, tmp_path / "first.inc", tmp_path / "wiring.param", cells=cells, following=following)
+    found = capacitors(following)
+    assert found["o1p"] == 1 and found["o1n"] == 2
+    assert found["botsp2"] == 3 and found["sumn2"] == 8 and found["xinfn2.well"] == 12
+    assert len(found) == len(wiring.NEXT)
+    assert "o2p" not in found and "xota2.tail" not in found
+
+
+def test_next_stage_needs_every_input_net(tmp_path):
+    following = tmp_path / "next.inc"
+    following.write_text("* from an earlier layout\n")
+    with pytest.raises(ValueError):
+        wiring.write(CASE, tmp_path / "first.inc", tmp_path / "wiring.param", following=following)
+    assert not following.exists()
