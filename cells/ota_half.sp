@@ -1,19 +1,20 @@
 .subckt ota_half inp inn outp outn cmfb vbp vbpc vbnc vbn vdd vss
 
 * tail and input pair
-* tail and pair are set for the loop to cross unity at no more than half of the slower
-* booster's frequency in this stage's load, not scaled from the first stage
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=11.14 as=11.14 pd=77.38 ps=77.38 $ 60 uA
-xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ sized with the tail for the booster ratio in this load
-xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ sized with the tail for the booster ratio in this load
+* the tail sets the slew current into the quarter stage's drawn input, which slewing at 60 uA
+* left 2.7 mV from its final value at ss_hot. the loads keep the first stage's current, so
+* the sinks alone grow with the tail
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=53.76 l=1 ad=15.59 as=15.59 pd=108.1 ps=108.1 $ 84 uA
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.35 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 42 uA a side
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=46 l=0.35 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 42 uA a side
 
 * folding sinks, half fixed and half on the cmfb
 * each side carries its load and half the tail at the full amplifier's density, so the
 * amplifier balances with its cmfb gate at vbn
-xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92 $ 58.8 uA, the load and half the tail
-xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92 $ 58.8 uA under common-mode control
-xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92 $ 58.8 uA, the load and half the tail
-xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=15.67 l=1 ad=4.544 as=4.544 pd=31.92 ps=31.92 $ 58.8 uA under common-mode control
+xsfp foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=1 ad=5.017 as=5.017 pd=35.18 ps=35.18 $ 64.9 uA, the load and half the tail
+xscp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=1 ad=5.017 as=5.017 pd=35.18 ps=35.18 $ 64.9 uA under common-mode control
+xsfn foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=1 ad=5.017 as=5.017 pd=35.18 ps=35.18 $ 64.9 uA, the load and half the tail
+xscn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=1 ad=5.017 as=5.017 pd=35.18 ps=35.18 $ 64.9 uA under common-mode control
 
 * regulated nmos cascodes
 xcnp outp gatep foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 87.5 uA at the first stage's density
