@@ -8,7 +8,7 @@ CORNER ?= tt
 RAMP_RUN := build/signoff/astpipe.sim.ramp/spec/ramp/tt_conversions_64.0
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CROSSINGS := ss_cold_plow,ss_hot_plow,ff_hot_lowv_plow,ff_hot_lowv_phigh,sf_cold,sf_hot,fs_cold,fs_hot
-BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_gain_half ota_gain_quarter ota_loop ota_loop_half ota_loop_quarter settle settle_half settle_quarter startup
+BLOCK_BENCHES := switch_ron clkgen comp_offset ota_gain ota_gain_half ota_gain_quarter ota_loop ota_loop_half ota_loop_quarter ota_loop_sha settle settle_half settle_quarter startup
 JOBS ?= $(shell nproc)
 LOGIC := build/logic
 COSIM := $(LOGIC)/align_cosim.vvp
@@ -84,7 +84,7 @@ extract: layout $(VENV)/done
 	$(PYTHON) -m astpipe.fingers build/extracted/magic/mdac_quarter.spice build/extracted/mdac_quarter_folded.spice
 	$(PYTHON) -m benches.model.clkgen build/extracted/clock_load.inc \
 		build/extracted/mdac_folded.spice build/extracted/mdac_quarter_folded.spice \
-		$(addprefix cells/,sha.sp ota.sp mdac_half.sp ota_half.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
+		$(addprefix cells/,sha.sp ota_sha.sp mdac_half.sp ota_half.sp tgate.sp cmfb.sp comparator.sp dacctl.sp clkgen.sp bias.sp ladder.sp)
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_folded.spice build/extracted/mdac_wiring.inc \
 		build/extracted/mdac_wiring.param
 	$(PYTHON) -m astpipe.wiring build/extracted/mdac_quarter_folded.spice build/extracted/mdac_quarter_wiring.inc \

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .common import fill, read_wave, run_deck
+from .sha import sha_nodes
 
 LOW, HIGH = -0.7, 0.7
 SLOPE = 10e6
@@ -29,12 +30,12 @@ def lags(time, pin, held, slope=SLOPE, levels=LEVELS):
 
 
 def tracking(folder, header, netlist, reltol=1e-5):
-    """Delay of the differential charge held on the first stage's capacitors behind its input pins, by
-    input level, with every switch on the bottom plates in place."""
+    """Delay of the differential charge on the hold capacitors of the sample-and-hold behind its input
+    pins, by input level, with every switch on the bottom plates in place."""
     rise = LEAD
     top = rise + (HIGH - LOW) / SLOPE
     fall = top + (HIGH - LOW) / SLOPE
-    values = {"header": header, "netlist": netlist, "low": LOW, "high": HIGH,
+    values = {"header": header, "netlist": netlist, **sha_nodes(netlist), "low": LOW, "high": HIGH,
               "rise": f"{rise:.6e}", "top": f"{top:.6e}", "fall": f"{fall:.6e}", "reltol": reltol}
     _, cpu = run_deck(folder, "tracking", fill("tracking.sp", values))
     wave = read_wave(folder, "tracking.txt", ("pin", "held"))
