@@ -787,3 +787,64 @@ A planted fault that made the circuit better
    hold phase. A tenfold hold unit gave 0.12 and 0.59 mV, under the row. The planted fault is the
    amplifier's tail left at one device where every other device is doubled, which halves the slew
    rate: 11.3, 9.76, 23.4 and 3.96 mV at tt, ss_cold, ss_hot and ff_cold.
+
+Quarter stage slower once drawn
+   The quarter-size MDAC, drawn by the first stage's script from its own tables (run Q0, commit
+   0761757), settled to 4.12, 2.28, 8.17 and 1.31 mV at tt, ss_cold, ss_hot and ff_cold on its
+   extracted netlist, against 0.10 and 0.62 mV at tt and ss_hot on the schematic. Its output path
+   carries about 235 fF a side (its own output about 78 fF, both bottom plates 50 to 65 fF each,
+   the next stage's inputs about 40 fF) and the next stage's input-gate wells about 39 fF each,
+   as much as the next stage's 250 fF of Cs and Cf, and at 27.5 uA a side the stage slewed for
+   most of its phase. Taking each group of wiring out of the extracted netlist at ss_hot moved
+   the error most for the bottom plates (5.50 to 2.49 mV), then the summing nodes and outputs
+   (3.86 and 3.91 mV). Routing the quiet spines in a corridor beside the array and narrower source
+   and drain strips gained about 15 %. Drawing the amplifier in 2.4 to 4 um fingers met the row,
+   but put its devices in other model width bins, where they drew 15 % less current than the
+   schematic that the gain and loop benches simulate, so the fingers stay at 12 um. The quarter
+   amplifier now carries 1.4 times the current in every main branch at the first stage's
+   density, with a 36 um pair: 0.63, 0.29, 1.59 and 0.14 mV (run Q5).
+
+Benches of the scaled amplifiers blind to the drawn next stage
+   The gain and loop benches of the half and quarter amplifiers built the next stage from
+   schematic devices and left out its drawn input wiring, about 130 fF a side for a quarter
+   stage, so they put the main loop faster against the boosters than the converter runs it.
+   ``make extract`` now writes the drawn quarter stage's input side under the benches' names
+   (``mdac_quarter_next_wiring.inc``), and both benches of each scaled amplifier include it.
+
+Quarter boosters behind the faster loop
+   With 1.4 times the current (run Q1) the quarter loop crossed unity at 31 MHz at ss_cold
+   against 61 MHz for the NMOS booster, which the wider cascode gate had slowed: a ratio of 1.93.
+   Doubling the NMOS booster and level-shift branches at the same density brought it to 96 MHz,
+   at 61.2 degrees (Q2). Raising the PMOS booster to 12 uA took it near 100 MHz and 57.3 degrees
+   at tt (Q3), and 25 and 29 fF of compensation left 60.9 degrees at ff_cold (Q4). With about
+   25 fF on the NMOS boosters and 42 fF on the PMOS ones the ratio is at least 2.24 (ss_cold) and
+   the booster margin at least 63.1 degrees (Q5).
+
+Stage 2 into the drawn quarter stage
+   Stage 2, still a schematic, settled to 2.74 mV at ss_hot into the drawn stage 3 against its
+   1.6 mV row (run K0), slewing into the quarter stage's input wiring at 30 uA a side. Its tail is
+   now 84 uA with a 46 um pair and the loads' current unchanged: 0.31 mV (K1). Stage 2 has no
+   wiring of its own yet. With stage-1-like wiring typed onto it as a trial (120 fF on the
+   outputs, 90 to 100 fF on the plates, 45 fF on the summing nodes) it read 1.70 mV at ss_hot, and
+   with a 100 uA tail 0.56 mV, which stage 2 will need once it is drawn.
+
+   The runs of the sample-and-hold and the drawn quarter stage named above, each ``signoff sim``
+   at the four locked corners without mismatch unless said:
+
+   ====  ==========================================================================================
+   run   what and where
+   ====  ==========================================================================================
+   H1    settle_sha, ota_gain_sha, ota_loop_sha and droop_sha (at 85 C) and the .noise estimate
+         noise_sha at tt and ss_hot, commit 7f0e7fd
+   Q0    ``signoff run signoff/mdac_quarter.toml`` on the first drawing with the quarter amplifier
+         as scaled, commit 0761757
+   Q1    to Q4: settle_quarter and ota_loop_quarter on the attempts above, between commits 0761757
+         and 53f853f
+   Q5    ``signoff run signoff/mdac_quarter.toml`` (SIGNOFF PASS) and settle, ota_gain and
+         ota_loop of the half and quarter amplifiers, commit 9729a3b
+   K0    settle_half into the drawn quarter stage, commit 3b6f607
+   K1    the same with stage 2's tail at 84 uA, commit 9729a3b
+   E10   model bench at tt and ss_hot without mismatch, compare = 0, commit 26efb2d (before the
+         quarter and half amplifiers were re-sized): sndr 58.30 and 57.93 dB
+   C8    the sample-and-hold at the eight crossings (Corners, section Sample-and-hold (C8))
+   ====  ==========================================================================================
