@@ -7,7 +7,8 @@ Description
 -----------
 
 astpipe converts a differential input of 1.2 V peak to peak around 0.9 V into a 10-bit code at
-10 MS/s, for the column readout of an image sensor. Eight 1.5-bit switched-capacitor stages, each resolving one decision of three against thresholds at +-Vref/4 and passing on twice
+10 MS/s, for the column readout of an image sensor. A front sample-and-hold holds each sample for
+the pipeline. Eight 1.5-bit switched-capacitor stages, each resolving one decision of three against thresholds at +-Vref/4 and passing on twice
 its residue, are followed by a 2-bit flash. The stage decisions overlap by half a range, so any
 comparator error up to Vref/4 (150 mV) is corrected by the digital overlap-add and nothing is
 trimmed. The alignment logic delays the 19 stage bits to one edge and adds them into a registered
@@ -19,21 +20,23 @@ sampling and low-threshold transmission gates whose n-wells switch with their ga
 amplifier is a fully differential folded cascode with gain-boosted cascodes and switched-capacitor
 common-mode feedback. The comparators are StrongARM latches with SR outputs, the thresholds come
 from a res_high_po ladder, the bias from a cascode mirror fed by a bench current, and a
-non-overlapping clock generator makes the early and late phases. The first-stage MDAC is drawn and
-simulated from its extracted netlist; the smaller stages are schematics.
+non-overlapping clock generator makes the early and late phases. The sample-and-hold is a
+flip-around track-and-hold on 1 pF a side with an amplifier of twice stage 1's current and an
+equaliser. The first-stage MDAC and the quarter-size MDAC of stages 3 to 8 are drawn and
+simulated from their extracted netlists; the sample-and-hold and stage 2 are schematics.
 
 Block diagram
 -------------
 
 ::
 
-    inp,inn --[stage 1]--[stage 2]--[stage 3]-- ... --[stage 8]--[flash 2b]
-    Cs = Cf     0.5 pF     0.25 pF    0.125 pF          0.125 pF
-                 |h1,l1     |h2,l2            |h8,l8     |f2 f1 f0
-                 +----------+------ ... ------+----------+
-                                     |
-                          [align: delay, overlap-add]--> code[9:0]
-    clk ----[clkgen]---- p1 p1e p2 p2e and complements to every stage
+    inp,inn --[sha]--[stage 1]--[stage 2]--[stage 3]-- ... --[stage 8]--[flash 2b]
+    Cs a side  1 pF    0.5 pF     0.25 pF    0.125 pF          0.125 pF
+                        |h1,l1     |h2,l2            |h8,l8     |f2 f1 f0
+                        +----------+------ ... ------+----------+
+                                            |
+                                 [align: delay, overlap-add]--> code[9:0]
+    clk ----[clkgen]---- p1 p1e p2 p2e and complements to the sha and every stage
     ibias --[bias]------ vbp vbpc vbnc vbn vcmi
     vrefp,vrefn --[ladder]-- thresholds at vcm +-75 mV and +-150 mV
 
@@ -60,7 +63,7 @@ Pins
      - bias current, 10 uA into the pin
    * - clk
      - digital input
-     - 10 MHz sampling clock, 50 % duty; stage 1 samples at its fall
+     - 10 MHz sampling clock, 50 % duty; the sample-and-hold samples shortly after its rise
    * - h1..h8, l1..l8
      - digital output
      - each stage's comparator bits, h at or above +Vref/4 and l at or above -Vref/4
@@ -435,6 +438,10 @@ Typical characteristics
 .. figure:: mdac_layout.png
 
    Layout of the first-stage mdac, 237.9 x 202.7 um.
+
+.. figure:: mdac_quarter_layout.png
+
+   Layout of the quarter-size mdac of stages 3 to 8.
 
 Limitations
 -----------

@@ -158,13 +158,31 @@ cell is 237.9 x 202.7 um (48220 um2). Stage 1's amplifier draws each booster loo
 booster, its load and the cascode it drives) in one row, which keeps 16 to 21 fF of wiring on the
 booster nodes (Design failures, section Stage 1 in its lighter load).
 
+![Quarter-size MDAC layout](doc/mdac_quarter_layout.png)
+
+The same script draws the quarter-size MDAC of stages 3 to 8 (`build/layout/mdac_quarter.gds`)
+from its own tables: the quarter amplifier with its stacked current sources and MIM booster
+compensation, the CMFB, every switch, and Cs and Cf of each side as one unit each in a 2 x 2
+common centroid (each side's Cs and Cf on a diagonal) inside a ring of dummy units tied to vss. The
+input pair is common-centroid and the n-side switches mirror the p-side ones. The cell is
+270.3 x 180.0 um (48649 um2), as large as stage 1's, because the script keeps stage 1's rows and
+channels for devices a quarter of the size. Its output path carries about 235 fF a side of
+wiring, as much as the next stage's Cs and Cf, so the quarter amplifier runs at 1.4 times the
+current that its capacitors alone would need (Design failures, section Quarter stage slower once
+drawn). `signoff/mdac_quarter.toml` (kind analog, no locked file) judges its DRC, LVS and
+extraction and holds its settling into the next quarter stage to the project's 3.2 mV at the four
+locked corners.
+
 Magic's netlist has one instance a finger. `make extract` runs `signoff extract` and folds the
 identical fingers of each device into one instance with m (`astpipe/fingers.py`), which gives the
 same figures in about a third of the simulation time. Both configurations simulate that folded
 netlist, and signoff holds it to the schematic and to Magic's capacitance. From the folded netlist
 `astpipe/wiring.py` then sums each net's capacitors as if to ground and writes them under the
-benches' node names, as an include for the first stage (`build/extracted/mdac_wiring.inc`) and as parameters under the extracted
-names (`mdac_wiring.param`). A bench that includes them fails when they are missing.
+benches' node names, as an include for each drawn stage (`build/extracted/mdac_wiring.inc`,
+`mdac_quarter_wiring.inc`) and as parameters under the extracted names (`*_wiring.param`). It also
+writes the drawn quarter stage's input side under the names of a bench's next stage
+(`mdac_quarter_next_wiring.inc`), which the gain and loop benches of the half and quarter
+amplifiers include. A bench that includes them fails when they are missing.
 
 | Check (S13, `signoff/mdac.toml`; wiring total and settling of run A2) | Result |
 |---|---|
