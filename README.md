@@ -41,17 +41,22 @@ datasheet is `doc/datasheet.rst`.
 
 | Stage | Cs = Cf a side | MIM units of 124.9 fF | MDAC and amplifier | Amplifier tail, supply current at tt | Drives |
 |---|---|---|---|---|---|
+| sample-and-hold | Cs = 1 pF a side | 8, and 10 between the outputs | `sha`, `ota_sha` | 250 uA, 653 uA | stage 1's Cs and Cf and two comparators |
 | 1 | 0.5 pF | 4 | `mdac`, `ota` (drawn) | 125 uA, 327 uA | stage 2's Cs and Cf and two comparators |
-| 2 | 0.25 pF | 2 | `mdac_half`, `ota_half` | 60 uA, 255 uA | stage 3's Cs and Cf and two comparators |
-| 3 to 8 | 0.125 pF | 1 | `mdac_quarter`, `ota_quarter` | 55 uA, 167 uA | the next stage's Cs and Cf and two comparators; stage 8 a dummy of that load and the flash |
+| 2 | 0.25 pF | 2 | `mdac_half`, `ota_half` | 84 uA, 279 uA | stage 3's Cs and Cf and two comparators |
+| 3 to 8 | 0.125 pF | 1 | `mdac_quarter`, `ota_quarter` (drawn) | 77 uA, 242 uA | the next stage's Cs and Cf and two comparators; stage 8 a dummy of that load and the flash |
 
 An error at stage k's output reaches the input divided by 2^(k-1), so stage 2 may settle to
 1.6 mV and a quarter stage to 3.2 mV where stage 1 must reach 0.8 mV, and the same holds for the
 gain (66, 60 and 54 dB over +-0.3 V a side). Every branch of the scaled amplifiers keeps stage 1's
 current density, so their internal levels are stage 1's, and each amplifier's loop crosses unity
-at no more than half of its slower booster's frequency in its own load. The supply currents are
-ota_gain's figures of runs A2 and A1 (Design failures, section Scaled loops faster than their
-boosters).
+at no more than half of its slower booster's frequency in its own load. The drawn quarter stage's
+wiring on its output path is as large as the next stage's capacitors, so the quarter amplifier
+runs at 1.4 times a quarter of stage 1's main-branch current, and stage 2, which drives the drawn
+stage 3, at a tail of 84 uA. The sample-and-hold's amplifier is stage 1's with every device
+doubled, against ten MIM units between its outputs that narrow its noise bandwidth, because its
+noise reaches the input undivided. The supply currents are ota_gain's figures of runs A2 (stage 1),
+K1 and Q5 (stage 2 and the quarter stages) and H1 (the sample-and-hold), in Design failures.
 
 Results
 -------
