@@ -457,7 +457,7 @@ Limitations
   The sampling part is never taken below 2kT/C. The transistor benches are noiseless.
 - Each stage size of the model has its own block parameters, and the six quarter stages share one
   simulated quarter stage's. Only the capacitors and the 19 comparators draw their mismatch for
-  each stage. The half and quarter stages have no layout and carry no wiring.
+  each stage. Stage 2 and the sample-and-hold have no layout and carry no wiring.
 - Under mismatch the extracted mdac's transistors draw one value for each folded group of
   fingers, which overstates their mismatch.
 - The model's stage residues come 0.250 mV rms from the transistors' at tt, against 0.442 mV for

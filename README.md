@@ -516,8 +516,14 @@ Not done yet
 - The model leaves out stages saturating beyond full scale. Each stage size has its own block
   parameters, but the six quarter stages share one simulated quarter stage's amplifier, settling,
   noise, DAC step and offset; only their capacitors and comparators draw their own mismatch.
-- The half and quarter stages have no layout, so their benches and the converter carry no wiring
-  on them.
+- Stage 2 and the sample-and-hold have no layout, so the converter carries no wiring on them. A
+  trial with stage-1-like wiring typed onto stage 2 settled it to 1.70 mV at ss_hot, over its
+  1.6 mV row, so stage 2 will need more current once it is drawn (Design failures, section Stage 2
+  into the drawn quarter stage).
+- The quarter-size MDAC is drawn as large as stage 1's, with about 235 fF of wiring a side on its
+  output path, which its amplifier pays for with 1.4 times the current. A compact drawing would
+  give that current back.
+- The preview mode (architecture, section Second phase) is not built.
 - `tests/test_model_sine.py` still holds the model to the transistor sines of S11, on the design
   of eight equal stages with that design's block parameters; no sine of the scaled design is
   stored yet. The model's codes for the sine at ss_cold lie one code farther from the
