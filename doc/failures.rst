@@ -847,4 +847,8 @@ Stage 2 into the drawn quarter stage
    E10   model bench at tt and ss_hot without mismatch, compare = 0, commit 26efb2d (before the
          quarter and half amplifiers were re-sized): sndr 58.30 and 57.93 dB
    C8    the sample-and-hold at the eight crossings (Corners, section Sample-and-hold (C8))
+   A3    startup at the four locked corners with the sample-and-hold in front of stage 1, commit
+         539fa60: 10.31, 8.28, 11.41 and 8.15 mV at tt, ss_cold, ss_hot and ff_cold
+   E11   model bench at tt with its compare run, commit 539fa60: model_residue 0.426,
+         model_agreement 0.545 LSB, ramp_typical 1 LSB, power 5.71 mW
    ====  ==========================================================================================
