@@ -520,7 +520,7 @@ Stage 8's residue read at the flash's edge
    amplify phase, where the next stage's charge is frozen. The flash latches a value disturbed by
    those 3 mV, which is 0.02 mV referred to the input.
 
-Model residues against the transistors (open)
+Model residues against the transistors
    The compare run of the model bench feeds each stage of the model the transistors' own stage
    input and decision and compares its residue with the transistors' at the next stage's
    sampling edge. Run E1 (the 64-conversion ramp at tt through the model bench, commit b7b11e8)
@@ -574,6 +574,11 @@ Model residues against the transistors (open)
    compare run gave 0.297 mV against the ideal model's 0.483 mV, a ratio of 0.62. A fit of its
    residues gives DAC steps of 0.5994 to 0.5996 V and offsets of -0.10 mV (stage 1) and +0.17 mV
    (stages 2 to 7), against the model's 0.59920 and 0.59907 V and -0.06 and +0.31 mV.
+
+   With the sample-and-hold in front, the compare run feeds the model's stage 1 the transistors'
+   held value at stage 1's sampling edge, so the input network's tracking no longer enters the
+   first residue, and the row is met: 0.426 at tt (run E11). The DAC steps still lie about 0.4 mV
+   above the model's, and stage 1's model DAC level is 0.38 mV short of the converter's.
 
 Effective sampling instant
    The transistor sine bench takes the input at the fall of p1e through vdd/2, but the switches
