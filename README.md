@@ -508,11 +508,6 @@ and each design failure met, with its cause and fix, in `doc/failures.rst`.
 Not done yet
 ------------
 
-- The model's stage residues come 0.250 mV rms from the transistors' at tt in S13 against 0.442 mV
-  for the ideal model, a ratio of 0.565 against the 0.5 of the row model_residue, after four
-  recorded attempts (Design failures, section Model residues against the transistors). The
-  transistor converter's DAC steps lie about 0.4 mV above the reference that reaches the stages
-  and above what a block deck gives, for a cause not found.
 - The model leaves out stages saturating beyond full scale. Each stage size has its own block
   parameters, but the six quarter stages share one simulated quarter stage's amplifier, settling,
   noise, DAC step and offset; only their capacitors and comparators draw their own mismatch.
