@@ -208,7 +208,8 @@ comparators, each with its own offset, and passes on
     residue = [(1 + Cs/Cf) (vin + noise) - D (Cs/Cf) Vref] / (1 + 1 / (A(vout) beta)), then settled
 
 where A(vout) is the amplifier's open-loop gain at the output level and beta = Cf / (Cs + Cf +
-Cp). The output steps from zero at the start of the amplify phase, slews at the simulated rate
+Cp). The sample-and-hold ahead of stage 1 is a stage of unity gain with its own gain curve, offset,
+settling over the hold phase up to the fall of p1e, and noise, which reaches the input undivided. The output steps from zero at the start of the amplify phase, slews at the simulated rate
 until the remaining error equals the slew rate times tau, and then settles exponentially for the
 rest of the amplify time. A stage offset adds at the output. The noise is drawn with the variance
 of the sampling network's and the amplifier's estimates added, and the sampling part is never taken
@@ -229,7 +230,9 @@ a deck and reads its files, and `parameters.py` runs every deck and gathers the 
 | comparators | the trip point of each of the 19 comparators with the ladder, by a bisection that runs all of them at once |
 | reference | vrefp - vrefn after the ladder's current through the package |
 | dac | the DAC step and offset of a first stage fed from the bench and of a second one fed by it |
-| tracking | the drawn first stage in its sampling phase, every switch on its bottom plates in place, driven through 50 ohm by a differential ramp of 10 V/us up across +-0.7 V and back: the delay of the charge held on its capacitors behind the pins at each input level, the mean of both ramps |
+| tracking | the sample-and-hold's input network in its tracking phase, every switch on its bottom plates in place, driven through 50 ohm by a differential ramp of 10 V/us up across +-0.7 V and back: the delay of the charge held on its capacitors behind the pins at each input level, the mean of both ramps |
+| sha | the sample-and-hold driving the extracted stage 1, loaded by stage 2's capacitors and its comparators, stage 1's decisions following its own residue: full-scale steps of either sign and holds at levels over +-0.6 V, for its gain curve, offset, tau, slew rate and the error at 40 ns and at the fall of p1e, where stage 1 stops sampling |
+| sha_noise | `.noise` of the sample-and-hold's amplifier at unity gain in the hold phase, of the charge frozen on its capacitors in the tracking phase, and its hold capacitance and summing-node parasitic from two `.ac` points |
 
 Noise is a `.noise` estimate, since ngspice has no periodic noise analysis, and the tables here and
 in the datasheet say so. The bench then converts 4096 samples of a coherent 4.9 MHz sine at -0.5
