@@ -237,7 +237,7 @@ a deck and reads its files, and `parameters.py` runs every deck and gathers the 
 Noise is a `.noise` estimate, since ngspice has no periodic noise analysis, and the tables here and
 in the datasheet say so. The bench then converts 4096 samples of a coherent 4.9 MHz sine at -0.5
 dBFS (2007 cycles) with noise drawn under the run's seed and prints `sndr_db` from the IEEE 1241
-sine fit. The first stage holds each sample behind its pins by the tracking deck's delay at the
+sine fit. The sample-and-hold holds each sample behind its pins by the tracking deck's delay at the
 sample's level, so a moving input is held at v - (dv/dt) lag(v). At compare = 1 it also runs the
 64-conversion transistor ramp at tt through the same netlist, decodes it and reads its power with
 the ramp bench's own post script, and prints `ramp_max_error_lsb` and `ramp_power_mw` (the rows
