@@ -125,6 +125,14 @@ def sha_figures(front, sha):
             "sha_settle_read_model_mv": 1e3 * max(read.values())}
 
 
+def require_logic_models(deck):
+    """Every co-simulation model that the deck loads must exist: ngspice runs on without one that it
+    cannot load, and leaves the logic's codes empty."""
+    for model_file in re.findall(r'sim_args=\["([^"]+)"\]', deck):
+        if not os.path.isfile(model_file):
+            raise FileNotFoundError(f"the ramp's logic model {model_file} is not built (make build/logic/align_cosim.vvp)")
+
+
 def ramp_deck(folder, root, count=COMPARE_CONVERSIONS):
     """The ramp bench as a deck of its own, on the run's header and netlist, over count conversions."""
     with open(os.path.join(root, "benches", "ramp.sp")) as handle:
@@ -139,10 +147,7 @@ def ramp_deck(folder, root, count=COMPARE_CONVERSIONS):
         lines.append(line.replace("$ROOT", root))
     if sum(line == f".param conversions={count}" for line in lines) != 1:
         raise ValueError("the ramp bench has no single conversions parameter")
-    # ngspice runs on without a co-simulation model that it cannot load, and leaves the logic's codes empty
-    for model_file in re.findall(r'sim_args=\["([^"]+)"\]', "\n".join(lines)):
-        if not os.path.isfile(model_file):
-            raise FileNotFoundError(f"the ramp's logic model {model_file} is not built (make build/logic/align_cosim.vvp)")
+    require_logic_models("\n".join(lines))
     path = os.path.join(folder, "ramp.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

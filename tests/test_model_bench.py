@@ -133,7 +133,9 @@ def write_run(folder, wave):
 
 @pytest.fixture
 def fake_ngspice(monkeypatch):
-    """ngspice replaced by a run that prints the ramp window and leaves the files already written."""
+    """ngspice replaced by a run that prints the ramp window and leaves the files already written, so
+    it loads no logic model either."""
+    monkeypatch.setattr(model_bench, "require_logic_models", lambda deck: None)
     def run(command, cwd, stdout, stderr):
         stdout.write(f"ramp_start = {START}\nramp_conversions = {COUNT}\nramp_period = {PERIOD}\nramp_vref = {VREF}\n")
         return subprocess.CompletedProcess(command, 0)
