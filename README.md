@@ -58,6 +58,35 @@ doubled, against ten MIM units between its outputs that narrow its noise bandwid
 noise reaches the input undivided. The supply currents are ota_gain's figures of runs A2 (stage 1),
 K1 and Q5 (stage 2 and the quarter stages) and H1 (the sample-and-hold), in Design failures.
 
+Sample-and-hold
+---------------
+
+`cells/sha.sp` is a fully differential flip-around track-and-hold. During p2 the input reaches
+eight 124.9 fF MIM units a side (1 pF) through two of stage 1's 15/70 um input gates, with the
+top plates at vcmi. The top plates open at the fall of p2e, then the input gates at the fall of
+p2, and during p1 two 15/45 um gates a side close each side's capacitors across the amplifier, so
+the held output equals the sample at a feedback factor of about 0.55. Stage 1 samples that output
+during p1, and its comparators latch on it at the fall of p1. During p2 an equaliser shorts the
+outputs. The amplifier (`cells/ota_sha.sp`) is stage 1's with every device doubled (tail 250 uA,
+653 uA from the supply at tt), two CMFB cells share its control node, and ten MIM units between
+the outputs narrow its noise bandwidth. Its noise reaches the converter's input at unity gain:
+3.3e-8 V2 at tt and 4.0e-8 V2 at ss_hot (.noise estimates, run H1), against 4.5e-8 V2 for stage
+1 alone.
+
+| Row (project's, four locked corners) | Limit | Worst in run H1 |
+|---|---|---|
+| settling_sha, held output 40 ns into p1 after a full-scale step, loaded by stage 1 | at most 0.8 mV | 0.123 mV (ss_hot) |
+| ota_gain_sha, over +-0.3 V a side | at least 66 dB | 81.9 dB (ss_hot) |
+| ota_phase_margin_sha, cm_phase_margin_sha | 55, 45 deg | 85.6 deg (ff_cold), 64.1 deg (ss_cold) |
+| booster_phase_margin_sha, booster_unity_ratio_sha | 60 deg, 2 | 63.4 deg (tt), 2.85 (ss_cold) |
+| cm_error_settled_sha | at most 10 mV | 5.83 mV (ff_cold) |
+| droop_sha, over the 48 ns hold at 85 C | at most 0.1 mV | under 0.0001 mV |
+
+The planted fault `tests/faults/sha_amplifier_tail_single.patch` leaves the amplifier's tail at
+one device while every other device is doubled, which halves its slew rate and fails
+settling_sha at every corner. The crossings of run C8 hold every row (Corners, section
+Sample-and-hold (C8)).
+
 Results
 -------
 
