@@ -416,7 +416,7 @@ Blocks
 
 | Cell | File | Topology | Main sizes |
 |---|---|---|---|
-| ota | cells/ota.sp | fully differential folded cascode, pfet_01v8_lvt input pair, NMOS folding. Both cascodes are regulated by boosters fed through a level-shift diode from the regulated node, so the folding nodes sit near 0.25 V and the loads about 0.2 V under vdd at every corner | pair 400/0.35 um, tail 250 uA, folding sinks 300 uA, loads 175 uA, about 0.65 mA in all |
+| ota | cells/ota.sp | fully differential folded cascode, pfet_01v8_lvt input pair, NMOS folding. Both cascodes are regulated by boosters fed through a level-shift diode from the regulated node, so the folding nodes sit near 0.25 V and the loads about 0.2 V under vdd at every corner | pair 128/0.35 um, tail 125 uA, folding sinks 150 uA, loads 87.5 uA, 327 uA from the supply at tt |
 | cmfb | cells/cmfb.sp | switched-capacitor CMFB, sense and refresh capacitors 80 fF a side, dummy switch on the control node | |
 | mdac | cells/mdac.sp | 1.5-bit flip-around MDAC, bottom-plate sampling, output equaliser, drawn | Cs = Cf = 0.5 pF a side in 124.9 fF units (cap_mim_m3_1) |
 | mdac_half, ota_half | cells/mdac_half.sp, cells/ota_half.sp | stage 2's MDAC and amplifier, every branch at stage 1's current density | Cs = Cf = 0.25 pF a side, tail 84 uA, pair 46/0.35 um |
