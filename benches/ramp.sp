@@ -19,7 +19,9 @@ astpipe ramp, whole converter from its settled state through a slow full-scale r
 * clock generator's delay
 .param vfirst={-vref-4*lsb}
 .param vlast={vref+4*lsb}
-.param tfirst={tstart+period/2}
+* the sample-and-hold samples at the fall of p2e, half a period before stage 1 samples at the fall
+* of p1e, so the ramp starts at tstart
+.param tfirst={tstart}
 .param tlast={tfirst+(conversions-1)*period}
 .param tstop={tstart+(conversions+6)*period}
 
