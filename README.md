@@ -90,33 +90,36 @@ Sample-and-hold (C8)).
 Results
 -------
 
-Figures come from the sign-off run S13: `.ci/run` in a clean clone of commit a29aaf0 on
-2026-12-22, 8 cores, nothing else running, with an empty HOME. It passed (exit 0) in 60 minutes
-with 333 minutes of user time: 246 tests and one expected failure, then SIGNOFF OPEN on
-`signoff/astpipe.toml`, whose two failed rows (model_residue and startup_cm_budget) are in
-`signoff/pending`, and SIGNOFF PASS on `signoff/mdac.toml`. Stage 1 is simulated from its
-extracted netlist (capacitance only); stages 2 to 8 and the other blocks are schematics without
-wiring estimates, except where a bench builds stage 1's amplifier from its cells and includes the
-extracted wiring that `make extract` writes (ota_gain, ota_loop). The worst value is taken over
-the four locked corners unless the row names one: tt, ss at 1.71 V and -40 or 85 C with passives
-high, and ff at 1.89 V and -40 C with passives low. SNDR comes from the error model, with each
+Figures come from the sign-off run S14: `.ci/run` in a clean clone of commit 77a1362 on
+2026-12-22, 8 cores, nothing else running, with an empty HOME. The 294 tests passed (one expected
+failure), and `signoff/astpipe.toml` ended SIGNOFF FAIL (exit 2) after 53 minutes with 284 minutes
+of user time, on two rows that were not in `signoff/pending`: sndr at two mismatch samples of
+ss_cold, now listed there, and ramp_flash_codes at ss_cold, a fault of the ramp bench (below).
+The two drawn-cell configurations did not run in S14, because `make signoff` stops at the first
+configuration that fails; run Q5 gave SIGNOFF PASS on both (`signoff/mdac.toml`,
+`signoff/mdac_quarter.toml`). Stage 1 and stages 3 to 8 are simulated from their extracted
+netlists (capacitance only); the sample-and-hold, stage 2 and the other blocks are schematics
+without wiring estimates, except where a bench builds an amplifier from its cells and includes the
+extracted wiring that `make extract` writes. The worst value is taken over the four locked corners
+unless the row names one: tt, ss at 1.71 V and -40 or 85 C with passives high, and ff at 1.89 V
+and -40 C with passives low. SNDR comes from the error model, with the sample-and-hold's and each
 stage size's own parameters from block simulations at each corner and each of five mismatch
 samples.
 
 | Row | Limit | Worst | Corner | Status | From |
 |---|---|---|---|---|---|
-| ramp_typical, the 64-conversion transistor ramp of the model bench's compare run | at most 2 LSB | 1 LSB | tt | met | extracted stage 1 |
-| model_agreement, model codes against that ramp's | at most 1 LSB rms | 0.48 LSB rms | tt | met | model and transistors |
-| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB | all four | met | extracted stage 1 |
-| sndr at 4.9 MHz, -0.5 dBFS, 5 samples a corner | at least 56 dB | 57.86 dB (57.86 to 59.52) | ss_cold, sample 3 | met | model |
-| sndr_stretch | at least 59 dB | 57.86 dB, 14 of 20 values under 59 dB | ss_cold, ss_hot, tt | not met (stretch, gates nothing) | model |
+| ramp_typical, the 64-conversion transistor ramp of the model bench's compare run | at most 2 LSB | 1 LSB | tt | met | extracted stages |
+| model_agreement, model codes against that ramp's | at most 1 LSB rms | 0.545 LSB rms (the ideal transfer 0.354) | tt | met | model and transistors |
+| ramp_corners, 16-conversion ramp | at most 2 LSB | 1 LSB | all four | met | extracted stages |
+| sndr at 4.9 MHz, -0.5 dBFS, 5 samples a corner | at least 56 dB | 21.98 dB; 55.68 dB in a second sample; 57.68 to 58.62 dB in the other 18 | ss_cold, samples 4 and 3 | not met, listed | model |
+| sndr_stretch | at least 59 dB | all 20 values under 59 dB | all four | not met (stretch, gates nothing) | model |
 | comparator_offset, mean +-3 sigma of 30 samples | within +-60 mV | 32.7 mV (-27.6 to 32.7) | ss_hot | met | schematic, mismatch |
-| settling, full-scale step, 40 ns | at most 0.8 mV | 0.313 mV | ss_hot | met | extracted stage 1 |
+| settling, full-scale step, 40 ns | at most 0.8 mV | 0.314 mV | ss_hot | met | extracted stage 1 |
 | ota_gain over +-0.3 V a side | at least 66 dB | 81.5 dB | ss_hot | met | schematic with extracted wiring |
 | ota_phase_margin | at least 55 deg | 85.7 deg | ff_cold | met | schematic with extracted wiring |
 | cm_phase_margin | at least 45 deg | 70.0 deg | ss_cold | met | schematic with extracted wiring |
-| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.4 mV | ss_hot | met | extracted stage 1 |
-| power, during the 64-conversion transistor ramp of the compare run | at most 20 mW | 3.39 mW | tt | met | transistors |
+| startup, output common mode 1 us after a 1 us supply ramp | at most 50 mV | 11.4 mV | ss_hot | met | sample-and-hold and extracted stage 1 |
+| power, during the 64-conversion transistor ramp of the compare run | at most 20 mW | 5.71 mW | tt | met | transistors |
 | logic_bench, logic_reset | 0 | 0 | | met | RTL, Icarus |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 39.59 ns, 0.241 ns | slow, fast | met | sky130hd flow |
 
@@ -124,37 +127,45 @@ The project adds rows of its own for the parts that the locked rows do not reach
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| power_budget, the same run | at most 6 mW | 3.39 mW | tt | met |
-| model_residue, the model's stage residues against the transistors' over the ideal model's | at most 0.5 | 0.565 (0.250 against 0.442 mV rms) | tt | not met, listed |
-| model_settling | at most 0.8 mV | 0.058 mV | tt | met |
-| sine_code_error, 32 conversions at 4.6875 MHz | at most 1 LSB | 0.73 LSB (0.52 at tt) | ss_cold | met |
-| ramp_decisions, ramp_flash_codes, logic_codes_differ | 0, at least 4, 0 | 0, 4, 0 | all four | met |
+| power_budget, the same run | at most 6 mW | 5.71 mW | tt | met |
+| model_residue, the model's stage residues against the transistors' over the ideal model's | at most 0.5 | 0.426 (0.505 against 1.184 mV rms) | tt | met |
+| model_settling | at most 0.8 mV | 0.061 mV | tt | met |
+| sine_code_error, 32 conversions at 4.6875 MHz | at most 1 LSB | 0.72 LSB (0.53 at tt) | ss_cold | met |
+| ramp_decisions, logic_codes_differ | 0, 0 | 0, 0 | all four | met |
+| ramp_flash_codes | at least 4 | 3 | ss_cold | not met in S14, bench fixed since |
 | settling_mid | at most 0.8 mV | 0.167 mV | ss_hot | met |
-| startup_cm_budget | at most 10 mV | 11.4 mV (10.2 at tt) | ss_hot | not met, listed |
+| startup_cm_budget | at most 10 mV | 11.4 mV (10.3 at tt) | ss_hot | not met, listed |
 | ota_tail_current | 112.5 to 137.5 uA | 119.0 uA | ss_cold | met |
 | ota_gain_fast_hot, ff at 1.71 V and 85 C | at least 66 dB | 80.5 dB | ff_cold | met |
-| clock_nonoverlap, clock_early | at least 1.5 ns, 0.5 ns | 1.93 ns, 0.86 ns | ff_cold | met |
+| clock_nonoverlap, clock_early | at least 1.5 ns, 0.5 ns | 1.87 ns, 0.94 ns | ff_cold | met |
 | switch rows (input, spread, dz, feedback, equaliser) | 100, 60, 200, 300, 2000 ohm | 90.0, 47.1, 186, 265, 1713 ohm | ss_cold | met |
 
-| Amplifier row (S13) | Limit, stage 1 / half / quarter | Stage 1 | Half (stage 2) | Quarter (stages 3 to 8) |
-|---|---|---|---|---|
-| gain over +-0.3 V a side | 66 / 60 / 54 dB | 81.5 dB | 79.5 dB | 82.2 dB |
-| phase margin | 55 deg | 85.7 | 87.9 | 87.9 |
-| common-mode margin | 45 deg | 70.0 | 68.3 | 71.3 |
-| booster margin | 60 deg | 61.6 | 65.9 | 61.9 |
-| booster ratio | 2 | 2.33 | 2.58 | 2.50 |
-| settled output common mode | 10 mV | 4.10 | 6.74 | 4.32 |
-| settling at 40 ns, each into its own next stage | 0.8 / 1.6 / 3.2 mV | 0.313 | 0.752 | 0.618 |
+| Amplifier row (S14) | Limit, stage 1 / half / quarter / sample-and-hold | Stage 1 | Half (stage 2) | Quarter (stages 3 to 8) | Sample-and-hold |
+|---|---|---|---|---|---|
+| gain over +-0.3 V a side | 66 / 60 / 54 / 66 dB | 81.5 dB | 81.7 dB | 84.2 dB | 81.9 dB |
+| phase margin | 55 deg | 85.7 | 87.6 | 88.2 | 85.6 |
+| common-mode margin | 45 deg | 70.0 | 68.6 | 76.1 | 64.1 |
+| booster margin | 60 deg | 61.6 | 65.7 | 63.1 | 63.4 |
+| booster ratio | 2 | 2.33 | 2.48 | 2.24 | 2.85 |
+| settled output common mode | 10 mV | 4.10 | 5.74 | 6.00 | 5.83 |
+| settling at 40 ns, each into its own load | 0.8 / 1.6 / 3.2 / 0.8 mV | 0.314 | 0.310 | 1.592 (extracted) | 0.123 |
 
-Each figure is the worst of the four locked corners. Power by block group in the same
-64-conversion ramp at tt: stage 1 0.623 mW, stage 2 0.466 mW, stages 3 to 8 1.843 mW, clock
-generator 0.168 mW, bias 0.241 mW, references and ladder 0.042 mW, flash 0.006 mW, 3.39 mW in
-all (10.40 mW for eight equal stages in S11). With the worst SNDR of 57.86 dB the Schreier figure
-of merit, SNDR + 10 log10(fs/2 / P), is 149.5 dB (150.7 dB at tt). The 16-conversion ramps give an
-offset of -0.56 to -0.08 LSB and a gain error of 0.00 to +0.07 % from a straight-line fit of the
-inner codes over the four corners.
+Each figure is the worst of the four locked corners. The sample-and-hold's droop over its 48 ns
+hold at 85 C is under 0.0001 mV at every corner (row droop_sha). Power by block group in the same
+64-conversion ramp at tt: sample-and-hold 1.180 mW, stage 1 0.623 mW, stage 2 0.509 mW, stages 3
+to 8 2.776 mW, clock generator 0.333 mW, bias 0.241 mW, references and ladder 0.038 mW, flash
+0.006 mW, 5.71 mW in all (3.39 mW in S13 without the sample-and-hold and with the quarter stages
+on schematics). With the tt SNDR of 58.35 dB the Schreier figure of merit, SNDR + 10 log10(fs/2 /
+P), is 147.8 dB. The 16-conversion ramps give an offset of -0.46 to -0.17 LSB and a gain error of
++0.04 to +0.08 % from a straight-line fit of the inner codes over the four corners.
 
-The four planted faults all fail their rows in S13.
+The row ramp_flash_codes missed at ss_cold in S14 because the ramp bench still started its input
+ramp half a period after the conversion's sampling instant moved to the sample-and-hold: every
+sample sat 40 mV low, the last at 0.568 V, and at ss_cold the flash's top code was not reached.
+The ramp now starts at the sample-and-hold's sampling instant (run R1 in Design failures).
+
+Four of the five planted faults fail their rows in S14. The layout fault, which `signoff/mdac.toml`
+checks, failed LVS in run Q5, since that configuration did not run in S14.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -162,6 +173,7 @@ The four planted faults all fail their rows in S13.
 | `tests/faults/bias_load_replica_digits.patch` | the width of the bias load-replica diode typed 61 um for 16 um | model_settling, through the model's block simulations |
 | `tests/faults/mdac_cap_unit_swapped.patch` | one unit capacitor of Cf wired into Cs in the layout script | LVS of the drawn MDAC (`signoff/mdac.toml`) |
 | `tests/faults/align_stage_delay.patch` | stage 5's bits one register short in the alignment logic | logic_bench |
+| `tests/faults/sha_amplifier_tail_single.patch` | the sample-and-hold amplifier's tail left at one device where every other device is doubled | settling_sha (3.96 to 23.4 mV) |
 
 ![Codes of the 64-conversion ramp at tt](doc/ramp.png)
 
