@@ -833,6 +833,25 @@ Stage 2 into the drawn quarter stage
    outputs, 90 to 100 fF on the plates, 45 fF on the summing nodes) it read 1.70 mV at ss_hot, and
    with a 100 uA tail 0.56 mV, which stage 2 will need once it is drawn.
 
+Ramp input late for the sample-and-hold
+   The ramp bench started its input ramp at the fall of p1e, where stage 1 sampled before the
+   sample-and-hold came in front. With the conversion sampled half a period earlier at the fall of
+   p2e, every sample sat half a step (40 mV) low and the last one at 0.568 V, so in S14 the flash
+   never reached its top code at ss_cold (row ramp_flash_codes, 3 codes against 4). The ramp now
+   starts at tstart, the sample-and-hold's instant: at ss_cold the samples run from -0.6023 to
+   +0.6051 V, the flash gives all four codes and the worst error is 1 LSB (run R1).
+
+Slow settling tails under mismatch at ss_cold (open)
+   In S14 the model gave 21.98 dB at ss_cold sample 4 and 55.68 dB at sample 3, against 57.68 to
+   58.62 dB at the other 18 corners and samples. In both samples the model bench's settle deck,
+   under that sample's mismatch, shows a slow tail: stage 2 reaches 1.48 mV at 40 ns with a
+   fitted time constant of 39.9 ns in sample 4, and stage 1 2.78 mV with 23.8 ns in sample 3,
+   against 0.08 to 0.63 mV for stage 1 and 0.47 to 0.89 mV for stage 2 in the other ss_cold
+   samples. The model's single time constant, the mean of both steps' fits, carries such a tail
+   over every conversion. Which loop leaves the tail (a booster or the common-mode loop pushed
+   off its level by mismatch at ss_cold is suspected) has not been found, and no fix has been
+   tried; the row sndr is listed in ``signoff/pending``.
+
    The runs of the sample-and-hold and the drawn quarter stage named above, each ``signoff sim``
    at the four locked corners without mismatch unless said:
 
@@ -854,6 +873,7 @@ Stage 2 into the drawn quarter stage
    C8    the sample-and-hold at the eight crossings (Corners, section Sample-and-hold (C8))
    A3    startup at the four locked corners with the sample-and-hold in front of stage 1, commit
          539fa60: 10.31, 8.28, 11.41 and 8.15 mV at tt, ss_cold, ss_hot and ff_cold
+   R1    16-conversion ramp at ss_cold, commit 35cee2b
    E11   model bench at tt with its compare run, commit 539fa60: model_residue 0.426,
          model_agreement 0.545 LSB, ramp_typical 1 LSB, power 5.71 mW
    ====  ==========================================================================================
