@@ -267,7 +267,7 @@ a deck and reads its files, and `parameters.py` runs every deck and gathers the 
 | capacitors | each stage's Cs and Cf from the drawn MIM units, one copy a unit for each stage so that every stage draws its own mismatch, and the wiring on the summing node |
 | settle | full-scale steps of the extracted first stage into a second one preset to the opposite full scale: tau, slew rate, the 40 ns error and the node voltages for the pinned decks |
 | amplifier | open-loop gain at 17 pinned operating points over +-0.8 V, `.noise` of the sampling network and of the amplifier in its amplify-phase feedback with its bias, both referred to the stage input. The sampling network is driven through the bench's 50 ohm, and its noise is taken on the charge of the whole summing node, whose capacitance beyond Cs and Cf (wiring, the amplifier's input gates, the switches) the deck measures with the top plates open |
-| clkgen | the amplify time from the start of the amplify phase to the next stage's sampling edge, with the converter's phase loads |
+23 s | 4 | 2 min |
 | comparators | the trip point of each of the 19 comparators with the ladder, by a bisection that runs all of them at once |
 | reference | vrefp - vrefn after the ladder's current through the package |
 | dac | the DAC step and offset of a first stage fed from the bench and of a second one fed by it |
@@ -452,31 +452,32 @@ source. vbpc is no longer used by the amplifier, and its MDAC port is a labelled
 Testbenches
 -----------
 
-| Bench | Purpose | Prints | Time a run in S13 | Runs in S13 | Sum |
+| Bench | Purpose | Prints | Time a run in S14 | Runs in S14 | Sum |
 |---|---|---|---|---|---|
-| ramp | whole converter from the settled state, 16 conversions by default (64 with `make ramp`), slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, the alignment logic in Icarus through d_cosim, stage bits also decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv, codes_differ | 13 to 14 min | 4 | 54 min |
-| model | block simulations of the final cells, then the error model: SNDR of a 4.9 MHz sine; at compare = 1 also the 64-conversion transistor ramp, decoded by the ramp post script, and its residues against the model's | sndr_db, settle_model_*_mv, settle_sim_*_mv, block parameters; ramp_max_error_lsb, ramp_power_mw, ramp_error_lsb_rms, residue_error_mv, residue_error_ideal_mv, residue_error_ratio | 4.1 to 4.9 min; 37 min with compare | 22 | 143 min |
-| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS at tt and ss_cold, codes against an IEEE 1241 four-parameter sine fit, and stage 1's residue where stage 2 samples it | max_code_error_lsb, sndr_db | 24 to 25 min | 2 | 50 min |
+| ramp | whole converter from the settled state, 16 conversions by default (64 with `make ramp`), slow full-scale ramp from 4 LSB below code 0 to 4 LSB above code 1023, the alignment logic in Icarus through d_cosim, stage bits also decoded by the post script | max_error_lsb, rms_error_lsb, power_mw, flash_codes_seen, decisions_missing, lead_drift_mv, codes_differ | 11 to 12 min | 4 | 45 min |
+| model | block simulations of the final cells, then the error model: SNDR of a 4.9 MHz sine; at compare = 1 also the 64-conversion transistor ramp, decoded by the ramp post script, and its residues against the model's | sndr_db, settle_model_*_mv, settle_sim_*_mv, block parameters; ramp_max_error_lsb, ramp_power_mw, ramp_error_lsb_rms, residue_error_mv, residue_error_ideal_mv, residue_error_ratio | 3.3 to 4.4 min; 31 min with compare | 22 | 114 min |
+| sine | whole converter from the settled state, 15 cycles in 32 conversions at -0.5 dBFS at tt and ss_cold, codes against an IEEE 1241 four-parameter sine fit, and stage 1's residue where stage 2 samples it | max_code_error_lsb, sndr_db | 25 to 26 min | 2 | 51 min |
 | comp_offset | comparator with the ladder, trip point by bisection, input common mode 0.87 to 0.93 V | offset_mv, cm_shift_mv, decision_ns | 5 to 8 s a sample | 120 | 11 min |
-| startup | stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 4.4 to 4.8 min | 4 | 19 min |
-| settle, settle_half, settle_quarter | stage 1, the half stage and a quarter stage, each loaded by its own next stage preset to the opposite full scale (the decks share `benches/settle.inc`), 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 0.4 to 0.8 min | 12, and 4 in `signoff/mdac.toml` | 7 min |
-| ota_gain, ota_gain_half, ota_gain_quarter | each amplifier size in its stage, stage 1 with its extracted wiring (the decks share `benches/ota_gain.inc`), loaded by the next stage's input gates, Cs and Cf, switches and comparators, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference out to +-0.64 V; the post script fails unless both ends of +-0.6 V are reached with a positive slope at every point between | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 40 to 73 s | 13, and 4 in the fault check | 11 min |
-| ota_loop, ota_loop_half, ota_loop_quarter | each amplifier size in its stage and its next stage, stage 1 with its extracted wiring (the decks share `benches/ota_loop.inc`), the third stage's input and every stage's comparators; .ac of the differential, common-mode and booster loops in the amplify state pinned at output differences of -0.6, 0 and +0.6 V and in the sampling state, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct, the worst over the differences, and each difference's own | 91 to 149 s | 12 | 24 min |
+| startup | the sample-and-hold and stages 1 and 2 with bias, clkgen and ladder, with supply, references, input common mode and bias current ramping together over 1 us | cm_error_mv, supply_ua | 3.1 to 3.3 min | 4 | 13 min |
+| settle, settle_half, settle_quarter | stage 1, the half stage and a quarter stage, each loaded by its own next stage preset to the opposite full scale (the decks share `benches/settle.inc`), 400 ns amplify phases for the final value, D = +1, -1 and 0 | error_mv, error_mid_mv | 0.4 to 0.6 min | 12 | 6 min |
+| ota_gain, ota_gain_half, ota_gain_quarter | each amplifier size in its stage, stage 1 with its extracted wiring (the decks share `benches/ota_gain.inc`), loaded by the next stage's input gates, Cs and Cf, switches and comparators, pinned to a settled clocked transient by dc-only fixtures, one operating point for each 20 mV of output difference out to +-0.64 V; the post script fails unless both ends of +-0.6 V are reached with a positive slope at every point between | gain_db, tail_margin_mv, tail_ua, ota_supply_ua | 29 to 47 s | 13, and 4 in the fault check | 8 min |
+| ota_loop, ota_loop_half, ota_loop_quarter | each amplifier size in its stage and its next stage, stage 1 with its extracted wiring (the decks share `benches/ota_loop.inc`), the third stage's input and every stage's comparators; .ac of the differential, common-mode and booster loops in the amplify state pinned at output differences of -0.6, 0 and +0.6 V and in the sampling state, and a 10 mV step | pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, small_step_overshoot_pct, the worst over the differences, and each difference's own | 52 to 95 s | 12 | 14 min |
 | clkgen | clock generator loaded by the converter's gates and phase wiring, the list that `make extract` writes for it and the model's clock deck builds | nonoverlap_ns, early_ns, skew_ns, edge_ns, power_mw | 28 to 33 s | 4 | 2 min |
 | switch_ron | each transmission gate at its use's size, swept over the signal range, and an input gate opening from 0.6 V with its drawn well wiring | ron_*_ohm, leak_off_na, well_open_v | 1 s | 4 | 0.1 min |
+| settle_sha, ota_gain_sha, ota_loop_sha, droop_sha | the sample-and-hold loaded by stage 1 and its comparators: the held output 40 ns into p1 after full-scale steps; its amplifier's gain over the swing and its loops in the hold phase, as for the stages; the held output over two 1 us holds at 85 C with every switch's leakage | error_mv, gain_db, pm_deg, cm_pm_deg, booster_pm_deg, booster_unity_ratio, cm_error_settled_mv, droop_mv | 25 s to 1.2 min | 16, and 4 in the fault check | 12 min |
 | flow | the alignment logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners | violations, setup_slack_ns, hold_slack_ns | 1.4 min on 2 cores | 1 | 1.4 min |
 | logic_bench, logic_reset | the alignment logic in Icarus, 4096 conversions of the model and a reset with unknown inputs | failures, unknown_outputs | 1 s | 1 each | |
 | initial | whole converter from power-up at tt with a steady input, the state that `make initial` writes | (no figure) | about 15 min | outside the sign-off | |
 
-The times are wall times of single-threaded runs taken from each run's files in S13, on a quiet
-8-core machine. S13 took 60 minutes and 333 minutes of user time, against the aim of 45 minutes
-and 250 CPU minutes (S11, on eight equal stages, 54 and 251). The model runs grew from 1.4 to 2.1
-minutes to about 4 minutes, since each stage size now has its own settle, amplifier and DAC
-decks. The model bench's compare run, which simulates the one 64-conversion
-transistor ramp that ramp_typical, power, model_agreement and model_residue share, sets the wall
-time (37 minutes), and the model runs (143 minutes) and the transistor ramps and sines (104
-minutes) take most of the CPU time. On a 2-core machine the runs would take about 170 minutes,
-beyond CI's 120; this is listed in `signoff/pending` (budget). A 2-conversion
+The times are wall times of single-threaded runs taken from each run's files in S14, on a quiet
+8-core machine. S14 took 53 minutes and 284 minutes of user time up to the end of
+`signoff/astpipe.toml`, against the aim of 45 minutes and 250 CPU minutes (S13, before the
+sample-and-hold and the drawn quarter stage, 60 and 333 minutes for the whole sign-off). The model
+bench's compare run, which simulates the one 64-conversion transistor ramp that ramp_typical,
+power, model_agreement and model_residue share, sets the wall time (31 minutes), and the model
+runs (114 minutes) and the transistor ramps and sines (96 minutes) take most of the CPU time. On a
+2-core machine the runs would take about 150 minutes, beyond CI's 120; this is listed in
+`signoff/pending` (budget). A 2-conversion
 ramp at tt (run D0) spends 85 % of its accepted time points in the 15 ns after each clock edge
 (Design failures, section Where the converter runs spend their time steps).
 
