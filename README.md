@@ -571,14 +571,19 @@ Not done yet
   of eight equal stages with that design's block parameters; no sine of the scaled design is
   stored yet. The model's codes for the sine at ss_cold lie one code farther from the
   transistors' than the ideal transfer's (0.43 against 0.40 LSB rms), a listed miss.
-- SNDR from the model reaches 57.86 to 58.07 dB at ss_cold and 58.02 to 58.69 dB at ss_hot in
-  S13, under the 59 dB of the stretch row sndr_stretch: the re-sized stage 1 cut its amplifier
-  noise by 8 % where the plan expected a third (design review R28).
-- The sign-off took 60 minutes and 333 minutes of user time in S13, against its aim of 45 minutes
-  and 250 CPU minutes, and a 2-core machine would need about 170 minutes, beyond CI's 120.
+- The row sndr misses at two mismatch samples of ss_cold in S14 (21.98 and 55.68 dB), where the
+  model bench's settle deck shows slow settling tails in stage 2 and stage 1 under that mismatch
+  (Design failures, section Slow settling tails under mismatch at ss_cold); the cause is not found.
+  The other 18 values lie from 57.68 to 58.62 dB, all under the 59 dB of the stretch row
+  sndr_stretch, since the sample-and-hold's noise adds to stage 1's (design review R28).
+- The sign-off took 53 minutes and 284 minutes of user time in S14 up to the end of
+  `signoff/astpipe.toml`, against its aim of 45 minutes and 250 CPU minutes, and a 2-core machine
+  would need about 150 minutes, beyond CI's 120.
+- The make crossed run C7 is of the half and quarter amplifiers before they were re-sized for the
+  drawn quarter stage; only the sample-and-hold was run at the crossings since (C8).
 - The alignment logic has no LVS of its routed layout, because the flow's `make lvs` fails as
   installed.
-- The start-up common mode of the drawn mdac: 11.4 mV at ss_hot and 10.2 mV at tt in S13, and up to
+- The start-up common mode of the drawn mdac: 11.4 mV at ss_hot and 10.3 mV at tt in S14, and up to
   12.0 mV at the crossings (run C7), against the 10 mV budget
   (row startup_cm_budget), after a fourth attempt that took the clock couplings off the CMFB's
   control side. The rest comes from the amplifier's drawn finger widths against bias replicas
