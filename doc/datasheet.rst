@@ -135,7 +135,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures come from the sign-off run S13 (.ci/run in a clean clone of commit a29aaf0, 2026-12-22).
+Figures come from the sign-off run S14 (.ci/run in a clean clone of commit 77a1362, 2026-12-22),
+with the sample-and-hold in front and the quarter stages drawn, unless a row names another run.
 Typical is tt at 1.8 V and 27 C without mismatch, and min and max are taken over the four locked
 corners (tt, ss at 1.71 V and -40 or 85 C with passives high, ff at 1.89 V and -40 C with passives
 low) and, where the conditions say so, the mismatch samples. The source says whether a figure comes
@@ -167,17 +168,17 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - MS/s
      - design
    * - SNDR
-     - 4.9 MHz, -0.5 dBFS, 4096 samples, 4 corners x 5 mismatch samples, the sampling network's tracking included
-     - 57.86
-     - 59.03
-     - 59.52
+     - 4.9 MHz, -0.5 dBFS, 4096 samples, 4 corners x 5 mismatch samples, the sampling network's tracking included; two ss_cold samples (21.98 and 55.68 dB) left out, see Limitations
+     - 57.68
+     - 58.35
+     - 58.62
      - dB
      - model
    * - Effective number of bits
      - as SNDR
-     - 9.32
-     - 9.51
-     - 9.59
+     - 9.29
+     - 9.40
+     - 9.45
      - bit
      - model
    * - Worst code error, 64-conversion ramp
@@ -197,8 +198,8 @@ from the error model, from transistors with the extracted first-stage mdac or fr
    * - Worst code error against a fitted sine
      - 4.69 MHz, -0.5 dBFS, 32 conversions, tt and ss_cold
      -
-     - 0.52
-     - 0.73
+     - 0.53
+     - 0.72
      - LSB
      - transistors, extracted mdac
    * - DNL
@@ -218,51 +219,58 @@ from the error model, from transistors with the extracted first-stage mdac or fr
    * - Model against the transistor ramp
      - 64 conversions, tt
      -
-     - 0.48 rms, 1 at most
+     - 0.545 rms, 1 at most
      -
      - LSB
      - model and transistors
+   * - Input-referred noise of the sample-and-hold
+     - sampling network and amplifier, .noise estimate, 4 corners and samples
+     - 143
+     - 183
+     - 194
+     - uV rms
+     - model's block simulation
    * - Input-referred noise of stage 1
      - sampling network and amplifier, .noise estimate, 4 corners and samples
-     - 151
-     - 189
-     - 201
+     - 174
+     - 212
+     - 227
      - uV rms
      - model's block simulation
    * - Power, every supply and reference pin
      - 16-conversion ramps at 4 corners; tt from the compare run's 64-conversion ramp
-     - 3.04
-     - 3.39
-     - 3.55
+     - 5.12
+     - 5.71
+     - 6.00
      - mW
      - transistors, extracted mdac
    * - Power by block group
-     - 64-conversion ramp, tt: stage 1, stage 2, stages 3 to 8, clkgen, bias, references and
-       ladder, flash
+     - 64-conversion ramp, tt: sample-and-hold, stage 1, stage 2, stages 3 to 8, clkgen, bias,
+       references and ladder, flash
      -
-     - 0.623, 0.466, 1.843, 0.168, 0.241, 0.042, 0.006
+     - 1.180, 0.623, 0.509, 2.776, 0.333, 0.241, 0.038, 0.006
      -
      - mW
      - transistors, extracted mdac
    * - Schreier figure of merit, SNDR + 10 log10(fs/2 / P)
-     - worst SNDR, tt SNDR, with the tt power
-     - 149.5
-     - 150.7
+     - lowest SNDR of the 18 samples above, tt SNDR, with the tt power
+     - 147.1
+     - 147.8
      -
      - dB
      - model and transistors
    * - Offset
      - straight-line fit of the inner codes, 16-conversion ramps, 4 corners
-     - -0.56
-     - -0.24
-     - -0.08
+     - -0.46
+     - -0.30
+     - -0.17
      - LSB
      - transistors, extracted mdac
    * - Gain error
      - as offset, against 1024 codes over +-0.6 V
-     - 0.00
-     - +0.03
-     - +0.07
+     - +0.04
+     - +0.06
+     - +0.08
      - %
      - transistors, extracted mdac
    * - Comparator offset, mean +-3 sigma
@@ -281,9 +289,23 @@ from the error model, from transistors with the extracted first-stage mdac or fr
      - extracted mdac
    * - Stage 2 and quarter-stage settling error at 40 ns
      - full-scale step, each into its own next stage, 4 corners, limits 1.6 and 3.2 mV
-     - 0.028, 0.070
-     - 0.219, 0.096
-     - 0.752, 0.618
+     - 0.006, 0.142
+     - 0.078, 0.629
+     - 0.310, 1.592
+     - mV
+     - schematic, extracted quarter stage
+   * - Sample-and-hold settling error 40 ns into p1
+     - full-scale step, loaded by stage 1 and its comparators, 4 corners
+     - 0.012
+     - 0.066
+     - 0.123
+     - mV
+     - schematic
+   * - Sample-and-hold droop over the 48 ns hold
+     - 85 C at each corner's process and supply
+     -
+     -
+     - 0.0001
      - mV
      - schematic
    * - First-stage settling error at 40 ns
@@ -447,11 +469,11 @@ Limitations
 -----------
 
 - SNDR is a figure of the error model, not of a transistor run. The model holds each sample
-  behind the pins by the tracking delay of the sampling network, measured at the run's corner,
-  and leaves out the saturation of stages beyond full scale. At ss_cold the delay's level
-  dependence and the amplifier noise put SNDR at 57.86 to 58.07 dB, under the 59 dB stretch
-  goal, and ss_hot gives 58.02 to 58.69 dB. The transistor sine
-  gives 59.3 dB over 32 conversions there without device noise.
+  behind the pins by the tracking delay of the sample-and-hold's input network, measured at the
+  run's corner, and leaves out the saturation of stages beyond full scale. Two mismatch samples at
+  ss_cold give 21.98 and 55.68 dB in S14, below the 56 dB row, where the model's settle deck shows
+  slow settling tails in stage 2 and stage 1 under that mismatch; the cause is not found. Every
+  value lies under the 59 dB stretch goal.
 - Noise in the model and in this datasheet is a ``.noise`` estimate of the sampling network and
   of the amplifier in its amplify-phase feedback, since ngspice has no periodic noise analysis.
   The sampling part is never taken below 2kT/C. The transistor benches are noiseless.
@@ -460,8 +482,9 @@ Limitations
   each stage. Stage 2 and the sample-and-hold have no layout and carry no wiring.
 - Under mismatch the extracted mdac's transistors draw one value for each folded group of
   fingers, which overstates their mismatch.
-- The model's stage residues come 0.250 mV rms from the transistors' at tt, against 0.442 mV for
-  the ideal model, short of the half that the project holds them to (S13).
+- The model's stage residues come 0.505 mV rms from the transistors' at tt, against 1.184 mV for
+  the ideal model (S14), but its codes lie farther from the transistors' (0.545 LSB rms) than the
+  ideal transfer's (0.354).
 - The converter's offset under mismatch (up to 11.5 LSB in the ramp sweep M3) is not trimmed,
   and the start-up common mode of the drawn mdac exceeds the 10 mV budget at ss_hot and tt (11.4
-  and 10.2 mV in S13).
+  and 10.3 mV in S14).
