@@ -425,3 +425,7 @@ bench. Every row of the sample-and-hold holds at every crossing:
 
 The held output settles worst where the devices are fast and hot (0.42 mV at ff_hot_lowv_phigh,
 0.50 mV at fs_hot, under 0.14 mV at every other crossing).
+
+The half and quarter amplifiers were re-sized for the drawn quarter stage after C7 (Design
+failures, section Quarter stage slower once drawn), so C7's figures for them are of the earlier
+sizes; ``make crossed`` has not been rerun on the new sizes.
