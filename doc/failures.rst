@@ -839,7 +839,8 @@ Ramp input late for the sample-and-hold
    p2e, every sample sat half a step (40 mV) low and the last one at 0.568 V, so in S14 the flash
    never reached its top code at ss_cold (row ramp_flash_codes, 3 codes against 4). The ramp now
    starts at tstart, the sample-and-hold's instant: at ss_cold the samples run from -0.6023 to
-   +0.6051 V, the flash gives all four codes and the worst error is 1 LSB (run R1).
+   +0.6051 V, the flash gives all four codes and the worst error is 1 LSB (run R1), and at tt,
+   ss_hot and ff_cold every ramp row holds with 1 LSB at most (run R2).
 
 Slow settling tails under mismatch at ss_cold (open)
    In S14 the model gave 21.98 dB at ss_cold sample 4 and 55.68 dB at sample 3, against 57.68 to
@@ -874,6 +875,7 @@ Slow settling tails under mismatch at ss_cold (open)
    A3    startup at the four locked corners with the sample-and-hold in front of stage 1, commit
          539fa60: 10.31, 8.28, 11.41 and 8.15 mV at tt, ss_cold, ss_hot and ff_cold
    R1    16-conversion ramp at ss_cold, commit 35cee2b
+   R2    16-conversion ramps at tt, ss_hot and ff_cold, commit 5439f3e
    E11   model bench at tt with its compare run, commit 539fa60: model_residue 0.426,
          model_agreement 0.545 LSB, ramp_typical 1 LSB, power 5.71 mW
    ====  ==========================================================================================
